@@ -1,0 +1,273 @@
+"""ngspice runner and result cache."""
+
+import functools
+import hashlib
+import inspect
+import json
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import kit
+
+DEFAULT_OPTIONS = {"reltol": "1e-4", "abstol": "1e-13", "vntol": "1e-7", "method": "trap"}
+
+DECKS = Path(__file__).parent / "decks"
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+
+# Lines of an ngspice log that make its results worthless
+_FATAL = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"not positive definite|no such command|unable to open|undefined parameter|singular matrix|"
+    r"too (few|many) parameters for subcircuit|could not find|unknown subckt|gmin stepping failed|"
+    r"source stepping failed",
+    re.I | re.M,
+)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    """Figures of every point of one deck, or the reason it failed."""
+
+    key: str
+    values: dict = field(default_factory=dict)
+    failed: str = ""
+    cached: bool = False
+
+    def need(self, context=""):
+        if self.failed:
+            raise SpiceError(f"{context}: {self.failed}" if context else self.failed)
+        return self.values
+
+
+def template(name):
+    return Template((DECKS / name).read_text())
+
+
+def options_line(options=None):
+    merged = dict(DEFAULT_OPTIONS) | dict(options or {})
+    return ".option " + " ".join(f"{key}={value}" for key, value in merged.items())
+
+
+def header(corner_name, options=None):
+    """Model library, temperature, supply parameter and options of one corner."""
+    corner = kit.corner(corner_name)
+    return "\n".join([
+        f".lib {kit.model_library()} {corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        options_line(options),
+    ]) + "\n"
+
+
+@functools.cache
+def version():
+    found = shutil.which("ngspice")
+    if not found:
+        raise SpiceError("ngspice is not on PATH")
+    text = subprocess.run([found, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout
+    match = re.search(r"ngspice-(\S+)", text)
+    if not match:
+        raise SpiceError(f"cannot read the ngspice version from {text[:80]!r}")
+    return match[1]
+
+
+# Content hashing
+
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?\s*$", re.I | re.M)
+
+
+@functools.cache
+def _file_digest(path, stamp):
+    """SHA-256 of a file and of every file that it includes, in order."""
+    path = Path(path)
+    text = path.read_text(errors="replace")
+    digest = hashlib.sha256(text.encode())
+    for match in _INCLUDE.finditer(text):
+        target = match[2].strip("\"'")
+        if match[1].lower() == "lib" and match[3] is None:
+            continue
+        target = (path.parent / target).resolve()
+        if target == path.resolve():
+            continue
+        digest.update(_digest_of(target).encode())
+    return digest.hexdigest()
+
+
+def _digest_of(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"included file {path} is missing")
+    status = path.stat()
+    return _file_digest(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+
+
+def circuit_digest(text, folder="."):
+    """Hash of a deck with each included file replaced by its content's hash, so that equal content hits."""
+
+    def replace(match):
+        target = Path(match[2].strip("\"'"))
+        if not target.is_absolute():
+            target = Path(folder) / target
+        section = f" {match[3]}" if match[3] else ""
+        return f".{match[1].lower()} <{_digest_of(target)}>{section}"
+
+    lines = [line.rstrip() for line in _INCLUDE.sub(replace, text).split("\n")]
+    # Drop comment lines and the title so that renaming a deck does not miss
+    body = [line for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(body).encode()).hexdigest()
+
+
+def code_digest(*functions):
+    """Hash of the source of the modules that measure a deck's results."""
+    digest = hashlib.sha256()
+    for function in functions:
+        digest.update(Path(inspect.getsourcefile(function)).read_bytes())
+        digest.update(function.__qualname__.encode())
+    return digest.hexdigest()
+
+
+def cache_key(text, measure, parameters=None, folder="."):
+    parts = {
+        "circuit": circuit_digest(text, folder),
+        "ngspice": version(),
+        "measure": code_digest(measure),
+        "parameters": parameters or {},
+    }
+    return hashlib.sha256(json.dumps(parts, sort_keys=True, default=str).encode()).hexdigest()
+
+
+# Running
+
+def cache_dir():
+    return Path(os.environ.get("DELTANOISE_CACHE", "build/cache"))
+
+
+def work_dir():
+    return Path(os.environ.get("DELTANOISE_WORK", "build/work"))
+
+
+def _load(key):
+    path = cache_dir() / key[:2] / f"{key}.json"
+    if not path.is_file():
+        return None
+    data = json.loads(path.read_text())
+    return Result(key, data["values"], data["failed"], cached=True)
+
+
+def _store(result):
+    path = cache_dir() / result.key[:2] / f"{result.key}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+    with os.fdopen(handle, "w") as stream:
+        json.dump({"values": result.values, "failed": result.failed}, stream)
+    os.replace(temporary, path)
+
+
+def fatal_lines(log):
+    return [match.group(0).strip() for match in _FATAL.finditer(log)]
+
+
+def simulate(text, folder):
+    """Run one deck in batch mode in its folder; return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env=environment)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0 and not fatal_lines(log):
+        log += f"\nerror: ngspice exited with {done.returncode}\n"
+    return log
+
+
+def run(text, measure, parameters=None, folder=None):
+    """Simulate a deck unless its result is cached, and measure it with measure(folder, log, parameters)."""
+    key = cache_key(text, measure, parameters)
+    found = _load(key)
+    if found:
+        return found
+    folder = Path(folder or _worker_folder())
+    if folder.exists():
+        shutil.rmtree(folder)
+    log = simulate(text, folder)
+    fatal = fatal_lines(log)
+    result = Result(key)
+    if fatal:
+        result.failed = "ngspice: " + "; ".join(fatal[:3])
+    else:
+        try:
+            result.values = measure(folder, log, parameters or {})
+        except SpiceError as error:
+            result.failed = str(error)
+    _store(result)
+    shutil.rmtree(folder, ignore_errors=True)
+    return result
+
+
+# Pool
+
+_slot = None
+
+
+def _start_worker(slots):
+    global _slot
+    _slot = slots.get()
+
+
+def _worker_folder():
+    return work_dir() / str(_slot if _slot is not None else os.getpid())
+
+
+def _run_job(job):
+    text, measure, parameters = job
+    return run(text, measure, parameters)
+
+
+def run_many(jobs, workers=None):
+    """Run (deck text, measure, parameters) jobs on a pool with one run folder a worker."""
+    jobs = list(jobs)
+    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    if workers == 1:
+        global _slot
+        _slot = 0
+        return [_run_job(job) for job in jobs]
+    manager = multiprocessing.Manager()
+    slots = manager.Queue()
+    for index in range(workers):
+        slots.put(index)
+    with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(slots,)) as pool:
+        return list(pool.map(_run_job, jobs))
+
+
+# Waveform files
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, which repeats the scale before every vector."""
+    import numpy
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"waveform file {path.name} is missing")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SpiceError(f"waveform file {path.name} has {data.shape[1]} columns, expected {2 * len(names)}")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns

@@ -1,0 +1,31 @@
+"""Lookup in two-dimensional tables."""
+
+import bisect
+
+
+class TableError(Exception):
+    pass
+
+
+def _interval(index, value, name):
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise TableError(f"{name} index must rise strictly and hold two points or more")
+    if not index[0] <= value <= index[-1]:
+        raise TableError(f"{name} {value:.6g} lies outside the table ({index[0]:.6g} to {index[-1]:.6g})")
+    position = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+    low, high = index[position], index[position + 1]
+    return position, (value - low) / (high - low)
+
+
+def bilinear(first, second, rows, x, y):
+    """Value at (x, y) of a table with rows over first and columns over second. No extrapolation."""
+    row, u = _interval(first, x, "first")
+    column, v = _interval(second, y, "second")
+    corners = rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1]
+    return (corners[0] * (1 - u) * (1 - v) + corners[1] * (1 - u) * v
+            + corners[2] * u * (1 - v) + corners[3] * u * v)
+
+
+def linear(index, values, x):
+    position, u = _interval(index, x, "index")
+    return values[position] * (1 - u) + values[position + 1] * u

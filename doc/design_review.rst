@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of the bench was worked through on concrete cases before any design
+work. The cases were run as small ngspice, OpenSTA and numpy probes on the kit's
+netlists and tt models, and the plan was fixed wherever a case failed. The
+tables below give each failing case, its severity, the fix and the test or run
+that covers it. A finding whose part is not built yet stands on
+``signoff/pending`` under the key of that part, and you can check the list
+with ``python3 -m deltanoise.pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On ``victim_2agg`` at minimum met1 pitch, mutuals only from the victim
+       to each aggressor give k of 0.66 to 0.86 on both sides. Each section's
+       inductance matrix then has a negative eigenvalue and ngspice diverges.
+     - High
+     - Every pair of parallel sections gets a mutual, aggressor to aggressor
+       included. A Cholesky check refuses a matrix that is not positive
+       definite before the deck is written, and the ngspice warning fails the
+       run.
+     - Not built yet (wires)
+   * - 2
+     - The loosened reltol fault never reached watch, because watch reran the
+       baseline's stored options and so simulated the same decks.
+     - High
+     - Watch takes its ngspice options from the current defaults plus
+       ``--option``, reads them back from the deck text and compares them with
+       the baseline.
+     - Not built yet (baseline and watch)
+   * - 3
+     - For ``a21oi_1`` holding low at tt, ``Rd`` is 1.40 kOhm while the kit
+       table's fall slope over ln 2 is 4.70 kOhm. A doubled ``Rd`` and the
+       swapped edge both landed nearer the table than the right value.
+     - High
+     - ``Rd`` is compared with 1/gds of the holding path from an ngspice
+       operating point, and only ``Rth`` with the table slope. Each window
+       rejects twice, half and the swapped edge.
+     - Thevenin bench, ``tests/test_thevenin.py``
+   * - 4
+     - The stage delay median missed 10% on a clean build. ``a21oi_1`` B1 to Y
+       with both pull-ups on is 441 ps in ngspice and 554.9 ps in the kit
+       table, a load past ``max_capacitance`` is extrapolated silently, and the
+       held aggressor was left out of the SPEF.
+     - High
+     - Side inputs take the slowest state, and the victim load must stay within
+       ``max_capacitance`` at every corner. Every aggressor that does not
+       switch is folded into the SPEF as its equivalent capacitance. The median
+       is judged per edge, and a wider bound of at most 20% needs the measured
+       table error of the driver's arc.
+     - Not built yet (SPEF and stage delay)
+   * - 5
+     - The example network rings with k = 1, so the closed form's peak time and
+       width are 50% to 60% off. A flipped M moved the ngspice peak time nearer
+       the closed form and was not caught.
+     - High
+     - The example bench holds ngspice to an independent state-space solve
+       within 1%, where a flipped M moves the peak by 21%. The closed form's
+       example figures are stretch rows, and each reduction step is gated on
+       its own circuit. A unit test checks M dI/dt noise in sign and size.
+     - Not built yet (example network, reduction steps)
+   * - 6
+     - With a 200 um victim and 20 ps slews, the receiver input crosses 50%
+       three times at 100 ps skew and once at 75 ps and 125 ps. Push-out then
+       jumps by 50 ps to 70 ps, which no smooth fit can follow.
+     - High
+     - The aggressor edge is aligned with the victim's quiet 50% point at the
+       coupling node. Delay is taken at the last crossing and the crossing
+       count is stored. A sample with two regimes is fitted per regime.
+     - Not built yet (sample, fit, noise bench)
+   * - 7
+     - The 720 transients of the first sample need 12 to 20 minutes on two
+       cores against 8 budgeted, and the sign-off benches missed a cache keyed
+       on deck text.
+     - High
+     - Eight sections (checked against 32), window and step sized per point,
+       a cache keyed on content, and a budget rebuilt from measured costs.
+     - Step times in the CI log
+   * - 8
+     - The OpenRCX tables count their metals from li1 and give one width per
+       layer, so ``met1`` at 0.14 um was looked up on the wrong layer and
+       refused.
+     - Medium
+     - An explicit layer map, the table's own width only, and interpolation in
+       spacing. A test resolves every committed net file.
+     - Not built yet (wires)
+   * - 9
+     - The kit ships CCS-noise tables at ss and ff only.
+     - Low
+     - Any comparison with the kit's noise tables runs at ss and ff.
+     - No test needed
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Wire resistance or capacitance off by a factor of 2 would pass every
+       row, because the closed form, the surrogate and ngspice all read the
+       same tables.
+     - High
+     - One drawn met1 pair's resistance, ground and coupling capacitance per
+       micron is compared with a Magic extraction or the kit's technology
+       data, within limits that reject half and double.
+     - Not built yet (wires), listed
+   * - 2
+     - The cache returned old figures after the measurement code changed,
+       because its key held only the deck and the files it includes.
+     - High
+     - The cache key includes a hash of the measurement code.
+     - ``tests/test_spice.py``
+   * - 3
+     - The closed form and the surrogate were held to their limits at tt only,
+       so a model that misses at ss or ff would pass.
+     - Medium
+     - The noise bench also checks the closed form on a few points at ss and
+       ff. The fit tests unseen points at its own corner and refuses to save a
+       model that misses.
+     - Not built yet (noise bench, fit), listed

@@ -1,0 +1,181 @@
+"""Driver models and their agreement windows."""
+
+import math
+
+import numpy
+import pytest
+
+from deltanoise import extract, kit, thevenin
+from deltanoise.spice import SpiceError
+
+INV = "sky130_fd_sc_hd__inv_2"
+NAND = "sky130_fd_sc_hd__nand3_2"
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("thevenin")
+    extract.extract([INV, NAND], out_dir=folder / "extracted", work_dir=folder / "work", compare_dir=folder / "compare")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
+        patch.setenv("DELTANOISE_WORK", str(folder / "run"))
+        print("characterising inv_2 and nand3_2 at tt")
+        return thevenin.characterise("tt", [INV, NAND], netlist_for=lambda cell: str(folder / "extracted" / f"{cell}.spice"))
+
+
+def rth_check(models, cell, fitted_edge, table_edge, factor=1.0):
+    check = models["cells"][cell]["checks"]
+    fitted = check[f"rth_{fitted_edge}"]["fitted_ohm"] * factor
+    return thevenin.agreement(fitted, check[f"rth_{table_edge}"]["table_ohm"], thevenin.RTH_WINDOW)["pass"]
+
+
+def rd_check(models, cell, fitted_rail, second_rail, factor=1.0):
+    check = models["cells"][cell]["checks"]
+    fitted = check[f"rd_{fitted_rail}"]["fitted_ohm"] * factor
+    return thevenin.agreement(fitted, check[f"rd_{second_rail}"]["gds_ohm"], thevenin.RD_WINDOW)["pass"]
+
+
+# Windows on the measured inv_2
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_rth_window_accepts_fit_and_rejects_twice_and_half(models, edge):
+    assert rth_check(models, INV, edge, edge)
+    assert not rth_check(models, INV, edge, edge, 2.0)
+    assert not rth_check(models, INV, edge, edge, 0.5)
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_rth_window_rejects_swapped_edge(models, edge, other):
+    assert not rth_check(models, INV, edge, other)
+
+
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_rd_window_accepts_fit_and_rejects_twice_and_half(models, rail):
+    assert rd_check(models, INV, rail, rail)
+    assert not rd_check(models, INV, rail, rail, 2.0)
+    assert not rd_check(models, INV, rail, rail, 0.5)
+
+
+@pytest.mark.parametrize("rail, other", [("low", "high"), ("high", "low")])
+def test_rd_window_rejects_swapped_rail(models, rail, other):
+    assert not rd_check(models, INV, rail, other)
+
+
+@pytest.mark.parametrize("rail, other", [("low", "high"), ("high", "low")])
+def test_rd_window_rejects_swapped_rail_of_balanced_nand3(models, rail, other):
+    assert not rd_check(models, NAND, rail, other)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: nand3_2 has nearly equal rise and fall Rth, so the table window cannot tell the edges apart")
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_rth_window_rejects_swapped_edge_of_balanced_nand3(models, edge, other):
+    assert not rth_check(models, NAND, edge, other)
+
+
+def test_side_state_of_a21oi_is_the_slowest_pull_up():
+    states = [state for state, _ in thevenin.sensitising_states("tt", "sky130_fd_sc_hd__a21oi_1")]
+    assert sorted(map(lambda state: tuple(sorted(state.items())), states)) == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+
+
+def test_three_state_output_is_enabled_in_every_side_state():
+    assert [state for state, _ in thevenin.sensitising_states("tt", "sky130_fd_sc_hd__ebufn_2")] == [{"TE_B": 0}]
+
+
+def test_fitted_model_is_complete(models):
+    for cell in (INV, NAND):
+        entry = models["cells"][cell]
+        for edge in ("rise", "fall"):
+            for fit in entry["edges"][edge]["slews"].values():
+                assert fit["rth_ohm"] > 0 and fit["tr_ps"] > 0
+        for rail in ("low", "high"):
+            hold = entry["hold"][rail]
+            assert hold["rd_ohm"] < hold["rd_10_ohm"] < hold["rd_20_ohm"] < hold["rd_30_ohm"]
+
+
+# Hand calculations
+
+def test_delay_slope_resistance_by_hand():
+    loads = [10.0, 20.0, 40.0]
+    delays = [5.0 + 1000.0 * load * 1e-3 * math.log(2) for load in loads]
+    assert thevenin.delay_slope_resistance(loads, delays) == pytest.approx(1000.0, rel=1e-9)
+
+
+def test_model_step_delay_is_rc_ln2():
+    times = thevenin.model_times(2000.0, 1e-4, 0.0, 0.0, 50.0)
+    rc = 2000.0 * 50e-15 * 1e12
+    assert times[1] == pytest.approx(rc * math.log(2), rel=1e-4)
+    assert times[2] - times[0] == pytest.approx(rc * math.log(4), rel=1e-4)
+
+
+def test_path_resistance_of_series_and_parallel_devices():
+    devices = [("x1", "nfet", "Y", "mid"), ("x2", "nfet", "mid", "VGND"), ("x3", "nfet", "Y", "VGND"), ("x4", "pfet", "Y", "VPWR")]
+    conductances = {"x1": 1 / 1000, "x2": 1 / 3000, "x3": 1 / 4000, "x4": 1e-12}
+    expected = 1 / (1 / 4000 + 1 / 4000 + 1e-12)
+    assert thevenin.path_resistance(devices, conductances, "Y", {"VPWR", "VGND"}) == pytest.approx(expected, rel=1e-6)
+
+
+def test_device_resistance_adds_diffusion_resistance():
+    figures = {"gds": 1e-3, "nrd": 0.2, "nrs": 0.3, "rsh": 500.0}
+    assert thevenin.device_resistance(figures) == pytest.approx(1000.0 + 250.0)
+
+
+def test_rd_figures_from_linear_sweep():
+    voltages = numpy.arange(0, 0.55, 0.001)
+    figures = thevenin._rd_figures(voltages, voltages / 1500.0, False, 1.8)
+    for key in ("rd_ohm", "rd_10_ohm", "rd_20_ohm", "rd_30_ohm"):
+        assert figures[key] == pytest.approx(1500.0, rel=1e-6)
+
+
+# Windows just past their limits
+
+def test_window_edges():
+    low, high = thevenin.RTH_WINDOW
+    assert thevenin.agreement(low * 1.0001, 1.0, thevenin.RTH_WINDOW)["pass"]
+    assert not thevenin.agreement(low * 0.9999, 1.0, thevenin.RTH_WINDOW)["pass"]
+    assert thevenin.agreement(high * 0.9999, 1.0, thevenin.RTH_WINDOW)["pass"]
+    assert not thevenin.agreement(high * 1.0001, 1.0, thevenin.RTH_WINDOW)["pass"]
+
+
+def test_windows_reject_twice_and_half_of_any_passing_value():
+    for low, high in (thevenin.RTH_WINDOW, thevenin.RD_WINDOW):
+        assert 2 * low > high and 0.5 * high < low
+
+
+# Missing and garbled inputs
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(thevenin.TheveninError, match="missing"):
+        thevenin.characterise("tt", [INV], netlist_for=lambda cell: str(tmp_path / "absent.spice"))
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(thevenin.TheveninError, match="no subcircuit"):
+        thevenin.devices_of(".subckt other A Y\n.ends\n", INV)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.corner("nokit")
+
+
+@pytest.mark.parametrize("fitted, second", [(float("nan"), 1.0), (1.0, 0.0), (-1.0, 1.0)])
+def test_garbled_agreement_fails(fitted, second):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.agreement(fitted, second, thevenin.RTH_WINDOW)
+
+
+def test_sweep_without_current_fails():
+    with pytest.raises(thevenin.TheveninError):
+        thevenin._rd_figures([0.0, 0.001, 0.002], [0.0, 0.0, 0.0], False, 1.8)
+
+
+def test_sweep_that_stops_short_fails():
+    voltages = numpy.arange(0, 0.2, 0.001)
+    with pytest.raises(thevenin.TheveninError, match="short"):
+        thevenin._rd_figures(voltages, voltages / 1000.0, False, 1.8)
+
+
+def test_holding_log_without_operating_point_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        thevenin._holding_measure(tmp_path, "no device lines here", {"devices": [("x0", "nfet", "Y", "VGND")]})
