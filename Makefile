@@ -1,14 +1,21 @@
 # deltanoise
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= $(shell nproc)
-export PYTHONDONTWRITEBYTECODE = 1
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: install demo test extract thevenin signoff pending clean
 
-install:
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
 
 extract: install
 	deltanoise extract --jobs $(JOBS)
@@ -27,7 +34,7 @@ pending: install
 test: install
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) extract
-	signoff run signoff/deltanoise.toml; status=$$?; \
+	status=0; signoff run signoff/deltanoise.toml || status=1; \
 	$(PYTHON) -m deltanoise.pending signoff/pending || status=1; \
 	exit $$status
 

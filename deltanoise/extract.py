@@ -1,14 +1,4 @@
-"""Extract the kit's cells with Magic and check each one against the kit's schematic with netgen.
-
-deltanoise extract CELL... [--out DIR] [--jobs N]
-python3 -m deltanoise.extract [CELL...] [--out DIR] [--jobs N]
-python3 -m deltanoise.extract --compare CELL [--netlist PATH]
-
-Magic extracts each cell with capacitance and without resistance, as the sign-off tool does by default,
-and the result goes to OUT/CELL.spice with its ports in the order of the kit's subcircuit. netgen then
-compares it with the kit's schematic: devices, their w and l, and connectivity. A check that cannot run
-fails; it never passes.
-"""
+"""Cell extraction and comparison with the kit schematic."""
 
 import argparse
 import os

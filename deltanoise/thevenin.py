@@ -189,6 +189,22 @@ def device_resistance(figures):
     return 1 / figures["gds"] + figures["rsh"] * (figures["nrd"] + figures["nrs"])
 
 
+def netlist_text(path):
+    """A netlist's text with the files that it includes read in."""
+    path = Path(path)
+    parts = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\s*\.inc\w*\s+[\"']?([^\"'\s]+)", line, re.I)
+        if match:
+            target = Path(match[1]) if Path(match[1]).is_absolute() else path.parent / match[1]
+            if not target.is_file():
+                raise TheveninError(f"{path} includes {target}, which is missing")
+            parts.append(netlist_text(target))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
 def devices_of(netlist_text, cell):
     """(name, model, drain, source) of each transistor of a cell's subcircuit."""
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
@@ -368,7 +384,7 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
     # Hold each rail and sweep away from it
     holds = []
     for cell in cells:
-        devices = devices_of(Path(netlist_for(cell)).read_text(), cell)
+        devices = devices_of(netlist_text(netlist_for(cell)), cell)
         for rail, edge in (("low", "fall"), ("high", "rise")):
             state = slowest[cell][edge][0]
             input_high = _input_for(corner_name, cell, state, rail == "high")

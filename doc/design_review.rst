@@ -44,9 +44,11 @@ Findings on the plan
        table's fall slope over ln 2 is 4.70 kOhm. A doubled ``Rd`` and the
        swapped edge both landed nearer the table than the right value.
      - High
-     - ``Rd`` is compared with 1/gds of the holding path from an ngspice
-       operating point, and only ``Rth`` with the table slope. Each window
-       rejects twice, half and the swapped edge.
+     - ``Rd`` is compared with the resistance of the holding path from an
+       ngspice operating point at the rail, each device taken as 1/gds plus
+       its diffusion resistance, and only ``Rth`` with the table slope. Each
+       window rejects twice and half, and the swapped edge except on
+       ``nand3_2``, whose rise and fall ``Rth`` differ by 3% (listed).
      - Thevenin bench, ``tests/test_thevenin.py``
    * - 4
      - The stage delay median missed 10% on a clean build. ``a21oi_1`` B1 to Y

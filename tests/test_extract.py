@@ -1,7 +1,4 @@
-"""Magic extraction and the netgen comparison with the kit's schematic (deltanoise.extract).
-
-These tests run Magic and netgen from PATH; where either is missing they fail, as every check of the
-project does."""
+"""Magic extraction and the netgen comparison."""
 
 import os
 import re

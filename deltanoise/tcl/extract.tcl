@@ -1,10 +1,5 @@
-# Magic script: extract one cell of the kit with capacitance and without resistance,
-# as the sign-off tool does by default.
-#
-# deltanoise.extract fills this template with Python's string.Template, so every
-# Tcl variable below is written $$name. The three values come already quoted as
-# Tcl words. Magic runs it in the cell's own scratch folder, where it writes the
-# .ext file; the last line that it prints tells Python whether it reached its end.
+# Magic: extract one kit cell with capacitance only
+# Filled by string.Template, so Tcl variables are written $$name.
 
 set layout_dir ${layout_dir}
 set cell ${cell}

@@ -1,0 +1,121 @@
+"""ngspice runner and its cache."""
+
+import importlib.util
+import json
+
+import pytest
+
+from deltanoise import spice
+
+DECK = """* cache test
+.include {include}
+V1 a 0 1
+R1 a 0 {resistance}
+.control
+op
+print v(a)
+.endc
+.end
+"""
+
+
+def load_module(path, text):
+    path.write_text(text)
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+MEASURE = """
+from deltanoise.spice import SpiceError
+import re
+
+def measure(folder, log, parameters):
+    match = re.search(r"^v\\(a\\)\\s*=\\s*(\\S+)", log, re.M)
+    if not match:
+        raise SpiceError("no voltage printed")
+    return {"volts": float(match[1]) * SCALE}
+"""
+
+
+@pytest.fixture
+def place(tmp_path, monkeypatch):
+    monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "work"))
+    (tmp_path / "one.inc").write_text("* nothing\n")
+    (tmp_path / "two.inc").write_text("* nothing\n")
+    (tmp_path / "other.inc").write_text("* something else\n")
+    return tmp_path
+
+
+def test_equal_content_under_another_path_hits(place):
+    measure = load_module(place / "measure_a.py", "SCALE = 1\n" + MEASURE).measure
+    first = spice.run(DECK.format(include=place / "one.inc", resistance="1k"), measure)
+    second = spice.run(DECK.format(include=place / "two.inc", resistance="1k"), measure)
+    assert not first.cached and second.cached
+    assert second.values == first.values == {"volts": pytest.approx(1.0)}
+
+
+def test_changed_include_content_misses(place):
+    measure = load_module(place / "measure_b.py", "SCALE = 1\n" + MEASURE).measure
+    first = spice.run(DECK.format(include=place / "one.inc", resistance="1k"), measure)
+    second = spice.run(DECK.format(include=place / "other.inc", resistance="1k"), measure)
+    assert first.key != second.key and not second.cached
+
+
+def test_changed_measurement_code_misses(place):
+    text = DECK.format(include=place / "one.inc", resistance="1k")
+    old = load_module(place / "measure_c.py", "SCALE = 1\n" + MEASURE).measure
+    new = load_module(place / "measure_d.py", "SCALE = 2\n" + MEASURE).measure
+    first = spice.run(text, old)
+    second = spice.run(text, new)
+    assert not second.cached
+    assert second.values["volts"] == pytest.approx(2 * first.values["volts"])
+
+
+def test_failed_run_keeps_its_reason_and_no_value(place):
+    measure = load_module(place / "measure_e.py", "SCALE = 1\n" + MEASURE).measure
+    text = DECK.format(include=place / "one.inc", resistance="1k").replace("R1 a 0", "X1 a 0 nosuchcell R1=")
+    result = spice.run(text, measure)
+    assert result.failed and not result.values
+    with pytest.raises(spice.SpiceError):
+        result.need("test")
+    again = spice.run(text, measure)
+    assert again.cached and again.failed == result.failed
+
+
+def test_missing_include_fails(place):
+    measure = load_module(place / "measure_f.py", "SCALE = 1\n" + MEASURE).measure
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.run(DECK.format(include=place / "absent.inc", resistance="1k"), measure)
+
+
+def test_cache_entries_are_whole(place):
+    measure = load_module(place / "measure_g.py", "SCALE = 1\n" + MEASURE).measure
+    spice.run(DECK.format(include=place / "one.inc", resistance="2k"), measure)
+    entries = list((place / "cache").rglob("*"))
+    assert not [entry for entry in entries if entry.suffix == ".tmp"]
+    for entry in entries:
+        if entry.is_file():
+            assert set(json.loads(entry.read_text())) == {"values", "failed"}
+
+
+def test_options_line_keeps_defaults_and_takes_changes():
+    assert spice.options_line() == ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=trap"
+    assert "method=gear" in spice.options_line({"method": "gear"})
+
+
+def test_log_errors_are_found():
+    assert spice.fatal_lines("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert spice.fatal_lines("Warning: inductance matrix is not positive definite")
+    assert not spice.fatal_lines("Note: No compatibility mode selected!\nv(a) = 1.0")
+
+
+def test_wrdata_with_wrong_columns_fails(tmp_path):
+    (tmp_path / "wave.dat").write_text("0 1 0 2\n1 1 1 2\n")
+    assert spice.read_wrdata(tmp_path / "wave.dat", ["a", "b"])["b"].tolist() == [2.0, 2.0]
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "wave.dat", ["a"])
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "absent.dat", ["a"])

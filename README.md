@@ -1,0 +1,92 @@
+# deltanoise
+
+deltanoise is a regression bench for crosstalk on sky130 coupled nets. It extracts the kit's standard cells with Magic, runs ngspice with those cells as drivers and receivers, and fits linear driver models that the 4-pi closed form needs. Every number comes from the bench's own ngspice runs on the extracted netlists.
+
+## Commands
+
+You need two commands. Both install the Python packages first.
+
+| command | what it does |
+|---|---|
+| `make demo` | extracts the six cells and prints their driver models at tt |
+| `make test` | runs the unit tests, extracts the cells, runs `signoff run signoff/deltanoise.toml` and prints the pending list |
+
+`make test` fails when a unit test fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools and calls `make test`.
+
+## Tools
+
+The bench runs on the tools of this machine and installs only Python packages (numpy, scipy, sympy, scikit-learn, matplotlib, PyYAML, joblib and pytest).
+
+| tool | use |
+|---|---|
+| Magic | extraction of the kit's layouts, capacitance only |
+| netgen | comparison of each extracted netlist with the kit's schematic |
+| ngspice | every simulation, one thread a run |
+| `signoff` | the project's sign-off command |
+
+`signoff` is a tool that the project needs. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`, the one list of what is not met yet.
+
+## Extraction
+
+`deltanoise extract CELL...` runs Magic on the kit's layout of each cell and writes `build/extracted/CELL.spice`, with the ports in the order of the kit's subcircuit. netgen then compares the netlist with the kit's schematic (devices, w, l and connectivity), and a mismatch fails the command with the cell's name. With no cell named, the six cells of the bench are extracted: `inv_2`, `nand3_2`, `a21oi_1`, `mux2_1`, `ebufn_2` and `buf_8` of `sky130_fd_sc_hd`.
+
+## Driver models
+
+`deltanoise thevenin --corner C` fits a linear model of each cell's driver arc at one corner and writes `build/thevenin/C.json`.
+
+| corner | process | supply | temperature | kit Liberty |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | `sky130_fd_sc_hd__tt_025C_1v80` |
+| ss | ss | 1.60 V | -40 C | `sky130_fd_sc_hd__ss_n40C_1v60` |
+| ff | ff | 1.95 V | -40 C | `sky130_fd_sc_hd__ff_n40C_1v95` |
+
+| cell | arc | side inputs |
+|---|---|---|
+| inv_2 | A to Y | none |
+| nand3_2 | A to Y | B = C = 1 |
+| a21oi_1 | B1 to Y | slowest of A1, A2 per edge |
+| mux2_1 | A0 to X | S = 0, slowest A1 per edge |
+| ebufn_2 | A to Z | TE_B = 0 |
+| buf_8 | A to X | none |
+
+The side inputs take the slowest state that lets the arc switch, found by simulation at 100 ps input slew. The input is a linear ramp, and its slew is the 20% to 80% time.
+
+| figure | definition |
+|---|---|
+| `Rth` | least-squares slope of the 50% delay against load, over ln 2, for five loads from 5 fF to 200 fF (or 0.9 of the cell's `max_capacitance`), at each input slew of 20, 50, 100, 200 and 400 ps |
+| `tr` | time constant of the exponential source behind `Rth`, fitted with a start offset to the 20%, 50% and 80% times of those runs |
+| `Rd` | slope of the output voltage against injected current at the held rail, from a DC sweep in 1 mV steps |
+| `Rd` at 10%, 20%, 30% | voltage over current at that share of the supply away from the rail |
+
+A single linear source cannot follow both the 50% delay and the tail of a CMOS edge, so the fit reports its worst crossing-time error beside `tr`. The spread of `Rd` from the rail to 30% of the supply is the measured nonlinearity of the holding driver.
+
+Each resistance is checked at one point against a second calculation.
+
+| figure | second calculation | window |
+|---|---|---|
+| `Rth` | slope of the kit table's `cell_rise` or `cell_fall` against load at 100 ps input slew and the same loads, over ln 2 | 0.71 to 1.41 |
+| `Rd` | resistance of the holding path by nodal analysis of an ngspice operating point at the rail, each device taken as 1/gds plus its diffusion resistance `rsh` (`nrd` + `nrs`) | 0.995 to 1.005 |
+
+The table window is the widest window centred on 1 that still rejects twice and half of any value inside it. It is wide because the kit's tables were not made with these models and netlists. `Rd` and its second calculation are the same small-signal quantity, so that window is tight, and it also rejects the swapped rail of the balanced `nand3_2`.
+
+## Cache and runs
+
+Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content, the ngspice version and the source of the measuring code, so a change to the measurement code misses the cache. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
+
+## Sign-off
+
+`signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints every fitted figure and agreement ratio. A `[[spec]]` row holds each ratio to its window.
+
+The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`).
+
+## Layout
+
+| path | contents |
+|---|---|
+| `deltanoise/` | the package |
+| `deltanoise/decks/` | SPICE deck templates |
+| `deltanoise/tcl/` | Magic and netgen scripts |
+| `deltanoise/bench/` | the commands that sign-off runs |
+| `signoff/` | sign-off configuration and the pending list |
+| `tests/` | unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
+| `doc/` | design review |
