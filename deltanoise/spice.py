@@ -131,10 +131,18 @@ def circuit_digest(text, folder="."):
 
 
 def code_digest(*functions):
-    """Hash of the source of the modules that measure a deck's results."""
+    """Hash of the measuring functions' modules and of every module of this package.
+
+    The whole package is hashed because a measuring function calls helpers in other modules, and a
+    changed helper must miss the cache as surely as a changed function.
+    """
     digest = hashlib.sha256()
+    sources = {Path(inspect.getsourcefile(function)).resolve() for function in functions}
+    sources |= {path.resolve() for path in Path(__file__).parent.rglob("*.py")}
+    for path in sorted(sources):
+        digest.update(str(path.name).encode())
+        digest.update(path.read_bytes())
     for function in functions:
-        digest.update(Path(inspect.getsourcefile(function)).read_bytes())
         digest.update(function.__qualname__.encode())
     return digest.hexdigest()
 

@@ -119,3 +119,19 @@ def test_wrdata_with_wrong_columns_fails(tmp_path):
         spice.read_wrdata(tmp_path / "wave.dat", ["a"])
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def test_changed_helper_of_the_package_misses(monkeypatch):
+    def measure(folder, log, parameters):
+        return {}
+
+    text = "* t\nV1 a 0 1\n.end\n"
+    before = spice.cache_key(text, measure)
+    original = spice.Path.read_bytes
+
+    def edited(path):
+        data = original(path)
+        return data + b"\n# changed\n" if path.name == "measure.py" else data
+
+    monkeypatch.setattr(spice.Path, "read_bytes", edited)
+    assert spice.cache_key(text, measure) != before

@@ -71,7 +71,7 @@ The table window is the widest window centred on 1 that still rejects twice and 
 
 ## Cache and runs
 
-Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content, the ngspice version and the source of the measuring code, so a change to the measurement code misses the cache. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
+Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content, the ngspice version and the source of every module of the package, so any change to the measuring code or its helpers misses the cache. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
 
 ## Sign-off
 
