@@ -340,7 +340,11 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
     cells = list(cells or kit.CELLS)
     corner = kit.corner(corner_name)
     header = header or spice.header(corner_name)
-    netlist_for = netlist_for or (lambda cell: str(Path("build/extracted") / f"{cell}.spice"))
+    named = netlist_for or (lambda cell: Path("build/extracted") / f"{cell}.spice")
+
+    # Resolve the netlists, because decks run in their own folders
+    def netlist_for(cell):
+        return str(Path(named(cell)).resolve())
     vdd = corner.vdd
 
     # Find the slowest side state of each edge
@@ -435,7 +439,7 @@ def _input_for(corner_name, cell, state, output_high):
 # Report
 
 def table_text(data):
-    rows = [("cell", "Rth rise", "Rth fall", "tr rise", "tr fall", "Rd low", "Rd high", "Rd low 10/20/30%", "Rd high 10/20/30%", "table rise", "table fall", "gds low", "gds high")]
+    rows = [("cell", "Rth rise", "Rth fall", "tr rise", "tr fall", "Rd low", "Rd high", "Rd low 10/20/30%", "Rd high 10/20/30%", "table rise", "table fall", "op low", "op high")]
     slew = f"{data['table_slew_ps']:g}"
     for cell, entry in data["cells"].items():
         rise, fall = (entry["edges"][edge]["slews"][slew] for edge in ("rise", "fall"))
@@ -449,7 +453,7 @@ def table_text(data):
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     lines = ["  ".join(text.ljust(width) for text, width in zip(row, widths)) for row in rows]
     heading = (f"corner {data['corner']} ({data['vdd']:g} V, {data['temp']:g} C); Rth and tr at input slew {slew} ps, "
-               "resistances in ohm, tr in ps; ratios are fitted over table (Rth) and over 1/gds (Rd)")
+               "resistances in ohm, tr in ps; ratios are Rth over the kit table and Rd over the operating-point path")
     return heading + "\n" + "\n".join(lines)
 
 

@@ -19,8 +19,9 @@ def models(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
         patch.setenv("DELTANOISE_WORK", str(folder / "run"))
+        patch.chdir(folder)
         print("characterising inv_2 and nand3_2 at tt")
-        return thevenin.characterise("tt", [INV, NAND], netlist_for=lambda cell: str(folder / "extracted" / f"{cell}.spice"))
+        return thevenin.characterise("tt", [INV, NAND], netlist_for=lambda cell: f"extracted/{cell}.spice")
 
 
 def rth_check(models, cell, fitted_edge, table_edge, factor=1.0):
