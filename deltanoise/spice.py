@@ -77,11 +77,33 @@ def version():
     found = shutil.which("ngspice")
     if not found:
         raise SpiceError("ngspice is not on PATH")
-    text = subprocess.run([found, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout
+    text = subprocess.run([found, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_environment()).stdout
     match = re.search(r"ngspice-(\S+)", text)
     if not match:
         raise SpiceError(f"cannot read the ngspice version from {text[:80]!r}")
     return match[1]
+
+
+@functools.cache
+def installation_digest():
+    """Hash of ngspice's full version text and of the start-up script that it reads from its installation."""
+    found = Path(shutil.which("ngspice") or "")
+    text = subprocess.run([str(found), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_environment()).stdout
+    digest = hashlib.sha256(text.encode())
+    script = found.resolve().parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if not script.is_file():
+        raise SpiceError(f"ngspice's start-up script {script} is missing")
+    digest.update(script.read_bytes())
+    return digest.hexdigest()
+
+
+def _environment(folder=None):
+    """The environment of an ngspice run, without the variables that would load other start-up files."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("SPICE_", "NGSPICE"))}
+    environment |= {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    if folder is not None:
+        environment["SPICE_USERINIT_DIR"] = str(Path(folder).resolve())
+    return environment
 
 
 # Content hashing
@@ -90,28 +112,32 @@ _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?\s*$", re.I 
 
 
 @functools.cache
-def _file_digest(path, stamp):
-    """SHA-256 of a file and of every file that it includes, in order."""
+def _own_digest(path, stamp):
+    """SHA-256 of one file's text and the targets that it includes."""
     path = Path(path)
     text = path.read_text(errors="replace")
-    digest = hashlib.sha256(text.encode())
+    targets = []
     for match in _INCLUDE.finditer(text):
-        target = match[2].strip("\"'")
         if match[1].lower() == "lib" and match[3] is None:
             continue
-        target = (path.parent / target).resolve()
-        if target == path.resolve():
-            continue
-        digest.update(_digest_of(target).encode())
-    return digest.hexdigest()
+        target = (path.parent / match[2].strip("\"'")).resolve()
+        if target != path.resolve():
+            targets.append(str(target))
+    return hashlib.sha256(text.encode()).hexdigest(), tuple(targets)
 
 
-def _digest_of(path):
+def _digest_of(path, seen=()):
+    """Hash of a file and of every file that it includes, each read anew when its stamp changes."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"included file {path} is missing")
     status = path.stat()
-    return _file_digest(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    own, targets = _own_digest(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    digest = hashlib.sha256(own.encode())
+    for target in targets:
+        if target not in seen:
+            digest.update(_digest_of(target, (*seen, str(path.resolve()))).encode())
+    return digest.hexdigest()
 
 
 def circuit_digest(text, folder="."):
@@ -150,7 +176,7 @@ def code_digest(*functions):
 def cache_key(text, measure, parameters=None, folder="."):
     parts = {
         "circuit": circuit_digest(text, folder),
-        "ngspice": version(),
+        "ngspice": installation_digest(),
         "measure": code_digest(measure),
         "parameters": parameters or {},
     }
@@ -185,23 +211,20 @@ def _store(result):
 
 
 def fatal_lines(log):
-    return [match.group(0).strip() for match in _FATAL.finditer(log)]
+    return [line.strip()[:160] for line in log.split("\n") if _FATAL.search(line)]
 
 
 def simulate(text, folder):
-    """Run one deck in batch mode in its folder; return the log."""
+    """Run one deck in batch mode in its folder; return the log and the exit status."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env=environment)
+                          stdin=subprocess.DEVNULL, env=_environment(folder))
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 and not fatal_lines(log):
-        log += f"\nerror: ngspice exited with {done.returncode}\n"
-    return log
+    return log, done.returncode
 
 
 def run(text, measure, parameters=None, folder=None):
@@ -213,11 +236,16 @@ def run(text, measure, parameters=None, folder=None):
     folder = Path(folder or _worker_folder())
     if folder.exists():
         shutil.rmtree(folder)
-    log = simulate(text, folder)
+    log, status = simulate(text, folder)
     fatal = fatal_lines(log)
     result = Result(key)
+
+    # Keep a run that ngspice did not finish out of the cache, because it says nothing about the deck
+    if status != 0 and not fatal:
+        result.failed = f"ngspice ended with status {status} and no error line"
+        return result
     if fatal:
-        result.failed = "ngspice: " + "; ".join(fatal[:3])
+        result.failed = f"ngspice (status {status}): " + "; ".join(fatal[:3])
     else:
         try:
             result.values = measure(folder, log, parameters or {})

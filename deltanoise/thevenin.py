@@ -149,6 +149,9 @@ def holding_deck(cell, header, netlist, state, input_high, rail_high, devices, v
         device = f"m.xdut.{name}.m{model}"
         runs += [f"echo device {name}", f"print @{device}[gds] @{device}[nrd] @{device}[nrs]", f"showmod {device} : rsh"]
     runs += [f"dc vforce {rail:g} {stop:.6g} {step:g}", "wrdata sweep.dat i(vforce)"]
+    for share in NONLINEAR_SHARES:
+        level = vdd * (1 - share) if rail_high else vdd * share
+        runs += [f"alterparam vforce={level:.6g}", "reset", "op", f"echo share {round(share * 100)}", "print i(vforce)"]
     return spice.template("holding.sp").substitute(
         cell=cell, header=header, netlist=netlist, side_params=params, side_sources=sources,
         input="{vdd}" if input_high else "0", pins=_pins(cell, pin, output), runs="\n".join(runs))
@@ -179,7 +182,14 @@ def _holding_measure(folder, log, parameters):
             raise spice.SpiceError(f"the operating point of {name} was not printed")
         figures[name] = _device_figures(blocks[name.lower()], name)
     sweep = spice.read_wrdata(Path(folder) / "sweep.dat", ["current"])
-    return {"devices": figures, "vforce": sweep["time"].tolist(), "current": sweep["current"].tolist()}
+    shares = {}
+    for share in NONLINEAR_SHARES:
+        percent = round(share * 100)
+        match = re.search(rf"^share {percent}\s*$\s*^i\(vforce\)\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise spice.SpiceError(f"the operating point at {percent}% of the supply was not printed")
+        shares[str(percent)] = float(match[1])
+    return {"devices": figures, "vforce": sweep["time"].tolist(), "current": sweep["current"].tolist(), "shares": shares}
 
 
 def device_resistance(figures):
@@ -295,15 +305,118 @@ def fit_edge(points):
 
 
 def table_resistance(corner_name, cell, edge, slew_ps, loads):
-    """Slope of the kit table's delay against load, over ln 2, over the same loads in fF."""
+    """Chord of the kit table's delay against load between the first and last load, over ln 2, in ohm."""
     pin, output = ARCS[cell]
     timings = [group for group in kit.liberty_cell(corner_name, cell).one("pin", output).find("timing")
                if group.attributes.get("related_pin") == pin and group.attributes.get("timing_type", "combinational") == "combinational"]
     if len(timings) != 1:
         raise TheveninError(f"{cell}: expected one timing group from {pin}, found {len(timings)}")
     first, second, rows = kit.table(timings[0].one(f"cell_{edge}"))
-    delays = [tables.bilinear(first, second, rows, slew_ps * 1e-3, load * 1e-3) * 1e3 for load in loads]
-    return delay_slope_resistance(loads, delays)
+
+    # Work in the table's own units, ns over pF, which is kilohm
+    light, heavy = loads[0] * 1e-3, loads[-1] * 1e-3
+    chord = (tables.bilinear(first, second, rows, slew_ps * 1e-3, heavy)
+             - tables.bilinear(first, second, rows, slew_ps * 1e-3, light)) / (heavy - light)
+    return chord / math.log(2) * 1e3
+
+
+# Second simulation of the linear model
+
+LINEAR_START_PS = 10.0
+LINEAR_LIMIT_PS = 0.5
+
+
+def linear_deck(models):
+    """Each fitted source, behind its Rth, into its load: a normalised 1 V edge that starts at 10 ps."""
+    elements, outputs, longest = [], [], 0.0
+    for index, (resistance, rise_time, load) in enumerate(models):
+        start = LINEAR_START_PS * 1e-12
+        elements += [f"Bsource{index} s{index} 0 V = (1 - exp(-(time - {start:g}) / {rise_time * 1e-12:.6g})) * (time > {start:g})",
+                     f"Rdrive{index} s{index} o{index} {resistance:.6g}",
+                     f"Cload{index} o{index} 0 {load * 1e-15:.6g}"]
+        outputs.append(f"v(o{index})")
+        longest = max(longest, 20 * (resistance * load * 1e-15 + rise_time * 1e-12))
+    return spice.template("linear.sp").substitute(elements="\n".join(elements), outputs=" ".join(outputs),
+                                                  stop=f"{longest + LINEAR_START_PS * 1e-12:.6g}")
+
+
+def _linear_measure(folder, log, parameters):
+    count = parameters["count"]
+    wave = spice.read_wrdata(Path(folder) / "linear.dat", [f"o{index}" for index in range(count)])
+    found = []
+    for index in range(count):
+        times = [measure.first_crossing(wave["time"], wave[f"o{index}"], level, 1, name=f"linear model {index}")
+                 for level in (0.2, 0.5, 0.8)]
+        found.append([(moment - LINEAR_START_PS * 1e-12) * 1e12 for moment in times])
+    return {"times_ps": found}
+
+
+def linear_model_error(models, simulated):
+    """Worst difference in ps between the simulated and the analytic crossing times of each model."""
+    if len(models) != len(simulated) or not models:
+        raise TheveninError("the linear models and their simulations do not pair up")
+    worst = 0.0
+    for (resistance, rise_time, load), times in zip(models, simulated):
+        analytic = model_times(resistance, rise_time, 0.0, 0.0, load)
+        worst = max(worst, *(abs(a - b) for a, b in zip(analytic, times)))
+    return worst
+
+
+def worst_ratio(ratios, pick):
+    """Least (pick=min) or greatest (pick=max) of a list of agreement ratios."""
+    if not ratios or any(not math.isfinite(ratio) for ratio in ratios):
+        raise TheveninError("no agreement ratio to pick from")
+    return pick(ratios)
+
+
+# Fitted source against the cell on a coupled victim
+
+COUPLE_FF = 20.0
+VICTIM_FF = 20.0
+HOLD_OHM = 2000.0
+PEAK_LIMIT_PCT = 5.0
+
+
+def coupled_deck(cell, header, netlist, state, fit, load, rising, vdd):
+    """The cell and its fitted source, each with its own victim held by an ideal resistor."""
+    pin, output = ARCS[cell]
+    params, sources = _sides(state)
+    ramp = TABLE_SLEW_PS * 1e-12 / 0.6
+    t1 = 0.1e-9
+    input_high_gives_high = _input_for_edge(cell, state, rising)
+    start, end = ("0", "{vdd}") if input_high_gives_high else ("{vdd}", "0")
+    begin = t1 + ramp / 2 + fit["offset_ps"] * 1e-12
+    shape = f"(1 - exp(-(time - {begin:.6g}) / {fit['tr_ps'] * 1e-12:.6g})) * (time > {begin:.6g})"
+    source = f"{vdd:g} * {shape}" if rising else f"{vdd:g} * (1 - {shape})"
+    stop = t1 + ramp + 20 * (fit["rth_ohm"] * (load + COUPLE_FF) * 1e-15 + HOLD_OHM * (COUPLE_FF + VICTIM_FF) * 1e-15)
+    return spice.template("coupled.sp").substitute(
+        cell=cell, header=header, netlist=netlist, side_params=params, side_sources=sources,
+        start=start, end=end, t1=f"{t1:.6g}", t2=f"{t1 + ramp:.6g}", pins=_pins(cell, pin, output),
+        load=f"{load:g}f", couple=f"{COUPLE_FF:g}f", victim=f"{VICTIM_FF:g}f", hold=f"{HOLD_OHM:g}",
+        rail="vgnd" if rising else "vpwr", source=source, rth=f"{fit['rth_ohm']:.6g}", stop=f"{stop:.6g}")
+
+
+def _coupled_measure(folder, log, parameters):
+    wave = spice.read_wrdata(Path(folder) / "coupled.dat", ["cell", "model"])
+    rail = 0.0 if parameters["rising"] else parameters["vdd"]
+    peaks = {name: float(numpy.max(numpy.abs(wave[name] - rail))) for name in ("cell", "model")}
+    for name, values in (("cell", wave["cell"]), ("model", wave["model"])):
+        if abs(values[-1] - rail) > 0.1 * peaks[name]:
+            raise spice.SpiceError(f"the {name} victim does not return within 10% of its rail")
+    if peaks["cell"] <= 0:
+        raise spice.SpiceError("the cell's victim shows no glitch")
+    return peaks
+
+
+def peak_error_pct(peaks):
+    return 100.0 * (peaks["model"] / peaks["cell"] - 1)
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    if not values or any(not math.isfinite(value) for value in values):
+        raise TheveninError("no value to pick from")
+    return max(values, key=abs)
 
 
 def within(ratio, window):
@@ -409,6 +522,8 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
     for (cell, rail, state, devices, _), result in zip(holds, results):
         values = result.need(f"{cell} holding {rail}")
         figures = _rd_figures(values["vforce"], values["current"], rail == "high", vdd)
+        figures["rd_op_ohm"] = {percent: float(int(percent) / 100 * vdd / abs(current - values["current"][0]))
+                                for percent, current in values["shares"].items()}
         figures["rd_gds_ohm"] = path_resistance(devices, {name: 1 / device_resistance(figures) for name, figures in values["devices"].items()},
                                                 ARCS[cell][1], {"VPWR", "VGND"})
         figures["side_state"] = state
@@ -425,8 +540,40 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
         for rail in ("low", "high"):
             hold = entry["hold"][rail]
             entry["checks"][f"rd_{rail}"] = {"fitted_ohm": hold["rd_ohm"], "gds_ohm": hold["rd_gds_ohm"]} | agreement(hold["rd_ohm"], hold["rd_gds_ohm"], RD_WINDOW)
+            for percent, second in hold["rd_op_ohm"].items():
+                fitted = hold[f"rd_{percent}_ohm"]
+                entry["checks"][f"rd_{rail}_{percent}"] = {"fitted_ohm": fitted, "op_ohm": second} | agreement(fitted, second, RD_WINDOW)
+
+    # Simulate each fitted source again as a circuit
+    linear = [(cell, edge, models[cell]["edges"][edge]["slews"][f"{TABLE_SLEW_PS:g}"], loads_ff(corner_name, cell)[2])
+              for cell in cells for edge in ("rise", "fall")]
+    parameters = [(fit["rth_ohm"], fit["tr_ps"], load) for _, _, fit, load in linear]
+    progress(f"thevenin {corner_name}: one deck of {len(parameters)} linear models")
+    simulated = spice.run_many([(linear_deck(parameters), _linear_measure, {"count": len(parameters)})], 1)[0]
+    times = simulated.need("linear models")["times_ps"]
+    linear_error = linear_model_error(parameters, times)
+
+    # Drive a coupled victim with each cell and with its fitted source
+    coupled = [(cell, edge) for cell in cells for edge in ("rise", "fall")]
+    progress(f"thevenin {corner_name}: {len(coupled)} coupled-victim decks")
+    jobs_list = []
+    for cell, edge in coupled:
+        fit = models[cell]["edges"][edge]["slews"][f"{TABLE_SLEW_PS:g}"]
+        deck = coupled_deck(cell, header, netlist_for(cell), slowest[cell][edge][0], fit, loads_ff(corner_name, cell)[2], edge == "rise", vdd)
+        jobs_list.append((deck, _coupled_measure, {"rising": edge == "rise", "vdd": vdd}))
+    for (cell, edge), result in zip(coupled, spice.run_many(jobs_list, jobs)):
+        peaks = result.need(f"{cell} {edge} on a coupled victim")
+        models[cell]["edges"][edge]["coupled_peak_v"] = peaks
+        models[cell]["edges"][edge]["peak_error_pct"] = peak_error_pct(peaks)
     return {"corner": corner_name, "vdd": vdd, "temp": corner.temp, "ngspice": spice.version(),
-            "table_slew_ps": TABLE_SLEW_PS, "windows": {"rth": RTH_WINDOW, "rd": RD_WINDOW}, "cells": models}
+            "table_slew_ps": TABLE_SLEW_PS, "windows": {"rth": RTH_WINDOW, "rd": RD_WINDOW},
+            "linear_model_error_ps": linear_error, "linear_limit_ps": LINEAR_LIMIT_PS,
+            "coupled": {"couple_ff": COUPLE_FF, "victim_ff": VICTIM_FF, "hold_ohm": HOLD_OHM}, "cells": models}
+
+
+def _input_for_edge(cell, state, rising):
+    """Whether the input rises for this output edge in this side state."""
+    return _input_for("tt", cell, state, rising)
 
 
 def _input_for(corner_name, cell, state, output_high):

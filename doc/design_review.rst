@@ -138,3 +138,83 @@ Findings of the second review
        ff. The fit tests unseen points at its own corner and refuses to save a
        model that misses.
      - Not built yet (noise bench, fit), listed
+
+Review of the driver models and cache as built
+----------------------------------------------
+
+The driver models and the cache changed from the plan when they were built:
+``Rth`` became the delay slope over ln 2 with ``tr`` fitted behind it, ``Rd``
+gained the diffusion resistance in its second calculation, and the cache key
+gained the package's source. These changes were worked through once more on
+the extracted cells at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fitted source behind ``Rth`` puts the glitch peak on a lumped
+       coupled load 11% to 14% above the cell's own at ss for ``inv_2`` and
+       ``nand3_2``. Fitting ``Rth`` to the area or to the slew made it worse.
+     - High
+     - The thevenin bench now drives a coupled victim with each cell and with
+       its fitted source and prints the peak error as a stretch row. The
+       closed form must choose what the driver is fitted to by its peak
+       error against transistor-level runs.
+     - Stretch row ``thevenin_driver_peak``, listed
+   * - 2
+     - The fitted ``Rth`` and the table's slope went through the same
+       function, so a factor of 2 there cancelled in the ratio. ``tr`` and
+       ``Rd`` at 10%, 20% and 30% had no second calculation.
+     - Medium
+     - The table side is a chord in the table's own units. ``Rd`` at each
+       share is compared with an operating point there, and the fitted
+       source is simulated as a circuit against its own crossing times.
+     - Thevenin bench, ``tests/test_thevenin.py``
+   * - 3
+     - A start-up file named by ``SPICE_SCRIPTS`` changed a result that was
+       then cached under the key of a clean run.
+     - Medium
+     - ngspice runs without the caller's ``SPICE_`` variables, and the key
+       holds its version text and installed start-up script.
+     - ``tests/test_spice.py``
+   * - 4
+     - A killed ngspice was cached as a failed run for good.
+     - Low
+     - A run that ends with a non-zero status and no error line is not
+       stored, and the status is part of every failure's reason.
+     - ``tests/test_spice.py``
+   * - 5
+     - A change to a file included by an included file kept its old hash
+       within one process.
+     - Low
+     - Each file's own hash is kept by its stamp, and the tree is composed
+       anew every time.
+     - ``tests/test_spice.py``
+   * - 6
+     - At ff the kit table's rise of ``a21oi_1`` and ``mux2_1`` is far faster
+       than ngspice, so their rows are open and a halved ``Rth`` would pass.
+       The ``nand3_2`` swapped edge passes at every corner.
+     - Low
+     - None in this part. The rows stand on the pending list with their
+       measured ratios.
+     - Listed
+   * - 7
+     - At ff the slowest side state of ``mux2_1`` rise is chosen by 0.1 ps at
+       the probe point, and the other state is slower by up to 0.5 ps (0.33%)
+       at 11 of 25 points.
+     - Low
+     - None. The difference is well inside every bound of the bench.
+     - No test
+   * - 8
+     - The bench checked only the supply of a sign-off corner, so a tt corner
+       named ss ran against the ss tables.
+     - Low
+     - The bench refuses a corner whose process, supply or temperature
+       differs from the kit corner of that name.
+     - ``tests/test_thevenin.py``

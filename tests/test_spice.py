@@ -135,3 +135,37 @@ def test_changed_helper_of_the_package_misses(monkeypatch):
 
     monkeypatch.setattr(spice.Path, "read_bytes", edited)
     assert spice.cache_key(text, measure) != before
+
+
+def test_killed_ngspice_is_not_cached(place, monkeypatch):
+    measure = load_module(place / "measure_h.py", "SCALE = 1\n" + MEASURE).measure
+    text = DECK.format(include=place / "one.inc", resistance="3k")
+    fake = place / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nkill -9 $$\n")
+    (fake / "ngspice").chmod(0o755)
+    real_path = spice.os.environ["PATH"]
+    monkeypatch.setenv("PATH", f"{fake}:{real_path}")
+    killed = spice.run(text, measure)
+    assert killed.failed and "status -9" in killed.failed and not killed.values
+    monkeypatch.setenv("PATH", real_path)
+    again = spice.run(text, measure)
+    assert not again.cached and again.values["volts"] == pytest.approx(1.0)
+
+
+def test_changed_nested_include_misses(place):
+    inner = place / "inner.inc"
+    outer = place / "outer.inc"
+    inner.write_text("R9 a 0 1k\n")
+    outer.write_text(f".include {inner}\n")
+    before = spice.circuit_digest(f"* t\n.include {outer}\n")
+    inner.write_text("R9 a 0 2k\n")
+    assert spice.circuit_digest(f"* t\n.include {outer}\n") != before
+
+
+def test_start_up_variables_do_not_reach_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("SPICE_SCRIPTS", "/somewhere")
+    monkeypatch.setenv("SPICE_LIB_DIR", "/somewhere")
+    environment = spice._environment(tmp_path)
+    assert "SPICE_SCRIPTS" not in environment and "SPICE_LIB_DIR" not in environment
+    assert environment["SPICE_USERINIT_DIR"] == str(tmp_path.resolve())

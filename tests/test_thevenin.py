@@ -180,3 +180,135 @@ def test_sweep_that_stops_short_fails():
 def test_holding_log_without_operating_point_fails(tmp_path):
     with pytest.raises(SpiceError):
         thevenin._holding_measure(tmp_path, "no device lines here", {"devices": [("x0", "nfet", "Y", "VGND")]})
+
+
+# Operating points at 10, 20 and 30% of the supply
+
+@pytest.mark.parametrize("rail", ["low", "high"])
+def test_rd_share_window_accepts_and_rejects_twice_half_and_swapped_share(models, rail):
+    checks = models["cells"][INV]["checks"]
+    for percent, other in (("10", "20"), ("20", "30"), ("30", "10")):
+        check = checks[f"rd_{rail}_{percent}"]
+        assert check["pass"]
+        for factor in (2.0, 0.5):
+            assert not thevenin.agreement(check["fitted_ohm"] * factor, check["op_ohm"], thevenin.RD_WINDOW)["pass"]
+        assert not thevenin.agreement(check["fitted_ohm"], checks[f"rd_{rail}_{other}"]["op_ohm"], thevenin.RD_WINDOW)["pass"]
+
+
+@pytest.mark.parametrize("ratios", [[0.99, 1.002, 1.0], [1.0, 1.002, 0.99]])
+def test_least_and_greatest_in_either_order(ratios):
+    assert thevenin.worst_ratio(ratios, min) == 0.99
+    assert thevenin.worst_ratio(ratios, max) == 1.002
+
+
+@pytest.mark.parametrize("ratios", [[], [1.0, float("nan")]])
+def test_no_ratio_to_pick_fails(ratios):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.worst_ratio(ratios, min)
+
+
+# Second simulation of the linear model
+
+def test_linear_models_simulate_as_fitted(models):
+    assert models["linear_model_error_ps"] < thevenin.LINEAR_LIMIT_PS
+
+
+def test_linear_check_catches_a_doubled_rise_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "run"))
+    fitted = [(5330.0, 12.2, 12.6), (2365.0, 8.9, 12.6)]
+    doubled = [(resistance, 2 * rise_time, load) for resistance, rise_time, load in fitted]
+    deck = thevenin.linear_deck(doubled)
+    simulated = spice_run(deck, len(doubled))
+    assert thevenin.linear_model_error(doubled, simulated) < thevenin.LINEAR_LIMIT_PS
+    assert thevenin.linear_model_error(fitted, simulated) > thevenin.LINEAR_LIMIT_PS
+
+
+def spice_run(deck, count):
+    from deltanoise import spice
+    return spice.run(deck, thevenin._linear_measure, {"count": count}).need("linear")["times_ps"]
+
+
+def test_linear_models_that_do_not_pair_fail():
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.linear_model_error([(1.0, 1.0, 1.0)], [])
+
+
+# Kit table chord by hand
+
+def test_table_resistance_on_grid_points_by_hand():
+    pin = kit.liberty_cell("tt", INV).one("pin", "Y")
+    first, second, rows = kit.table(pin.one("timing").one("cell_fall"))
+    slew_ps, light, heavy = first[2] * 1e3, second[1] * 1e3, second[4] * 1e3
+    expected = (rows[2][4] - rows[2][1]) * 1e-9 / ((second[4] - second[1]) * 1e-12) / math.log(2)
+    assert thevenin.table_resistance("tt", INV, "fall", slew_ps, [light, 50.0, heavy]) == pytest.approx(expected, rel=1e-9)
+
+
+# Sign-off corners
+
+def test_bench_refuses_a_corner_that_is_not_the_kit_corner(monkeypatch, tmp_path):
+    from deltanoise.bench import thevenin as bench
+    for name, value in (("HEADER", "h"), ("NETLIST", "n"), ("CORNER", "ss"), ("PROCESS", "tt"), ("VDD", "1.6"),
+                        ("TEMP", "-40"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    with pytest.raises(SystemExit, match="corner ss"):
+        bench.main()
+
+
+# Fitted source against the cell on a coupled victim
+
+def test_peak_error_by_hand():
+    assert thevenin.peak_error_pct({"cell": 0.200, "model": 0.230}) == pytest.approx(15.0)
+    assert thevenin.peak_error_pct({"cell": 0.200, "model": 0.170}) == pytest.approx(-15.0)
+
+
+@pytest.mark.parametrize("values", [[3.0, -18.7, 26.2], [26.2, 3.0, -18.7], [-18.7, 26.2, 3.0]])
+def test_worst_magnitude_in_any_order(values):
+    assert thevenin.worst_magnitude(values) == 26.2
+
+
+def test_worst_magnitude_keeps_a_negative_sign():
+    assert thevenin.worst_magnitude([5.0, -7.0]) == -7.0
+    assert thevenin.worst_magnitude([-7.0, 5.0]) == -7.0
+
+
+@pytest.mark.parametrize("values", [[], [float("nan")]])
+def test_worst_magnitude_of_nothing_fails(values):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.worst_magnitude(values)
+
+
+def write_coupled(folder, cell, model):
+    time = numpy.linspace(0, 1e-9, len(cell))
+    rows = numpy.column_stack([time, cell, time, model])
+    numpy.savetxt(folder / "coupled.dat", rows)
+
+
+def test_coupled_measure_of_a_held_low_victim(tmp_path):
+    write_coupled(tmp_path, [0.0, 0.2, 0.1, 0.0], [0.0, 0.25, 0.1, 0.0])
+    peaks = thevenin._coupled_measure(tmp_path, "", {"rising": True, "vdd": 1.8})
+    assert peaks == {"cell": pytest.approx(0.2), "model": pytest.approx(0.25)}
+
+
+def test_coupled_measure_of_a_held_high_victim(tmp_path):
+    write_coupled(tmp_path, [1.8, 1.5, 1.7, 1.8], [1.8, 1.6, 1.7, 1.8])
+    peaks = thevenin._coupled_measure(tmp_path, "", {"rising": False, "vdd": 1.8})
+    assert peaks == {"cell": pytest.approx(0.3), "model": pytest.approx(0.2)}
+
+
+def test_coupled_victim_that_never_returns_fails(tmp_path):
+    write_coupled(tmp_path, [0.0, 0.2, 0.2, 0.2], [0.0, 0.25, 0.1, 0.0])
+    with pytest.raises(SpiceError, match="return"):
+        thevenin._coupled_measure(tmp_path, "", {"rising": True, "vdd": 1.8})
+
+
+def test_coupled_measure_without_its_file_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        thevenin._coupled_measure(tmp_path, "", {"rising": True, "vdd": 1.8})
+
+
+def test_every_edge_has_a_coupled_peak(models):
+    for cell in (INV, NAND):
+        for edge in ("rise", "fall"):
+            peaks = models["cells"][cell]["edges"][edge]["coupled_peak_v"]
+            assert peaks["cell"] > 0.01 and peaks["model"] > 0.01

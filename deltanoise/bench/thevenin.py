@@ -25,6 +25,7 @@ def figures(data):
             lines[f"rth_{edge}_{short}"] = model["rth_ohm"]
             lines[f"tr_{edge}_{short}"] = model["tr_ps"]
             lines[f"rth_ratio_{short}_{edge}"] = entry["checks"][f"rth_{edge}"]["ratio"]
+            lines[f"peak_error_pct_{short}_{edge}"] = entry["edges"][edge]["peak_error_pct"]
         for rail in ("low", "high"):
             hold = entry["hold"][rail]
             for key in ("rd_ohm", "rd_10_ohm", "rd_20_ohm", "rd_30_ohm"):
@@ -32,15 +33,25 @@ def figures(data):
             lines[f"rd_ratio_{short}_{rail}"] = entry["checks"][f"rd_{rail}"]["ratio"]
     if not lines:
         raise thevenin.TheveninError("no cell was characterised")
+    shares = [check["ratio"] for entry in data["cells"].values() for key, check in entry["checks"].items()
+              if key.startswith("rd_") and key.count("_") == 2]
+    lines["rd_share_ratio_least"] = thevenin.worst_ratio(shares, min)
+    lines["rd_share_ratio_greatest"] = thevenin.worst_ratio(shares, max)
+    lines["linear_model_error_ps"] = data["linear_model_error_ps"]
+    lines["driver_peak_error_pct"] = thevenin.worst_magnitude(
+        [entry["edges"][edge]["peak_error_pct"] for entry in data["cells"].values() for edge in ("rise", "fall")])
     return lines
 
 
 def main():
     header, netlist, corner_name = (environment(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
     corner = kit.corner(corner_name)
-    stated = float(environment("SIGNOFF_VDD"))
-    if abs(stated - corner.vdd) > 1e-6:
-        raise SystemExit(f"thevenin bench: corner {corner_name} is {corner.vdd} V here and {stated} V in sign-off")
+
+    # Refuse a sign-off corner that is not the kit corner of the same name
+    stated = (environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
+    if stated[0] != corner.process or abs(stated[1] - corner.vdd) > 1e-6 or abs(stated[2] - corner.temp) > 1e-6:
+        raise SystemExit(f"thevenin bench: corner {corner_name} is {corner.process} {corner.vdd} V {corner.temp} C here "
+                         f"and {stated[0]} {stated[1]} V {stated[2]} C in sign-off")
     os.environ["DELTANOISE_WORK"] = str(Path(environment("SIGNOFF_DIR")) / "work")
 
     # Use sign-off's models and netlist with the bench's own options

@@ -60,22 +60,24 @@ The side inputs take the slowest state that lets the arc switch, found by simula
 
 A single linear source cannot follow both the 50% delay and the tail of a CMOS edge, so the fit reports its worst crossing-time error beside `tr`. The spread of `Rd` from the rail to 30% of the supply is the measured nonlinearity of the holding driver.
 
-Each resistance is checked at one point against a second calculation.
+Each reported figure is checked at one point against a second calculation.
 
 | figure | second calculation | window |
 |---|---|---|
-| `Rth` | slope of the kit table's `cell_rise` or `cell_fall` against load at 100 ps input slew and the same loads, over ln 2 | 0.71 to 1.41 |
+| `Rth` | chord of the kit table's `cell_rise` or `cell_fall` between the lightest and heaviest load at 100 ps input slew, over ln 2 | 0.71 to 1.41 |
 | `Rd` | resistance of the holding path by nodal analysis of an ngspice operating point at the rail, each device taken as 1/gds plus its diffusion resistance `rsh` (`nrd` + `nrs`) | 0.995 to 1.005 |
+| `Rd` at 10%, 20%, 30% | voltage over current from an ngspice operating point at that voltage | 0.995 to 1.005 |
+| `Rth` and `tr` together | the fitted source behind `Rth`, simulated as a circuit into the middle load, against the model's own 20%, 50% and 80% times | 0.5 ps |
 
-The table window is the widest window centred on 1 that still rejects twice and half of any value inside it. It is wide because the kit's tables were not made with these models and netlists. `Rd` and its second calculation are the same small-signal quantity, so that window is tight, and it also rejects the swapped rail of the balanced `nand3_2`.
+The table window is the widest window centred on 1 that still rejects twice and half of any value inside it. It is wide because the kit's tables were not made with these models and netlists. `Rd` and its second calculation are the same small-signal quantity, so that window is tight, and it also rejects the swapped rail of the balanced `nand3_2`. The circuit simulation of the fitted source checks what `Rth` and `tr` mean, not how well the source follows the cell, which the worst crossing-time error of the fit reports.
 
 ## Cache and runs
 
-Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content, the ngspice version and the source of every module of the package, so any change to the measuring code or its helpers misses the cache. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
+Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of every module of the package, so any change to the measuring code or its helpers misses the cache. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
 
 ## Sign-off
 
-`signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints every fitted figure and agreement ratio. A `[[spec]]` row holds each ratio to its window.
+`signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints every fitted figure and agreement ratio. A `[[spec]]` row holds each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
 
 The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`).
 
