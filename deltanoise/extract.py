@@ -413,7 +413,7 @@ def extract(cells, out_dir=OUT_DIR, jobs=None, work_dir=WORK_DIR, compare_dir=CO
     tool("netgen")
     magic_rcfile()
     netgen_setup()
-    workers = min(len(cells), jobs or os.cpu_count() or 1)
+    workers = min(len(cells), jobs or len(os.sched_getaffinity(0)))
     results = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(_one, cell, str(out_dir), str(work_dir), str(compare_dir)) for cell in cells]

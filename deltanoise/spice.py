@@ -275,10 +275,15 @@ def _run_job(job):
     return run(text, measure, parameters)
 
 
+def cores():
+    """Cores this process may run on, which a CI runner can set below the machine's count."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_many(jobs, workers=None):
     """Run (deck text, measure, parameters) jobs on a pool with one run folder a worker."""
     jobs = list(jobs)
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs) or 1))
+    workers = max(1, min(workers or cores(), len(jobs) or 1))
     if workers == 1:
         global _slot
         _slot = 0

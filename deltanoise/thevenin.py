@@ -573,6 +573,7 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
 
 def _input_for_edge(cell, state, rising):
     """Whether the input rises for this output edge in this side state."""
+    # Read the function from the tt library, because it is the same at every corner
     return _input_for("tt", cell, state, rising)
 
 

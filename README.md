@@ -53,7 +53,7 @@ The side inputs take the slowest state that lets the arc switch, found by simula
 
 | figure | definition |
 |---|---|
-| `Rth` | least-squares slope of the 50% delay against load, over ln 2, for five loads from 5 fF to 200 fF (or 0.9 of the cell's `max_capacitance`), at each input slew of 20, 50, 100, 200 and 400 ps |
+| `Rth` | least-squares slope of the 50% delay against load, over ln 2, for five loads from 5 fF to 200 fF (or 0.9 of the cell's `max_capacitance` at tt), at each input slew of 20, 50, 100, 200 and 400 ps |
 | `tr` | time constant of the exponential source behind `Rth`, fitted with a start offset to the 20%, 50% and 80% times of those runs |
 | `Rd` | slope of the output voltage against injected current at the held rail, from a DC sweep in 1 mV steps |
 | `Rd` at 10%, 20%, 30% | voltage over current at that share of the supply away from the rail |
@@ -70,6 +70,16 @@ Each reported figure is checked at one point against a second calculation.
 | `Rth` and `tr` together | the fitted source behind `Rth`, simulated as a circuit into the middle load, against the model's own 20%, 50% and 80% times | 0.5 ps |
 
 The table window is the widest window centred on 1 that still rejects twice and half of any value inside it. It is wide because the kit's tables were not made with these models and netlists. `Rd` and its second calculation are the same small-signal quantity, so that window is tight, and it also rejects the swapped rail of the balanced `nand3_2`. The circuit simulation of the fitted source checks what `Rth` and `tr` mean, not how well the source follows the cell, which the worst crossing-time error of the fit reports.
+
+How well the source serves as an aggressor is measured on a coupled victim. Each cell and its fitted source drive the middle load at 100 ps input slew, coupled by 20 fF to a 20 fF victim that an ideal 2 kOhm resistor holds at the rail the aggressor leaves, and the bench prints the error of the source's glitch peak against the cell's. The goal is 5%, held by a stretch row that gates nothing. The figures below come from `signoff run signoff/deltanoise.toml` at commit 261c3d2.
+
+| corner | worst peak error of the fitted source | cell and edge |
+|---|---|---|
+| tt | +17.7% | `a21oi_1` rise |
+| ss | +26.2% | `a21oi_1` rise |
+| ff | -18.7% | `inv_2` fall |
+
+The linear source misses because a CMOS edge starts as a current source and ends as a resistor, so its steepest slope and its 50% delay cannot both be met by one resistance. Fitting `Rth` to the first moment of the edge or to its slew instead made the peak error larger on the same loads. The closed form will choose what the driver is fitted to by its peak error against transistor-level runs.
 
 ## Cache and runs
 
