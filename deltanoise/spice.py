@@ -73,11 +73,15 @@ def header(corner_name, options=None):
 
 
 @functools.cache
-def version():
+def _version_text():
     found = shutil.which("ngspice")
     if not found:
         raise SpiceError("ngspice is not on PATH")
-    text = subprocess.run([found, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_environment()).stdout
+    return Path(found), subprocess.run([found, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_environment()).stdout
+
+
+def version():
+    text = _version_text()[1]
     match = re.search(r"ngspice-(\S+)", text)
     if not match:
         raise SpiceError(f"cannot read the ngspice version from {text[:80]!r}")
@@ -87,14 +91,11 @@ def version():
 @functools.cache
 def installation_digest():
     """Hash of ngspice's full version text and of the start-up script that it reads from its installation."""
-    found = Path(shutil.which("ngspice") or "")
-    text = subprocess.run([str(found), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL, env=_environment()).stdout
-    digest = hashlib.sha256(text.encode())
+    found, text = _version_text()
     script = found.resolve().parent.parent / "share" / "ngspice" / "scripts" / "spinit"
     if not script.is_file():
         raise SpiceError(f"ngspice's start-up script {script} is missing")
-    digest.update(script.read_bytes())
-    return digest.hexdigest()
+    return hashlib.sha256(text.encode() + script.read_bytes()).hexdigest()
 
 
 def _environment(folder=None):

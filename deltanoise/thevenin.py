@@ -374,7 +374,6 @@ def worst_ratio(ratios, pick):
 COUPLE_FF = 20.0
 VICTIM_FF = 20.0
 HOLD_OHM = 2000.0
-PEAK_LIMIT_PCT = 5.0
 
 
 def coupled_deck(cell, header, netlist, state, fit, load, rising, vdd):
@@ -433,7 +432,7 @@ def agreement(fitted, second, window):
 
 # Characterisation
 
-def _rd_figures(sweep_v, current, rail_high, vdd):
+def _rd_figures(sweep_v, current, vdd):
     voltages = numpy.array(sweep_v)
     amps = numpy.abs(numpy.array(current) - current[0])
     away = numpy.abs(voltages - voltages[0])
@@ -448,6 +447,18 @@ def _rd_figures(sweep_v, current, rail_high, vdd):
     return figures
 
 
+def slowest_states(probes):
+    """{cell: {edge: (state, delay)}} with the side state of greatest 50% delay for each output edge."""
+    slowest = {}
+    for cell, state, record in probes:
+        for part in ("first", "second"):
+            edge = "rise" if record[part]["rising"] else "fall"
+            delay = record[part]["times_ps"][1]
+            if edge not in slowest.get(cell, {}) or delay > slowest[cell][edge][1]:
+                slowest.setdefault(cell, {})[edge] = (state, delay)
+    return slowest
+
+
 def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=None, progress=print):
     """Driver models of the cells at one corner."""
     cells = list(cells or kit.CELLS)
@@ -458,6 +469,7 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
     # Resolve the netlists, because decks run in their own folders
     def netlist_for(cell):
         return str(Path(named(cell)).resolve())
+
     vdd = corner.vdd
 
     # Find the slowest side state of each edge
@@ -471,14 +483,8 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
     progress(f"thevenin {corner_name}: {len(probes)} side-state probes")
     results = spice.run_many([(drive_deck(cell, header, netlist_for(cell), state, points), _edge_measure,
                                {"vdd": vdd, "points": points}) for cell, state, points in probes], jobs)
-    slowest = {}
-    for (cell, state, _), result in zip(probes, results):
-        record = result.need(f"{cell} side state {state}")["points"][0]
-        for part in ("first", "second"):
-            edge = "rise" if record[part]["rising"] else "fall"
-            delay = record[part]["times_ps"][1]
-            if edge not in slowest.get(cell, {}) or delay > slowest[cell][edge][1]:
-                slowest.setdefault(cell, {})[edge] = (state, delay)
+    slowest = slowest_states([(cell, state, result.need(f"{cell} side state {state}")["points"][0])
+                              for (cell, state, _), result in zip(probes, results)])
 
     # Run every slew and load in each chosen state
     grids = []
@@ -521,11 +527,11 @@ def characterise(corner_name, cells=None, header=None, netlist_for=None, jobs=No
         models[cell] = entry
     for (cell, rail, state, devices, _), result in zip(holds, results):
         values = result.need(f"{cell} holding {rail}")
-        figures = _rd_figures(values["vforce"], values["current"], rail == "high", vdd)
+        figures = _rd_figures(values["vforce"], values["current"], vdd)
         figures["rd_op_ohm"] = {percent: float(int(percent) / 100 * vdd / abs(current - values["current"][0]))
                                 for percent, current in values["shares"].items()}
-        figures["rd_gds_ohm"] = path_resistance(devices, {name: 1 / device_resistance(figures) for name, figures in values["devices"].items()},
-                                                ARCS[cell][1], {"VPWR", "VGND"})
+        conductances = {name: 1 / device_resistance(device) for name, device in values["devices"].items()}
+        figures["rd_gds_ohm"] = path_resistance(devices, conductances, ARCS[cell][1], {"VPWR", "VGND"})
         figures["side_state"] = state
         models[cell]["hold"][rail] = figures
 

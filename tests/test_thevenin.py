@@ -123,7 +123,7 @@ def test_device_resistance_adds_diffusion_resistance():
 
 def test_rd_figures_from_linear_sweep():
     voltages = numpy.arange(0, 0.55, 0.001)
-    figures = thevenin._rd_figures(voltages, voltages / 1500.0, False, 1.8)
+    figures = thevenin._rd_figures(voltages, voltages / 1500.0, 1.8)
     for key in ("rd_ohm", "rd_10_ohm", "rd_20_ohm", "rd_30_ohm"):
         assert figures[key] == pytest.approx(1500.0, rel=1e-6)
 
@@ -168,13 +168,13 @@ def test_garbled_agreement_fails(fitted, second):
 
 def test_sweep_without_current_fails():
     with pytest.raises(thevenin.TheveninError):
-        thevenin._rd_figures([0.0, 0.001, 0.002], [0.0, 0.0, 0.0], False, 1.8)
+        thevenin._rd_figures([0.0, 0.001, 0.002], [0.0, 0.0, 0.0], 1.8)
 
 
 def test_sweep_that_stops_short_fails():
     voltages = numpy.arange(0, 0.2, 0.001)
     with pytest.raises(thevenin.TheveninError, match="short"):
-        thevenin._rd_figures(voltages, voltages / 1000.0, False, 1.8)
+        thevenin._rd_figures(voltages, voltages / 1000.0, 1.8)
 
 
 def test_holding_log_without_operating_point_fails(tmp_path):
@@ -312,3 +312,20 @@ def test_every_edge_has_a_coupled_peak(models):
         for edge in ("rise", "fall"):
             peaks = models["cells"][cell]["edges"][edge]["coupled_peak_v"]
             assert peaks["cell"] > 0.01 and peaks["model"] > 0.01
+
+
+# Slowest side state in either order
+
+def probe(rise_delay, fall_delay):
+    return {"first": {"rising": True, "times_ps": [0.0, rise_delay, 0.0]},
+            "second": {"rising": False, "times_ps": [0.0, fall_delay, 0.0]}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_state_is_picked_in_either_order(order):
+    probes = [("cell", {"A1": 1, "A2": 0}, probe(300.0, 100.0)), ("cell", {"A1": 0, "A2": 1}, probe(250.0, 120.0))]
+    if order:
+        probes.reverse()
+    slowest = thevenin.slowest_states(probes)
+    assert slowest["cell"]["rise"] == ({"A1": 1, "A2": 0}, 300.0)
+    assert slowest["cell"]["fall"] == ({"A1": 0, "A2": 1}, 120.0)
