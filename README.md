@@ -71,7 +71,7 @@ Each reported figure is checked at one point against a second calculation.
 
 The table window is the widest window centred on 1 that still rejects twice and half of any value inside it. It is wide because the kit's tables were not made with these models and netlists. `Rd` and its second calculation are the same small-signal quantity, so that window is tight, and it also rejects the swapped rail of the balanced `nand3_2`. The circuit simulation of the fitted source checks what `Rth` and `tr` mean, not how well the source follows the cell, which the worst crossing-time error of the fit reports.
 
-How well the source serves as an aggressor is measured on a coupled victim. Each cell and its fitted source drive the middle load at 100 ps input slew, coupled by 20 fF to a 20 fF victim that an ideal 2 kOhm resistor holds at the rail the aggressor leaves, and the bench prints the error of the source's glitch peak against the cell's. The goal is 5%, held by a stretch row that gates nothing. The figures below come from `signoff run signoff/deltanoise.toml` at commit 261c3d2.
+How well the source serves as an aggressor is measured on a coupled victim. Each cell and its fitted source drive the middle load at 100 ps input slew, coupled by 20 fF to a 20 fF victim that an ideal 2 kOhm resistor holds at the rail the aggressor leaves, and the bench prints the error of the source's glitch peak against the cell's. The goal is 5%, held by a stretch row that gates nothing. The figures below come from `signoff run signoff/deltanoise.toml` in `.ci/run` at commit 0076ac3.
 
 | corner | worst peak error of the fitted source | cell and edge |
 |---|---|---|
