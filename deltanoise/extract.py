@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .files import write_atomically
 
 OUT_DIR = "build/extracted"
 WORK_DIR = "build/work/extract"
@@ -196,18 +197,6 @@ def in_kit_order(text, cell):
     note = [f"* Ports in the order of the kit's subcircuit (deltanoise.extract); Magic's order was {' '.join(have)}"]
     card = [f".subckt {cell} {' '.join(want)}"]
     return "\n".join(lines[:first] + note + card + body) + "\n"
-
-
-def write_atomically(path, text):
-    """Write text to path through a temporary name, so that an interruption leaves no partial file."""
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        if temporary.exists():
-            temporary.unlink()
 
 
 def extract_cell(cell, out_dir=OUT_DIR, work_dir=WORK_DIR):

@@ -9,13 +9,13 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 from . import kit
+from .files import write_atomically
 
 DEFAULT_OPTIONS = {"reltol": "1e-4", "abstol": "1e-13", "vntol": "1e-7", "method": "trap"}
 
@@ -204,11 +204,7 @@ def _load(key):
 
 def _store(result):
     path = cache_dir() / result.key[:2] / f"{result.key}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(handle, "w") as stream:
-        json.dump({"values": result.values, "failed": result.failed}, stream)
-    os.replace(temporary, path)
+    write_atomically(path, json.dumps({"values": result.values, "failed": result.failed}))
 
 
 def fatal_lines(log):

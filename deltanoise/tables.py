@@ -24,8 +24,3 @@ def bilinear(first, second, rows, x, y):
     corners = rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1]
     return (corners[0] * (1 - u) * (1 - v) + corners[1] * (1 - u) * v
             + corners[2] * u * (1 - v) + corners[3] * u * v)
-
-
-def linear(index, values, x):
-    position, u = _interval(index, x, "index")
-    return values[position] * (1 - u) + values[position + 1] * u

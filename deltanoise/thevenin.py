@@ -52,13 +52,9 @@ def arc(corner_name, cell):
     if cell not in ARCS:
         raise TheveninError(f"no driver arc is defined for {cell}")
     pin, output = ARCS[cell]
-    group = kit.liberty_cell(corner_name, cell).one("pin", output)
     inputs = [name for name in kit.ports(cell) if name not in kit.SUPPLY_PINS and name != output]
-    function = group.attributes.get("function")
-    if not function:
-        raise TheveninError(f"{cell} output {output} has no function")
-    three_state = group.attributes.get("three_state")
-    return pin, output, inputs, function, three_state
+    three_state = kit.liberty_cell(corner_name, cell).one("pin", output).attributes.get("three_state")
+    return pin, output, inputs, kit.function(corner_name, cell, output), three_state
 
 
 def sensitising_states(corner_name, cell):

@@ -41,7 +41,3 @@ def test_outside_the_table_fails(x, y):
 def test_falling_index_fails():
     with pytest.raises(tables.TableError):
         tables.bilinear([2.0, 1.0], SECOND[:2], [[1, 2], [3, 4]], 1.5, 15.0)
-
-
-def test_linear_in_last_interval():
-    assert tables.linear([0.0, 1.0, 3.0], [5.0, 7.0, 13.0], 2.0) == pytest.approx(10.0)
