@@ -5,6 +5,7 @@ import sys
 COMMANDS = {
     "extract": "deltanoise.extract",
     "thevenin": "deltanoise.thevenin",
+    "predict": "deltanoise.predict",
 }
 
 

@@ -1,0 +1,200 @@
+"""Sign-off bench: each reduction step of the closed form on its own circuit."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from .. import measure, network, spice
+from ..fourpi import evaluate, expressions, reduce
+from ..fourpi.circuit import DELAY
+from ..fourpi.reduce import Line, Section
+from ..network import Branch, Capacitor, Exponential, Network, Resistor, VoltageSource
+
+PERCENT = 5.0
+FLOOR = 2e-12
+F, P, N = 1e-15, 1e-12, 1e-9
+
+# On-chip met1 lines of 100 um to 1 mm: about 0.9 ohm, 0.1 fF and 1.5 pH per micron
+AREA_CASES = [
+    # rth, r1a, l1a, c1a, c, tr
+    (1500.0, 90.0, 0.15 * N, 10 * F, 40 * F, 40 * P),
+    (200.0, 270.0, 0.45 * N, 25 * F, 120 * F, 20 * P),
+    (5000.0, 450.0, 0.75 * N, 40 * F, 150 * F, 300 * P),
+]
+QUIET_CASES = [
+    # line, cc, victim time constant
+    (Line(2000.0, 90.0, 0.15 * N, 10 * F, 90.0, 0.15 * N, 10 * F, 2 * F), 8 * F, 50 * P),
+    (Line(8000.0, 900.0, 1.5 * N, 100 * F, 900.0, 1.5 * N, 100 * F, 2 * F), 40 * F, 30 * P),
+    (Line(300.0, 270.0, 0.45 * N, 30 * F, 270.0, 0.45 * N, 30 * F, 2 * F), 25 * F, 100 * P),
+    (Line(3000.0, 300.0, 0.45 * N, 30 * F, 300.0, 0.45 * N, 30 * F, 2 * F), 25 * F, 20 * P),
+]
+# A long resistive quiet line at a fast edge, where two moments no longer describe it
+QUIET_LIMIT_CASE = (Line(10000.0, 2000.0, 3 * N, 200 * F, 2000.0, 3 * N, 200 * F, 2 * F), 60 * F, 20 * P)
+BRANCH_CASES = [
+    # downstream r2, l2, c_down, load; branch sections; time constant
+    ((90.0, 0.15 * N, 10 * F, 2 * F), (Section(30.0, 0.05 * N, 4 * F),) * 8, 40 * P),
+    ((450.0, 0.75 * N, 50 * F, 2 * F), (Section(100.0, 0.15 * N, 12 * F),) * 8, 30 * P),
+    ((900.0, 1.5 * N, 100 * F, 5 * F), (), 20 * P),
+]
+VICTIM_CASES = [
+    # victim line, cc, coupling-node time constant
+    (Line(3000.0, 60.0, 0.1 * N, 15 * F, 60.0, 0.1 * N, 15 * F, 3 * F), 12 * F, 110 * P),
+    (Line(3000.0, 60.0, 0.1 * N, 15 * F, 60.0, 0.1 * N, 15 * F, 3 * F), 12 * F, 20 * P),
+    (Line(1000.0, 300.0, 0.45 * N, 60 * F, 300.0, 0.45 * N, 60 * F, 3 * F), 30 * F, 50 * P),
+    (Line(8000.0, 180.0, 0.3 * N, 30 * F, 180.0, 0.3 * N, 30 * F, 2 * F), 20 * F, 400 * P),
+]
+
+
+def _source(circuit, node, tau):
+    circuit.add(VoltageSource("drive", node, Exponential(0.0, 1.0, tau, DELAY)))
+
+
+def _held_line(circuit, line, prefix):
+    circuit.add(Resistor(f"hold_{prefix}", f"{prefix}1", "0", line.driver))
+    circuit.add(Capacitor(f"{prefix}1", f"{prefix}1", "0", line.c1))
+    circuit.add(Branch(f"{prefix}1", f"{prefix}1", f"{prefix}2", line.r1, line.l1))
+    circuit.add(Capacitor(f"{prefix}2", f"{prefix}2", "0", line.c2))
+    circuit.add(Branch(f"{prefix}2", f"{prefix}2", f"{prefix}3", line.r2, line.l2))
+    circuit.add(Capacitor(f"{prefix}3", f"{prefix}3", "0", line.c3))
+
+
+# Circuits of each step
+
+def area_circuit(rth, r1a, l1a, c1a, c, tr):
+    circuit = Network("reduced aggressor to its coupling node")
+    _source(circuit, "in", tr)
+    circuit.add(Resistor("th", "in", "a1", rth))
+    circuit.add(Capacitor("a1", "a1", "0", c1a))
+    circuit.add(Branch("a1", "a1", "a2", r1a, l1a))
+    circuit.add(Capacitor("a2", "a2", "0", c))
+    return circuit
+
+
+def quiet_circuit(line, cc, tau):
+    circuit = Network("quiet line driven through its coupling capacitance")
+    _source(circuit, "x", tau)
+    circuit.add(Capacitor("c", "x", "q2", cc))
+    _held_line(circuit, line, "q")
+    return circuit
+
+
+def branch_circuit(downstream, sections, tau):
+    r2, l2, c_down, load = downstream
+    circuit = Network("downstream part of the aggressor with its branch")
+    _source(circuit, "x", tau)
+    circuit.add(Branch("d", "x", "d3", r2, l2))
+    circuit.add(Capacitor("d3", "d3", "0", c_down / 2 + load))
+    previous = "d3"
+    for index, section in enumerate(sections, 1):
+        circuit.add(Branch(f"b{index}", previous, f"b{index}", section.r, section.l))
+        circuit.add(Capacitor(f"b{index}", f"b{index}", "0", section.c))
+        previous = f"b{index}"
+    return circuit
+
+
+def victim_circuit(line, cc, tx):
+    circuit = Network("victim driven through cc from an exponential coupling node")
+    _source(circuit, "x", tx)
+    circuit.add(Capacitor("c", "x", "v2", cc))
+    _held_line(circuit, line, "v")
+    return circuit
+
+
+# Measurements
+
+def _area(folder, log, parameters):
+    wave = spice.read_wrdata(Path(folder) / "network.dat", ["node"])
+    return {"tx": measure.settled_area(wave["time"], wave["node"], 1.0, name="coupling node") - DELAY}
+
+
+def _charge(folder, log, parameters):
+    wave = spice.read_wrdata(Path(folder) / "network.dat", ["current"])
+    tau = parameters["tau"]
+    inside = wave["time"] >= DELAY
+    delivered = -measure.charge(wave["time"][inside], wave["current"][inside], DELAY + 5 * tau)
+    return {"capacitance": delivered / expressions.window_level()}
+
+
+def _glitch(folder, log, parameters):
+    wave = spice.read_wrdata(Path(folder) / "network.dat", ["receiver"])
+    found = measure.glitch(wave["time"], wave["receiver"], 0.0, name="victim receiver")
+    found["peak_time"] -= DELAY
+    return found
+
+
+def jobs():
+    """(step, case, deck, measure, parameters) of every case."""
+    found = []
+    for index, case in enumerate(AREA_CASES):
+        tx = expressions.area_time_constant(case[5], *case[:5])
+        deck = network.deck(area_circuit(*case), DELAY + 20 * tx, min(case[5], case[0] * case[3], case[1] * case[4]) / 200, ["v(a2)"])
+        found.append(("area", index, deck, _area, {}))
+    for index, (line, cc, tau) in enumerate([*QUIET_CASES, QUIET_LIMIT_CASE]):
+        deck = network.deck(quiet_circuit(line, cc, tau), DELAY + 6 * tau, tau / 500, ["i(vdrive)"])
+        found.append(("quiet", index, deck, _charge, {"tau": tau}))
+    for index, (downstream, sections, tau) in enumerate(BRANCH_CASES):
+        deck = network.deck(branch_circuit(downstream, sections, tau), DELAY + 6 * tau, tau / 500, ["i(vdrive)"])
+        found.append(("branch", index, deck, _charge, {"tau": tau}))
+    for index, (line, cc, tx) in enumerate(VICTIM_CASES):
+        slowest = (line.driver + line.r1 + line.r2) * (line.c_up + line.c_down + line.load + cc)
+        deck = network.deck(victim_circuit(line, cc, tx), DELAY + 20 * (tx + slowest), min(tx, line.r1 * line.c1) / 100, ["v(v3)"])
+        found.append(("victim", index, deck, _glitch, {}))
+    return found
+
+
+def predicted(step, index):
+    """The closed form's value of one case."""
+    if step == "area":
+        case = AREA_CASES[index]
+        return {"tx": expressions.area_time_constant(case[5], *case[:5])}
+    if step == "quiet":
+        line, cc, tau = [*QUIET_CASES, QUIET_LIMIT_CASE][index]
+        return {"capacitance": reduce.quiet_capacitance(line, cc, tau)}
+    if step == "branch":
+        (r2, l2, c_down, load), sections, tau = BRANCH_CASES[index]
+        line = Line(1.0, 0.0, 0.0, c_down, r2, l2, c_down, load)
+        return {"capacitance": reduce.downstream_capacitance(line, sections, tau)}
+    line, cc, tx = VICTIM_CASES[index]
+    numerator, denominator = expressions.victim_function(cc, line.driver, line.r1, line.l1, line.c1, line.c2, line.r2, line.l2, line.c3)
+    found = evaluate.glitch(evaluate.Rational(*expressions.noise(*reduce.dominant(numerator, denominator), tx)))
+    return {"peak": found.peak, "peak_time": found.peak_time, "width": found.width}
+
+
+def figures(results):
+    """Worst ratio of error to allowance per step and figure, and each case's error in percent."""
+    ratios = {}
+    lines = {}
+    limit_index = len(QUIET_CASES)
+    for (step, index), measured in results.items():
+        expected = predicted(step, index)
+        for name, value in expected.items():
+            error = measure.error_pct(value, measured[name])
+            if step == "quiet" and index == limit_index:
+                lines["quiet_limit_error_pct"] = error
+                continue
+            lines[f"{step}_{index + 1}_{name}_error_pct"] = error
+            floor = FLOOR if name in ("tx", "peak_time", "width") else 0.0
+            ratios.setdefault(f"{step}_{name}", []).append(measure.allowance_ratio(value, measured[name], PERCENT, floor))
+    for key, values in ratios.items():
+        lines[f"{key}_ratio"] = measure.worst(values)
+    return lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        os.environ["DELTANOISE_WORK"] = str(Path(folder) / "work")
+    found = jobs()
+    print(f"steps: {len(found)} decks", file=sys.stderr)
+    outcomes = spice.run_many([(deck, measure_function, parameters) for _, _, deck, measure_function, parameters in found],
+                              int(os.environ.get("DELTANOISE_JOBS", "0")) or None)
+    results = {(step, index): outcome.need(f"step {step}, case {index + 1}")
+               for (step, index, *_), outcome in zip(found, outcomes)}
+    for name, value in figures(results).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

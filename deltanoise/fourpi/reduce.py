@@ -1,0 +1,252 @@
+"""Reduction of the 4-pi template to the closed form."""
+
+import math
+from dataclasses import dataclass, field, fields, replace
+
+import numpy
+
+from . import expressions
+from .evaluate import MAX_ITERATIONS, FourPiError, Rational, glitch
+
+SERIES_ORDER = 3
+FIXED_POINT_TOLERANCE = 1e-9
+
+
+@dataclass(frozen=True)
+class Line:
+    """One wire of the template: its driver, the pi sections either side of the coupling node, its load."""
+
+    driver: float
+    r1: float
+    l1: float
+    c_up: float
+    r2: float
+    l2: float
+    c_down: float
+    load: float
+
+    @property
+    def c1(self):
+        return self.c_up / 2
+
+    @property
+    def c2(self):
+        return (self.c_up + self.c_down) / 2
+
+    @property
+    def c3(self):
+        return self.c_down / 2 + self.load
+
+
+@dataclass(frozen=True)
+class Section:
+    """One lumped section of a branch: series r and l, then c to ground."""
+
+    r: float
+    l: float
+    c: float
+
+
+@dataclass(frozen=True)
+class FourPi:
+    """The template: an aggressor driven by an exponential of time constant tr, a held victim, Cc between
+    their coupling nodes, mutuals m1 upstream and m2 downstream, quiet lines coupled to the victim's
+    coupling node, and a branch hanging from the aggressor's far node."""
+
+    aggressor: Line
+    victim: Line
+    cc: float
+    tr: float
+    m1: float = 0.0
+    m2: float = 0.0
+    quiet: tuple = ()
+    branch: tuple = ()
+
+
+@dataclass(frozen=True)
+class Quiet:
+    line: Line
+    cc: float
+
+
+@dataclass
+class Prediction:
+    tx: float
+    peak: float
+    peak_time: float
+    width: float
+    c_victim: float
+    c_downstream: float
+    c_quiet: list = field(default_factory=list)
+    c_node: float = 0.0
+    iterations: int = 0
+    victim_numerator: list = field(default_factory=list)
+    victim_denominator: list = field(default_factory=list)
+
+
+# Domain
+
+def check(template):
+    """Refuse a template outside the model's domain with the name of the value."""
+    problems = []
+
+    def look(name, value, positive):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            problems.append(f"{name} is {value!r}")
+        elif positive and value <= 0:
+            problems.append(f"{name} is {value:g}, and it must be positive")
+        elif value < 0:
+            problems.append(f"{name} is {value:g}, and it must not be negative")
+
+    def look_line(prefix, line):
+        for item in fields(Line):
+            value = getattr(line, item.name)
+            capacitive = item.name.startswith("c_") or item.name == "load"
+            look(f"{prefix}.{item.name}", value, capacitive or item.name == "driver" and prefix != "aggressor")
+
+    look_line("aggressor", template.aggressor)
+    look_line("victim", template.victim)
+    look("cc", template.cc, True)
+    look("tr", template.tr, True)
+    for index, quiet in enumerate(template.quiet):
+        look_line(f"quiet[{index}]", quiet.line)
+        look(f"quiet[{index}].cc", quiet.cc, True)
+    for index, section in enumerate(template.branch):
+        look(f"branch[{index}].r", section.r, False)
+        look(f"branch[{index}].l", section.l, False)
+        look(f"branch[{index}].c", section.c, True)
+    for name, mutual, first, second in (("m1", template.m1, template.aggressor.l1, template.victim.l1),
+                                        ("m2", template.m2, template.aggressor.l2, template.victim.l2)):
+        if not math.isfinite(mutual):
+            problems.append(f"{name} is {mutual!r}")
+        elif abs(mutual) > math.sqrt(first * second) * (1 + 1e-12):
+            problems.append(f"{name} is {mutual:g}, more than the geometric mean of its inductances")
+    if problems:
+        raise FourPiError("outside the model's domain: " + "; ".join(problems))
+    return template
+
+
+# Power series of driving-point admittances
+
+def _product(first, second):
+    return numpy.convolve(first, second)[:SERIES_ORDER + 1]
+
+
+def _quotient(numerator, denominator):
+    if denominator[0] == 0:
+        raise FourPiError("a series division by a term that starts at zero")
+    result = numpy.zeros(SERIES_ORDER + 1)
+    remainder = numpy.array(numerator, float)
+    for power in range(SERIES_ORDER + 1):
+        result[power] = remainder[power] / denominator[0]
+        remainder[power:] -= result[power] * denominator[:SERIES_ORDER + 1 - power]
+    return result
+
+
+def _term(*values):
+    series = numpy.zeros(SERIES_ORDER + 1)
+    series[:len(values)] = values
+    return series
+
+
+def _through(r, l, load):
+    """Admittance of a series r + sl in front of a load admittance."""
+    return _quotient(load, _term(1.0) + _product(_term(r, l), load))
+
+
+def branch_admittance(sections, inductive=True):
+    """Admittance series at the near end of a chain of sections."""
+    load = _term()
+    for section in reversed(sections):
+        load = _term(0.0, section.c) + load
+        load = _through(section.r, section.l if inductive else 0.0, load)
+    return load
+
+
+def downstream_admittance(line, branch=(), inductive=True):
+    """Admittance series of the part of a line beyond its coupling node, branch included."""
+    far = _term(0.0, line.c3) + branch_admittance(branch, inductive)
+    return _through(line.r2, line.l2 if inductive else 0.0, far)
+
+
+def line_admittance(line, extra=0.0):
+    """Admittance series of a held line at its coupling node, with extra capacitance on that node."""
+    near = _term(1.0 / line.driver, line.c1)
+    upstream = _through(line.r1, line.l1, near)
+    return _term(0.0, line.c2 + extra) + upstream + downstream_admittance(line)
+
+
+# Reduction steps
+
+def quiet_capacitance(line, cc, tau, extra=0.0):
+    """Equivalent capacitance of a held line behind cc, by its charge over five time constants of tau."""
+    moments = line_admittance(line, extra)
+    r_line, c_line = expressions.quiet_line(moments[0], moments[1], line.l1)
+    numerator, denominator = expressions.quiet_node(cc, c_line, r_line, line.l1, tau)
+    node = Rational(numerator, denominator).value(5 * tau)
+    return expressions.charge_capacitance(cc, node, expressions.window_level())
+
+
+def downstream_capacitance(line, branch, tau):
+    """Equivalent capacitance of the part beyond the coupling node, from its pi and its charge over 5 tau."""
+    moments = downstream_admittance(line, branch, inductive=False)
+    if moments[2] == 0:
+        return float(moments[1])
+    c_near, r_pi, c_far = expressions.pi_from_moments(moments[1], moments[2], moments[3])
+    numerator, denominator = expressions.far_node(r_pi, c_far, tau)
+    far = Rational(numerator, denominator).value(5 * tau)
+    return expressions.branch_capacitance(c_near, c_far, expressions.window_level(), far)
+
+
+def dominant(numerator, denominator):
+    """Two poles and one zero of the victim function, its series cut after s squared."""
+    if len(numerator) < 3 or numerator[0] != 0 or denominator[0] != 1:
+        raise FourPiError("the victim function is not of the form s N(s) / D(s) with D(0) = 1")
+    return numerator[1], numerator[2], denominator[1], denominator[2] if len(denominator) > 2 else 0.0
+
+
+def closed_form(template):
+    """tx, peak, peak time and width at the victim receiver for a 1 V aggressor edge."""
+    check(template)
+    aggressor, victim = template.aggressor, template.victim
+    tau = template.tr
+
+    # Iterate the reductions at the coupling-node time constant
+    for iteration in range(1, MAX_ITERATIONS + 1):
+        c_quiet = [quiet_capacitance(quiet.line, quiet.cc, tau) for quiet in template.quiet]
+        c_victim = quiet_capacitance(victim, template.cc, tau, extra=sum(c_quiet))
+        c_downstream = downstream_capacitance(aggressor, template.branch, tau)
+        c_node = aggressor.c2 + c_downstream + c_victim
+        tx = expressions.area_time_constant(template.tr, aggressor.driver, aggressor.r1, aggressor.l1, aggressor.c1, c_node)
+        if abs(tx - tau) <= FIXED_POINT_TOLERANCE * tx:
+            break
+        tau = tx
+    else:
+        raise FourPiError(f"the coupling-node time constant did not settle in {MAX_ITERATIONS} iterations")
+
+    # Victim function and the noise at the receiver
+    numerator, denominator = expressions.victim_function(
+        template.cc, victim.driver, victim.r1, victim.l1, victim.c1, victim.c2 + sum(c_quiet), victim.r2, victim.l2, victim.c3)
+    noise = expressions.noise(*dominant(numerator, denominator), tx)
+    found = glitch(Rational(*noise))
+    return Prediction(tx=tx, peak=found.peak, peak_time=found.peak_time, width=found.width, c_victim=c_victim,
+                      c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node, iterations=iteration,
+                      victim_numerator=[float(value) for value in numerator],
+                      victim_denominator=[float(value) for value in denominator])
+
+
+# The document's example
+
+EXAMPLE = FourPi(
+    aggressor=Line(driver=200.0, r1=120.0, l1=100e-9, c_up=100e-15, r2=120.0, l2=100e-9, c_down=100e-15, load=50e-15),
+    victim=Line(driver=250.0, r1=100.0, l1=100e-9, c_up=100e-15, r2=100.0, l2=100e-9, c_down=100e-15, load=50e-15),
+    cc=150e-15, tr=150e-12, m1=100e-9, m2=100e-9)
+
+
+def without_inductance(template):
+    """The same template with every inductance and mutual set to zero."""
+    def plain(line):
+        return replace(line, l1=0.0, l2=0.0)
+    return replace(template, aggressor=plain(template.aggressor), victim=plain(template.victim), m1=0.0, m2=0.0,
+                   quiet=tuple(Quiet(plain(quiet.line), quiet.cc) for quiet in template.quiet),
+                   branch=tuple(replace(section, l=0.0) for section in template.branch))

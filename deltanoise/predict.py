@@ -1,0 +1,150 @@
+"""Closed-form prediction for given 4-pi parameters."""
+
+import argparse
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+import yaml
+
+from .fourpi.evaluate import FourPiError
+from .fourpi.reduce import EXAMPLE, FourPi, Line, Quiet, Section, closed_form
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(t|g|meg|k|m|u|n|p|f)?[a-z]*\s*$", re.I)
+LINE_KEYS = [item.name for item in dataclasses.fields(Line)]
+
+
+class PredictError(Exception):
+    pass
+
+
+def value_of(text, key):
+    """A number, or a string with a SPICE scale suffix such as 150f or 100n."""
+    if isinstance(text, bool):
+        raise PredictError(f"{key}: {text!r} is not a number")
+    if isinstance(text, (int, float)):
+        return float(text)
+    match = NUMBER.match(str(text))
+    if not match:
+        raise PredictError(f"{key}: {text!r} is not a number")
+    scale = SUFFIXES[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
+
+
+def _line(data, key):
+    if not isinstance(data, dict):
+        raise PredictError(f"{key}: expected a mapping of {', '.join(LINE_KEYS)}")
+    unknown = sorted(set(data) - set(LINE_KEYS))
+    missing = [name for name in LINE_KEYS if name not in data]
+    if unknown or missing:
+        raise PredictError(f"{key}: " + "; ".join(
+            ([f"unknown {', '.join(unknown)}"] if unknown else []) + ([f"missing {', '.join(missing)}"] if missing else [])))
+    return Line(**{name: value_of(data[name], f"{key}.{name}") for name in LINE_KEYS})
+
+
+def template_of(data):
+    """A FourPi from a mapping such as a parameter file holds."""
+    if not isinstance(data, dict):
+        raise PredictError("the parameters must be a mapping")
+    known = {"aggressor", "victim", "cc", "tr", "m1", "m2", "quiet", "branch"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise PredictError(f"unknown parameter {', '.join(unknown)}; known: {', '.join(sorted(known))}")
+    for name in ("aggressor", "victim", "cc", "tr"):
+        if name not in data:
+            raise PredictError(f"parameter {name} is missing")
+    quiet = []
+    for index, entry in enumerate(data.get("quiet") or []):
+        if not isinstance(entry, dict) or set(entry) != {"line", "cc"}:
+            raise PredictError(f"quiet[{index}]: expected line and cc")
+        quiet.append(Quiet(_line(entry["line"], f"quiet[{index}].line"), value_of(entry["cc"], f"quiet[{index}].cc")))
+    branch = []
+    for index, entry in enumerate(data.get("branch") or []):
+        if not isinstance(entry, dict) or set(entry) != {"r", "l", "c"}:
+            raise PredictError(f"branch[{index}]: expected r, l and c")
+        branch.append(Section(*(value_of(entry[name], f"branch[{index}].{name}") for name in ("r", "l", "c"))))
+    return FourPi(aggressor=_line(data["aggressor"], "aggressor"), victim=_line(data["victim"], "victim"),
+                  cc=value_of(data["cc"], "cc"), tr=value_of(data["tr"], "tr"),
+                  m1=value_of(data.get("m1", 0), "m1"), m2=value_of(data.get("m2", 0), "m2"),
+                  quiet=tuple(quiet), branch=tuple(branch))
+
+
+def as_mapping(template):
+    data = dataclasses.asdict(template)
+    data["quiet"] = [dataclasses.asdict(quiet) for quiet in template.quiet]
+    data["branch"] = [dataclasses.asdict(section) for section in template.branch]
+    return data
+
+
+def override(data, assignment):
+    """Apply NAME=VALUE, with dotted names for the lines (aggressor.r1=150)."""
+    if "=" not in assignment:
+        raise PredictError(f"{assignment!r} is not NAME=VALUE")
+    name, text = assignment.split("=", 1)
+    parts = name.strip().split(".")
+    target = data
+    for part in parts[:-1]:
+        if not isinstance(target, dict) or part not in target:
+            raise PredictError(f"unknown parameter {name}")
+        target = target[part]
+    if not isinstance(target, dict) or parts[-1] not in {*target, "m1", "m2"}:
+        raise PredictError(f"unknown parameter {name}")
+    target[parts[-1]] = text.strip()
+
+
+def read(path):
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except OSError as error:
+        raise PredictError(f"{path}: {error.strerror}") from error
+    except yaml.YAMLError as error:
+        raise PredictError(f"{path}: not valid YAML ({error})") from error
+    return data
+
+
+def report(prediction, swing):
+    rows = [("tx", f"{prediction.tx * 1e12:.2f} ps"),
+            ("peak", f"{prediction.peak * swing:.5g} V"),
+            ("peak time", f"{prediction.peak_time * 1e12:.2f} ps"),
+            ("width", f"{prediction.width * 1e12:.2f} ps"),
+            ("victim load on the aggressor", f"{prediction.c_victim * 1e15:.3f} fF"),
+            ("downstream and branch", f"{prediction.c_downstream * 1e15:.3f} fF"),
+            ("aggressor coupling node", f"{prediction.c_node * 1e15:.3f} fF")]
+    rows += [(f"quiet line {index}", f"{value * 1e15:.3f} fF") for index, value in enumerate(prediction.c_quiet, 1)]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join(f"{name.ljust(width)}  {value}" for name, value in rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="deltanoise predict", description="4-pi closed form for a 1 V aggressor edge, "
+                                     "scaled by --swing")
+    parser.add_argument("parameters", nargs="?", help="YAML file of the template's parameters")
+    parser.add_argument("assignments", nargs="*", help="NAME=VALUE overrides, such as victim.driver=300 or tr=100p")
+    parser.add_argument("--example", action="store_true", help="start from the reference document's example network")
+    parser.add_argument("--swing", type=float, default=1.0, help="aggressor swing in volts")
+    options = parser.parse_args(argv)
+
+    # Collect the parameters
+    assignments = list(options.assignments)
+    if options.parameters and "=" in options.parameters:
+        assignments.insert(0, options.parameters)
+        options.parameters = None
+    if options.example == bool(options.parameters):
+        raise PredictError("give either a parameter file or --example")
+    data = as_mapping(EXAMPLE) if options.example else read(options.parameters)
+    for assignment in assignments:
+        override(data, assignment)
+
+    # Evaluate the closed form
+    try:
+        prediction = closed_form(template_of(data))
+    except FourPiError as error:
+        raise PredictError(str(error)) from error
+    print(report(prediction, options.swing))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,207 @@
+"""4-pi closed form, its derivation and the predict command."""
+
+import math
+from dataclasses import replace
+
+import pytest
+from scipy.optimize import brentq
+
+from deltanoise import predict
+from deltanoise.fourpi import circuit, derive, evaluate, expressions, reduce
+from deltanoise.fourpi.evaluate import FourPiError, Rational
+from deltanoise.fourpi.reduce import FourPi, Line, Quiet, Section
+
+F, P = 1e-15, 1e-12
+
+
+# Generated file
+
+def test_expressions_equal_a_fresh_derivation():
+    print("deriving the closed form again with sympy")
+    assert derive.generate() == derive.OUTPUT.read_text()
+
+
+# Hand calculations
+
+def two_exponentials(scale, first, second):
+    """scale (e^-t/first - e^-t/second) / (first - second), the response of scale / ((1 + s first)(1 + s second))."""
+    def value(time):
+        return scale * (math.exp(-time / first) - math.exp(-time / second)) / (first - second)
+    peak_time = math.log(first / second) * first * second / (first - second)
+    return value, peak_time
+
+
+def single_node():
+    """Ideal aggressor node, and a victim that is one node held by Rd."""
+    aggressor = Line(driver=0.0, r1=0.0, l1=0.0, c_up=20 * F, r2=0.0, l2=0.0, c_down=20 * F, load=5 * F)
+    victim = Line(driver=2000.0, r1=0.0, l1=0.0, c_up=8 * F, r2=0.0, l2=0.0, c_down=12 * F, load=4 * F)
+    return FourPi(aggressor=aggressor, victim=victim, cc=15 * F, tr=60 * P)
+
+
+def test_closed_form_against_a_hand_calculation():
+    template = single_node()
+    victim = template.victim
+    tau = victim.driver * (victim.c_up + victim.c_down + victim.load + template.cc)
+    value, peak_time = two_exponentials(template.cc * victim.driver, template.tr, tau)
+    peak = value(peak_time)
+    rise = brentq(lambda time: value(time) - peak / 2, 0, peak_time, xtol=1e-18)
+    fall = brentq(lambda time: value(time) - peak / 2, peak_time, 50 * tau, xtol=1e-18)
+    print(f"hand: peak {peak:.6f} V at {peak_time * 1e12:.3f} ps, width {(fall - rise) * 1e12:.3f} ps")
+
+    found = reduce.closed_form(template)
+    assert found.tx == pytest.approx(template.tr, rel=1e-12)
+    assert found.peak == pytest.approx(peak, rel=1e-6)
+    assert found.peak_time == pytest.approx(peak_time, rel=1e-6)
+    assert found.width == pytest.approx(fall - rise, rel=1e-6)
+
+
+def test_area_time_constant_adds_the_first_moment():
+    rth, r1a, c1a, c, tr = 1000.0, 200.0, 10 * F, 40 * F, 30 * P
+    first_moment = rth * (c1a + c) + r1a * c
+    assert expressions.area_time_constant(tr, rth, r1a, 1e-9, c1a, c) == pytest.approx(tr + first_moment)
+
+
+def test_quiet_capacitance_of_a_lumped_line():
+    line = Line(driver=3000.0, r1=0.0, l1=0.0, c_up=10 * F, r2=0.0, l2=0.0, c_down=10 * F, load=2 * F)
+    cc, tau = 15 * F, 40 * P
+    total = line.c_up + line.c_down + line.load
+    value, _ = two_exponentials(cc * line.driver, tau, line.driver * (cc + total))
+    window = 1 - math.exp(-5)
+    expected = cc * (1 - value(5 * tau) / window)
+    assert reduce.quiet_capacitance(line, cc, tau) == pytest.approx(expected, rel=1e-9)
+    assert reduce.quiet_capacitance(line, cc, tau) < cc
+
+
+def test_downstream_capacitance_of_one_resistor_and_capacitor():
+    line = Line(driver=1.0, r1=0.0, l1=0.0, c_up=10 * F, r2=500.0, l2=0.0, c_down=20 * F, load=3 * F)
+    tau = 25 * P
+    far = line.c_down / 2 + line.load
+    shield = line.r2 * far
+    level = 1 - (tau * math.exp(-5) - shield * math.exp(-5 * tau / shield)) / (tau - shield)
+    expected = far * level / (1 - math.exp(-5))
+    assert reduce.downstream_capacitance(line, (), tau) == pytest.approx(expected, rel=1e-9)
+
+
+def test_pi_from_moments_recovers_the_pi():
+    near, resistance, far = 7 * F, 350.0, 11 * F
+    moments = (near + far, -resistance * far ** 2, resistance ** 2 * far ** 3)
+    assert expressions.pi_from_moments(*moments) == pytest.approx((near, resistance, far), rel=1e-12)
+
+
+def test_branch_admittance_of_one_section():
+    section = Section(r=200.0, l=0.0, c=5 * F)
+    moments = reduce.branch_admittance((section,))
+    assert moments[1] == pytest.approx(5 * F)
+    assert moments[2] == pytest.approx(-200.0 * (5 * F) ** 2)
+    assert moments[3] == pytest.approx(200.0 ** 2 * (5 * F) ** 3)
+
+
+# Time response
+
+def test_rational_step_of_an_exponential():
+    tau = 30 * P
+    response = Rational([1.0], [0.0, 1.0, tau])
+    assert response.value(tau) == pytest.approx(1 - math.exp(-1), rel=1e-12)
+    assert response.slope(tau) == pytest.approx(math.exp(-1) / tau, rel=1e-10)
+
+
+def test_monotonic_response_has_no_peak():
+    with pytest.raises(FourPiError, match="no peak"):
+        evaluate.glitch(Rational([1.0], [0.0, 1.0, 30 * P]))
+
+
+def test_improper_or_garbled_response_fails():
+    with pytest.raises(FourPiError, match="strictly proper"):
+        Rational([1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(FourPiError, match="not finite"):
+        Rational([float("nan")], [1.0, 1.0])
+
+
+def test_newton_converges_and_stops_on_its_count(monkeypatch):
+    assert evaluate.newton(lambda x: x - 3.0, lambda x: 1.0, 1.0, 0.0, 10.0, rising=True) == pytest.approx(3.0)
+    monkeypatch.setattr(evaluate, "MAX_ITERATIONS", 3)
+    with pytest.raises(FourPiError, match="count"):
+        evaluate.newton(lambda x: x - 3.0, lambda x: 1e-9, 1.0, 0.0, 1e6, rising=True)
+
+
+def test_fixed_point_stops_on_its_count(monkeypatch):
+    monkeypatch.setattr(reduce, "MAX_ITERATIONS", 1)
+    with pytest.raises(FourPiError, match="did not settle"):
+        reduce.closed_form(reduce.EXAMPLE)
+
+
+# Domain
+
+@pytest.mark.parametrize("change, named", [
+    (lambda t: replace(t, victim=replace(t.victim, r1=-1.0)), "victim.r1"),
+    (lambda t: replace(t, aggressor=replace(t.aggressor, driver=-10.0)), "aggressor.driver"),
+    (lambda t: replace(t, cc=0.0), "cc"),
+    (lambda t: replace(t, victim=replace(t.victim, c_up=-1 * F)), "victim.c_up"),
+    (lambda t: replace(t, aggressor=replace(t.aggressor, load=0.0)), "aggressor.load"),
+    (lambda t: replace(t, tr=0.0), "tr"),
+    (lambda t: replace(t, victim=replace(t.victim, driver=0.0)), "victim.driver"),
+    (lambda t: replace(t, m1=1.01 * t.aggressor.l1), "m1"),
+    (lambda t: replace(t, quiet=(Quiet(t.victim, float("nan")),)), "quiet[0].cc"),
+])
+def test_outside_the_domain_fails(change, named):
+    with pytest.raises(FourPiError, match=rf"{named.replace('[', '.').replace(']', '.')} is"):
+        reduce.closed_form(change(reduce.EXAMPLE))
+
+
+def test_example_template_matches_the_document():
+    example = reduce.EXAMPLE
+    assert (example.aggressor.driver, example.aggressor.r1, example.aggressor.r2) == (200.0, 120.0, 120.0)
+    assert (example.victim.driver, example.victim.r1, example.victim.r2) == (250.0, 100.0, 100.0)
+    assert (example.cc, example.tr) == pytest.approx((150 * F, 150 * P))
+    assert (example.aggressor.c1, example.aggressor.c2, example.aggressor.c3) == pytest.approx((50 * F, 100 * F, 100 * F))
+    assert example.m1 == example.aggressor.l1 == 100e-9
+    net = circuit.network(example)
+    assert len(net.of(circuit.Mutual)) == 2 and len(net.of(circuit.Capacitor)) == 7
+
+
+# Predict command
+
+def test_value_suffixes():
+    assert predict.value_of("150f", "cc") == pytest.approx(150e-15)
+    assert predict.value_of("100n", "l1") == pytest.approx(100e-9)
+    assert predict.value_of("2meg", "r") == pytest.approx(2e6)
+    assert predict.value_of(250, "rd") == 250.0
+    for garbled in ("fast", "1.2.3p", True, ""):
+        with pytest.raises(predict.PredictError):
+            predict.value_of(garbled, "x")
+
+
+def test_predict_prints_the_closed_form(capsys):
+    assert predict.main(["--example", "--swing", "1.8"]) == 0
+    printed = capsys.readouterr().out
+    found = reduce.closed_form(reduce.EXAMPLE)
+    assert f"{found.peak * 1.8:.5g} V" in printed
+    assert f"{found.tx * 1e12:.2f} ps" in printed
+
+
+def test_predict_reads_a_parameter_file(tmp_path, capsys):
+    path = tmp_path / "point.yaml"
+    path.write_text("aggressor: {driver: 0, r1: 0, l1: 0, c_up: 20f, r2: 0, l2: 0, c_down: 20f, load: 5f}\n"
+                    "victim: {driver: 2k, r1: 0, l1: 0, c_up: 8f, r2: 0, l2: 0, c_down: 12f, load: 4f}\n"
+                    "cc: 15f\ntr: 60p\n")
+    assert predict.main([str(path)]) == 0
+    assert f"{reduce.closed_form(single_node()).peak:.5g} V" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    ("aggressor: [1, 2\n", "not valid YAML"),
+    ("victim: {}\ncc: 1f\ntr: 1p\n", "aggressor is missing"),
+    ("nokit: 1\n", "unknown parameter nokit"),
+])
+def test_predict_refuses_a_garbled_file(tmp_path, text, message):
+    path = tmp_path / "bad.yaml"
+    path.write_text(text)
+    with pytest.raises(predict.PredictError, match=message):
+        predict.main([str(path)])
+
+
+def test_predict_refuses_a_missing_file_and_an_unknown_override(tmp_path):
+    with pytest.raises(predict.PredictError, match="No such file"):
+        predict.main([str(tmp_path / "missing.yaml")])
+    with pytest.raises(predict.PredictError, match="unknown parameter victim.nokit"):
+        predict.main(["--example", "victim.nokit=3"])
