@@ -1,5 +1,7 @@
 """State-space solve of linear RLC networks."""
 
+import math
+
 import numpy
 from scipy.linalg import eigh, expm
 
@@ -30,9 +32,12 @@ def _generator_rows(waveform, start, end):
 
 
 def _initial(waveform):
+    """Value at time 0, held before the first point as ngspice holds it."""
     if isinstance(waveform, Exponential):
         return waveform.start
-    return waveform.points[0][1] if waveform.points[0][0] <= 0 else 0.0
+    times = [time for time, _ in waveform.points]
+    values = [value for _, value in waveform.points]
+    return float(numpy.interp(0.0, times, values))
 
 
 def _check_waveform(name, waveform):
@@ -41,7 +46,7 @@ def _check_waveform(name, waveform):
             raise LinearError(f"source {name} has a time constant of {waveform.tau:g}")
     elif isinstance(waveform, Piecewise):
         times = [time for time, _ in waveform.points]
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
             raise LinearError(f"source {name} has a step or a time that goes back")
     if _initial(waveform) != 0:
         raise LinearError(f"source {name} does not start at 0; shift the network so that every source does")
@@ -190,11 +195,11 @@ class System:
 
 
 def solve(network, stop, step, nodes):
-    """Voltages of the named nodes at every multiple of step from 0 to stop, from rest."""
+    """Voltages of the named nodes at every multiple of step from 0 up to stop, from rest."""
     if not (stop > 0 and step > 0) or stop / step > 1e7:
         raise LinearError(f"{network.title}: cannot solve to {stop:g} s in steps of {step:g} s")
     system = System(network)
-    count = int(round(stop / step))
+    count = int(math.floor(stop / step + 1e-9))
     times = numpy.arange(count + 1) * step
     n, k, p = system.layout
     state = numpy.zeros(n + k + p + 1)

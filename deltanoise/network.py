@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy
+
 from . import spice
 
 
@@ -22,6 +24,9 @@ class Exponential:
     delay: float = 0.0
 
     def spice(self):
+        if not self.tau > 0:
+            raise NetworkError("an exponential source needs a positive time constant")
+
         # ngspice reads a zero EXP delay as one time step, which would shift every edge by that step
         if not self.delay > 0:
             raise NetworkError("an exponential source needs a positive delay in an ngspice deck")
@@ -40,6 +45,9 @@ class Piecewise:
     points: tuple
 
     def spice(self):
+        times = [time for time, _ in self.points]
+        if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise NetworkError("a piecewise source needs points at rising times")
         return "PWL(" + " ".join(f"{time:.10g} {value:.10g}" for time, value in self.points) + ")"
 
     def breakpoints(self):
@@ -151,13 +159,38 @@ class Network:
                 if attribute != "henries" or not isinstance(element, Mutual):
                     if value < 0:
                         raise NetworkError(f"{self.title}: {element.name} has negative {attribute} {value:g}")
+        for resistor in self.of(Resistor):
+            if resistor.ohms == 0:
+                raise NetworkError(f"{self.title}: {resistor.name} has no resistance")
+        inner = {f"{branch.name}_rl" for branch in self.of(Branch)} & set(self.nodes())
+        if inner:
+            raise NetworkError(f"{self.title}: node {sorted(inner)[0]} takes the name of a branch's inner node")
         for mutual in self.of(Mutual):
             first, second = self.branch(mutual.first), self.branch(mutual.second)
+            if first is second:
+                raise NetworkError(f"{self.title}: {mutual.name} couples {first.name} to itself")
             if first.henries <= 0 or second.henries <= 0:
                 raise NetworkError(f"{self.title}: {mutual.name} couples a branch without inductance")
             if abs(mutual.henries) > math.sqrt(first.henries * second.henries) * (1 + 1e-12):
                 raise NetworkError(f"{self.title}: {mutual.name} exceeds the geometric mean of its inductances")
+        self.check_passive()
         return self
+
+    def check_passive(self):
+        """Refuse an inductance matrix with a negative eigenvalue; k = 1 leaves it singular, which is passive."""
+        coupled = sorted({name for mutual in self.of(Mutual) for name in (mutual.first, mutual.second)})
+        if len(coupled) < 3:
+            return
+        index = {name: position for position, name in enumerate(coupled)}
+        matrix = numpy.diag([self.branch(name).henries for name in coupled])
+        for mutual in self.of(Mutual):
+            matrix[index[mutual.first], index[mutual.second]] += mutual.henries
+            matrix[index[mutual.second], index[mutual.first]] += mutual.henries
+        scale = numpy.sqrt(numpy.diag(matrix))
+        least = numpy.linalg.eigvalsh(matrix / numpy.outer(scale, scale))[0]
+        if least < -1e-9:
+            raise NetworkError(f"{self.title}: the inductance matrix is not passive (least eigenvalue {least:.3g} "
+                               "of its coupling coefficients)")
 
     def breakpoints(self):
         return sorted({time for source in self.of((VoltageSource, CurrentSource)) for time in source.waveform.breakpoints()})

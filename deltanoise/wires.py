@@ -25,9 +25,13 @@ def technology_file():
 @functools.cache
 def _heights(text):
     found = {}
-    for match in re.finditer(r"^\s*height\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M):
+    for match in re.finditer(r"^[ \t]*height[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", text, re.M):
+        try:
+            levels = (float(match[2]), float(match[3]))
+        except ValueError as error:
+            raise WireError(f"garbled height line {match[0].strip()!r}") from error
         for name in match[1].split(","):
-            found[name] = (float(match[2]), float(match[3]))
+            found[name] = levels
     return found
 
 
@@ -44,14 +48,14 @@ def thickness_um(layer, text=None):
     if MAGIC_LAYERS[layer] not in heights:
         raise WireError(f"the technology file gives no height for {MAGIC_LAYERS[layer]}")
     thickness = heights[MAGIC_LAYERS[layer]][1]
-    if not thickness > 0:
+    if not (math.isfinite(thickness) and thickness > 0):
         raise WireError(f"{layer} has a thickness of {thickness:g} um")
     return thickness
 
 
 def self_inductance(length_um, width_um, thickness_um):
     """Partial self inductance in henry of a straight bar of rectangular section."""
-    if min(length_um, width_um, thickness_um) <= 0:
+    if not all(math.isfinite(size) and size > 0 for size in (length_um, width_um, thickness_um)):
         raise WireError("a bar needs a positive length, width and thickness")
     section = width_um + thickness_um
     return MU0_OVER_2PI * length_um * 1e-6 * (math.log(2 * length_um / section) + 0.5 + 0.2235 * section / length_um)
@@ -59,7 +63,7 @@ def self_inductance(length_um, width_um, thickness_um):
 
 def mutual_inductance(length_um, distance_um):
     """Partial mutual inductance in henry of two parallel filaments of equal length."""
-    if length_um <= 0 or distance_um <= 0:
+    if not all(math.isfinite(size) and size > 0 for size in (length_um, distance_um)):
         raise WireError("parallel filaments need a positive length and distance")
     ratio = length_um / distance_um
     return MU0_OVER_2PI * length_um * 1e-6 * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)

@@ -71,7 +71,9 @@ Findings on the plan
        within 1%, where a flipped M moves the peak by 21%. The closed form's
        example figures are stretch rows, and each reduction step is gated on
        its own circuit. A unit test checks M dI/dt noise in sign and size.
-     - Not built yet (example network, reduction steps)
+     - Example bench (rows ``example_peak``, ``example_peak_time`` and
+       ``example_width``, and the fault ``mutual_sign``), steps bench,
+       ``tests/test_network.py``
    * - 6
      - With a 200 um victim and 20 ps slews, the receiver input crosses 50%
        three times at 100 ps skew and once at 75 ps and 125 ps. Push-out then

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from .. import measure, network, spice
 from ..fourpi import evaluate, expressions, reduce
-from ..fourpi.circuit import DELAY
-from ..fourpi.reduce import Line, Section
+from ..fourpi.circuit import DELAY, RECEIVER, add_line
+from ..fourpi.circuit import network as template_network
+from ..fourpi.reduce import FourPi, Line, Section
 from ..network import Branch, Capacitor, Exponential, Network, Resistor, VoltageSource
 
 PERCENT = 5.0
@@ -45,18 +46,13 @@ VICTIM_CASES = [
     (Line(8000.0, 180.0, 0.3 * N, 30 * F, 180.0, 0.3 * N, 30 * F, 2 * F), 20 * F, 400 * P),
 ]
 
+# A whole RC template, printed without a bound because step 4 changes the edge's shape
+CHAIN_CASE = FourPi(aggressor=Line(1500.0, 60.0, 0.0, 15 * F, 60.0, 0.0, 15 * F, 3 * F),
+                    victim=Line(3000.0, 60.0, 0.0, 15 * F, 60.0, 0.0, 15 * F, 3 * F), cc=12 * F, tr=40 * P)
+
 
 def _source(circuit, node, tau):
     circuit.add(VoltageSource("drive", node, Exponential(0.0, 1.0, tau, DELAY)))
-
-
-def _held_line(circuit, line, prefix):
-    circuit.add(Resistor(f"hold_{prefix}", f"{prefix}1", "0", line.driver))
-    circuit.add(Capacitor(f"{prefix}1", f"{prefix}1", "0", line.c1))
-    circuit.add(Branch(f"{prefix}1", f"{prefix}1", f"{prefix}2", line.r1, line.l1))
-    circuit.add(Capacitor(f"{prefix}2", f"{prefix}2", "0", line.c2))
-    circuit.add(Branch(f"{prefix}2", f"{prefix}2", f"{prefix}3", line.r2, line.l2))
-    circuit.add(Capacitor(f"{prefix}3", f"{prefix}3", "0", line.c3))
 
 
 # Circuits of each step
@@ -71,11 +67,12 @@ def area_circuit(rth, r1a, l1a, c1a, c, tr):
     return circuit
 
 
-def quiet_circuit(line, cc, tau):
-    circuit = Network("quiet line driven through its coupling capacitance")
+def coupled_line(title, line, cc, tau, prefix):
+    """A held line whose coupling node is driven through cc by an exponential."""
+    circuit = Network(title)
     _source(circuit, "x", tau)
-    circuit.add(Capacitor("c", "x", "q2", cc))
-    _held_line(circuit, line, "q")
+    circuit.add(Capacitor("c", "x", f"{prefix}2", cc))
+    add_line(circuit, prefix, line, held=True)
     return circuit
 
 
@@ -90,14 +87,6 @@ def branch_circuit(downstream, sections, tau):
         circuit.add(Branch(f"b{index}", previous, f"b{index}", section.r, section.l))
         circuit.add(Capacitor(f"b{index}", f"b{index}", "0", section.c))
         previous = f"b{index}"
-    return circuit
-
-
-def victim_circuit(line, cc, tx):
-    circuit = Network("victim driven through cc from an exponential coupling node")
-    _source(circuit, "x", tx)
-    circuit.add(Capacitor("c", "x", "v2", cc))
-    _held_line(circuit, line, "v")
     return circuit
 
 
@@ -131,15 +120,17 @@ def jobs():
         deck = network.deck(area_circuit(*case), DELAY + 20 * tx, min(case[5], case[0] * case[3], case[1] * case[4]) / 200, ["v(a2)"])
         found.append(("area", index, deck, _area, {}))
     for index, (line, cc, tau) in enumerate([*QUIET_CASES, QUIET_LIMIT_CASE]):
-        deck = network.deck(quiet_circuit(line, cc, tau), DELAY + 6 * tau, tau / 500, ["i(vdrive)"])
+        deck = network.deck(coupled_line("quiet line driven through its coupling capacitance", line, cc, tau, "q"), DELAY + 6 * tau, tau / 500, ["i(vdrive)"])
         found.append(("quiet", index, deck, _charge, {"tau": tau}))
     for index, (downstream, sections, tau) in enumerate(BRANCH_CASES):
         deck = network.deck(branch_circuit(downstream, sections, tau), DELAY + 6 * tau, tau / 500, ["i(vdrive)"])
         found.append(("branch", index, deck, _charge, {"tau": tau}))
     for index, (line, cc, tx) in enumerate(VICTIM_CASES):
         slowest = (line.driver + line.r1 + line.r2) * (line.c_up + line.c_down + line.load + cc)
-        deck = network.deck(victim_circuit(line, cc, tx), DELAY + 20 * (tx + slowest), min(tx, line.r1 * line.c1) / 100, ["v(v3)"])
+        deck = network.deck(coupled_line("victim driven through cc from an exponential coupling node", line, cc, tx, "v"), DELAY + 20 * (tx + slowest), min(tx, line.r1 * line.c1) / 100, ["v(v3)"])
         found.append(("victim", index, deck, _glitch, {}))
+    deck = network.deck(template_network(CHAIN_CASE, "whole RC template"), DELAY + 3e-9, 0.1 * P, [f"v({RECEIVER})"])
+    found.append(("chain", 0, deck, _glitch, {}))
     return found
 
 
@@ -155,6 +146,9 @@ def predicted(step, index):
         (r2, l2, c_down, load), sections, tau = BRANCH_CASES[index]
         line = Line(1.0, 0.0, 0.0, c_down, r2, l2, c_down, load)
         return {"capacitance": reduce.downstream_capacitance(line, sections, tau)}
+    if step == "chain":
+        found = reduce.closed_form(CHAIN_CASE)
+        return {"peak": found.peak, "peak_time": found.peak_time, "width": found.width}
     line, cc, tx = VICTIM_CASES[index]
     numerator, denominator = expressions.victim_function(cc, line.driver, line.r1, line.l1, line.c1, line.c2, line.r2, line.l2, line.c3)
     found = evaluate.glitch(evaluate.Rational(*expressions.noise(*reduce.dominant(numerator, denominator), tx)))
@@ -172,6 +166,9 @@ def figures(results):
             error = measure.error_pct(value, measured[name])
             if step == "quiet" and index == limit_index:
                 lines["quiet_limit_error_pct"] = error
+                continue
+            if step == "chain":
+                lines[f"chain_{name}_error_pct"] = error
                 continue
             lines[f"{step}_{index + 1}_{name}_error_pct"] = error
             floor = FLOOR if name in ("tx", "peak_time", "width") else 0.0

@@ -11,7 +11,7 @@ DELAY = 10e-12
 COUPLING = "a2"
 
 
-def _line(network, prefix, line, held):
+def add_line(network, prefix, line, held):
     """Driver, two sections and load of one line, with nodes PREFIX1 to PREFIX3."""
     first, second, third = (f"{prefix}{index}" for index in (1, 2, 3))
     if held:
@@ -31,8 +31,8 @@ def network(template, title="4-pi template", swing=1.0):
     check(template)
     circuit = Network(title)
     circuit.add(VoltageSource("agg", AGGRESSOR_INPUT, Exponential(0.0, swing, template.tr, DELAY)))
-    _, far = _line(circuit, "a", template.aggressor, held=False)
-    victim_node, _ = _line(circuit, "v", template.victim, held=True)
+    _, far = add_line(circuit, "a", template.aggressor, held=False)
+    victim_node, _ = add_line(circuit, "v", template.victim, held=True)
     circuit.add(Capacitor("c", COUPLING, victim_node, template.cc))
 
     # Branch from the aggressor's far node
@@ -45,7 +45,7 @@ def network(template, title="4-pi template", swing=1.0):
 
     # Quiet lines coupled to the victim's coupling node
     for index, quiet in enumerate(template.quiet, 1):
-        node, _ = _line(circuit, f"q{index}_", quiet.line, held=True)
+        node, _ = add_line(circuit, f"q{index}_", quiet.line, held=True)
         circuit.add(Capacitor(f"cq{index}", node, victim_node, quiet.cc))
 
     # Mutuals between parallel sections

@@ -1,0 +1,160 @@
+"""Figures of the example and steps benches."""
+
+import math
+
+import pytest
+
+from deltanoise.bench import example, steps
+from deltanoise.fourpi.reduce import Prediction
+from deltanoise.spice import SpiceError
+
+PICO = 1e-12
+LIMIT = len(steps.QUIET_CASES)
+
+
+def quiet_results(first_share, second_share, limit_share=1.5):
+    """Measured capacitances, each the prediction divided by its share."""
+    return {("quiet", index): {"capacitance": steps.predicted("quiet", index)["capacitance"] / share}
+            for index, share in ((0, first_share), (1, second_share), (LIMIT, limit_share))}
+
+
+# Judge capacitance within 5%
+
+@pytest.mark.parametrize("first, second", [(1.049, 1.051), (1.051, 1.049)], ids=["larger-second", "larger-first"])
+def test_quiet_ratio_is_the_worst_case_in_either_order(first, second):
+    lines = steps.figures(quiet_results(first, second))
+    assert lines["quiet_1_capacitance_error_pct"] == pytest.approx(100 * (first - 1))
+    assert lines["quiet_2_capacitance_error_pct"] == pytest.approx(100 * (second - 1))
+    assert lines["quiet_capacitance_ratio"] == pytest.approx(5.1 / 5)
+
+
+def test_prediction_below_the_measurement_counts_as_much():
+    lines = steps.figures(quiet_results(0.951, 1.049))
+    assert lines["quiet_1_capacitance_error_pct"] == pytest.approx(-4.9)
+    assert lines["quiet_capacitance_ratio"] == pytest.approx(4.9 / 5)
+    lines = steps.figures(quiet_results(0.949, 1.049))
+    assert lines["quiet_capacitance_ratio"] == pytest.approx(5.1 / 5)
+
+
+def test_quiet_limit_case_is_reported_on_its_own():
+    lines = steps.figures(quiet_results(1.01, 1.02, limit_share=1.5))
+    assert lines["quiet_limit_error_pct"] == pytest.approx(50.0)
+    assert f"quiet_{LIMIT + 1}_capacitance_error_pct" not in lines
+    assert lines["quiet_capacitance_ratio"] == pytest.approx(2.0 / 5)
+
+
+def test_branch_capacitance_has_no_time_floor():
+    predicted = steps.predicted("branch", 2)["capacitance"]
+    lines = steps.figures({("branch", 2): {"capacitance": predicted / 1.051}})
+    assert lines["branch_capacitance_ratio"] == pytest.approx(5.1 / 5)
+    assert lines["branch_3_capacitance_error_pct"] == pytest.approx(5.1)
+
+
+# Judge times against 5% or 2 ps
+
+def test_victim_times_above_forty_picoseconds_use_five_percent():
+    predicted = steps.predicted("victim", 0)
+    assert predicted["peak_time"] / 1.051 * 0.05 > 2 * PICO
+    measured = {"peak": predicted["peak"] / 1.049, "peak_time": predicted["peak_time"] / 1.051,
+                "width": predicted["width"] / 1.02}
+    lines = steps.figures({("victim", 0): measured})
+    assert lines["victim_peak_ratio"] == pytest.approx(4.9 / 5)
+    assert lines["victim_peak_time_ratio"] == pytest.approx(5.1 / 5)
+    assert lines["victim_width_ratio"] == pytest.approx(2.0 / 5)
+    assert lines["victim_1_peak_time_error_pct"] == pytest.approx(5.1)
+
+
+@pytest.fixture
+def short_times(monkeypatch):
+    """Predictions of 30 ps, where 5% is 1.5 ps and the 2 ps floor holds."""
+    table = {"area": {"tx": 30 * PICO},
+             "victim": {"peak": 0.1, "peak_time": 30 * PICO, "width": 150 * PICO}}
+    monkeypatch.setattr(steps, "predicted", lambda step, index: dict(table[step]))
+    return table
+
+
+@pytest.mark.parametrize("first, second", [(1.9, -2.1), (-2.1, 1.9)], ids=["larger-second", "larger-first"])
+def test_victim_peak_time_uses_the_floor_in_either_order(short_times, first, second):
+    results = {("victim", index): {"peak": 0.1, "peak_time": (30 + offset) * PICO, "width": 150 * PICO}
+               for index, offset in ((0, first), (1, second))}
+    lines = steps.figures(results)
+    assert lines["victim_peak_time_ratio"] == pytest.approx(2.1 / 2)
+    assert lines["victim_peak_ratio"] == 0.0
+    assert lines["victim_width_ratio"] == 0.0
+    assert lines["victim_1_peak_time_error_pct"] == pytest.approx(100 * (30 / (30 + first) - 1))
+
+
+@pytest.mark.parametrize("offset, ratio", [(1.9, 0.95), (2.1, 1.05), (-1.9, 0.95), (-2.1, 1.05)])
+def test_area_tx_around_the_floor(short_times, offset, ratio):
+    lines = steps.figures({("area", 0): {"tx": (30 + offset) * PICO}})
+    assert lines["area_tx_ratio"] == pytest.approx(ratio)
+
+
+# Refuse garbled measurements
+
+def test_garbled_or_missing_measurement_fails():
+    with pytest.raises(SpiceError):
+        steps.figures({("quiet", 0): {"capacitance": math.nan}})
+    with pytest.raises(SpiceError):
+        steps.figures({("quiet", 0): {"capacitance": 0.0}})
+    with pytest.raises(KeyError):
+        steps.figures({("victim", 0): {"peak": 0.1, "width": 100 * PICO}})
+
+
+# Report the example figures
+
+SPICE = {"peak": 0.303, "peak_time": 784 * PICO, "width": 330 * PICO, "tx": 210 * PICO, "least": -0.19}
+SOLVE = {"peak": 0.300, "peak_time": 800 * PICO, "width": 300 * PICO, "tx": 200 * PICO, "least": -0.18}
+CLOSED = Prediction(tx=189 * PICO, peak=0.2727, peak_time=862.4 * PICO, width=297 * PICO, c_victim=0.0, c_downstream=0.0)
+
+
+def test_example_errors_compare_ngspice_with_the_solve():
+    lines = example.figures(SPICE, SOLVE, CLOSED)
+    assert lines["peak_error_pct"] == pytest.approx(1.0)
+    assert lines["peak_time_error_pct"] == pytest.approx(-2.0)
+    assert lines["width_error_pct"] == pytest.approx(10.0)
+
+
+def test_example_errors_change_when_the_reference_does():
+    lines = example.figures(SOLVE, SPICE, CLOSED)
+    assert lines["peak_error_pct"] == pytest.approx(-100 * 0.003 / 0.303)
+    assert lines["peak_time_error_pct"] == pytest.approx(100 * 16 / 784)
+    assert lines["width_error_pct"] == pytest.approx(-100 * 30 / 330)
+
+
+def test_example_closed_form_errors_use_ngspice_as_reference():
+    lines = example.figures(SPICE, SOLVE, CLOSED)
+    for name in ("tx", "peak", "width"):
+        assert lines[f"closed_form_{name}_error_pct"] == pytest.approx(-10.0)
+    assert lines["closed_form_peak_time_error_pct"] == pytest.approx(10.0)
+
+
+def test_example_lines_carry_values_in_picoseconds():
+    lines = example.figures(SPICE, SOLVE, CLOSED)
+    assert lines["ngspice_peak_v"] == 0.303 and lines["linear_peak_v"] == 0.300
+    assert lines["ngspice_peak_time_ps"] == pytest.approx(784)
+    assert lines["linear_width_ps"] == pytest.approx(300)
+    assert lines["linear_tx_ps"] == pytest.approx(200)
+    assert lines["ngspice_least_v"] == -0.19
+    assert lines["closed_form_tx_ps"] == pytest.approx(189)
+    assert lines["closed_form_peak_time_ps"] == pytest.approx(862.4)
+
+
+def test_example_with_a_garbled_figure_fails():
+    with pytest.raises(SpiceError):
+        example.figures(SPICE | {"peak": math.nan}, SOLVE, CLOSED)
+    with pytest.raises(SpiceError):
+        example.figures(SPICE, SOLVE | {"width": 0.0}, CLOSED)
+    with pytest.raises(KeyError):
+        example.figures({name: value for name, value in SPICE.items() if name != "tx"}, SOLVE, CLOSED)
+
+
+# Whole chain, printed without a bound
+
+def test_chain_errors_are_printed_and_gate_nothing():
+    predicted = steps.predicted("chain", 0)
+    measured = {name: value * 1.2 for name, value in predicted.items()}
+    lines = steps.figures({("chain", 0): measured})
+    for name in ("peak", "peak_time", "width"):
+        assert lines[f"chain_{name}_error_pct"] == pytest.approx(100 * (1 / 1.2 - 1))
+    assert not [key for key in lines if key.endswith("_ratio")]

@@ -81,6 +81,17 @@ How well the source serves as an aggressor is measured on a coupled victim. Each
 
 The linear source misses because a CMOS edge starts as a current source and ends as a resistor, so its steepest slope and its 50% delay cannot both be met by one resistance. Fitting `Rth` to the first moment of the edge or to its slew instead made the peak error larger on the same loads. The closed form will choose what the driver is fitted to by its peak error against transistor-level runs.
 
+## Closed form
+
+`deltanoise predict` evaluates the 4-pi closed form of "Accurate Crosstalk Analysis for RLC On-Chip VLSI Interconnect" for a parameter file or for the document's example network, and prints `tx`, the glitch peak, its time and its width at the victim receiver.
+
+```
+deltanoise predict --example
+deltanoise predict point.yaml victim.driver=3k tr=40p --swing 1.8
+```
+
+A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`, `c_up`, `r2`, `l2`, `c_down` and `load`), `cc`, `tr` and optionally `m1`, `m2`, `quiet` and `branch`. Values take SPICE suffixes (`150f`, `100n`). The expressions are derived again with sympy by `python3 -m deltanoise.fourpi.derive`, which writes `deltanoise/fourpi/expressions.py`. `doc/method.rst` explains each reduction, lists where the derivation differs from the typeset equations, and gives the measured errors of each step.
+
 ## Cache and runs
 
 Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of every module of the package, so any change to the measuring code or its helpers misses the cache. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
@@ -89,16 +100,19 @@ Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.T
 
 `signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints every fitted figure and agreement ratio. A `[[spec]]` row holds each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
 
-The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`).
+The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger.
+
+The planted fault `mutual_sign` flips the sign of every mutual inductance in the deck writer (`tests/faults/mutual_sign.patch`), and the row `example_peak` must fail. The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`).
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `deltanoise/` | the package |
+| `deltanoise/fourpi/` | the closed form: derivation, generated expressions, reduction and evaluation |
 | `deltanoise/decks/` | SPICE deck templates |
 | `deltanoise/tcl/` | Magic and netgen scripts |
 | `deltanoise/bench/` | the commands that sign-off runs |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
-| `doc/` | design review |
+| `doc/` | method of the closed form, design review |
