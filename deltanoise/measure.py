@@ -107,6 +107,23 @@ def settled_area(time, values, final, tolerance=1e-3, name="waveform"):
     return float(numpy.sum(0.5 * ((1 - share[1:]) + (1 - share[:-1])) * numpy.diff(time)))
 
 
+def settled_moments(time, values, final, start=0.0, tolerance=1e-3, name="waveform"):
+    """Mean and variance of the slope of a rising edge that begins at start and settles at final."""
+    time = numpy.asarray(time, float)
+    values = numpy.asarray(values, float)
+    if time.size < 2 or not time[0] <= start < time[-1]:
+        raise SpiceError(f"{name} does not cover its start at {start:.4g} s")
+
+    # Begin exactly at start
+    inside = time > start
+    times = numpy.concatenate([[start], time[inside]])
+    levels = numpy.concatenate([[numpy.interp(start, time, values)], values[inside]])
+    mean = settled_area(times, levels, final, tolerance, name)
+    weighted = (times - start) * (1 - levels / final)
+    second = 2 * float(numpy.sum(0.5 * (weighted[1:] + weighted[:-1]) * numpy.diff(times)))
+    return mean, second - mean ** 2
+
+
 def charge(time, current, until):
     """Integral of current from the start of the window to until."""
     time = numpy.asarray(time, float)

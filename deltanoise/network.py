@@ -162,6 +162,9 @@ class Network:
         for resistor in self.of(Resistor):
             if resistor.ohms == 0:
                 raise NetworkError(f"{self.title}: {resistor.name} has no resistance")
+        for branch in self.of(Branch):
+            if branch.ohms == 0 and branch.henries == 0:
+                raise NetworkError(f"{self.title}: branch {branch.name} has neither resistance nor inductance")
         inner = {f"{branch.name}_rl" for branch in self.of(Branch)} & set(self.nodes())
         if inner:
             raise NetworkError(f"{self.title}: node {sorted(inner)[0]} takes the name of a branch's inner node")

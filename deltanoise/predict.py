@@ -11,9 +11,13 @@ import yaml
 from .fourpi.evaluate import FourPiError
 from .fourpi.reduce import EXAMPLE, FourPi, Line, Quiet, Section, closed_form
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(t|g|meg|k|m|u|n|p|f)?[a-z]*\s*$", re.I)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
+NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?(ohm|[shfv])?\s*$", re.I)
 LINE_KEYS = [item.name for item in dataclasses.fields(Line)]
+
+# Share of the peak by which inductance may move the full victim function before the output says so
+INDUCTIVE_NOTE = 0.02
 
 
 class PredictError(Exception):
@@ -105,7 +109,9 @@ def read(path):
 
 
 def report(prediction, swing):
-    rows = [("tx", f"{prediction.tx * 1e12:.2f} ps"),
+    rows = [("area above the coupling node", f"{prediction.area * 1e12:.2f} ps"),
+            ("delay of its exponential", f"{prediction.delay * 1e12:.2f} ps"),
+            ("tx", f"{prediction.tx * 1e12:.2f} ps"),
             ("peak", f"{prediction.peak * swing:.5g} V"),
             ("peak time", f"{prediction.peak_time * 1e12:.2f} ps"),
             ("width", f"{prediction.width * 1e12:.2f} ps"),
@@ -114,7 +120,11 @@ def report(prediction, swing):
             ("aggressor coupling node", f"{prediction.c_node * 1e15:.3f} fF")]
     rows += [(f"quiet line {index}", f"{value * 1e15:.3f} fF") for index, value in enumerate(prediction.c_quiet, 1)]
     width = max(len(name) for name, _ in rows)
-    return "\n".join(f"{name.ljust(width)}  {value}" for name, value in rows)
+    lines = [f"{name.ljust(width)}  {value}" for name, value in rows]
+    if abs(prediction.inductive_shift) > INDUCTIVE_NOTE:
+        lines.append(f"note: the victim's inductance moves the peak of its full function by "
+                     f"{100 * prediction.inductive_shift:+.1f}%, which the closed form does not follow")
+    return "\n".join(lines)
 
 
 def main(argv=None):

@@ -220,3 +220,101 @@ the extracted cells at tt, ss and ff.
      - The bench refuses a corner whose process, supply or temperature
        differs from the kit corner of that name.
      - ``tests/test_thevenin.py``
+
+Review of the closed form as built
+----------------------------------
+
+The closed form, its derivation, the deck writer, the state-space solve and the
+benches ``example`` and ``steps`` were worked through once more as built, on
+lumped templates of sky130 met1 in ngspice. The cases below failed, and the
+closed form was changed where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the edge at the coupling node reduced by its area alone, the closed
+       form read the peak of whole met1 templates 10% to 12% low against
+       ngspice, and no gated row compared a whole template.
+     - High
+     - The exponential is delayed so that the spread of the edge matches as
+       well as its area. Six whole templates are held on their peak at 5%, and
+       the document's exponential is printed beside them.
+     - Row ``steps_template_peak``, figures ``template_N_area_only_*``
+   * - 2
+     - A doubled victim load on the aggressor, or quiet lines left out of the
+       victim function, passed every test, because the hand calculation had no
+       aggressor resistance.
+     - High
+     - A second hand calculation with ``Rth``, ``R1a`` and a quiet line
+       follows the whole assembly and its fixed point.
+     - ``tests/test_fourpi.py``
+   * - 3
+     - Every gated quiet and victim case was symmetric, so swapping the sides
+       of the coupling node passed, while it moved a 1500 um and 500 um victim
+       by 21%.
+     - High
+     - Cases with either side the longer, for the quiet line, the victim
+       function and the whole templates.
+     - Rows ``steps_quiet``, ``steps_victim_N``, ``steps_template_peak``
+   * - 4
+     - The victim function cut after ``s²`` missed its own 5% on long resistive
+       victims (ratios 1.3 to 2.0), and could place its poles where the network
+       has none.
+     - Medium
+     - The function keeps the network's own slowest poles and two moments. The
+       case with 1500 um upstream and 500 um downstream still misses (ratio
+       2.02) and is listed.
+     - Rows ``steps_victim_N``, ``tests/test_fourpi.py``, listed
+   * - 5
+     - The ramp cases of step 4 at 0.4, 1.6 and 6.4 times the edge were not
+       built.
+     - Medium
+     - The bench prints them for both exponentials.
+     - Figures ``ramp_*``
+   * - 6
+     - On inductive lines (met3, 100 ohm drivers, 5 ps edges) the closed form
+       read 21% to 54% low without a word.
+     - Medium
+     - The prediction reports how far inductance moves the full victim
+       function, and ``deltanoise predict`` prints a note past 2%.
+     - ``tests/test_fourpi.py``
+   * - 7
+     - A branch with neither resistance nor inductance was written as a zero
+       resistor, which ngspice replaces by 1e-12 ohm with only a warning.
+     - Medium
+     - The deck writer refuses such a branch and a zero resistor.
+     - ``tests/test_network.py``
+   * - 8
+     - The example has equal inductances, so a coupling coefficient of
+       ``M/L1`` would have passed.
+     - Low
+     - The M dI/dt test in ngspice uses unequal inductances.
+     - ``tests/test_network.py``
+   * - 9
+     - The deck writer, the state-space solve and the measurements had no
+       tests, and a piecewise source that starts late above zero was solved
+       from zero.
+     - Low
+     - Tests were written, and a source is read at time zero as ngspice holds
+       it.
+     - ``tests/test_network.py``, ``tests/test_linear.py``,
+       ``tests/test_measure.py``
+   * - 10
+     - The domain check refused a coupling window at the end of a line.
+     - Low
+     - Each line's coupling and receiver nodes must hold capacitance, and
+       every other value must not be negative.
+     - ``tests/test_fourpi.py``
+   * - 11
+     - ``deltanoise predict`` read ``1a`` as one second and dropped unknown
+       letters.
+     - Low
+     - Only SPICE scale factors (``a`` included) and unit names are accepted.
+     - ``tests/test_fourpi.py``

@@ -61,28 +61,41 @@ Reduction
    ``Cdown = Cnear + Cfar VB(5 tau)/VA(5 tau)``.
 4. **Coupling-node waveform.** The aggressor is ``Rth``, ``C1a``, ``R1a + sL1a``
    and the lumped ``C = C2a + Cdown + Ceqv``. Its transfer to the coupling node
-   is ``1/(1 + a1 s + a2 s² + a3 s³)``, and the exponential with the same area
-   above it has ``tx = tr + a1``, where ``a1 = (C1a + C) Rth + R1a C``. This step
-   is exact in area, because the area above a response is its first moment.
+   is ``1/(1 + a1 s + a2 s² + a3 s³)``, with ``a1 = (C1a + C) Rth + R1a C``. The
+   edge at the coupling node is replaced by one exponential with the same area
+   above it, ``td + tx = tr + a1``, which is exact because the area above a
+   response is its first moment. The exponential starts after a delay ``td``
+   chosen so that the spread of its slope also matches,
+   ``tx² = tr² + a1² - 2 a2``. Where inductance leaves no real spread, or the
+   spread exceeds the area, the exponential starts at once with ``tx = tr + a1``,
+   as in the document.
 5. **Time constant of the reductions.** Steps 1 to 3 use ``tau = tx``, the time
    constant of the waveform that each reduced part sees. ``tx`` depends on the
    capacitances that it sets, so the steps are repeated from ``tau = tr`` until
    ``tx`` changes by less than one part in 10⁹, at most 50 times. A run that
    stops on the count is an error.
 6. **Victim function.** From the coupling node to the receiver the victim gives
-   ``s Cc U(s)/D(s)``, with ``U`` of second and ``D`` of fifth order. The bench
-   keeps ``s Cc (U0 + U1 s)/(1 + D1 s + D2 s²)``. On RC wires this keeps the
-   first three moments of the victim function exact.
+   ``s Cc U(s)/D(s)``, with ``U`` of second and ``D`` of fifth order (third on
+   RC wires). The function is cut to its dominant poles: the slowest pole with
+   its conjugate, or with the next pole where that one is real, or alone where
+   the next pole belongs to a complex pair. The numerator ``n0 + n1 s`` keeps the
+   first two moments of ``Cc U/D``. The poles stay those of the network, so the
+   reduced function is stable for any element values.
 7. **Noise.** The receiver noise for a unit aggressor edge is
-   ``Cc (U0 + U1 s)/((1 + s tx)(1 + D1 s + D2 s²))``, evaluated as the impulse
-   response of its companion matrix with a matrix exponential, so complex and
-   coincident poles need no special case. The peak is the first extremum: the
-   derivative is scanned on a geometric grid from a sixteenth of the fastest to
-   40 times the slowest time constant, and its first change of sign is refined
-   by Brent's method. The width at half the peak comes from Newton iterations
+   ``exp(-s td) (n0 + n1 s)/((1 + s tx)(1 + d1 s + d2 s²))``, evaluated as the
+   impulse response of its companion matrix with a matrix exponential, so complex
+   and coincident poles need no special case. The peak is the largest extremum:
+   the derivative is scanned on a geometric grid from a sixteenth of the fastest
+   to 40 times the slowest time constant, and each change of sign is refined by
+   Brent's method. The width at half the peak comes from Newton iterations
    started at a quarter and at four times the peak time, each kept inside its
    bracket by halving. Both searches stop after 50 iterations or at a step below
    1 fs, and a search that stops on the count is an error.
+
+The closed form holds no inductance apart from the inductive terms of the victim
+function's poles. The prediction reports how far the victim's inductance moves
+the peak of the full victim function (``inductive_shift``), and
+``deltanoise predict`` prints a note when that exceeds 2%.
 
 ``deltanoise predict`` evaluates the closed form for a parameter file or for the
 document's example (``--example``), with ``NAME=VALUE`` overrides such as
@@ -149,16 +162,23 @@ and equation numbers are those of the reference document.
        in eq. 39, and ``tx = -tr² alpha² beta²/(alpha + beta)``
      - Eq. 38 has ``+1`` in that coefficient, and eq. 48 has the dimension of a
        rate, not a time. The area above the coupling-node waveform is its first
-       moment exactly, ``tx = tr + a1``.
+       moment exactly, ``tr + a1``.
+   * - V, eq. 45
+     - The exponential starts at time zero
+     - It starts after ``td``, so that the spread of the edge matches as well as
+       its area. On the whole RC templates of the bench ``steps`` the area alone
+       read the peak 10% to 12% low.
    * - VI, eq. 50
      - ``1/(R2v + L''v) + 1/(sClv)``
      - The downstream admittance is ``sClv/(1 + sR2vClv + s²L2vClv)``. The
        document drops ``s`` from the inductance and places ``Clv`` in parallel.
    * - VI, eq. 54 and 55
      - The factor ``Clv L''v s² + R2v Clv s + 1`` stands above and below the
-       fraction, and the truncation keeps it
-     - The factor is cancelled before the truncation, which keeps the second
-       moment of the victim function exact on RC wires.
+       fraction, and the polynomials are cut after ``s²``
+     - The factor cancels. The bench keeps the network's own slowest poles and
+       matches two moments, because the cut polynomials missed their own 5% on
+       long victims (ratios up to 2 in the bench ``steps``) and can place the
+       poles where the network has none.
    * - VI, eq. 56 to 62
      - A second dominant-pole reduction to two poles, with the same sign fault
        as eq. 39, and ``(a0 - a1 alpha3)`` in both terms of eq. 62
@@ -178,7 +198,12 @@ Checks
 ------
 
 Two sign-off benches hold the closed form and its circuits. Neither simulates a
-corner, because their circuits are linear and carry no device model.
+corner, because their circuits are linear and carry no device model. The figures
+in this section come from ``signoff run signoff/deltanoise.toml`` in ``.ci/run``
+at commit COMMIT.
+
+Example network
+~~~~~~~~~~~~~~~
 
 The bench ``example`` runs the document's example network (``Rth`` 200 ohm,
 ``R1a = R2a`` 120 ohm, ``Rd`` 250 ohm, ``R1v = R2v`` 100 ohm, ``Cc`` 150 fF,
@@ -188,8 +213,7 @@ the independent state-space solve of ``deltanoise/linear.py``, which builds its
 own equations from the same elements and handles ``k = 1`` by eliminating the
 current modes that hold no flux. Peak, peak time and width must agree within
 1%. The closed form is then compared with ngspice in stretch rows, which gate
-nothing. The figures in this section come from ``signoff run
-signoff/deltanoise.toml`` in ``.ci/run`` at commit COMMIT.
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -201,28 +225,29 @@ signoff/deltanoise.toml`` in ``.ci/run`` at commit COMMIT.
    * - Peak (V)
      - 0.29953
      - 0.29953
-     - 0.16245
+     - 0.17731
    * - Peak time (ps)
      - 784.70
      - 784.70
-     - 275.49
+     - 254.34
    * - Width (ps)
      - 567.17
      - 567.17
-     - 452.56
-   * - ``tx`` (ps)
+     - 411.69
+   * - Area above the coupling node (ps)
      - 272.00
      - 272.00
      - 271.54
 
-ngspice and the solve agree within 0.0001%. The closed form's ``tx`` is within
-0.2%, but its peak is 46% low and its peak time 65% early. The example rings:
+ngspice and the solve agree within 0.0001%. The closed form's area is within
+0.2%, but its peak is 41% low and its peak time 68% early. The example rings:
 the victim first swings to -0.193 V and reaches its peak of 0.300 V on the
-second lobe. Neither the area-matched ``tx``, a first moment, nor the victim
-function, which has no mutual term, holds any inductance, so the closed form
-cannot follow the ringing. The planted fault ``mutual_sign`` flips the sign of
-every mutual in the deck writer, and the ngspice peak then moves 21.5% away from
-the solve, which fails the row ``example_peak``.
+second lobe. The coupling-node edge has no real spread, so its exponential
+starts at once, and the victim's inductance moves the peak of its full function
+by +205%, which no reduction to two poles with a first-moment edge can follow.
+The planted fault ``mutual_sign`` flips the sign of every mutual in the deck
+writer, and the ngspice peak then moves 21.5% away from the solve, which fails
+the row ``example_peak``.
 
 The example's inductances are not on-chip values. A met1 wire of 0.14 um by
 0.36 um has a partial self inductance of 1.76 pH per micron over 1 mm, so 100 nH
@@ -231,10 +256,15 @@ is a met1 wire of about 40 mm, and two such wires at the minimum pitch of
 these figures beside the example's (``onchip_l_ph_per_um``,
 ``onchip_k_min_pitch``, ``example_l_as_met1_mm``).
 
-The bench ``steps`` runs each reduction on its own small circuit in ngspice, on
-on-chip values of 100 um to 1 mm of met1, where the step is exact or nearly so.
-Each gated figure is the worst ratio of the error to its allowance (5%, or 2 ps
-for times where that is larger), with a limit of 1.
+Reduction steps
+~~~~~~~~~~~~~~~
+
+The bench ``steps`` runs each reduction on its own small circuit in ngspice,
+with lines of 100 um to 2 mm of minimum-width met1 (about 0.9 ohm, 0.1 fF and
+1.5 pH per micron) and either side of the coupling node the longer. Each gated
+figure is the worst ratio of the error to its allowance (5%, or 2 ps for times
+where that is larger), with a limit of 1. The victim function has one row per
+case, so that a case that misses stands on the pending list by itself.
 
 .. list-table::
    :header-rows: 1
@@ -243,14 +273,15 @@ for times where that is larger), with a limit of 1.
      - Circuit
      - Cases
      - Worst error
-   * - Area-matched ``tx``
-     - Reduced aggressor to its coupling node, area above the simulated node
+   * - Coupling-node edge
+     - Reduced aggressor to its coupling node, area and spread of the simulated
+       edge
      - 3
-     - 0.0000009%
+     - 0.000001%
    * - Quiet line
      - Full two-pi held line behind ``Cc``, charge through ``Cc`` at ``5 tau``
-     - 4
-     - 0.24%
+     - 6
+     - 0.80%
    * - Downstream part and branch
      - Section to the receiver and an eight-section branch, charge delivered at
        ``5 tau``
@@ -258,20 +289,50 @@ for times where that is larger), with a limit of 1.
      - 0.42%
    * - Victim function
      - Full two-pi victim driven through ``Cc`` by an exponential
-     - 4
-     - 2.24% (peak time), 0.85% (width), 0.75% (peak)
+     - 9
+     - ratio 0.74 on eight cases, 2.02 on case 8 (listed)
+   * - Whole template, peak
+     - Six linear templates with mutuals, quiet lines and a branch
+     - 6
+     - 4.7%
 
-A fifth quiet case is printed without a bound (``quiet_limit_error_pct``). Its
-line is 2 kohm and 200 fF each side of the coupling node behind 10 kohm, at a
-20 ps edge, and the two-moment reduction misses the simulated charge by +5.3%.
-That is the limit of step 1 on long resistive quiet lines.
+Victim case 8 has 1500 um of met1 upstream and 500 um downstream of its coupling
+node, held by 2 kohm, at a 20 ps edge. The two-pole function reads its peak 6.2%
+low, its peak time 8.0% late and its width 10.1% wide, because two poles cannot
+follow the fast response of the long upstream section. The mirrored case passes
+with a ratio of 0.007. The case stands on the pending list.
 
-On on-chip RC nets the largest error of the chain is step 4. The area-matched
-exponential rises from the start, while the real coupling-node waveform is
-delayed and steeper, so on a fast victim the closed form reads the peak low. The
-bench prints the whole chain on one RC template without a bound (``chain_*``):
-``Rth`` 1.5 kohm, ``Rd`` 3 kohm, 60 ohm and 15 fF each side of both coupling
-nodes, loads 3 fF, ``Cc`` 12 fF and ``tr`` 40 ps. There the closed form reads the
-peak 9.8% low, the peak time 13.3% early and the width 12.9% wide against
-ngspice. The driver models are fitted to the closed form's own peak to absorb
-this.
+Some figures are printed without a bound, because they measure the limits of a
+step rather than its arithmetic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it shows
+     - Measured
+   * - ``quiet_limit_error_pct``
+     - A quiet line of 2 kohm and 200 fF each side of its coupling node behind
+       10 kohm, at a 20 ps edge, where two admittance moments no longer
+       describe it
+     - +5.3%
+   * - ``template_N_peak_time_error_pct``, ``template_N_width_error_pct``
+     - Peak time and width of the whole templates, whose edge shape step 4
+       changes
+     - -5.8% to +3.1%, and -2.8% to +9.6%
+   * - ``template_N_area_only_peak_error_pct``
+     - The whole templates with the document's exponential, which starts at once
+     - -12% to -9%
+   * - ``ramp_S_area_error_pct``, ``ramp_S_delayed_error_pct``
+     - A 100 ps ramp at the coupling node into one-pole victims of 0.4, 1.6 and
+       6.4 times its area, with the exponential of the area alone and with the
+       delayed one
+     - +9%, -20%, -17% and +52%, -1.5%, -8.3%
+
+The delayed exponential follows the edges that a source through an RC network
+gives, and it reads the peak of every whole template within 4.7% where the
+document's exponential reads it 9% to 12% low. Its slope is steepest where it
+starts, however, so behind a straight ramp it overstates the peak of a victim
+much faster than the edge (+52% at 0.4 times the area). The driver models of the
+cells are fitted to the closed form's own peak on victims from 5 ps to 1 ns,
+which is where that shape error is taken up.

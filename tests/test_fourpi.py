@@ -3,6 +3,7 @@
 import math
 from dataclasses import replace
 
+import numpy
 import pytest
 from scipy.optimize import brentq
 
@@ -137,7 +138,9 @@ def test_fixed_point_stops_on_its_count(monkeypatch):
     (lambda t: replace(t, aggressor=replace(t.aggressor, driver=-10.0)), "aggressor.driver"),
     (lambda t: replace(t, cc=0.0), "cc"),
     (lambda t: replace(t, victim=replace(t.victim, c_up=-1 * F)), "victim.c_up"),
-    (lambda t: replace(t, aggressor=replace(t.aggressor, load=0.0)), "aggressor.load"),
+    (lambda t: replace(t, aggressor=replace(t.aggressor, load=-1 * F)), "aggressor.load"),
+    (lambda t: replace(t, aggressor=replace(t.aggressor, load=0.0, c_down=0.0)), "aggressor.c3"),
+    (lambda t: replace(t, victim=replace(t.victim, c_up=0.0, c_down=0.0)), "victim.c2"),
     (lambda t: replace(t, tr=0.0), "tr"),
     (lambda t: replace(t, victim=replace(t.victim, driver=0.0)), "victim.driver"),
     (lambda t: replace(t, m1=1.01 * t.aggressor.l1), "m1"),
@@ -166,7 +169,10 @@ def test_value_suffixes():
     assert predict.value_of("100n", "l1") == pytest.approx(100e-9)
     assert predict.value_of("2meg", "r") == pytest.approx(2e6)
     assert predict.value_of(250, "rd") == 250.0
-    for garbled in ("fast", "1.2.3p", True, ""):
+    assert predict.value_of("1a", "tr") == pytest.approx(1e-18)
+    assert predict.value_of("150fF", "cc") == pytest.approx(150e-15)
+    assert predict.value_of("2kohm", "rd") == pytest.approx(2e3)
+    for garbled in ("fast", "1.2.3p", True, "", "1x", "150fX", "3 k"):
         with pytest.raises(predict.PredictError):
             predict.value_of(garbled, "x")
 
@@ -177,6 +183,7 @@ def test_predict_prints_the_closed_form(capsys):
     found = reduce.closed_form(reduce.EXAMPLE)
     assert f"{found.peak * 1.8:.5g} V" in printed
     assert f"{found.tx * 1e12:.2f} ps" in printed
+    assert f"note: the victim's inductance moves the peak of its full function by {100 * found.inductive_shift:+.1f}%" in printed
 
 
 def test_predict_reads_a_parameter_file(tmp_path, capsys):
@@ -205,3 +212,94 @@ def test_predict_refuses_a_missing_file_and_an_unknown_override(tmp_path):
         predict.main([str(tmp_path / "missing.yaml")])
     with pytest.raises(predict.PredictError, match="unknown parameter victim.nokit"):
         predict.main(["--example", "victim.nokit=3"])
+
+
+# Assembly of the steps
+
+def test_closed_form_assembly_against_a_hand_calculation():
+    aggressor = Line(driver=1000.0, r1=200.0, l1=0.0, c_up=20 * F, r2=0.0, l2=0.0, c_down=20 * F, load=4 * F)
+    victim = Line(driver=2000.0, r1=0.0, l1=0.0, c_up=10 * F, r2=0.0, l2=0.0, c_down=14 * F, load=3 * F)
+    quiet = Line(driver=4000.0, r1=0.0, l1=0.0, c_up=6 * F, r2=0.0, l2=0.0, c_down=6 * F, load=2 * F)
+    template = FourPi(aggressor=aggressor, victim=victim, cc=15 * F, tr=50 * P, quiet=(Quiet(quiet, 9 * F),))
+    window = 1 - math.exp(-5)
+
+    def held(cc, hold, ground, tau):
+        value, _ = two_exponentials(cc * hold, tau, hold * (cc + ground))
+        return cc * (1 - value(5 * tau) / window)
+
+    victim_ground = victim.c_up + victim.c_down + victim.load
+    quiet_ground = quiet.c_up + quiet.c_down + quiet.load
+    near, far = aggressor.c_up / 2, aggressor.c_down / 2 + aggressor.load
+
+    # Iterate the coupling-node edge by hand
+    tau = template.tr
+    for _ in range(200):
+        c_quiet = held(9 * F, quiet.driver, quiet_ground, tau)
+        c_victim = held(template.cc, victim.driver, victim_ground + c_quiet, tau)
+        node = (aggressor.c_up + aggressor.c_down) / 2 + far + c_victim
+        first = (near + node) * aggressor.driver + aggressor.r1 * node
+        second = near * aggressor.r1 * aggressor.driver * node
+        area = template.tr + first
+        constant = math.sqrt(template.tr ** 2 + first ** 2 - 2 * second)
+        if abs(constant - tau) < 1e-18:
+            break
+        tau = constant
+    delay = area - constant
+
+    # Noise of the one-node victim behind the delayed exponential
+    victim_tau = victim.driver * (victim_ground + c_quiet + template.cc)
+    value, peak_time = two_exponentials(template.cc * victim.driver, constant, victim_tau)
+    peak = value(peak_time)
+    rise = brentq(lambda time: value(time) - peak / 2, 0, peak_time, xtol=1e-18)
+    fall = brentq(lambda time: value(time) - peak / 2, peak_time, 50 * victim_tau, xtol=1e-18)
+    print(f"hand: area {area * 1e12:.3f} ps, delay {delay * 1e12:.3f} ps, peak {peak:.6f} V")
+
+    found = reduce.closed_form(template)
+    assert (found.area, found.delay, found.tx) == pytest.approx((area, delay, constant), rel=1e-6)
+    assert (found.c_quiet[0], found.c_victim) == pytest.approx((c_quiet, c_victim), rel=1e-6)
+    assert found.peak == pytest.approx(peak, rel=1e-6)
+    assert found.peak_time == pytest.approx(delay + peak_time, rel=1e-6)
+    assert found.width == pytest.approx(fall - rise, rel=1e-6)
+
+
+def test_inductive_coupling_node_starts_the_exponential_at_once():
+    found = reduce.closed_form(reduce.EXAMPLE)
+    assert found.delay == 0.0 and found.tx == pytest.approx(found.area)
+    assert found.inductive_shift > 1.0
+
+
+# Dominant poles
+
+def function_of(poles, zero_scale=0.0):
+    """s (1 + zero_scale s) / prod(1 - s/p), as ascending numerator and denominator."""
+    denominator = numpy.poly(poles)[::-1]
+    denominator = list(numpy.real(denominator / denominator[0]))
+    return [0.0, 1.0, zero_scale], denominator
+
+
+@pytest.mark.parametrize("poles, kept", [
+    ([-1e9, -1e10, -1e11], [-1e9, -1e10]),
+    ([-1e10, -1e9, -1e11], [-1e9, -1e10]),
+    ([-1e9 + 2e9j, -1e9 - 2e9j, -1e8 * 30], [-1e9 + 2e9j, -1e9 - 2e9j]),
+    ([-1e9, -5e10 + 5e10j, -5e10 - 5e10j], [-1e9]),
+], ids=["real-in-order", "real-out-of-order", "complex-pair-first", "real-before-a-pair"])
+def test_dominant_keeps_the_slowest_poles(poles, kept):
+    numerator, denominator = function_of(poles, zero_scale=1e-11)
+    n0, n1, d1, d2 = reduce.dominant(numerator, denominator)
+    expected = numpy.real(numpy.poly(kept)[::-1] / numpy.poly(kept)[::-1][0])
+    assert [1.0, d1, d2][:len(expected)] == pytest.approx(list(expected), rel=1e-9)
+    if len(kept) == 1:
+        assert d2 == 0.0
+
+    # First two moments of the kept function equal those of the full one
+    full_first = numerator[2] - numerator[1] * denominator[1]
+    assert n0 == pytest.approx(numerator[1])
+    assert n1 - n0 * d1 == pytest.approx(full_first, rel=1e-9)
+
+
+def test_dominant_refuses_an_unstable_or_garbled_function():
+    numerator, denominator = function_of([1e9, -1e10, -1e11])
+    with pytest.raises(FourPiError, match="left half plane"):
+        reduce.dominant(numerator, denominator)
+    with pytest.raises(FourPiError, match="not of the form"):
+        reduce.dominant([1.0, 1.0], [1.0, 1e-9])

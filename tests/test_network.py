@@ -165,6 +165,7 @@ RAMP_TIME = 100e-12
 RAMP_CURRENT = 1e-3
 LINE_OHMS = 50.0
 LINE_HENRIES = 1.5 * NANO
+VICTIM_HENRIES = 2.5 * NANO
 MUTUAL_HENRIES = 1.2 * NANO
 NEAR_OHMS = 100.0
 FAR_OHMS = 150.0
@@ -181,7 +182,7 @@ def inductive_pair(mutual):
     circuit.add(CurrentSource("ramp", "a1", Piecewise(((0.0, 0.0), (RAMP_TIME, RAMP_CURRENT)))))
     circuit.add(Branch("aggressor", "a1", "a2", LINE_OHMS, LINE_HENRIES))
     circuit.add(Resistor("end", "a2", "0", LINE_OHMS))
-    circuit.add(Branch("victim", "near", "far", LINE_OHMS, LINE_HENRIES))
+    circuit.add(Branch("victim", "near", "far", LINE_OHMS, VICTIM_HENRIES))
     circuit.add(Resistor("near", "near", "0", NEAR_OHMS))
     circuit.add(Resistor("far", "far", "0", FAR_OHMS))
     circuit.add(Mutual("1", "aggressor", "victim", mutual))
@@ -226,6 +227,13 @@ def test_resistor_without_resistance_is_refused():
     circuit = Network("short")
     circuit.add(Resistor("1", "a", "0", 0.0))
     with pytest.raises(NetworkError, match="no resistance"):
+        network.element_lines(circuit)
+
+
+def test_branch_without_resistance_or_inductance_is_refused():
+    circuit = Network("short branch")
+    circuit.add(Branch("1", "a", "b", 0.0, 0.0))
+    with pytest.raises(NetworkError, match="neither resistance nor inductance"):
         network.element_lines(circuit)
 
 

@@ -23,10 +23,10 @@ def _measure(folder, log, parameters):
 
 
 def _figures(time, receiver, coupling, source):
-    """Glitch at the receiver and area time constant at the coupling node, timed from the aggressor's start."""
+    """Glitch at the receiver and area above the coupling node, timed from the aggressor's start."""
     found = measure.glitch(time, receiver, 0.0, name=f"victim receiver in {source}")
     found["peak_time"] -= circuit.DELAY
-    found["tx"] = measure.settled_area(time, coupling, 1.0, name=f"aggressor coupling node in {source}") - circuit.DELAY
+    found["area"] = measure.settled_moments(time, coupling, 1.0, circuit.DELAY, name=f"aggressor coupling node in {source}")[0]
     found["least"] = float(receiver.min())
     return found
 
@@ -58,15 +58,18 @@ def figures(from_spice, from_solve, closed):
         lines[f"{prefix}_peak_v"] = found["peak"]
         lines[f"{prefix}_peak_time_ps"] = found["peak_time"] * 1e12
         lines[f"{prefix}_width_ps"] = found["width"] * 1e12
-        lines[f"{prefix}_tx_ps"] = found["tx"] * 1e12
+        lines[f"{prefix}_area_ps"] = found["area"] * 1e12
     lines["ngspice_least_v"] = from_spice["least"]
     for name in ("peak", "peak_time", "width"):
         lines[f"{name}_error_pct"] = measure.error_pct(from_spice[name], from_solve[name])
+    lines["closed_form_area_ps"] = closed.area * 1e12
+    lines["closed_form_delay_ps"] = closed.delay * 1e12
     lines["closed_form_tx_ps"] = closed.tx * 1e12
     lines["closed_form_peak_v"] = closed.peak
     lines["closed_form_peak_time_ps"] = closed.peak_time * 1e12
     lines["closed_form_width_ps"] = closed.width * 1e12
-    lines["closed_form_tx_error_pct"] = measure.error_pct(closed.tx, from_spice["tx"])
+    lines["closed_form_inductive_shift_pct"] = 100 * closed.inductive_shift
+    lines["closed_form_area_error_pct"] = measure.error_pct(closed.area, from_spice["area"])
     for name in ("peak", "peak_time", "width"):
         lines[f"closed_form_{name}_error_pct"] = measure.error_pct(getattr(closed, name), from_spice[name])
     return lines
@@ -78,8 +81,16 @@ def main():
         os.environ["DELTANOISE_WORK"] = str(Path(folder) / "work")
     from_spice, from_solve = simulate(reduce.EXAMPLE)
     closed = reduce.closed_form(reduce.EXAMPLE)
-    for name, value in (figures(from_spice, from_solve, closed) | onchip()).items():
+    wire = onchip()
+    for name, value in (figures(from_spice, from_solve, closed) | wire).items():
         print(f"{name} = {value:.6g}")
+
+    # State the example's inductances against on-chip ones in the log
+    print(f"example: 100 nH with M = L is no on-chip value. A {ONCHIP_WIDTH_UM:g} um by "
+          f"{wires.thickness_um(ONCHIP_LAYER):g} um {ONCHIP_LAYER} wire has {wire['onchip_l_ph_per_um']:.2f} pH/um "
+          f"of partial self inductance over {ONCHIP_LENGTH_UM:g} um, so 100 nH is {wire['example_l_as_met1_mm']:.0f} mm "
+          f"of {ONCHIP_LAYER}, and two such wires at {ONCHIP_PITCH_UM:g} um pitch have k = {wire['onchip_k_min_pitch']:.2f}.",
+          file=sys.stderr)
     return 0
 
 

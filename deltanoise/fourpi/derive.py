@@ -55,7 +55,24 @@ def derive_coupling_node():
     numerator, denominator = rational(transfer)
     assert numerator == [1], numerator
     area = sp.simplify(sp.limit(1 / s - transfer * exponential(tr), s, 0))
-    return denominator, area
+
+    # Second central moment of the edge, from the series of its impulse response
+    edge = series(transfer / (1 + s * tr), 2)
+    spread = sp.expand(2 * edge[2] - edge[1] ** 2)
+    assert sp.simplify(-edge[1] - area) == 0
+    return denominator, area, spread
+
+
+def derive_delayed_exponential():
+    """Delay and time constant of exp(-s td)/(1 + s tx) with a given mean and variance of its edge."""
+    delay, constant = sp.symbols("delay constant", positive=True)
+    mean, variance = sp.symbols("mean variance", positive=True)
+    edge = series(sp.exp(-s * delay) / (1 + s * constant), 2)
+    equations = [sp.Eq(-edge[1], mean), sp.Eq(2 * edge[2] - edge[1] ** 2, variance)]
+    solution = sp.solve(equations, [delay, constant], dict=True)
+    if len(solution) != 1:
+        raise SystemExit(f"derive: the delayed exponential has {len(solution)} solutions")
+    return solution[0][delay], solution[0][constant]
 
 
 # Quiet line: the reduced form sC' + 1/(R' + sL') matched to the line's first two moments
@@ -125,6 +142,15 @@ def derive_victim():
     return rational(solution[v3] / aggressor)
 
 
+def derive_dominant_numerator():
+    """Numerator of (n0 + n1 s)/(1 + d1 s + d2 s^2) with the first two moments of N(s)/D(s)."""
+    f0, f1, e1, d1, d2, k0, k1 = sp.symbols("f0 f1 e1 d1 d2 k0 k1", real=True)
+    full = series((f0 + f1 * s) / (1 + e1 * s), 1)
+    reduced = series((k0 + k1 * s) / (1 + d1 * s + d2 * s ** 2), 1)
+    solution = sp.solve([sp.Eq(full[0], reduced[0]), sp.Eq(full[1], reduced[1])], [k0, k1], dict=True)[0]
+    return solution[k0], solution[k1]
+
+
 def derive_noise():
     """Victim receiver for a coupling node at 1 - exp(-t/tx), through the two-pole victim function."""
     victim = s * (n0 + n1 * s) / (1 + p1 * s + p2 * s ** 2)
@@ -148,7 +174,9 @@ def coefficient_list(values):
 
 
 def generate():
-    denominator, area = derive_coupling_node()
+    denominator, area, spread = derive_coupling_node()
+    delay, constant = derive_delayed_exponential()
+    dominant_first, dominant_second = derive_dominant_numerator()
     r_reduced, c_reduced = derive_quiet_line()
     quiet_numerator, quiet_denominator = derive_quiet_node()
     charge, window = derive_charge_capacitance()
@@ -165,6 +193,12 @@ def generate():
         function("area_time_constant", ["tr", "rth", "r1a", "l1a", "c1a", "c"],
                  "Time constant of the exponential with the same area above it as V2.",
                  [f"return {code(area)}"]),
+        function("coupling_spread", ["tr", "rth", "r1a", "l1a", "c1a", "c"],
+                 "Variance of the edge at the coupling node, the second central moment of its slope.",
+                 [f"return {code(spread)}"]),
+        function("delayed_exponential", ["mean", "variance"],
+                 "Delay and time constant of the delayed exponential with this mean and variance.",
+                 [f"return {code(delay)}, {code(constant)}"]),
         function("quiet_line", ["y0", "y1", "l_line"],
                  "Series resistance and shunt capacitance of the reduced quiet line.",
                  [f"return {code(r_reduced)}, {code(c_reduced)}"]),
@@ -188,6 +222,9 @@ def generate():
         function("victim_function", ["cc", "rd", "r1v", "l1v", "c1v", "c2v", "r2v", "l2v", "c3v"],
                  "Ascending numerator and denominator of the receiver over the aggressor coupling node.",
                  [f"return {coefficient_list(victim_numerator)}, {coefficient_list(victim_denominator)}"]),
+        function("dominant_numerator", ["f0", "f1", "e1", "d1", "d2"],
+                 "Numerator of the two-pole function with the first two moments of (f0 + f1 s)/(1 + e1 s + ...).",
+                 [f"return {code(dominant_first)}, {code(dominant_second)}"]),
         function("noise", ["n0", "n1", "p1", "p2", "tx"],
                  "Ascending numerator and denominator of the receiver noise.",
                  [f"return {coefficient_list(noise_numerator)}, {coefficient_list(noise_denominator)}"]),

@@ -112,25 +112,27 @@ def newton(function, derivative, start, low, high, rising):
 
 
 def glitch(response):
-    """Peak, time of peak and width at half the peak of the first extremum, in volts and seconds."""
+    """Peak, time of peak and width at half the peak of the largest extremum, in volts and seconds."""
     grid = response.grid_ps()
     slopes = numpy.array([response._slope_ps(time) for time in grid])
     signs = numpy.sign(slopes)
-    moving = numpy.nonzero(signs)[0]
-    if not moving.size:
+    if not numpy.any(signs):
         raise FourPiError("the response does not move")
-    sense = signs[moving[0]]
-    turns = [index for index in moving if signs[index] == -sense]
+
+    # Refine every turn of the slope and keep the largest extremum
+    turns = [index for index in range(1, len(grid)) if signs[index] * signs[index - 1] < 0]
     if not turns:
         raise FourPiError("the response has no peak inside its search window")
-    upper = turns[0]
-
-    # Peak where the slope turns
-    try:
-        peak_ps = brentq(response._slope_ps, grid[upper - 1], grid[upper], xtol=1e-6, maxiter=MAX_ITERATIONS)
-    except RuntimeError as error:
-        raise FourPiError(f"the peak search stopped: {error}") from error
+    extrema = []
+    for index in turns:
+        try:
+            time = brentq(response._slope_ps, grid[index - 1], grid[index], xtol=1e-6, maxiter=MAX_ITERATIONS)
+        except RuntimeError as error:
+            raise FourPiError(f"the peak search stopped: {error}") from error
+        extrema.append((abs(response._value_ps(time)), time))
+    _, peak_ps = max(extrema)
     peak = response._value_ps(peak_ps)
+    sense = 1.0 if peak > 0 else -1.0
     half = abs(peak) / 2
 
     def above(time_ps):
@@ -139,11 +141,12 @@ def glitch(response):
     def slope(time_ps):
         return sense * response._slope_ps(time_ps)
 
-    # Bracket the fall below half the peak
+    # Bracket the crossings of half the peak either side of it
+    earlier = [time for time in grid if time < peak_ps and above(time) < 0]
     later = [time for time in grid if time > peak_ps and above(time) < 0]
     if not later:
         raise FourPiError("the response does not fall to half its peak inside its search window")
-    rise = newton(above, slope, peak_ps / 4, 0.0, peak_ps, rising=True)
+    rise = newton(above, slope, peak_ps / 4, earlier[-1] if earlier else 0.0, peak_ps, rising=True)
     fall = newton(above, slope, 4 * peak_ps, peak_ps, later[0], rising=False)
     return Glitch(peak=peak, peak_time=peak_ps / PICO, width=(fall - rise) / PICO,
                   rise_time=rise / PICO, fall_time=fall / PICO)

@@ -13,6 +13,16 @@ def area_time_constant(tr, rth, r1a, l1a, c1a, c):
     return c*r1a + c*rth + c1a*rth + tr
 
 
+def coupling_spread(tr, rth, r1a, l1a, c1a, c):
+    """Variance of the edge at the coupling node, the second central moment of its slope."""
+    return c**2*r1a**2 + 2*c**2*r1a*rth + c**2*rth**2 + 2*c*c1a*rth**2 - 2*c*l1a + c1a**2*rth**2 + tr**2
+
+
+def delayed_exponential(mean, variance):
+    """Delay and time constant of the delayed exponential with this mean and variance."""
+    return mean - math.sqrt(variance), math.sqrt(variance)
+
+
 def quiet_line(y0, y1, l_line):
     """Series resistance and shunt capacitance of the reduced quiet line."""
     return 1/y0, l_line*y0**2 + y1
@@ -51,6 +61,11 @@ def branch_capacitance(c_near, c_far, va, vb):
 def victim_function(cc, rd, r1v, l1v, c1v, c2v, r2v, l2v, c3v):
     """Ascending numerator and denominator of the receiver over the aggressor coupling node."""
     return [0, cc*(r1v + rd), cc*(c1v*r1v*rd + l1v), c1v*cc*l1v*rd], [1, c1v*rd + c2v*r1v + c2v*rd + c3v*r1v + c3v*r2v + c3v*rd + cc*r1v + cc*rd, c1v*c2v*r1v*rd + c1v*c3v*r1v*rd + c1v*c3v*r2v*rd + c1v*cc*r1v*rd + c2v*c3v*r1v*r2v + c2v*c3v*r2v*rd + c2v*l1v + c3v*cc*r1v*r2v + c3v*cc*r2v*rd + c3v*l1v + c3v*l2v + cc*l1v, c1v*c2v*c3v*r1v*r2v*rd + c1v*c2v*l1v*rd + c1v*c3v*cc*r1v*r2v*rd + c1v*c3v*l1v*rd + c1v*c3v*l2v*rd + c1v*cc*l1v*rd + c2v*c3v*l1v*r2v + c2v*c3v*l2v*r1v + c2v*c3v*l2v*rd + c3v*cc*l1v*r2v + c3v*cc*l2v*r1v + c3v*cc*l2v*rd, c3v*(c1v*c2v*l1v*r2v*rd + c1v*c2v*l2v*r1v*rd + c1v*cc*l1v*r2v*rd + c1v*cc*l2v*r1v*rd + c2v*l1v*l2v + cc*l1v*l2v), c1v*c3v*l1v*l2v*rd*(c2v + cc)]
+
+
+def dominant_numerator(f0, f1, e1, d1, d2):
+    """Numerator of the two-pole function with the first two moments of (f0 + f1 s)/(1 + e1 s + ...)."""
+    return f0, d1*f0 - e1*f0 + f1
 
 
 def noise(n0, n1, p1, p2, tx):
