@@ -96,32 +96,23 @@ def glitch(time, values, rail, settle_share=0.1, name="victim"):
     return {"peak": sense * peak, "peak_time": peak_time, "width": fall - rise}
 
 
-def settled_area(time, values, final, tolerance=1e-3, name="waveform"):
-    """Area between a rising waveform and its final value, which it must reach within tolerance."""
+def settled_area(time, values, final, tolerance=1e-3, name="waveform", start=None):
+    """Area between a rising waveform and its final value, from start, which it must reach within tolerance."""
     time = numpy.asarray(time, float)
     share = numpy.asarray(values, float) / final
     if time.size < 2 or not numpy.all(numpy.isfinite(share)):
         raise SpiceError(f"{name} has no usable waveform")
+
+    # Begin exactly at start
+    if start is not None:
+        if not time[0] <= start < time[-1]:
+            raise SpiceError(f"{name} does not cover its start at {start:.4g} s")
+        inside = time > start
+        share = numpy.concatenate([[numpy.interp(start, time, share)], share[inside]])
+        time = numpy.concatenate([[start], time[inside]])
     if abs(1 - share[-1]) > tolerance:
         raise SpiceError(f"{name} ends at {share[-1]:.4g} of its final value, not within {tolerance:g}")
     return float(numpy.sum(0.5 * ((1 - share[1:]) + (1 - share[:-1])) * numpy.diff(time)))
-
-
-def settled_moments(time, values, final, start=0.0, tolerance=1e-3, name="waveform"):
-    """Mean and variance of the slope of a rising edge that begins at start and settles at final."""
-    time = numpy.asarray(time, float)
-    values = numpy.asarray(values, float)
-    if time.size < 2 or not time[0] <= start < time[-1]:
-        raise SpiceError(f"{name} does not cover its start at {start:.4g} s")
-
-    # Begin exactly at start
-    inside = time > start
-    times = numpy.concatenate([[start], time[inside]])
-    levels = numpy.concatenate([[numpy.interp(start, time, values)], values[inside]])
-    mean = settled_area(times, levels, final, tolerance, name)
-    weighted = (times - start) * (1 - levels / final)
-    second = 2 * float(numpy.sum(0.5 * (weighted[1:] + weighted[:-1]) * numpy.diff(times)))
-    return mean, second - mean ** 2
 
 
 def charge(time, current, until):

@@ -109,9 +109,7 @@ def read(path):
 
 
 def report(prediction, swing):
-    rows = [("area above the coupling node", f"{prediction.area * 1e12:.2f} ps"),
-            ("delay of its exponential", f"{prediction.delay * 1e12:.2f} ps"),
-            ("tx", f"{prediction.tx * 1e12:.2f} ps"),
+    rows = [("tx", f"{prediction.tx * 1e12:.2f} ps"),
             ("peak", f"{prediction.peak * swing:.5g} V"),
             ("peak time", f"{prediction.peak_time * 1e12:.2f} ps"),
             ("width", f"{prediction.width * 1e12:.2f} ps"),

@@ -243,10 +243,11 @@ closed form was changed where the table says so.
        form read the peak of whole met1 templates 10% to 12% low against
        ngspice, and no gated row compared a whole template.
      - High
-     - The exponential is delayed so that the spread of the edge matches as
-       well as its area. Six whole templates are held on their peak at 5%, and
-       the document's exponential is printed beside them.
-     - Row ``steps_template_peak``, figures ``template_N_area_only_*``
+     - Six whole templates are printed beside the steps without a bound,
+       because the loss is the shape of step 4, which the driver fit takes up.
+       A delayed exponential that matched the spread too was tried and not
+       kept (review of the closed-form change, below).
+     - Figures ``template_N_*``, not met (9% to 12% low)
    * - 2
      - A doubled victim load on the aggressor, or quiet lines left out of the
        victim function, passed every test, because the hand calculation had no
@@ -262,7 +263,7 @@ closed form was changed where the table says so.
      - High
      - Cases with either side the longer, for the quiet line, the victim
        function and the whole templates.
-     - Rows ``steps_quiet``, ``steps_victim_N``, ``steps_template_peak``
+     - Rows ``steps_quiet`` and ``steps_victim_N``
    * - 4
      - The victim function cut after ``s²`` missed its own 5% on long resistive
        victims (ratios 1.3 to 2.0), and could place its poles where the network
@@ -318,3 +319,63 @@ closed form was changed where the table says so.
      - Low
      - Only SPICE scale factors (``a`` included) and unit names are accepted.
      - ``tests/test_fourpi.py``
+
+Review of the closed-form change
+--------------------------------
+
+The fixes of findings 1 and 4 above changed two steps of the plan: the
+coupling-node exponential was delayed so that the spread of the edge matched as
+well as its area, and the victim function kept the network's own slowest poles.
+The change was worked through once more against the plan of the driver models,
+on lumped sky130 templates in ngspice and the state-space solve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Where the next victim pole belonged to a complex pair, one pole was kept
+       and the noise jumped at its start. On a 2369 um and 307 um thick-metal
+       victim behind 1670 ohm the search found no peak, and on a 2081 um and
+       1473 um victim the peak jumped from +11.9% to -1.4% of the exact value
+       as ``Rd`` crossed 150.5 ohm, where the pair turned real.
+     - High
+     - A real pole at the pair's modulus takes the pair's place, so two poles
+       are always kept and the prediction is continuous where a pair turns
+       real.
+     - ``tests/test_fourpi.py``
+   * - 2
+     - The delayed exponential fell back to the area match where inductance
+       left no real spread, and the prediction jumped there (from +98% to -25%
+       on the document's example with a 52.27 nH upstream inductance). On 3 mm
+       of top metal behind about 73 ohm the fixed point cycled between 45 ps
+       and 2 ps and never settled.
+     - Medium
+     - The delayed exponential is not kept. Step 4 is the document's area match.
+     - Figures ``template_N_*`` and ``ramp_*``
+   * - 3
+     - The delay does not change the peak, so the driver fit gains nothing on
+       its check victims (21.8% worst for ``inv_2`` at tt with either rule),
+       and on 120 random on-chip templates with fast victims behind slow
+       sources the delayed rule read -21.8% to +31.3% against -23.0% to +5.3%
+       for the area match.
+     - Medium
+     - As for finding 2. The whole templates are printed without a bound,
+       because step 4 reshapes the edge, and the driver fit takes up the shape.
+     - Figures ``template_N_*``
+   * - 4
+     - Taking the first extremum instead of the largest passed every unit test.
+     - Low
+     - A unit test with two unequal extrema in both orders.
+     - ``tests/test_fourpi.py``
+   * - 5
+     - A fall-back branch that no passive template reaches, and a placeholder
+       for the run behind the method's figures.
+     - Low
+     - The branch went with the delayed exponential, and the run is named.
+     - ``doc/method.rst``

@@ -61,14 +61,10 @@ Reduction
    ``Cdown = Cnear + Cfar VB(5 tau)/VA(5 tau)``.
 4. **Coupling-node waveform.** The aggressor is ``Rth``, ``C1a``, ``R1a + sL1a``
    and the lumped ``C = C2a + Cdown + Ceqv``. Its transfer to the coupling node
-   is ``1/(1 + a1 s + a2 s² + a3 s³)``, with ``a1 = (C1a + C) Rth + R1a C``. The
-   edge at the coupling node is replaced by one exponential with the same area
-   above it, ``td + tx = tr + a1``, which is exact because the area above a
-   response is its first moment. The exponential starts after a delay ``td``
-   chosen so that the spread of its slope also matches,
-   ``tx² = tr² + a1² - 2 a2``. Where inductance leaves no real spread, or the
-   spread exceeds the area, the exponential starts at once with ``tx = tr + a1``,
-   as in the document.
+   is ``1/(1 + a1 s + a2 s² + a3 s³)``, and the exponential with the same area
+   above it has ``tx = tr + a1``, where ``a1 = (C1a + C) Rth + R1a C``. The area
+   is exact, because the area above a response is its first moment, but the
+   shape of the edge is not kept.
 5. **Time constant of the reductions.** Steps 1 to 3 use ``tau = tx``, the time
    constant of the waveform that each reduced part sees. ``tx`` depends on the
    capacitances that it sets, so the steps are repeated from ``tau = tr`` until
@@ -76,17 +72,18 @@ Reduction
    stops on the count is an error.
 6. **Victim function.** From the coupling node to the receiver the victim gives
    ``s Cc U(s)/D(s)``, with ``U`` of second and ``D`` of fifth order (third on
-   RC wires). The function is cut to its dominant poles: the slowest pole with
-   its conjugate, or with the next pole where that one is real, or alone where
-   the next pole belongs to a complex pair. The numerator ``n0 + n1 s`` keeps the
-   first two moments of ``Cc U/D``. The poles stay those of the network, so the
-   reduced function is stable for any element values.
+   RC wires). The function is cut to two dominant poles: the slowest pole with
+   its conjugate, or with the next pole. Where the next pole belongs to a complex
+   pair, a real pole at the pair's modulus takes its place, because a pair that
+   turns real passes through that point and the prediction then stays
+   continuous. The numerator ``n0 + n1 s`` keeps the first two moments of
+   ``Cc U/D``, and the noise starts from zero because two poles are kept.
 7. **Noise.** The receiver noise for a unit aggressor edge is
-   ``exp(-s td) (n0 + n1 s)/((1 + s tx)(1 + d1 s + d2 s²))``, evaluated as the
-   impulse response of its companion matrix with a matrix exponential, so complex
-   and coincident poles need no special case. The peak is the largest extremum:
-   the derivative is scanned on a geometric grid from a sixteenth of the fastest
-   to 40 times the slowest time constant, and each change of sign is refined by
+   ``(n0 + n1 s)/((1 + s tx)(1 + d1 s + d2 s²))``, evaluated as the impulse
+   response of its companion matrix with a matrix exponential, so complex and
+   coincident poles need no special case. The peak is the largest extremum: the
+   derivative is scanned on a geometric grid from a sixteenth of the fastest to
+   40 times the slowest time constant, and each change of sign is refined by
    Brent's method. The width at half the peak comes from Newton iterations
    started at a quarter and at four times the peak time, each kept inside its
    bracket by halving. Both searches stop after 50 iterations or at a step below
@@ -163,11 +160,6 @@ and equation numbers are those of the reference document.
      - Eq. 38 has ``+1`` in that coefficient, and eq. 48 has the dimension of a
        rate, not a time. The area above the coupling-node waveform is its first
        moment exactly, ``tr + a1``.
-   * - V, eq. 45
-     - The exponential starts at time zero
-     - It starts after ``td``, so that the spread of the edge matches as well as
-       its area. On the whole RC templates of the bench ``steps`` the area alone
-       read the peak 10% to 12% low.
    * - VI, eq. 50
      - ``1/(R2v + L''v) + 1/(sClv)``
      - The downstream admittance is ``sClv/(1 + sR2vClv + s²L2vClv)``. The
@@ -176,9 +168,8 @@ and equation numbers are those of the reference document.
      - The factor ``Clv L''v s² + R2v Clv s + 1`` stands above and below the
        fraction, and the polynomials are cut after ``s²``
      - The factor cancels. The bench keeps the network's own slowest poles and
-       matches two moments, because the cut polynomials missed their own 5% on
-       long victims (ratios up to 2 in the bench ``steps``) and can place the
-       poles where the network has none.
+       matches two moments, because the cut polynomials can place the poles
+       where the network has none and missed their own 5% on long victims.
    * - VI, eq. 56 to 62
      - A second dominant-pole reduction to two poles, with the same sign fault
        as eq. 39, and ``(a0 - a1 alpha3)`` in both terms of eq. 62
@@ -200,7 +191,7 @@ Checks
 Two sign-off benches hold the closed form and its circuits. Neither simulates a
 corner, because their circuits are linear and carry no device model. The figures
 in this section come from ``signoff run signoff/deltanoise.toml`` in ``.ci/run``
-at commit COMMIT.
+at commit COMMIT, unless a paragraph names another run.
 
 Example network
 ~~~~~~~~~~~~~~~
@@ -234,20 +225,20 @@ nothing.
      - 567.17
      - 567.17
      - 411.69
-   * - Area above the coupling node (ps)
+   * - Area above the coupling node, ``tx`` (ps)
      - 272.00
      - 272.00
      - 271.54
 
-ngspice and the solve agree within 0.0001%. The closed form's area is within
+ngspice and the solve agree within 0.0001%. The closed form's ``tx`` is within
 0.2%, but its peak is 41% low and its peak time 68% early. The example rings:
 the victim first swings to -0.193 V and reaches its peak of 0.300 V on the
-second lobe. The coupling-node edge has no real spread, so its exponential
-starts at once, and the victim's inductance moves the peak of its full function
-by +205%, which no reduction to two poles with a first-moment edge can follow.
-The planted fault ``mutual_sign`` flips the sign of every mutual in the deck
-writer, and the ngspice peak then moves 21.5% away from the solve, which fails
-the row ``example_peak``.
+second lobe. Neither the area-matched ``tx``, a first moment, nor the
+two-pole victim function follows that ringing, and the victim's inductance
+moves the peak of its full function by +205%. The planted fault
+``mutual_sign`` flips the sign of every mutual in the deck writer, and the
+ngspice peak then moves 21.5% away from the solve, which fails the row
+``example_peak``.
 
 The example's inductances are not on-chip values. A met1 wire of 0.14 um by
 0.36 um has a partial self inductance of 1.76 pH per micron over 1 mm, so 100 nH
@@ -273,9 +264,8 @@ case, so that a case that misses stands on the pending list by itself.
      - Circuit
      - Cases
      - Worst error
-   * - Coupling-node edge
-     - Reduced aggressor to its coupling node, area and spread of the simulated
-       edge
+   * - Area-matched ``tx``
+     - Reduced aggressor to its coupling node, area above the simulated node
      - 3
      - 0.000001%
    * - Quiet line
@@ -291,16 +281,15 @@ case, so that a case that misses stands on the pending list by itself.
      - Full two-pi victim driven through ``Cc`` by an exponential
      - 9
      - ratio 0.74 on eight cases, 2.02 on case 8 (listed)
-   * - Whole template, peak
-     - Six linear templates with mutuals, quiet lines and a branch
-     - 6
-     - 4.7%
 
 Victim case 8 has 1500 um of met1 upstream and 500 um downstream of its coupling
 node, held by 2 kohm, at a 20 ps edge. The two-pole function reads its peak 6.2%
 low, its peak time 8.0% late and its width 10.1% wide, because two poles cannot
 follow the fast response of the long upstream section. The mirrored case passes
 with a ratio of 0.007. The case stands on the pending list.
+
+Limits of the closed form
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Some figures are printed without a bound, because they measure the limits of a
 step rather than its arithmetic.
@@ -316,23 +305,33 @@ step rather than its arithmetic.
        10 kohm, at a 20 ps edge, where two admittance moments no longer
        describe it
      - +5.3%
+   * - ``template_N_peak_error_pct``
+     - The whole closed form on six linear templates with mutuals, quiet lines
+       and a branch, against ngspice
+     - -12.1% to -9.0%
    * - ``template_N_peak_time_error_pct``, ``template_N_width_error_pct``
-     - Peak time and width of the whole templates, whose edge shape step 4
-       changes
-     - -5.8% to +3.1%, and -2.8% to +9.6%
-   * - ``template_N_area_only_peak_error_pct``
-     - The whole templates with the document's exponential, which starts at once
-     - -12% to -9%
-   * - ``ramp_S_area_error_pct``, ``ramp_S_delayed_error_pct``
+     - Peak time and width of the same templates
+     - -13.3% to +14.0%, and +12.9% to +17.6%
+   * - ``ramp_S_peak_error_pct``
      - A 100 ps ramp at the coupling node into one-pole victims of 0.4, 1.6 and
-       6.4 times its area, with the exponential of the area alone and with the
-       delayed one
-     - +9%, -20%, -17% and +52%, -1.5%, -8.3%
+       6.4 times its area-matched ``tx``
+     - +9.3%, -20.0% and -17.4%
 
-The delayed exponential follows the edges that a source through an RC network
-gives, and it reads the peak of every whole template within 4.7% where the
-document's exponential reads it 9% to 12% low. Its slope is steepest where it
-starts, however, so behind a straight ramp it overstates the peak of a victim
-much faster than the edge (+52% at 0.4 times the area). The driver models of the
-cells are fitted to the closed form's own peak on victims from 5 ps to 1 ns,
-which is where that shape error is taken up.
+Each step alone is within 1% on its own circuits, and on the whole templates
+the closed form still reads the peak 9% to 12% low and the width 13% to 18%
+wide. The loss is in step 4. The area-matched exponential rises from the start,
+while the real coupling-node edge, an exponential through the aggressor's RC,
+starts slowly and then rises more steeply, so a victim that follows the steep
+part sees a larger glitch. The ramp cases show the same loss from the other
+side. The driver models are fitted to the closed form's own peak on victims
+from 5 ps to 1 ns so that this shape error is taken up at the source, and the
+closed form's 10% bound against transistor-level runs on sampled nets rests on
+that fit.
+
+An exponential delayed so that the spread of the edge matched as well as its
+area was tried. In ``.ci/run`` at commit c671022 it read the six templates'
+peaks within 4.7%, which shows that the loss above is the shape of step 4. Behind
+the 100 ps ramp, however, it read the fastest victim 52% high (-1.5% and -8.3%
+on the other two), because its slope is steepest where it starts. It was not
+kept, for the reasons given in the design review (review of the closed-form
+change).

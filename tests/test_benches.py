@@ -67,7 +67,7 @@ def test_victim_times_above_forty_picoseconds_use_five_percent():
 @pytest.fixture
 def short_times(monkeypatch):
     """Predictions of 30 ps, where 5% is 1.5 ps and the 2 ps floor holds."""
-    table = {"area": {"area": 60 * PICO, "tx": 30 * PICO},
+    table = {"area": {"tx": 30 * PICO},
              "victim": {"peak": 0.1, "peak_time": 30 * PICO, "width": 150 * PICO}}
     monkeypatch.setattr(steps, "predicted", lambda step, index: dict(table[step]))
     return table
@@ -92,9 +92,8 @@ def test_victim_case_ratio_is_its_worst_figure_in_either_order(short_times, firs
 
 @pytest.mark.parametrize("offset, ratio", [(1.9, 0.95), (2.1, 1.05), (-1.9, 0.95), (-2.1, 1.05)])
 def test_area_tx_around_the_floor(short_times, offset, ratio):
-    lines = steps.figures({("area", 0): {"area": 60 * PICO, "tx": (30 + offset) * PICO}})
+    lines = steps.figures({("area", 0): {"tx": (30 + offset) * PICO}})
     assert lines["area_tx_ratio"] == pytest.approx(ratio)
-    assert lines["area_area_ratio"] == 0.0
 
 
 # Refuse garbled measurements
@@ -112,8 +111,8 @@ def test_garbled_or_missing_measurement_fails():
 
 SPICE = {"peak": 0.303, "peak_time": 784 * PICO, "width": 330 * PICO, "area": 210 * PICO, "least": -0.19}
 SOLVE = {"peak": 0.300, "peak_time": 800 * PICO, "width": 300 * PICO, "area": 200 * PICO, "least": -0.18}
-CLOSED = Prediction(tx=150 * PICO, delay=39 * PICO, area=189 * PICO, peak=0.2727, peak_time=862.4 * PICO,
-                    width=297 * PICO, c_victim=0.0, c_downstream=0.0)
+CLOSED = Prediction(tx=189 * PICO, peak=0.2727, peak_time=862.4 * PICO, width=297 * PICO, c_victim=0.0,
+                    c_downstream=0.0)
 
 
 def test_example_errors_compare_ngspice_with_the_solve():
@@ -132,7 +131,7 @@ def test_example_errors_change_when_the_reference_does():
 
 def test_example_closed_form_errors_use_ngspice_as_reference():
     lines = example.figures(SPICE, SOLVE, CLOSED)
-    for name in ("area", "peak", "width"):
+    for name in ("tx", "peak", "width"):
         assert lines[f"closed_form_{name}_error_pct"] == pytest.approx(-10.0)
     assert lines["closed_form_peak_time_error_pct"] == pytest.approx(10.0)
 
@@ -144,9 +143,7 @@ def test_example_lines_carry_values_in_picoseconds():
     assert lines["linear_width_ps"] == pytest.approx(300)
     assert lines["linear_area_ps"] == pytest.approx(200)
     assert lines["ngspice_least_v"] == -0.19
-    assert lines["closed_form_area_ps"] == pytest.approx(189)
-    assert lines["closed_form_tx_ps"] == pytest.approx(150)
-    assert lines["closed_form_delay_ps"] == pytest.approx(39)
+    assert lines["closed_form_tx_ps"] == pytest.approx(189)
     assert lines["closed_form_peak_time_ps"] == pytest.approx(862.4)
 
 
@@ -159,26 +156,19 @@ def test_example_with_a_garbled_figure_fails():
         example.figures({name: value for name, value in SPICE.items() if name != "area"}, SOLVE, CLOSED)
 
 
-# Whole templates, held on their peak only
+# Whole templates and ramps, printed without a bound
 
-@pytest.mark.parametrize("first, second", [(1.049, 1.051), (1.051, 1.049)], ids=["larger-second", "larger-first"])
-def test_template_peak_ratio_is_the_worst_in_either_order(first, second):
-    results = {}
-    for index, share in ((0, first), (1, second)):
-        predicted = steps.predicted("template", index)
-        results[("template", index)] = {"peak": predicted["peak"] / share, "peak_time": predicted["peak_time"] * 2,
-                                        "width": predicted["width"] * 2}
-    lines = steps.figures(results)
-    assert lines["template_peak_ratio"] == pytest.approx(5.1 / 5)
-    assert lines["template_1_peak_time_error_pct"] == pytest.approx(-50.0)
-    assert "template_peak_time_ratio" not in lines and "template_width_ratio" not in lines
+def test_template_errors_are_printed_and_gate_nothing():
+    predicted = steps.predicted("template", 4)
+    measured = {name: value * 1.25 for name, value in predicted.items()}
+    lines = steps.figures({("template", 4): measured})
+    for name in ("peak", "peak_time", "width"):
+        assert lines[f"template_5_{name}_error_pct"] == pytest.approx(-20.0)
+    assert not [key for key in lines if key.endswith("_ratio")]
 
-
-# Ramp cases, printed without a bound
 
 def test_ramp_errors_are_printed_and_gate_nothing():
     predicted = steps.predicted("ramp", 1)
-    lines = steps.figures({("ramp", 1): {"peak": predicted["area"] * 1.25, "peak_time": 1.0, "width": 1.0}})
-    assert lines["ramp_1.6_area_error_pct"] == pytest.approx(-20.0)
-    assert lines["ramp_1.6_delayed_error_pct"] == pytest.approx(100 * (predicted["delayed"] / predicted["area"] / 1.25 - 1))
+    lines = steps.figures({("ramp", 1): {"peak": predicted["peak"] * 1.25, "peak_time": 1.0, "width": 1.0}})
+    assert lines["ramp_1.6_peak_error_pct"] == pytest.approx(-20.0)
     assert not [key for key in lines if key.endswith("_ratio")]

@@ -237,35 +237,31 @@ def test_closed_form_assembly_against_a_hand_calculation():
         c_quiet = held(9 * F, quiet.driver, quiet_ground, tau)
         c_victim = held(template.cc, victim.driver, victim_ground + c_quiet, tau)
         node = (aggressor.c_up + aggressor.c_down) / 2 + far + c_victim
-        first = (near + node) * aggressor.driver + aggressor.r1 * node
-        second = near * aggressor.r1 * aggressor.driver * node
-        area = template.tr + first
-        constant = math.sqrt(template.tr ** 2 + first ** 2 - 2 * second)
-        if abs(constant - tau) < 1e-18:
+        tx = template.tr + (near + node) * aggressor.driver + aggressor.r1 * node
+        if abs(tx - tau) < 1e-18:
             break
-        tau = constant
-    delay = area - constant
+        tau = tx
 
-    # Noise of the one-node victim behind the delayed exponential
+    # Noise of the one-node victim behind the exponential
     victim_tau = victim.driver * (victim_ground + c_quiet + template.cc)
-    value, peak_time = two_exponentials(template.cc * victim.driver, constant, victim_tau)
+    value, peak_time = two_exponentials(template.cc * victim.driver, tx, victim_tau)
     peak = value(peak_time)
     rise = brentq(lambda time: value(time) - peak / 2, 0, peak_time, xtol=1e-18)
     fall = brentq(lambda time: value(time) - peak / 2, peak_time, 50 * victim_tau, xtol=1e-18)
-    print(f"hand: area {area * 1e12:.3f} ps, delay {delay * 1e12:.3f} ps, peak {peak:.6f} V")
+    print(f"hand: tx {tx * 1e12:.3f} ps, peak {peak:.6f} V")
 
     found = reduce.closed_form(template)
-    assert (found.area, found.delay, found.tx) == pytest.approx((area, delay, constant), rel=1e-6)
+    assert found.tx == pytest.approx(tx, rel=1e-6)
     assert (found.c_quiet[0], found.c_victim) == pytest.approx((c_quiet, c_victim), rel=1e-6)
     assert found.peak == pytest.approx(peak, rel=1e-6)
-    assert found.peak_time == pytest.approx(delay + peak_time, rel=1e-6)
+    assert found.peak_time == pytest.approx(peak_time, rel=1e-6)
     assert found.width == pytest.approx(fall - rise, rel=1e-6)
 
 
-def test_inductive_coupling_node_starts_the_exponential_at_once():
+def test_inductance_of_the_example_moves_its_full_victim_function():
     found = reduce.closed_form(reduce.EXAMPLE)
-    assert found.delay == 0.0 and found.tx == pytest.approx(found.area)
     assert found.inductive_shift > 1.0
+    assert reduce.closed_form(reduce.without_inductance(reduce.EXAMPLE)).inductive_shift == 0.0
 
 
 # Dominant poles
@@ -281,15 +277,13 @@ def function_of(poles, zero_scale=0.0):
     ([-1e9, -1e10, -1e11], [-1e9, -1e10]),
     ([-1e10, -1e9, -1e11], [-1e9, -1e10]),
     ([-1e9 + 2e9j, -1e9 - 2e9j, -1e8 * 30], [-1e9 + 2e9j, -1e9 - 2e9j]),
-    ([-1e9, -5e10 + 5e10j, -5e10 - 5e10j], [-1e9]),
+    ([-1e9, -3e10 + 4e10j, -3e10 - 4e10j], [-1e9, -5e10]),
 ], ids=["real-in-order", "real-out-of-order", "complex-pair-first", "real-before-a-pair"])
 def test_dominant_keeps_the_slowest_poles(poles, kept):
     numerator, denominator = function_of(poles, zero_scale=1e-11)
     n0, n1, d1, d2 = reduce.dominant(numerator, denominator)
     expected = numpy.real(numpy.poly(kept)[::-1] / numpy.poly(kept)[::-1][0])
-    assert [1.0, d1, d2][:len(expected)] == pytest.approx(list(expected), rel=1e-9)
-    if len(kept) == 1:
-        assert d2 == 0.0
+    assert [1.0, d1, d2] == pytest.approx(list(expected), rel=1e-9)
 
     # First two moments of the kept function equal those of the full one
     full_first = numerator[2] - numerator[1] * denominator[1]
@@ -303,3 +297,47 @@ def test_dominant_refuses_an_unstable_or_garbled_function():
         reduce.dominant(numerator, denominator)
     with pytest.raises(FourPiError, match="not of the form"):
         reduce.dominant([1.0, 1.0], [1.0, 1e-9])
+
+
+def damped(zeta, slowest=1e-9, natural=2e10):
+    """Victim function with a real pole of time constant slowest and a pair of damping zeta behind it."""
+    polynomial = numpy.polynomial.polynomial
+    denominator = polynomial.polymul([1.0, slowest], [1.0, 2 * zeta / natural, 1 / natural ** 2])
+    return [0.0, 1.0, 2e-11], list(denominator)
+
+
+def test_dominant_is_continuous_where_a_pair_turns_real():
+    below = reduce.dominant(*damped(1 - 1e-6))
+    above = reduce.dominant(*damped(1 + 1e-6))
+    assert below == pytest.approx(above, rel=1e-4)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 1.0, 3.0])
+def test_noise_starts_from_zero(zeta):
+    response = Rational(*expressions.noise(*reduce.dominant(*damped(zeta)), 30 * P))
+    scale = max(abs(response.values([10 * P, 30 * P, 100 * P, 300 * P])))
+    assert abs(response.value(1e-18)) < 1e-6 * scale
+
+
+def pulse(first, second):
+    """first/((1 + s a)(1 + s b)) + second/((1 + s 10a)(1 + s 10b)), as a response and as samples."""
+    polynomial = numpy.polynomial.polynomial
+    early, late = (20 * P, 10 * P), (200 * P, 100 * P)
+    pair = [polynomial.polymul([1.0, a], [1.0, b]) for a, b in (early, late)]
+    numerator = polynomial.polyadd(first * pair[1], second * pair[0])
+    times = numpy.linspace(0.1 * P, 2000 * P, 40000)
+
+    def shape(a, b):
+        return (numpy.exp(-times / a) - numpy.exp(-times / b)) / (a - b)
+
+    return Rational(numerator, polynomial.polymul(*pair)), first * shape(*early) + second * shape(*late)
+
+
+@pytest.mark.parametrize("first, second", [(-1.0, 30.0), (1.0, -30.0), (3.0, -8.0), (-3.0, 8.0)],
+                         ids=["dip-then-larger-peak", "peak-then-larger-dip", "larger-peak-then-dip", "larger-dip-then-peak"])
+def test_glitch_takes_the_largest_extremum_in_either_order(first, second):
+    response, sampled = pulse(first * 1e-11, second * 1e-11)
+    largest = sampled[numpy.argmax(numpy.abs(sampled))]
+    found = evaluate.glitch(response)
+    print(f"largest sampled extremum {largest:.4f}, found {found.peak:.4f}")
+    assert found.peak == pytest.approx(largest, rel=1e-4)

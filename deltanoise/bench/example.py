@@ -26,7 +26,7 @@ def _figures(time, receiver, coupling, source):
     """Glitch at the receiver and area above the coupling node, timed from the aggressor's start."""
     found = measure.glitch(time, receiver, 0.0, name=f"victim receiver in {source}")
     found["peak_time"] -= circuit.DELAY
-    found["area"] = measure.settled_moments(time, coupling, 1.0, circuit.DELAY, name=f"aggressor coupling node in {source}")[0]
+    found["area"] = measure.settled_area(time, coupling, 1.0, start=circuit.DELAY, name=f"aggressor coupling node in {source}")
     found["least"] = float(receiver.min())
     return found
 
@@ -62,14 +62,12 @@ def figures(from_spice, from_solve, closed):
     lines["ngspice_least_v"] = from_spice["least"]
     for name in ("peak", "peak_time", "width"):
         lines[f"{name}_error_pct"] = measure.error_pct(from_spice[name], from_solve[name])
-    lines["closed_form_area_ps"] = closed.area * 1e12
-    lines["closed_form_delay_ps"] = closed.delay * 1e12
     lines["closed_form_tx_ps"] = closed.tx * 1e12
     lines["closed_form_peak_v"] = closed.peak
     lines["closed_form_peak_time_ps"] = closed.peak_time * 1e12
     lines["closed_form_width_ps"] = closed.width * 1e12
     lines["closed_form_inductive_shift_pct"] = 100 * closed.inductive_shift
-    lines["closed_form_area_error_pct"] = measure.error_pct(closed.area, from_spice["area"])
+    lines["closed_form_tx_error_pct"] = measure.error_pct(closed.tx, from_spice["area"])
     for name in ("peak", "peak_time", "width"):
         lines[f"closed_form_{name}_error_pct"] = measure.error_pct(getattr(closed, name), from_spice[name])
     return lines

@@ -55,24 +55,7 @@ def derive_coupling_node():
     numerator, denominator = rational(transfer)
     assert numerator == [1], numerator
     area = sp.simplify(sp.limit(1 / s - transfer * exponential(tr), s, 0))
-
-    # Second central moment of the edge, from the series of its impulse response
-    edge = series(transfer / (1 + s * tr), 2)
-    spread = sp.expand(2 * edge[2] - edge[1] ** 2)
-    assert sp.simplify(-edge[1] - area) == 0
-    return denominator, area, spread
-
-
-def derive_delayed_exponential():
-    """Delay and time constant of exp(-s td)/(1 + s tx) with a given mean and variance of its edge."""
-    delay, constant = sp.symbols("delay constant", positive=True)
-    mean, variance = sp.symbols("mean variance", positive=True)
-    edge = series(sp.exp(-s * delay) / (1 + s * constant), 2)
-    equations = [sp.Eq(-edge[1], mean), sp.Eq(2 * edge[2] - edge[1] ** 2, variance)]
-    solution = sp.solve(equations, [delay, constant], dict=True)
-    if len(solution) != 1:
-        raise SystemExit(f"derive: the delayed exponential has {len(solution)} solutions")
-    return solution[0][delay], solution[0][constant]
+    return denominator, area
 
 
 # Quiet line: the reduced form sC' + 1/(R' + sL') matched to the line's first two moments
@@ -174,8 +157,7 @@ def coefficient_list(values):
 
 
 def generate():
-    denominator, area, spread = derive_coupling_node()
-    delay, constant = derive_delayed_exponential()
+    denominator, area = derive_coupling_node()
     dominant_first, dominant_second = derive_dominant_numerator()
     r_reduced, c_reduced = derive_quiet_line()
     quiet_numerator, quiet_denominator = derive_quiet_node()
@@ -193,12 +175,6 @@ def generate():
         function("area_time_constant", ["tr", "rth", "r1a", "l1a", "c1a", "c"],
                  "Time constant of the exponential with the same area above it as V2.",
                  [f"return {code(area)}"]),
-        function("coupling_spread", ["tr", "rth", "r1a", "l1a", "c1a", "c"],
-                 "Variance of the edge at the coupling node, the second central moment of its slope.",
-                 [f"return {code(spread)}"]),
-        function("delayed_exponential", ["mean", "variance"],
-                 "Delay and time constant of the delayed exponential with this mean and variance.",
-                 [f"return {code(delay)}, {code(constant)}"]),
         function("quiet_line", ["y0", "y1", "l_line"],
                  "Series resistance and shunt capacitance of the reduced quiet line.",
                  [f"return {code(r_reduced)}, {code(c_reduced)}"]),

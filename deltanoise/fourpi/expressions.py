@@ -13,16 +13,6 @@ def area_time_constant(tr, rth, r1a, l1a, c1a, c):
     return c*r1a + c*rth + c1a*rth + tr
 
 
-def coupling_spread(tr, rth, r1a, l1a, c1a, c):
-    """Variance of the edge at the coupling node, the second central moment of its slope."""
-    return c**2*r1a**2 + 2*c**2*r1a*rth + c**2*rth**2 + 2*c*c1a*rth**2 - 2*c*l1a + c1a**2*rth**2 + tr**2
-
-
-def delayed_exponential(mean, variance):
-    """Delay and time constant of the delayed exponential with this mean and variance."""
-    return mean - math.sqrt(variance), math.sqrt(variance)
-
-
 def quiet_line(y0, y1, l_line):
     """Series resistance and shunt capacitance of the reduced quiet line."""
     return 1/y0, l_line*y0**2 + y1

@@ -73,8 +73,6 @@ class Quiet:
 @dataclass
 class Prediction:
     tx: float
-    delay: float
-    area: float
     peak: float
     peak_time: float
     width: float
@@ -206,10 +204,9 @@ def downstream_capacitance(line, branch, tau):
 
 
 def dominant(numerator, denominator):
-    """n0, n1, d1, d2 of the victim function cut to its dominant poles, with its first two moments.
+    """n0, n1, d1, d2 of the victim function cut to its two dominant poles, with its first two moments.
 
-    The slowest pole is kept with its conjugate, or with the next pole where that one is real. A
-    function of two poles or fewer is kept as it is.
+    A function of two poles or fewer is kept as it is.
     """
     if len(numerator) < 2 or numerator[0] != 0 or denominator[0] != 1:
         raise FourPiError("the victim function is not of the form s N(s) / D(s) with D(0) = 1")
@@ -221,59 +218,37 @@ def dominant(numerator, denominator):
         lowered += [0.0] * (3 - len(lowered))
         return inner[0], inner[1], lowered[1], lowered[2]
 
-    # Keep the slowest pole, and the next one where the pair stays real
+    # Keep the slowest pole with its conjugate or with the next pole
     poles = sorted(numpy.roots(lowered[::-1]), key=abs)
     if any(pole.real >= 0 for pole in poles):
         raise FourPiError("the victim function has a pole that is not in the left half plane")
     slowest, following = poles[0], poles[1]
     if abs(slowest.imag) > REAL_POLE_SHARE * abs(slowest):
         kept = [slowest, slowest.conjugate()]
-    elif abs(following.imag) <= REAL_POLE_SHARE * abs(following):
-        kept = [slowest, following]
     else:
-        kept = [slowest]
-    d1 = float(numpy.real(sum(-1 / pole for pole in kept)))
-    d2 = float(numpy.real(1 / (kept[0] * kept[1]))) if len(kept) == 2 else 0.0
+        # Put a complex pair behind a real pole on the real axis at its modulus. A pair that turns
+        # real passes through that point, so the prediction stays continuous, and two poles keep
+        # the response from jumping at its start.
+        kept = [slowest.real, -abs(following)]
+    d1 = float(numpy.real(-(1 / kept[0] + 1 / kept[1])))
+    d2 = float(numpy.real(1 / (kept[0] * kept[1])))
     n0, n1 = expressions.dominant_numerator(inner[0], inner[1], lowered[1], d1, d2)
     return n0, n1, d1, d2
 
 
-EDGES = ("delayed", "area")
-
-
-def coupling_edge(template, c_node, edge="delayed"):
-    """Mean, delay and time constant of the exponential at the aggressor coupling node.
-
-    edge "delayed" matches the area and the spread of the edge; "area" matches the area alone and
-    starts the exponential at once, as the reference document does.
-    """
-    if edge not in EDGES:
-        raise FourPiError(f"unknown coupling-node edge {edge!r}; known: {', '.join(EDGES)}")
-    aggressor = template.aggressor
-    arguments = (template.tr, aggressor.driver, aggressor.r1, aggressor.l1, aggressor.c1, c_node)
-    mean = expressions.area_time_constant(*arguments)
-    variance = expressions.coupling_spread(*arguments)
-
-    # Start the exponential at once where the inductance leaves no real spread, as the document does
-    if edge == "area" or not 0 < variance <= mean ** 2:
-        return mean, 0.0, mean
-    delay, constant = expressions.delayed_exponential(mean, variance)
-    return mean, delay, constant
-
-
-def closed_form(template, edge="delayed"):
-    """Coupling-node edge, peak, peak time and width at the victim receiver for a 1 V aggressor edge."""
+def closed_form(template):
+    """tx, peak, peak time and width at the victim receiver for a 1 V aggressor edge."""
     check(template)
     aggressor, victim = template.aggressor, template.victim
     tau = template.tr
 
-    # Iterate the reductions at the time constant of the coupling-node edge
+    # Iterate the reductions at the coupling-node time constant
     for iteration in range(1, MAX_ITERATIONS + 1):
         c_quiet = [quiet_capacitance(quiet.line, quiet.cc, tau) for quiet in template.quiet]
         c_victim = quiet_capacitance(victim, template.cc, tau, extra=sum(c_quiet))
         c_downstream = downstream_capacitance(aggressor, template.branch, tau)
         c_node = aggressor.c2 + c_downstream + c_victim
-        area, delay, tx = coupling_edge(template, c_node, edge)
+        tx = expressions.area_time_constant(template.tr, aggressor.driver, aggressor.r1, aggressor.l1, aggressor.c1, c_node)
         if abs(tx - tau) <= FIXED_POINT_TOLERANCE * tx:
             break
         tau = tx
@@ -284,8 +259,7 @@ def closed_form(template, edge="delayed"):
     numerator, denominator = expressions.victim_function(
         template.cc, victim.driver, victim.r1, victim.l1, victim.c1, victim.c2 + sum(c_quiet), victim.r2, victim.l2, victim.c3)
     found = glitch(Rational(*expressions.noise(*dominant(numerator, denominator), tx)))
-    return Prediction(tx=tx, delay=delay, area=area, peak=found.peak, peak_time=found.peak_time + delay,
-                      width=found.width, c_victim=c_victim, c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node,
+    return Prediction(tx=tx, peak=found.peak, peak_time=found.peak_time, width=found.width, c_victim=c_victim, c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node,
                       iterations=iteration, inductive_shift=inductive_shift(template, sum(c_quiet), tx),
                       victim_numerator=[float(value) for value in numerator],
                       victim_denominator=[float(value) for value in denominator])

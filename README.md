@@ -83,7 +83,7 @@ The linear source misses because a CMOS edge starts as a current source and ends
 
 ## Closed form
 
-`deltanoise predict` evaluates the 4-pi closed form of "Accurate Crosstalk Analysis for RLC On-Chip VLSI Interconnect" for a parameter file or for the document's example network, and prints the coupling-node edge (its area, delay and time constant), the glitch peak, its time and its width at the victim receiver.
+`deltanoise predict` evaluates the 4-pi closed form of "Accurate Crosstalk Analysis for RLC On-Chip VLSI Interconnect" for a parameter file or for the document's example network, and prints `tx`, the glitch peak, its time and its width at the victim receiver, with the equivalent capacitances of the reduction.
 
 ```
 deltanoise predict --example
@@ -100,7 +100,7 @@ Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.T
 
 `signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints every fitted figure and agreement ratio. A `[[spec]]` row holds each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
 
-The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger, and the closed form's peak on six whole linear templates at 5%.
+The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger, and prints the whole closed form on six linear templates without a bound, because its area-matched coupling-node exponential changes the edge's shape.
 
 The planted fault `mutual_sign` flips the sign of every mutual inductance in the deck writer (`tests/faults/mutual_sign.patch`), and the row `example_peak` must fail. The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`).
 
