@@ -191,7 +191,7 @@ Checks
 Two sign-off benches hold the closed form and its circuits. Neither simulates a
 corner, because their circuits are linear and carry no device model. The figures
 in this section come from ``signoff run signoff/deltanoise.toml`` in ``.ci/run``
-at commit COMMIT, unless a paragraph names another run.
+at commit d1ff8b9, unless a paragraph names another run.
 
 Example network
 ~~~~~~~~~~~~~~~

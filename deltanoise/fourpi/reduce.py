@@ -259,8 +259,8 @@ def closed_form(template):
     numerator, denominator = expressions.victim_function(
         template.cc, victim.driver, victim.r1, victim.l1, victim.c1, victim.c2 + sum(c_quiet), victim.r2, victim.l2, victim.c3)
     found = glitch(Rational(*expressions.noise(*dominant(numerator, denominator), tx)))
-    return Prediction(tx=tx, peak=found.peak, peak_time=found.peak_time, width=found.width, c_victim=c_victim, c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node,
-                      iterations=iteration, inductive_shift=inductive_shift(template, sum(c_quiet), tx),
+    return Prediction(tx=tx, peak=found.peak, peak_time=found.peak_time, width=found.width, c_victim=c_victim,
+                      c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node, iterations=iteration, inductive_shift=inductive_shift(template, sum(c_quiet), tx),
                       victim_numerator=[float(value) for value in numerator],
                       victim_denominator=[float(value) for value in denominator])
 
