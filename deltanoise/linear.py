@@ -40,14 +40,7 @@ def _initial(waveform):
     return float(numpy.interp(0.0, times, values))
 
 
-def _check_waveform(name, waveform):
-    if isinstance(waveform, Exponential):
-        if not waveform.tau > 0:
-            raise LinearError(f"source {name} has a time constant of {waveform.tau:g}")
-    elif isinstance(waveform, Piecewise):
-        times = [time for time, _ in waveform.points]
-        if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise LinearError(f"source {name} has a step or a time that goes back")
+def _check_start(name, waveform):
     if _initial(waveform) != 0:
         raise LinearError(f"source {name} does not start at 0; shift the network so that every source does")
 
@@ -60,7 +53,7 @@ class System:
         self.network = network
         sources = network.of((VoltageSource, CurrentSource))
         for source in sources:
-            _check_waveform(source.name, source.waveform)
+            _check_start(source.name, source.waveform)
         driven = {source.node: index for index, source in enumerate(sources) if isinstance(source, VoltageSource)}
         if len(driven) != len(network.of(VoltageSource)):
             raise LinearError(f"{network.title}: two voltage sources drive one node")
@@ -118,8 +111,6 @@ class System:
         # Split the currents into modes that hold flux and modes that only carry a constraint
         if m:
             values, vectors = eigh(inductance)
-            if values[0] < -NULL_SHARE * values[-1]:
-                raise LinearError(f"{network.title}: the inductance matrix is not positive semidefinite")
             flux = values > NULL_SHARE * values[-1]
         else:
             values, vectors, flux = numpy.zeros(0), numpy.zeros((0, 0)), numpy.zeros(0, bool)

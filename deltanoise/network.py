@@ -23,10 +23,11 @@ class Exponential:
     tau: float
     delay: float = 0.0
 
-    def spice(self):
+    def check(self):
         if not self.tau > 0:
-            raise NetworkError("an exponential source needs a positive time constant")
+            raise NetworkError(f"an exponential source needs a positive time constant, not {self.tau:g}")
 
+    def spice(self):
         # ngspice reads a zero EXP delay as one time step, which would shift every edge by that step
         if not self.delay > 0:
             raise NetworkError("an exponential source needs a positive delay in an ngspice deck")
@@ -44,10 +45,12 @@ class Piecewise:
 
     points: tuple
 
-    def spice(self):
+    def check(self):
         times = [time for time, _ in self.points]
         if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise NetworkError("a piecewise source needs points at rising times")
+            raise NetworkError("a piecewise source needs points at rising times, with no step and no time that goes back")
+
+    def spice(self):
         return "PWL(" + " ".join(f"{time:.10g} {value:.10g}" for time, value in self.points) + ")"
 
     def breakpoints(self):
@@ -159,6 +162,8 @@ class Network:
                 if attribute != "henries" or not isinstance(element, Mutual):
                     if value < 0:
                         raise NetworkError(f"{self.title}: {element.name} has negative {attribute} {value:g}")
+        for source in self.of((VoltageSource, CurrentSource)):
+            source.waveform.check()
         for resistor in self.of(Resistor):
             if resistor.ohms == 0:
                 raise NetworkError(f"{self.title}: {resistor.name} has no resistance")

@@ -261,7 +261,8 @@ def test_closed_form_assembly_against_a_hand_calculation():
 def test_inductance_of_the_example_moves_its_full_victim_function():
     found = reduce.closed_form(reduce.EXAMPLE)
     assert found.inductive_shift > 1.0
-    assert reduce.closed_form(reduce.without_inductance(reduce.EXAMPLE)).inductive_shift == 0.0
+    plain = replace(reduce.EXAMPLE, victim=replace(reduce.EXAMPLE.victim, l1=0.0, l2=0.0), m1=0.0, m2=0.0)
+    assert reduce.closed_form(plain).inductive_shift == 0.0
 
 
 # Dominant poles
@@ -315,7 +316,7 @@ def test_dominant_is_continuous_where_a_pair_turns_real():
 @pytest.mark.parametrize("zeta", [0.3, 1.0, 3.0])
 def test_noise_starts_from_zero(zeta):
     response = Rational(*expressions.noise(*reduce.dominant(*damped(zeta)), 30 * P))
-    scale = max(abs(response.values([10 * P, 30 * P, 100 * P, 300 * P])))
+    scale = max(abs(response.value(time)) for time in (10 * P, 30 * P, 100 * P, 300 * P))
     assert abs(response.value(1e-18)) < 1e-6 * scale
 
 

@@ -185,12 +185,12 @@ def test_piecewise_with_a_late_first_point_at_zero_is_solved():
     ((0.0, 0.0), (20 * PICO, 1.0), (10 * PICO, 0.0)),
 ], ids=["step", "backwards"])
 def test_piecewise_step_or_backwards_time_is_refused(points):
-    with pytest.raises(LinearError, match="goes back"):
+    with pytest.raises(NetworkError, match="goes back"):
         linear.solve(rc_network(VoltageSource("in", "in", Piecewise(points)), 1000.0, 20 * FEMTO), 100 * PICO, 1 * PICO, ["out"])
 
 
 def test_exponential_without_time_constant_is_refused():
-    with pytest.raises(LinearError, match="time constant"):
+    with pytest.raises(NetworkError, match="time constant"):
         linear.solve(rc_network(VoltageSource("in", "in", Exponential(0.0, 1.0, 0.0, 5 * PICO)), 1000.0, 20 * FEMTO),
                      100 * PICO, 1 * PICO, ["out"])
 

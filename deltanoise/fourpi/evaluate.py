@@ -60,9 +60,6 @@ class Rational:
     def slope(self, time):
         return float(self.output @ self.matrix @ self._state(time * PICO)) * PICO
 
-    def values(self, times):
-        return numpy.array([self.value(time) for time in times])
-
     def _value_ps(self, time_ps):
         return float(self.output @ self._state(time_ps))
 
@@ -86,8 +83,6 @@ class Glitch:
     peak: float
     peak_time: float
     width: float
-    rise_time: float
-    fall_time: float
 
 
 def newton(function, derivative, start, low, high, rising):
@@ -148,5 +143,4 @@ def glitch(response):
         raise FourPiError("the response does not fall to half its peak inside its search window")
     rise = newton(above, slope, peak_ps / 4, earlier[-1] if earlier else 0.0, peak_ps, rising=True)
     fall = newton(above, slope, 4 * peak_ps, peak_ps, later[0], rising=False)
-    return Glitch(peak=peak, peak_time=peak_ps / PICO, width=(fall - rise) / PICO,
-                  rise_time=rise / PICO, fall_time=fall / PICO)
+    return Glitch(peak=peak, peak_time=peak_ps / PICO, width=(fall - rise) / PICO)

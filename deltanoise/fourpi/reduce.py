@@ -82,8 +82,6 @@ class Prediction:
     c_node: float = 0.0
     iterations: int = 0
     inductive_shift: float = 0.0
-    victim_numerator: list = field(default_factory=list)
-    victim_denominator: list = field(default_factory=list)
 
 
 # Domain
@@ -260,9 +258,8 @@ def closed_form(template):
         template.cc, victim.driver, victim.r1, victim.l1, victim.c1, victim.c2 + sum(c_quiet), victim.r2, victim.l2, victim.c3)
     found = glitch(Rational(*expressions.noise(*dominant(numerator, denominator), tx)))
     return Prediction(tx=tx, peak=found.peak, peak_time=found.peak_time, width=found.width, c_victim=c_victim,
-                      c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node, iterations=iteration, inductive_shift=inductive_shift(template, sum(c_quiet), tx),
-                      victim_numerator=[float(value) for value in numerator],
-                      victim_denominator=[float(value) for value in denominator])
+                      c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node, iterations=iteration,
+                      inductive_shift=inductive_shift(template, sum(c_quiet), tx))
 
 
 def inductive_shift(template, extra, tx):
@@ -285,11 +282,3 @@ EXAMPLE = FourPi(
     victim=Line(driver=250.0, r1=100.0, l1=100e-9, c_up=100e-15, r2=100.0, l2=100e-9, c_down=100e-15, load=50e-15),
     cc=150e-15, tr=150e-12, m1=100e-9, m2=100e-9)
 
-
-def without_inductance(template):
-    """The same template with every inductance and mutual set to zero."""
-    def plain(line):
-        return replace(line, l1=0.0, l2=0.0)
-    return replace(template, aggressor=plain(template.aggressor), victim=plain(template.victim), m1=0.0, m2=0.0,
-                   quiet=tuple(Quiet(plain(quiet.line), quiet.cc) for quiet in template.quiet),
-                   branch=tuple(replace(section, l=0.0) for section in template.branch))
