@@ -46,6 +46,24 @@ def corner(name):
     return CORNERS[name]
 
 
+PROCESSES = ("tt", "ss", "ff")
+
+
+def process(name):
+    """A process section of the kit's combined models."""
+    if name not in PROCESSES:
+        raise KitError(f"unknown process {name!r}; known: {', '.join(PROCESSES)}")
+    return name
+
+
+def kit_corner_of(process_name, vdd, temp):
+    """The kit corner with this process, supply and temperature, or None."""
+    for found in CORNERS.values():
+        if found.process == process_name and abs(found.vdd - vdd) < 1e-9 and abs(found.temp - temp) < 1e-9:
+            return found
+    return None
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -17,7 +17,9 @@ from string import Template
 from . import kit
 from .files import write_atomically
 
-DEFAULT_OPTIONS = {"reltol": "1e-4", "abstol": "1e-13", "vntol": "1e-7", "method": "trap"}
+# chgtol is set far below ngspice's 1e-14 C so that the time-step control also follows a node that holds
+# a few femtocoulombs, such as a victim of 20 fF with a glitch of tens of millivolts
+DEFAULT_OPTIONS = {"reltol": "1e-4", "abstol": "1e-13", "vntol": "1e-7", "chgtol": "1e-18", "method": "trap"}
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -64,10 +66,15 @@ def options_line(options=None):
 def header(corner_name, options=None):
     """Model library, temperature, supply parameter and options of one corner."""
     corner = kit.corner(corner_name)
+    return header_for(corner.process, corner.vdd, corner.temp, options)
+
+
+def header_for(process, vdd, temp, options=None):
+    """Model library of one process section, temperature, supply parameter and options."""
     return "\n".join([
-        f".lib {kit.model_library()} {corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
+        f".lib {kit.model_library()} {kit.process(process)}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
         options_line(options),
     ]) + "\n"
 

@@ -24,3 +24,25 @@ def bilinear(first, second, rows, x, y):
     corners = rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1]
     return (corners[0] * (1 - u) * (1 - v) + corners[1] * (1 - u) * v
             + corners[2] * u * (1 - v) + corners[3] * u * v)
+
+
+def multilinear(axes, values, point):
+    """Value at point of a table over any number of axes, linear in each axis. No extrapolation.
+
+    values is nested lists, the first axis outermost. Each axis may be given in its own coordinate
+    (a logarithm, say) as long as point is given in the same one.
+    """
+    if len(axes) != len(point) or not axes:
+        raise TableError(f"a point of {len(point)} values for a table of {len(axes)} axes")
+    places = [_interval(axis, value, f"axis {number + 1}") for number, (axis, value) in enumerate(zip(axes, point))]
+
+    def corner(block, depth):
+        if depth == len(places):
+            return float(block)
+        position, share = places[depth]
+        if len(block) != len(axes[depth]):
+            raise TableError(f"axis {depth + 1} has {len(axes[depth])} points and its values {len(block)}")
+        low, high = corner(block[position], depth + 1), corner(block[position + 1], depth + 1)
+        return low * (1 - share) + high * share
+
+    return corner(values, 0)

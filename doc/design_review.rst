@@ -221,6 +221,78 @@ the extracted cells at tt, ss and ff.
        differs from the kit corner of that name.
      - ``tests/test_thevenin.py``
 
+Findings of the review of the driver-model change
+-------------------------------------------------
+
+The plan's section on driver models was rewritten after the first models
+missed their own cells' glitch peaks, and the change was worked through by hand
+arithmetic. The numbers follow the plan's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Step 4 of the closed form keeps only the area above the coupling-node
+       waveform. A 100 ps ramp and its area-matched exponential give peaks on
+       a one-pole victim that differ by +9%, -20% and -17% at victim time
+       constants of 20 ps, 80 ps and 320 ps, so a source that matches its cell
+       exactly still fails the closed form.
+     - High
+     - The fit target is the closed form's own peak on coupled check victims
+       from 5 ps to 1 ns. Where one source per slew and load cannot hold 5%,
+       the victim time constant is a third axis of the table. The steps bench
+       runs ramp-driven cases at 0.4, 1.6 and 6.4 times ``tx``.
+     - Rows ``thevenin_aggressor_CELL_EDGE`` of the thevenin bench, the ramp
+       figures of the steps bench
+   * - 11
+     - For ``a21oi_1`` holding low with 50 fF of coupling, a 100 ps ramp and
+       about 5 fF on the victim, the first estimate of the peak (0.92 V) lies
+       past a curve that ended at half the supply, and plain substitution
+       still moves by 0.2% at iteration 10.
+     - High
+     - Each held rail's curve runs from rail to rail in 1 mV steps. The
+       holding resistance is found by Brent's method on a bracket that starts
+       at ``Rd``, with at most 50 evaluations, and stopping on the count is an
+       error. Windows of the transistor-level runs are sized from ``Rd``.
+     - Rows ``thevenin_holding_CELL_RAIL``, ``tests/test_thevenin_units.py``
+   * - 12
+     - The load grid started at the lightest net load, so a strong driver
+       behind a resistive wire was looked up outside it, and a new net would
+       have refitted every source.
+     - Medium
+     - A fixed grid of slews (20 ps to 400 ps), loads (1 fF to 0.9 of the
+       least ``max_capacitance`` of the three kit corners) and victim time
+       constants (5 ps to 1 ns). A lookup outside it is refused with the cell,
+       the edge and the value. The hash of each set's file is stored in the
+       file.
+     - ``tests/test_thevenin_units.py``, ``tests/test_tables.py``. The hash
+       in surrogate manifests and baselines is not built yet (fit, watch)
+   * - 13
+     - ``--models ss`` keeps 1.80 V and 25 C, but only the ss set at 1.60 V
+       and -40 C existed, and no kit Liberty exists for that set.
+     - Medium
+     - Driver models are keyed by process, supply and temperature
+       (``ss_1v80_25C``) and fitted when a command needs a missing set. Such a
+       set reports its table check as not run.
+     - ``tests/test_thevenin_units.py`` (set names and the not-run status).
+       The use of that set by ``watch --models`` is not built yet (watch)
+   * - 14
+     - The CI budget priced every sampling row at 1.5 s per transient and
+       nothing for the model loads, while the step rule gives 2 s to 3.4 s,
+       and the driver-model row had no transient count.
+     - Medium
+     - Closed-form points run the two glitch runs only, and the driver-model
+       row gives its count. The sampling issue replaces the sampling rows with
+       measured costs.
+     - The driver-model cost in ``doc/results.rst``. The sampling rows are
+       not built yet (sample)
+
 Review of the closed form as built
 ----------------------------------
 
@@ -379,3 +451,91 @@ on lumped sky130 templates in ngspice and the state-space solve.
      - Low
      - The branch went with the delayed exponential, and the run is named.
      - ``doc/method.rst``
+
+Review of the driver models as built
+------------------------------------
+
+The driver models were built to the plan with these departures: ``Rth`` is
+lowered at a grid point where the closed form needs a faster coupling node
+than the delay slope allows, the victim is held by the resistance of equal
+charge along the glitch's rise with the cell's output capacitance added
+instead of by the chord at the peak, every deck carries ``chgtol=1e-18``, a
+victim's glitch on the second edge of a pulse is taken after subtracting the
+tail of the first, and decks were folded to save model loads. One reviewer with
+the plan, the code and the first runs at tt, ss and ff worked the change
+through with small numpy and ngspice probes on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The driver models took about 800 CPU seconds a corner, about 20
+       minutes on two cores for three corners against 9 budgeted. Most of the
+       fit's time was a full closed-form evaluation of every fitted source, at
+       28 ms each.
+     - High
+     - The fit confirms each source with the closed form's own ``tx`` and the
+       exact one-pole victim function, and the full closed form runs at the
+       check points. The check points share one deck with the grid, and the
+       free copies of the held cells have a deck of their own, so that the DC
+       sweeps solve only the forced cells. The cost that remains is in
+       ``doc/results.rst``.
+     - Step times in the CI log, ``doc/results.rst``
+   * - 2
+     - The table check took the slope of the fitted sources' delays, whose
+       offsets are fitted to the cell's delays, so it read the cell's own slope
+       and a doubled ``Rth`` inside the fit passed it.
+     - High
+     - The table check holds the delay slope behind ``Rth`` itself to the kit's
+       chord, and a second check holds the interpolated source's 50% time to
+       the cell's at the centre of the grid, within 5% or 2 ps.
+     - ``tests/test_thevenin.py``, rows ``thevenin_slope_CELL_EDGE`` and
+       ``thevenin_delay``
+   * - 3
+     - Four of the five slew and load check points are grid points, and the 5 ps
+       and 1 ns victims are grid time constants, so 8 of the 25 cases of an
+       edge repeat the fit. Interpolation in load is checked only at the
+       geometric centre, which is the worst case of ``buf_8`` at every corner
+       (-3.4% to -3.9%).
+     - Medium
+     - None in this part. The check points are those of the plan, and the
+       method says which of them lie off the grid.
+     - ``doc/method.rst``
+   * - 4
+     - The load axis is the ground load beside 20 fF of coupling, and ``Rth``
+       is lowered at some points. A net looked up at its ground load with a
+       larger coupling would get a short ``tx``. An aggressor with less than
+       21 fF in all lies below the grid.
+     - Medium
+     - The method states the convention: a net is looked up at its total
+       coupling-node capacitance less the 20 fF that the grid holds.
+     - Not built yet (noise)
+   * - 5
+     - A victim held by ``buf_8`` at tt has ``Rd`` of 175 ohm, so with 20 fF its
+       time constant is 3.5 ps, below the grid, and a victim held by
+       ``a21oi_1`` high at ff near its ``max_capacitance`` reaches 1 ns.
+     - Medium
+     - None in this part. A net outside the grid is refused with the value,
+       and the closed form on nets must state its handling.
+     - Not built yet (noise)
+   * - 6
+     - The holding rule was chosen and judged on the same 24 runs.
+     - Medium
+     - A case that took no part in the choice (a 300 ps ramp through 10 fF
+       into 30 fF) is run beside them and printed without a bound.
+     - Figures ``held_out_peak_error_pct_CELL_RAIL``
+   * - 7
+     - ``chgtol=1e-18`` raised the time points of the probe deck by 29% at the
+       same largest step, and the sampling budget was priced without it. The
+       subtraction of the previous glitch's tail counts the aggressor's own
+       small recovery with the new edge.
+     - Low
+     - The sampling issue measures its cost with the option. The method says
+       what the subtraction counts.
+     - Not built yet (sample), ``doc/method.rst``

@@ -335,3 +335,211 @@ the 100 ps ramp, however, it read the fastest victim 52% high (-1.5% and -8.3%
 on the other two), because its slope is steepest where it starts. It was not
 kept, for the reasons given in the design review (review of the closed-form
 change).
+
+Driver models
+=============
+
+The closed form drives its aggressor with a source of time constant ``tr``
+behind ``Rth`` and holds its victim with one resistance. The bench fits both
+from the extracted cells in ngspice, for each set of process, supply and
+temperature, and writes them to ``build/thevenin/SET.json``. SET is the corner
+name for tt, ss and ff, and ``PROCESS_VDD_TEMP`` otherwise (``ss_1v80_25C`` for
+the ss models at the tt supply and temperature). A command that needs a set
+that is missing fits it first, and each file holds the SHA-256 of its own
+content under ``hash``.
+
+Aggressor tables
+----------------
+
+Step 4 of the closed form keeps only the area above the coupling-node waveform,
+so the shape of a cell's edge is lost there, and a source that follows its
+cell's crossing times still misses the closed form's peak. The source is
+therefore fitted to the closed form's own peak. Each cell and edge is run at
+every point of a fixed grid, coupled by 20 fF to one check victim of each time
+constant of the grid. A check victim is 20 fF to ground held by an ideal
+resistor, so its time constant is that resistor times 40 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Points
+   * - Input slew (20% to 80%)
+     - 20, 50, 100, 200 and 400 ps
+   * - Load to ground, beside the 20 fF of coupling
+     - Six points spaced evenly in log from 1 fF to 0.9 of the least
+       ``max_capacitance`` of the output in the three kit Liberty files
+   * - Victim time constant
+     - 5, 12, 30, 75, 180, 420 and 1000 ps
+
+On a one-pole victim the closed form's victim function is exact, so the
+coupling-node time constant ``tx`` that meets the cell's peak follows from the
+peak by a root search. ``Rth`` is the slope of the cell's 50% delay against
+load over ln 2, by least squares over the six loads of the slew. The closed
+form's own fixed point then gives the ``tr`` that lands on that ``tx``. Where
+the closed form needs a faster coupling node than ``Rth`` on the grid load
+allows, ``Rth`` is lowered until ``tr`` is 5% of ``tx``. This happens on slow
+victims, where the peak depends on the tail of the edge, which an exponential
+holds longer than a CMOS edge. The closed form is then run with the fitted
+source, and it must meet the cell's peak within 0.1%. A start offset places the
+source's 50% crossing at the cell's delay.
+
+The load axis is the capacitance to ground beside the 20 fF of coupling that
+every grid circuit holds. A net must therefore be looked up at its total
+coupling-node capacitance less those 20 fF, so that the closed form's own
+coupling is not counted twice. The grid holds victim time constants from 5 ps
+to 1 ns, and a lookup outside it is refused.
+
+``deltanoise.thevenin.source`` returns ``Rth``, ``tr`` and the offset at any
+input slew, load and victim time constant inside the grid. It interpolates
+linearly in slew and load and in the logarithm of the time constant, and it
+refuses a point outside the grid with the cell, the edge and the value. The
+closed form on a net looks the source up at its own dominant victim time
+constant.
+
+The transistor-level victims carry glitches of a few millivolts on 20 fF, a
+charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
+did not follow them and the 5 ps victims read up to 5% high with a largest step
+of 10 ps. The bench's options set ``chgtol=1e-18``, and the largest step is then
+20 ps. Each edge window is the input ramp, four output time constants estimated
+from the side-state probe, and one of the slowest victim. A victim's glitch is
+taken after subtracting the exponential tail of the previous edge's glitch. The
+victim is linear, so this leaves its response to everything the aggressor does
+in the new window, which includes the aggressor's small recovery from the
+previous glitch.
+
+Targets that were tried
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the worst closed-form peak error against the cell for
+each target, over the victims of the grid. The first two targets keep ``Rth`` at
+the delay slope and are evaluated at the corners and the middle point of the
+slew and load grid. The chosen target is judged on the check points of the
+bench, the four corners and the geometric centre of the slew and load grid,
+with victims of 5, 20, 80, 320 and 1000 ps. The centre point and the victims of
+20, 80 and 320 ps lie between the table's points, while the four corners with
+the 5 ps and 1 ns victims are circuits of the fit itself, so 8 of the 25 cases
+of an edge can show only the fit's tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Target
+     - tt
+     - ss
+     - ff
+   * - ``tr`` and offset fitted to the 20%, 50% and 80% times
+     - FIGURES
+     - FIGURES
+     - FIGURES
+   * - One ``tr`` per slew and load, least worst peak error over the victims
+     - FIGURES
+     - FIGURES
+     - FIGURES
+   * - ``tr`` per slew, load and victim time constant (chosen)
+     - FIGURES
+     - FIGURES
+     - FIGURES
+
+RUNNOTE
+
+Holding resistance
+------------------
+
+Each held rail is stored as its DC curve from rail to rail in 1 mV steps, the
+output forced by a source and the side inputs in the slowest state of the edge
+that leaves that rail. ``Rd`` is the slope at the rail, and the chord at a level
+is the level over the current drawn from the rail there. The output
+capacitance of the holding cell is read from an AC run at 1 GHz at the rail and
+is added to the victim.
+
+A glitch moves the output along a curve whose resistance rises, so ``Rd`` reads
+the peak low. The chord at the glitch's own peak reads it high, because the
+glitch spends its rise at lower levels. The bench holds the victim with the
+resistance that draws the same charge as the curve along the model's own rise
+to its peak, the integral of the voltage over the integral of the curve's
+current along that rise. It finds that resistance by Brent's method between
+``Rd``, whose peak is the least, and the chord at the charge-sharing limit
+``Cc/(Cc + Cv)`` of the swing, whose peak lies near that limit. The search
+stops with an error after 50 evaluations. The rule gives ``Rd`` for a linear
+holder, the chord at the peak for a glitch that rises at once and stays, and
+the mean over the curve for one that rises steadily.
+
+Each cell and held rail is checked against an ideal ramp of 100 ps coupled by
+20 fF and 50 fF into 5 fF on the cell's output. A further case, a 300 ps ramp
+through 10 fF into 30 fF, took no part in choosing the rule and is printed
+without a bound (``held_out_peak_error_pct_CELL_RAIL``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Holding resistance
+     - tt
+     - ss
+     - ff
+   * - ``Rd`` at the rail
+     - FIGURES
+     - FIGURES
+     - FIGURES
+   * - Chord at the model's own peak
+     - FIGURES
+     - FIGURES
+     - FIGURES
+   * - Resistance of equal charge along the rise (chosen)
+     - FIGURES
+     - FIGURES
+     - FIGURES
+
+RUNNOTE
+
+At ss, ``ebufn_2`` holding high misses by 5.7% at 20 fF. The same one-node
+model on the cell's DC curve itself, solved without linearising, is already
+5.6% low there, so the cell holds less firmly during the glitch than its DC
+curve says, and the row stands on the pending list. A charge match weighted
+toward the end of the rise by the decay of the model's own time constant was
+also tried on the stored curves, outside the bench, and gave a larger worst
+error (``mux2_1`` holding low), so it was not kept.
+
+Second calculations
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 52 22
+
+   * - Figure
+     - Second calculation
+     - Window
+   * - Cell's peak on a check victim
+     - ``Rh Cc`` times the slope of the cell's own simulated aggressor node,
+       averaged over the victim time constant, integrated exactly between
+       samples, at every check point and victim
+     - 0.98 to 1.02
+   * - Delay slope behind ``Rth``
+     - Chord of the kit table's ``cell_rise`` or ``cell_fall`` at 100 ps between
+       the lightest and heaviest load of the grid, each with the 20 fF of
+       coupling
+     - 0.71 to 1.41
+   * - Source's 50% time
+     - The cell's 50% delay at the centre of the slew and load grid, against the
+       source interpolated there for an 80 ps victim
+     - 5% or 2 ps
+   * - Fitted sources, as circuits
+     - The sources at 100 ps for the lightest and heaviest load and every
+       victim time constant of the grid, simulated into their loads, against
+       their own 20%, 50% and 80% times
+     - 0.5 ps
+   * - ``Rd``
+     - Resistance of the holding path by nodal analysis of an ngspice operating
+       point at the rail, each device as 1/gds plus its diffusion resistance
+     - 0.995 to 1.005
+   * - Chord at 10%, 20% and 30% of the supply
+     - ngspice operating point at that level
+     - 0.995 to 1.005
+
+A set without a kit Liberty, such as ``ss_1v80_25C``, reports its table check as
+not run. The windows reject twice and half of the right value, and the swapped
+edge or rail except where the two are nearly equal, as the rise and fall of
+``nand3_2`` are. Those cases stand on the pending list.

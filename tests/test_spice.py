@@ -102,7 +102,7 @@ def test_cache_entries_are_whole(place):
 
 
 def test_options_line_keeps_defaults_and_takes_changes():
-    assert spice.options_line() == ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=trap"
+    assert spice.options_line() == ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-18 method=trap"
     assert "method=gear" in spice.options_line({"method": "gear"})
 
 

@@ -41,3 +41,58 @@ def test_outside_the_table_fails(x, y):
 def test_falling_index_fails():
     with pytest.raises(tables.TableError):
         tables.bilinear([2.0, 1.0], SECOND[:2], [[1, 2], [3, 4]], 1.5, 15.0)
+
+
+# Tables over three axes, as the driver models use them
+
+AXES = ([1.0, 2.0, 4.0], [10.0, 20.0, 40.0], [0.0, 1.0, 3.0])
+
+
+def cube(x, y, z):
+    """A function that is linear in each axis on its own but not in their sum, so every corner differs."""
+    return 1.0 + 2.0 * x + 0.5 * y + 7.0 * z + 0.3 * x * y - 1.1 * y * z + 0.9 * x * z + 0.05 * x * y * z
+
+
+VALUES = [[[cube(x, y, z) for z in AXES[2]] for y in AXES[1]] for x in AXES[0]]
+
+
+def test_three_axis_corners_all_differ():
+    corners = [VALUES[i][j][k] for i in (0, -1) for j in (0, -1) for k in (0, -1)]
+    assert len(set(corners)) == len(corners)
+
+
+def test_three_axis_grid_points_are_exact():
+    for i, x in enumerate(AXES[0]):
+        for j, y in enumerate(AXES[1]):
+            for k, z in enumerate(AXES[2]):
+                assert tables.multilinear(AXES, VALUES, (x, y, z)) == VALUES[i][j][k]
+
+
+@pytest.mark.parametrize("point", [(1.5, 10.0, 0.0), (1.0, 15.0, 0.0), (1.0, 10.0, 0.5), (1.5, 15.0, 0.5)],
+                         ids=["first-axis", "second-axis", "third-axis", "all-axes"])
+def test_three_axis_off_the_grid_in_each_axis(point):
+    # The function is trilinear inside each cell of the grid, so interpolation reproduces it exactly
+    assert tables.multilinear(AXES, VALUES, point) == pytest.approx(cube(*point))
+
+
+def test_three_axis_last_interval_in_every_axis():
+    point = (3.0, 33.0, 2.2)
+    assert tables.multilinear(AXES, VALUES, point) == pytest.approx(cube(*point))
+
+
+@pytest.mark.parametrize("point", [(0.999, 20.0, 1.0), (4.001, 20.0, 1.0), (2.0, 9.99, 1.0), (2.0, 40.01, 1.0),
+                                   (2.0, 20.0, -0.001), (2.0, 20.0, 3.001)])
+def test_three_axis_just_outside_each_edge_fails(point):
+    with pytest.raises(tables.TableError):
+        tables.multilinear(AXES, VALUES, point)
+
+
+def test_three_axis_table_with_a_short_row_fails():
+    values = [[[1.0, 2.0], [3.0, 4.0]], [[5.0, 6.0], [7.0]]]
+    with pytest.raises(tables.TableError):
+        tables.multilinear(([0.0, 1.0], [0.0, 1.0], [0.0, 1.0]), values, (0.5, 0.5, 0.5))
+
+
+def test_point_of_the_wrong_size_fails():
+    with pytest.raises(tables.TableError):
+        tables.multilinear(AXES, VALUES, (1.0, 10.0))

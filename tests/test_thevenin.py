@@ -1,8 +1,5 @@
-"""Driver models and their agreement windows."""
+"""Driver models on the extracted cells."""
 
-import math
-
-import numpy
 import pytest
 
 from deltanoise import extract, kit, thevenin
@@ -10,6 +7,9 @@ from deltanoise.spice import SpiceError
 
 INV = "sky130_fd_sc_hd__inv_2"
 NAND = "sky130_fd_sc_hd__nand3_2"
+
+# A small grid keeps the fixture short; the bench runs the full one
+SMALL_GRID = {"SLEWS_PS": (20.0, 400.0), "LOAD_COUNT": 2, "TAUS_PS": (5.0, 1000.0), "CHECK_TAUS_PS": (80.0,)}
 
 
 @pytest.fixture(scope="module")
@@ -20,35 +20,63 @@ def models(tmp_path_factory):
         patch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
         patch.setenv("DELTANOISE_WORK", str(folder / "run"))
         patch.chdir(folder)
-        print("characterising inv_2 and nand3_2 at tt")
-        return thevenin.characterise("tt", [INV, NAND], netlist_for=lambda cell: f"extracted/{cell}.spice")
+        for name, value in SMALL_GRID.items():
+            patch.setattr(thevenin, name, value)
+        print("characterising inv_2 and nand3_2 at tt on a small grid")
+        data = thevenin.characterise("tt", [INV, NAND], netlist_for=lambda cell: f"extracted/{cell}.spice")
+        path = thevenin.write_set(data, folder / "thevenin")
+        yield thevenin.read_set(path)
 
 
-def rth_check(models, cell, fitted_edge, table_edge, factor=1.0):
-    check = models["cells"][cell]["checks"]
-    fitted = check[f"rth_{fitted_edge}"]["fitted_ohm"] * factor
-    return thevenin.agreement(fitted, check[f"rth_{table_edge}"]["table_ohm"], thevenin.RTH_WINDOW)["pass"]
+def short(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def slope_check(models, cell, fitted_edge, table_edge, factor=1.0):
+    checks = models["checks"]
+    fitted = checks[f"slope_{short(cell)}_{fitted_edge}"]["fitted_ps_per_ff"] * factor
+    return thevenin.agreement(fitted, checks[f"slope_{short(cell)}_{table_edge}"]["table_ps_per_ff"], thevenin.SLOPE_WINDOW)["pass"]
 
 
 def rd_check(models, cell, fitted_rail, second_rail, factor=1.0):
-    check = models["cells"][cell]["checks"]
-    fitted = check[f"rd_{fitted_rail}"]["fitted_ohm"] * factor
-    return thevenin.agreement(fitted, check[f"rd_{second_rail}"]["gds_ohm"], thevenin.RD_WINDOW)["pass"]
+    checks = models["checks"]
+    fitted = checks[f"rd_{short(cell)}_{fitted_rail}"]["fitted_ohm"] * factor
+    return thevenin.agreement(fitted, checks[f"rd_{short(cell)}_{second_rail}"]["gds_ohm"], thevenin.RD_WINDOW)["pass"]
 
 
-# Windows on the measured inv_2
+def averaged_check(models, cell, second_edge, cell_edge, factor=1.0):
+    checks = models["checks"]
+    second = checks[f"averaged_slope_{short(cell)}_{second_edge}"]["second_v"] * factor
+    return thevenin.agreement(second, checks[f"averaged_slope_{short(cell)}_{cell_edge}"]["cell_v"], thevenin.AVERAGED_SLOPE_WINDOW)["pass"]
 
+
+# Table check and averaged slope on the measured inv_2
+
+CHECKS = {"slope": lambda *arguments: slope_check(*arguments), "averaged": lambda *arguments: averaged_check(*arguments)}
+
+
+@pytest.mark.parametrize("check", CHECKS)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_rth_window_accepts_fit_and_rejects_twice_and_half(models, edge):
-    assert rth_check(models, INV, edge, edge)
-    assert not rth_check(models, INV, edge, edge, 2.0)
-    assert not rth_check(models, INV, edge, edge, 0.5)
+def test_window_accepts_fit_and_rejects_twice_and_half(models, check, edge):
+    assert CHECKS[check](models, INV, edge, edge)
+    assert not CHECKS[check](models, INV, edge, edge, 2.0)
+    assert not CHECKS[check](models, INV, edge, edge, 0.5)
 
 
+@pytest.mark.parametrize("check", CHECKS)
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
-def test_rth_window_rejects_swapped_edge(models, edge, other):
-    assert not rth_check(models, INV, edge, other)
+def test_window_rejects_swapped_edge(models, check, edge, other):
+    assert not CHECKS[check](models, INV, edge, other)
 
+
+@pytest.mark.xfail(strict=True, reason="listed miss: nand3_2 rises and falls at nearly the same slope, so neither window can tell its edges apart")
+@pytest.mark.parametrize("check", CHECKS)
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_window_rejects_swapped_edge_of_balanced_nand3(models, check, edge, other):
+    assert not CHECKS[check](models, NAND, edge, other)
+
+
+# Holding resistance at the rail and its operating point
 
 @pytest.mark.parametrize("rail", ["low", "high"])
 def test_rd_window_accepts_fit_and_rejects_twice_and_half(models, rail):
@@ -57,157 +85,58 @@ def test_rd_window_accepts_fit_and_rejects_twice_and_half(models, rail):
     assert not rd_check(models, INV, rail, rail, 0.5)
 
 
+@pytest.mark.parametrize("cell", [INV, NAND])
 @pytest.mark.parametrize("rail, other", [("low", "high"), ("high", "low")])
-def test_rd_window_rejects_swapped_rail(models, rail, other):
-    assert not rd_check(models, INV, rail, other)
+def test_rd_window_rejects_swapped_rail(models, cell, rail, other):
+    assert not rd_check(models, cell, rail, other)
 
-
-@pytest.mark.parametrize("rail, other", [("low", "high"), ("high", "low")])
-def test_rd_window_rejects_swapped_rail_of_balanced_nand3(models, rail, other):
-    assert not rd_check(models, NAND, rail, other)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: nand3_2 has nearly equal rise and fall Rth, so the table window cannot tell the edges apart")
-@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
-def test_rth_window_rejects_swapped_edge_of_balanced_nand3(models, edge, other):
-    assert not rth_check(models, NAND, edge, other)
-
-
-def test_side_state_of_a21oi_is_the_slowest_pull_up():
-    states = [state for state, _ in thevenin.sensitising_states("tt", "sky130_fd_sc_hd__a21oi_1")]
-    assert sorted(map(lambda state: tuple(sorted(state.items())), states)) == [
-        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
-
-
-def test_three_state_output_is_enabled_in_every_side_state():
-    assert [state for state, _ in thevenin.sensitising_states("tt", "sky130_fd_sc_hd__ebufn_2")] == [{"TE_B": 0}]
-
-
-def test_fitted_model_is_complete(models):
-    for cell in (INV, NAND):
-        entry = models["cells"][cell]
-        for edge in ("rise", "fall"):
-            for fit in entry["edges"][edge]["slews"].values():
-                assert fit["rth_ohm"] > 0 and fit["tr_ps"] > 0
-        for rail in ("low", "high"):
-            hold = entry["hold"][rail]
-            assert hold["rd_ohm"] < hold["rd_10_ohm"] < hold["rd_20_ohm"] < hold["rd_30_ohm"]
-
-
-# Hand calculations
-
-def test_delay_slope_resistance_by_hand():
-    loads = [10.0, 20.0, 40.0]
-    delays = [5.0 + 1000.0 * load * 1e-3 * math.log(2) for load in loads]
-    assert thevenin.delay_slope_resistance(loads, delays) == pytest.approx(1000.0, rel=1e-9)
-
-
-def test_model_step_delay_is_rc_ln2():
-    times = thevenin.model_times(2000.0, 1e-4, 0.0, 0.0, 50.0)
-    rc = 2000.0 * 50e-15 * 1e12
-    assert times[1] == pytest.approx(rc * math.log(2), rel=1e-4)
-    assert times[2] - times[0] == pytest.approx(rc * math.log(4), rel=1e-4)
-
-
-def test_path_resistance_of_series_and_parallel_devices():
-    devices = [("x1", "nfet", "Y", "mid"), ("x2", "nfet", "mid", "VGND"), ("x3", "nfet", "Y", "VGND"), ("x4", "pfet", "Y", "VPWR")]
-    conductances = {"x1": 1 / 1000, "x2": 1 / 3000, "x3": 1 / 4000, "x4": 1e-12}
-    expected = 1 / (1 / 4000 + 1 / 4000 + 1e-12)
-    assert thevenin.path_resistance(devices, conductances, "Y", {"VPWR", "VGND"}) == pytest.approx(expected, rel=1e-6)
-
-
-def test_device_resistance_adds_diffusion_resistance():
-    figures = {"gds": 1e-3, "nrd": 0.2, "nrs": 0.3, "rsh": 500.0}
-    assert thevenin.device_resistance(figures) == pytest.approx(1000.0 + 250.0)
-
-
-def test_rd_figures_from_linear_sweep():
-    voltages = numpy.arange(0, 0.55, 0.001)
-    figures = thevenin._rd_figures(voltages, voltages / 1500.0, 1.8)
-    for key in ("rd_ohm", "rd_10_ohm", "rd_20_ohm", "rd_30_ohm"):
-        assert figures[key] == pytest.approx(1500.0, rel=1e-6)
-
-
-# Windows just past their limits
-
-def test_window_edges():
-    low, high = thevenin.RTH_WINDOW
-    assert thevenin.agreement(low * 1.0001, 1.0, thevenin.RTH_WINDOW)["pass"]
-    assert not thevenin.agreement(low * 0.9999, 1.0, thevenin.RTH_WINDOW)["pass"]
-    assert thevenin.agreement(high * 0.9999, 1.0, thevenin.RTH_WINDOW)["pass"]
-    assert not thevenin.agreement(high * 1.0001, 1.0, thevenin.RTH_WINDOW)["pass"]
-
-
-def test_windows_reject_twice_and_half_of_any_passing_value():
-    for low, high in (thevenin.RTH_WINDOW, thevenin.RD_WINDOW):
-        assert 2 * low > high and 0.5 * high < low
-
-
-# Missing and garbled inputs
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(thevenin.TheveninError, match="missing"):
-        thevenin.characterise("tt", [INV], netlist_for=lambda cell: str(tmp_path / "absent.spice"))
-
-
-def test_netlist_without_the_cell_fails():
-    with pytest.raises(thevenin.TheveninError, match="no subcircuit"):
-        thevenin.devices_of(".subckt other A Y\n.ends\n", INV)
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(kit.KitError, match="nokit"):
-        kit.corner("nokit")
-
-
-@pytest.mark.parametrize("fitted, second", [(float("nan"), 1.0), (1.0, 0.0), (-1.0, 1.0)])
-def test_garbled_agreement_fails(fitted, second):
-    with pytest.raises(thevenin.TheveninError):
-        thevenin.agreement(fitted, second, thevenin.RTH_WINDOW)
-
-
-def test_sweep_without_current_fails():
-    with pytest.raises(thevenin.TheveninError):
-        thevenin._rd_figures([0.0, 0.001, 0.002], [0.0, 0.0, 0.0], 1.8)
-
-
-def test_sweep_that_stops_short_fails():
-    voltages = numpy.arange(0, 0.2, 0.001)
-    with pytest.raises(thevenin.TheveninError, match="short"):
-        thevenin._rd_figures(voltages, voltages / 1000.0, 1.8)
-
-
-def test_holding_log_without_operating_point_fails(tmp_path):
-    with pytest.raises(SpiceError):
-        thevenin._holding_measure(tmp_path, "no device lines here", {"devices": [("x0", "nfet", "Y", "VGND")]})
-
-
-# Operating points at 10, 20 and 30% of the supply
 
 @pytest.mark.parametrize("rail", ["low", "high"])
-def test_rd_share_window_accepts_and_rejects_twice_half_and_swapped_share(models, rail):
-    checks = models["cells"][INV]["checks"]
+def test_chord_window_accepts_and_rejects_twice_half_and_swapped_share(models, rail):
+    checks = models["checks"]
     for percent, other in (("10", "20"), ("20", "30"), ("30", "10")):
-        check = checks[f"rd_{rail}_{percent}"]
+        check = checks[f"rd_inv_2_{rail}_{percent}"]
         assert check["pass"]
         for factor in (2.0, 0.5):
             assert not thevenin.agreement(check["fitted_ohm"] * factor, check["op_ohm"], thevenin.RD_WINDOW)["pass"]
-        assert not thevenin.agreement(check["fitted_ohm"], checks[f"rd_{rail}_{other}"]["op_ohm"], thevenin.RD_WINDOW)["pass"]
+        assert not thevenin.agreement(check["fitted_ohm"], checks[f"rd_inv_2_{rail}_{other}"]["op_ohm"], thevenin.RD_WINDOW)["pass"]
 
 
-@pytest.mark.parametrize("ratios", [[0.99, 1.002, 1.0], [1.0, 1.002, 0.99]])
-def test_least_and_greatest_in_either_order(ratios):
-    assert thevenin.worst_ratio(ratios, min) == 0.99
-    assert thevenin.worst_ratio(ratios, max) == 1.002
+# The fitted tables and checks
+
+def test_every_check_is_present_and_finite(models):
+    for cell in (INV, NAND):
+        for edge in ("rise", "fall"):
+            assert models["checks"][f"aggressor_{short(cell)}_{edge}"]["worst"]["error_pct"] == pytest.approx(
+                models["checks"][f"aggressor_{short(cell)}_{edge}"]["worst"]["error_pct"])
+            assert models["checks"][f"slope_{short(cell)}_{edge}"]["status"] == "run"
+        for rail in ("low", "high"):
+            hold = models["cells"][cell]["hold"][rail]
+            assert hold["rd_ohm"] < hold["rd_10_ohm"] < hold["rd_20_ohm"] < hold["rd_30_ohm"]
+            assert 0 < hold["output_ff"] < 50
+            assert len(models["checks"][f"holding_{short(cell)}_{rail}"]["points"]) == len(thevenin.HOLD_CASES)
+            assert len(models["checks"][f"holding_{short(cell)}_{rail}"]["held_out"]) == len(thevenin.HELD_OUT_CASES)
 
 
-@pytest.mark.parametrize("ratios", [[], [1.0, float("nan")]])
-def test_no_ratio_to_pick_fails(ratios):
-    with pytest.raises(thevenin.TheveninError):
-        thevenin.worst_ratio(ratios, min)
+def test_holding_curve_runs_from_rail_to_rail_in_millivolt_steps(models):
+    curve = models["cells"][INV]["hold"]["low"]["curve"]
+    assert curve["step_v"] == thevenin.SWEEP_STEP_V
+    assert (len(curve["current_a"]) - 1) * curve["step_v"] == pytest.approx(models["vdd"])
 
 
-# Second simulation of the linear model
+def test_source_at_a_grid_point_meets_the_cell_in_the_closed_form(models):
+    entry = models["cells"][INV]["edges"]["rise"]
+    load = models["cells"][INV]["loads_ff"][0]
+    model = thevenin.source(models, INV, "rise", 20.0, load, 5.0)
+    predicted = thevenin.closed_form_peak(model["rth_ohm"], model["tr_ps"], load, 5.0, models["vdd"])
+    assert predicted == pytest.approx(entry["cell_peaks_v"][0][0][0], rel=thevenin.FIT_TOLERANCE)
+
+
+def test_set_file_keeps_its_hash(models):
+    assert models["hash"] == thevenin.content_hash(models)
+
+
+# Second simulation of the fitted sources
 
 def test_linear_models_simulate_as_fitted(models):
     assert models["linear_model_error_ps"] < thevenin.LINEAR_LIMIT_PS
@@ -218,8 +147,7 @@ def test_linear_check_catches_a_doubled_rise_time(tmp_path, monkeypatch):
     monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "run"))
     fitted = [(5330.0, 12.2, 12.6), (2365.0, 8.9, 12.6)]
     doubled = [(resistance, 2 * rise_time, load) for resistance, rise_time, load in fitted]
-    deck = thevenin.linear_deck(doubled)
-    simulated = spice_run(deck, len(doubled))
+    simulated = spice_run(thevenin.linear_deck(doubled), len(doubled))
     assert thevenin.linear_model_error(doubled, simulated) < thevenin.LINEAR_LIMIT_PS
     assert thevenin.linear_model_error(fitted, simulated) > thevenin.LINEAR_LIMIT_PS
 
@@ -234,17 +162,37 @@ def test_linear_models_that_do_not_pair_fail():
         thevenin.linear_model_error([(1.0, 1.0, 1.0)], [])
 
 
-# Kit table chord by hand
+# Bench figures
 
-def test_table_resistance_on_grid_points_by_hand():
-    pin = kit.liberty_cell("tt", INV).one("pin", "Y")
-    first, second, rows = kit.table(pin.one("timing").one("cell_fall"))
-    slew_ps, light, heavy = first[2] * 1e3, second[1] * 1e3, second[4] * 1e3
-    expected = (rows[2][4] - rows[2][1]) * 1e-9 / ((second[4] - second[1]) * 1e-12) / math.log(2)
-    assert thevenin.table_resistance("tt", INV, "fall", slew_ps, [light, 50.0, heavy]) == pytest.approx(expected, rel=1e-9)
+def test_bench_prints_every_figure_of_its_rows(models):
+    from deltanoise.bench import thevenin as bench
+    lines = bench.figures(models)
+    for cell in (INV, NAND):
+        for edge in ("rise", "fall"):
+            for name in (f"aggressor_peak_error_pct_{short(cell)}_{edge}", f"slope_ratio_{short(cell)}_{edge}"):
+                assert name in lines
+        for rail in ("low", "high"):
+            for name in (f"holding_peak_error_pct_{short(cell)}_{rail}", f"rd_ratio_{short(cell)}_{rail}"):
+                assert name in lines
+    for name in ("rd_share_ratio_least", "rd_share_ratio_greatest", "averaged_slope_ratio_least",
+                 "averaged_slope_ratio_greatest", "delay_ratio", "linear_model_error_ps"):
+        assert name in lines
 
 
-# Sign-off corners
+def test_bench_figures_of_a_set_with_a_missing_check_fail(models):
+    from deltanoise.bench import thevenin as bench
+    garbled = dict(models, checks={name: check for name, check in models["checks"].items() if not name.startswith("holding_inv_2")})
+    with pytest.raises(KeyError):
+        bench.figures(garbled)
+
+
+def test_bench_figures_of_a_set_without_a_kit_liberty_fail(models):
+    from deltanoise.bench import thevenin as bench
+    checks = dict(models["checks"])
+    checks["slope_inv_2_rise"] = {"status": "not run", "fitted_ps_per_ff": 1.0, "reason": "no kit Liberty"}
+    with pytest.raises(thevenin.TheveninError, match="did not run"):
+        bench.figures(dict(models, checks=checks))
+
 
 def test_bench_refuses_a_corner_that_is_not_the_kit_corner(monkeypatch, tmp_path):
     from deltanoise.bench import thevenin as bench
@@ -255,66 +203,17 @@ def test_bench_refuses_a_corner_that_is_not_the_kit_corner(monkeypatch, tmp_path
         bench.main()
 
 
-# Fitted source against the cell on a coupled victim
+# Side states
 
-def test_peak_error_by_hand():
-    assert thevenin.peak_error_pct({"cell": 0.200, "model": 0.230}) == pytest.approx(15.0)
-    assert thevenin.peak_error_pct({"cell": 0.200, "model": 0.170}) == pytest.approx(-15.0)
-
-
-@pytest.mark.parametrize("values", [[3.0, -18.7, 26.2], [26.2, 3.0, -18.7], [-18.7, 26.2, 3.0]])
-def test_worst_magnitude_in_any_order(values):
-    assert thevenin.worst_magnitude(values) == 26.2
+def test_side_states_of_a21oi_are_the_three_that_let_b1_switch():
+    states = [state for state, _ in thevenin.sensitising_states("tt", "sky130_fd_sc_hd__a21oi_1")]
+    assert sorted(map(lambda state: tuple(sorted(state.items())), states)) == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
 
 
-def test_worst_magnitude_keeps_a_negative_sign():
-    assert thevenin.worst_magnitude([5.0, -7.0]) == -7.0
-    assert thevenin.worst_magnitude([-7.0, 5.0]) == -7.0
+def test_three_state_output_is_enabled_in_every_side_state():
+    assert [state for state, _ in thevenin.sensitising_states("tt", "sky130_fd_sc_hd__ebufn_2")] == [{"TE_B": 0}]
 
-
-@pytest.mark.parametrize("values", [[], [float("nan")]])
-def test_worst_magnitude_of_nothing_fails(values):
-    with pytest.raises(thevenin.TheveninError):
-        thevenin.worst_magnitude(values)
-
-
-def write_coupled(folder, cell, model):
-    time = numpy.linspace(0, 1e-9, len(cell))
-    rows = numpy.column_stack([time, cell, time, model])
-    numpy.savetxt(folder / "coupled.dat", rows)
-
-
-def test_coupled_measure_of_a_held_low_victim(tmp_path):
-    write_coupled(tmp_path, [0.0, 0.2, 0.1, 0.0], [0.0, 0.25, 0.1, 0.0])
-    peaks = thevenin._coupled_measure(tmp_path, "", {"rising": True, "vdd": 1.8})
-    assert peaks == {"cell": pytest.approx(0.2), "model": pytest.approx(0.25)}
-
-
-def test_coupled_measure_of_a_held_high_victim(tmp_path):
-    write_coupled(tmp_path, [1.8, 1.5, 1.7, 1.8], [1.8, 1.6, 1.7, 1.8])
-    peaks = thevenin._coupled_measure(tmp_path, "", {"rising": False, "vdd": 1.8})
-    assert peaks == {"cell": pytest.approx(0.3), "model": pytest.approx(0.2)}
-
-
-def test_coupled_victim_that_never_returns_fails(tmp_path):
-    write_coupled(tmp_path, [0.0, 0.2, 0.2, 0.2], [0.0, 0.25, 0.1, 0.0])
-    with pytest.raises(SpiceError, match="return"):
-        thevenin._coupled_measure(tmp_path, "", {"rising": True, "vdd": 1.8})
-
-
-def test_coupled_measure_without_its_file_fails(tmp_path):
-    with pytest.raises(SpiceError):
-        thevenin._coupled_measure(tmp_path, "", {"rising": True, "vdd": 1.8})
-
-
-def test_every_edge_has_a_coupled_peak(models):
-    for cell in (INV, NAND):
-        for edge in ("rise", "fall"):
-            peaks = models["cells"][cell]["edges"][edge]["coupled_peak_v"]
-            assert peaks["cell"] > 0.01 and peaks["model"] > 0.01
-
-
-# Slowest side state in either order
 
 def probe(rise_delay, fall_delay):
     return {"first": {"rising": True, "times_ps": [0.0, rise_delay, 0.0]},
@@ -329,3 +228,59 @@ def test_slowest_state_is_picked_in_either_order(order):
     slowest = thevenin.slowest_states(probes)
     assert slowest["cell"]["rise"] == ({"A1": 1, "A2": 0}, 300.0)
     assert slowest["cell"]["fall"] == ({"A1": 0, "A2": 1}, 120.0)
+
+
+# Missing and garbled inputs
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(thevenin.TheveninError, match="missing"):
+        thevenin.characterise("tt", [INV], netlist_for=lambda cell: str(tmp_path / "absent.spice"))
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(thevenin.TheveninError, match="no subcircuit"):
+        thevenin.devices_of(".subckt other A Y\n.ends\n", INV)
+
+
+def test_holding_log_without_operating_point_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        thevenin._holding_measure(tmp_path, "no device lines here", {"vdd": 1.8, "holds": [("low", [("x0", "nfet", "Y", "VGND")])]})
+
+
+def test_path_resistance_of_series_and_parallel_devices():
+    devices = [("m1", "nfet", "Y", "n1"), ("m2", "nfet", "n1", "VGND"), ("m3", "nfet", "Y", "VGND")]
+    resistance = thevenin.path_resistance(devices, {"m1": 1e-3, "m2": 1e-3, "m3": 0.5e-3}, "Y", {"VGND", "VPWR"})
+    assert resistance == pytest.approx(1 / (1 / 2000.0 + 1 / 2000.0))
+
+
+def test_device_resistance_adds_diffusion_resistance():
+    assert thevenin.device_resistance({"gds": 1e-3, "rsh": 10.0, "nrd": 0.5, "nrs": 1.5}) == pytest.approx(1020.0)
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.device_resistance({"gds": 0.0, "rsh": 10.0, "nrd": 0.5, "nrs": 1.5})
+
+
+# The fit behind the table check
+
+def test_table_check_catches_a_doubled_delay_slope(models):
+    edges = dict(models["cells"][INV]["edges"])
+    edges["rise"] = dict(edges["rise"], slope_ohm=[2 * value for value in edges["rise"]["slope_ohm"]])
+    cells = dict(models["cells"], **{INV: dict(models["cells"][INV], edges=edges)})
+    assert thevenin.table_check(models, INV, "rise")["pass"]
+    assert not thevenin.table_check(dict(models, cells=cells), INV, "rise")["pass"]
+
+
+def test_table_check_of_a_set_without_a_kit_liberty_is_not_run(models):
+    check = thevenin.table_check(dict(models, liberty=None, set="ss_1v80_25C"), INV, "rise")
+    assert check["status"] == "not run" and "pass" not in check
+
+
+def test_delay_check_catches_a_shifted_source(models):
+    measured = models["checks"]["delay_inv_2_rise"]["cell_ps"]
+    assert thevenin.delay_check(models, INV, "rise", measured)["ratio"] <= 1
+    assert thevenin.delay_check(models, INV, "rise", 2 * measured)["ratio"] > 1
+    assert thevenin.delay_check(models, INV, "rise", 0.5 * measured)["ratio"] > 1
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_delay_check_catches_a_swapped_edge(models, edge, other):
+    assert thevenin.delay_check(models, INV, edge, models["checks"][f"delay_inv_2_{other}"]["cell_ps"])["ratio"] > 1

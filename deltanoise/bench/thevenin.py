@@ -1,7 +1,8 @@
-"""Sign-off bench: driver models."""
+"""Sign-off bench: driver models and their fixed checks on coupled victims."""
 
 import os
 import sys
+import time
 from pathlib import Path
 
 from .. import kit, spice, thevenin
@@ -15,31 +16,49 @@ def environment(name):
 
 
 def figures(data):
-    """Printed figures: each fitted value and each agreement ratio."""
+    """Printed figures: the checks that spec rows hold, and the fitted values beside them."""
     lines = {}
-    slew = f"{data['table_slew_ps']:g}"
+    checks = data["checks"]
+    averaged, delays = [], []
     for cell, entry in data["cells"].items():
         short = cell.removeprefix(f"{kit.LIBRARY}__")
+        slew, load = thevenin.check_points(cell)[-1]
         for edge in ("rise", "fall"):
-            model = entry["edges"][edge]["slews"][slew]
+            model = thevenin.source(data, cell, edge, slew, load, thevenin.TABLE_TAU_PS)
             lines[f"rth_{edge}_{short}"] = model["rth_ohm"]
             lines[f"tr_{edge}_{short}"] = model["tr_ps"]
-            lines[f"rth_ratio_{short}_{edge}"] = entry["checks"][f"rth_{edge}"]["ratio"]
-            lines[f"peak_error_pct_{short}_{edge}"] = entry["edges"][edge]["peak_error_pct"]
+            lines[f"aggressor_peak_error_pct_{short}_{edge}"] = checks[f"aggressor_{short}_{edge}"]["worst"]["error_pct"]
+            alternatives = entry["edges"][edge]["alternatives"]
+            lines[f"crossing_target_error_pct_{short}_{edge}"] = thevenin.worst_magnitude([item["crossing_error_pct"] for item in alternatives])
+            lines[f"single_source_error_pct_{short}_{edge}"] = thevenin.worst_magnitude([item["single_error_pct"] for item in alternatives])
+            slope = checks[f"slope_{short}_{edge}"]
+            if slope["status"] != "run":
+                raise thevenin.TheveninError(f"the table check of {short} {edge} did not run at a kit corner")
+            lines[f"slope_ratio_{short}_{edge}"] = slope["ratio"]
+            averaged += [checks[f"averaged_slope_{short}_{edge}"][key] for key in ("least", "greatest")]
+            delays.append(checks[f"delay_{short}_{edge}"]["ratio"])
         for rail in ("low", "high"):
             hold = entry["hold"][rail]
             for key in ("rd_ohm", "rd_10_ohm", "rd_20_ohm", "rd_30_ohm"):
                 lines[f"{key.removesuffix('_ohm')}_{rail}_{short}"] = hold[key]
-            lines[f"rd_ratio_{short}_{rail}"] = entry["checks"][f"rd_{rail}"]["ratio"]
+            lines[f"output_ff_{rail}_{short}"] = hold["output_ff"]
+            lines[f"rd_ratio_{short}_{rail}"] = checks[f"rd_{short}_{rail}"]["ratio"]
+            worst = checks[f"holding_{short}_{rail}"]["worst"]
+            lines[f"holding_peak_error_pct_{short}_{rail}"] = worst["error_pct"]
+            for key in ("rd", "chord"):
+                lines[f"{key}_peak_error_pct_{short}_{rail}"] = thevenin.worst_magnitude(
+                    [point[f"{key}_error_pct"] for point in checks[f"holding_{short}_{rail}"]["points"]])
+            lines[f"held_out_peak_error_pct_{short}_{rail}"] = thevenin.worst_magnitude(
+                [point["error_pct"] for point in checks[f"holding_{short}_{rail}"]["held_out"]])
     if not lines:
         raise thevenin.TheveninError("no cell was characterised")
-    shares = [check["ratio"] for entry in data["cells"].values() for key, check in entry["checks"].items()
-              if key.startswith("rd_") and key.count("_") == 2]
+    shares = [check["ratio"] for name, check in checks.items() if name.startswith("rd_") and name.count("_") == 3]
     lines["rd_share_ratio_least"] = thevenin.worst_ratio(shares, min)
     lines["rd_share_ratio_greatest"] = thevenin.worst_ratio(shares, max)
+    lines["averaged_slope_ratio_least"] = thevenin.worst_ratio(averaged, min)
+    lines["averaged_slope_ratio_greatest"] = thevenin.worst_ratio(averaged, max)
+    lines["delay_ratio"] = thevenin.worst_ratio(delays, max)
     lines["linear_model_error_ps"] = data["linear_model_error_ps"]
-    lines["driver_peak_error_pct"] = thevenin.worst_magnitude(
-        [entry["edges"][edge]["peak_error_pct"] for entry in data["cells"].values() for edge in ("rise", "fall")])
     return lines
 
 
@@ -56,9 +75,12 @@ def main():
 
     # Use sign-off's models and netlist with the bench's own options
     text = f".include {header}\n{spice.options_line()}"
-    data = thevenin.characterise(corner_name, header=text, netlist_for=lambda cell: netlist, jobs=int(os.environ.get("DELTANOISE_JOBS", "0")) or None,
+    start = time.monotonic()
+    data = thevenin.characterise(thevenin.driver_set(corner_name), header=text, netlist_for=lambda cell: netlist,
+                                 jobs=int(os.environ.get("DELTANOISE_JOBS", "0")) or None,
                                  progress=lambda line: print(line, file=sys.stderr))
-    for name, value in figures(data).items():
+    lines = figures(data) | {"characterise_seconds": time.monotonic() - start, "cores": spice.cores()}
+    for name, value in lines.items():
         print(f"{name} = {value:.6g}")
     return 0
 

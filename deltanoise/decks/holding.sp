@@ -1,16 +1,11 @@
-* holding: ${cell} holding its output at a rail
+* holding: cells holding a rail, with the output forced or reached through a coupling capacitance by a ramp
 ${header}
-.include ${netlist}
-
-.param vforce=0
-${side_params}
+${includes}
 
 Vpwr vpwr 0 {vdd}
 Vgnd vgnd 0 0
-Vin in 0 ${input}
-${side_sources}
-Xdut ${pins} ${cell}
-Vforce out 0 {vforce}
+
+${instances}
 
 .control
 ${runs}

@@ -2,7 +2,7 @@
 ${elements}
 
 .control
-tran 0.1p ${stop} 0 0.5p
+tran ${step} ${stop} 0 ${largest}
 wrdata linear.dat ${outputs}
 .endc
 .end

@@ -234,13 +234,10 @@ def dominant(numerator, denominator):
     return n0, n1, d1, d2
 
 
-def closed_form(template):
-    """tx, peak, peak time and width at the victim receiver for a 1 V aggressor edge."""
-    check(template)
+def _fixed_point(template):
+    """Iterate the reductions at the coupling-node time constant until it settles."""
     aggressor, victim = template.aggressor, template.victim
     tau = template.tr
-
-    # Iterate the reductions at the coupling-node time constant
     for iteration in range(1, MAX_ITERATIONS + 1):
         c_quiet = [quiet_capacitance(quiet.line, quiet.cc, tau) for quiet in template.quiet]
         c_victim = quiet_capacitance(victim, template.cc, tau, extra=sum(c_quiet))
@@ -248,10 +245,21 @@ def closed_form(template):
         c_node = aggressor.c2 + c_downstream + c_victim
         tx = expressions.area_time_constant(template.tr, aggressor.driver, aggressor.r1, aggressor.l1, aggressor.c1, c_node)
         if abs(tx - tau) <= FIXED_POINT_TOLERANCE * tx:
-            break
+            return tx, c_quiet, c_victim, c_downstream, c_node, iteration
         tau = tx
-    else:
-        raise FourPiError(f"the coupling-node time constant did not settle in {MAX_ITERATIONS} iterations")
+    raise FourPiError(f"the coupling-node time constant did not settle in {MAX_ITERATIONS} iterations")
+
+
+def coupling_time_constant(template):
+    """The closed form's area-matched time constant tx of the coupling-node waveform (steps 1 to 4)."""
+    return _fixed_point(check(template))[0]
+
+
+def closed_form(template):
+    """tx, peak, peak time and width at the victim receiver for a 1 V aggressor edge."""
+    check(template)
+    victim = template.victim
+    tx, c_quiet, c_victim, c_downstream, c_node, iteration = _fixed_point(template)
 
     # Victim function and the noise at the receiver
     numerator, denominator = expressions.victim_function(
@@ -260,6 +268,25 @@ def closed_form(template):
     return Prediction(tx=tx, peak=found.peak, peak_time=found.peak_time, width=found.width, c_victim=c_victim,
                       c_downstream=c_downstream, c_quiet=c_quiet, c_node=c_node, iterations=iteration,
                       inductive_shift=inductive_shift(template, sum(c_quiet), tx))
+
+
+def source_for(template, tx):
+    """The source time constant tr at which the closed form's fixed point lands on tx.
+
+    At the fixed point the reductions are taken at tau = tx, and the area-matched time constant is tr
+    plus a term that does not hold tr, so tr follows from one pass. A tx that the aggressor's own RC
+    alone exceeds has no source, and it is refused.
+    """
+    check(replace(template, tr=tx))
+    aggressor = template.aggressor
+    c_quiet = [quiet_capacitance(quiet.line, quiet.cc, tx) for quiet in template.quiet]
+    c_victim = quiet_capacitance(template.victim, template.cc, tx, extra=sum(c_quiet))
+    c_downstream = downstream_capacitance(aggressor, template.branch, tx)
+    c_node = aggressor.c2 + c_downstream + c_victim
+    tr = tx - expressions.area_time_constant(0.0, aggressor.driver, aggressor.r1, aggressor.l1, aggressor.c1, c_node)
+    if tr <= 0:
+        raise FourPiError(f"tx {tx:.4g} s is below the aggressor's own time constant {tx - tr:.4g} s")
+    return tr
 
 
 def inductive_shift(template, extra, tx):

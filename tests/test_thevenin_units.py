@@ -1,0 +1,676 @@
+"""Driver models: functions without simulation."""
+
+import json
+import math
+
+import numpy
+import pytest
+
+from deltanoise import kit, tables, thevenin
+from deltanoise.fourpi import reduce
+from deltanoise.spice import SpiceError
+
+INV = "sky130_fd_sc_hd__inv_2"
+
+
+# Driver sets
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_kit_corner_gives_its_own_set(name):
+    found = thevenin.driver_set(name)
+    corner = kit.CORNERS[name]
+    assert (found.name, found.process, found.vdd, found.temp) == (name, corner.process, corner.vdd, corner.temp)
+    assert found.liberty == name
+    assert kit.liberty_path(found.liberty).name == corner.liberty
+
+
+def test_process_at_another_corner_has_no_liberty():
+    assert thevenin.driver_set("tt", "ss") == thevenin.DriverSet("ss_1v80_25C", "ss", 1.8, 25.0, None)
+    assert thevenin.driver_set("ss", "tt").name == "tt_1v60_n40C"
+
+
+def test_process_of_its_own_corner_is_the_kit_set():
+    assert thevenin.driver_set("ff", "ff") == thevenin.driver_set("ff")
+
+
+def test_unknown_process_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        thevenin.driver_set("tt", "nokit")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        thevenin.driver_set("nokit")
+
+
+# Set files
+
+SET_DATA = {"set": "tt", "process": "tt", "vdd": 1.8, "cells": {INV: {"loads_ff": [1.0, 2.0]}}}
+
+
+def test_set_file_round_trip(tmp_path):
+    path = thevenin.write_set(SET_DATA, tmp_path)
+    found = thevenin.read_set(path)
+    assert path == tmp_path / "tt.json"
+    assert {key: value for key, value in found.items() if key != "hash"} == SET_DATA
+    assert found["hash"] == thevenin.content_hash(found) == thevenin.content_hash(SET_DATA)
+
+
+def test_changed_set_file_fails(tmp_path):
+    path = thevenin.write_set(SET_DATA, tmp_path)
+    data = json.loads(path.read_text())
+    data["vdd"] = 1.6
+    path.write_text(json.dumps(data))
+    with pytest.raises(thevenin.TheveninError, match="hash"):
+        thevenin.read_set(path)
+
+
+@pytest.mark.parametrize("text", ["{\"set\": \"tt\",", "[1, 2]", json.dumps(SET_DATA)])
+def test_garbled_set_file_fails(tmp_path, text):
+    path = tmp_path / "tt.json"
+    path.write_text(text)
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.read_set(path)
+
+
+def test_missing_set_file_fails(tmp_path):
+    with pytest.raises(thevenin.TheveninError, match="missing"):
+        thevenin.read_set(tmp_path / "tt.json")
+
+
+def test_need_set_fits_only_when_the_file_is_missing(tmp_path):
+    calls = []
+
+    def fit(dset, **options):
+        calls.append(options)
+        return {"set": dset.name, "vdd": dset.vdd}
+
+    dset = thevenin.driver_set("tt")
+    first = thevenin.need_set(dset, tmp_path, fit=fit, jobs=3)
+    second = thevenin.need_set(dset, tmp_path, fit=fit, jobs=3)
+    assert calls == [{"jobs": 3}]
+    assert first == second
+    assert first["vdd"] == 1.8 and first["hash"] == thevenin.content_hash(first)
+
+
+# Interpolation of the aggressor tables
+
+SLEWS = [20.0, 50.0, 100.0]
+LOADS = [1.0, 4.0, 10.0]
+TAUS = [5.0, 30.0, 180.0]
+
+
+def planes(slew, load, tau):
+    """Multilinear in slew, load and log(tau), with cross terms, so every corner differs."""
+    log = math.log(tau)
+    return {"rth_ohm": 1000 + 3 * slew + 40 * load + 150 * log + 0.5 * slew * load + 2 * slew * log + 7 * load * log,
+            "tr_ps": 10 + 0.2 * slew + 1.5 * load + 6 * log + 0.01 * slew * load + 0.05 * slew * log + 0.3 * load * log,
+            "offset_ps": -5 + 0.4 * slew + 2 * load - 3 * log + 0.02 * slew * load - 0.07 * slew * log + 0.5 * load * log}
+
+
+def table_data(keys=("rth_ohm", "tr_ps", "offset_ps")):
+    edge = {key: [[[planes(slew, load, tau)[key] for tau in TAUS] for load in LOADS] for slew in SLEWS] for key in keys}
+    return {"set": "tt", "grid": {"slews_ps": SLEWS, "taus_ps": TAUS},
+            "cells": {INV: {"loads_ff": LOADS, "edges": {"rise": edge}}}}
+
+
+def test_table_values_all_differ():
+    for key in ("rth_ohm", "tr_ps", "offset_ps"):
+        values = [planes(slew, load, tau)[key] for slew in SLEWS for load in LOADS for tau in TAUS]
+        assert len(set(values)) == len(values)
+
+
+@pytest.mark.parametrize("point", [
+    (35.0, 4.0, 30.0), (20.0, 2.5, 30.0), (50.0, 4.0, 12.0),
+    (80.0, 4.0, 30.0), (50.0, 7.0, 30.0), (50.0, 4.0, 100.0),
+    (80.0, 7.0, 100.0), (35.0, 2.5, 12.0)])
+def test_source_between_grid_points(point):
+    found = thevenin.source(table_data(), INV, "rise", *point)
+    for key, value in planes(*point).items():
+        assert found[key] == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("point", [(slew, load, tau) for slew in SLEWS for load in LOADS for tau in TAUS])
+def test_source_on_grid_points(point):
+    slew, load, tau = point
+    entry = table_data()["cells"][INV]["edges"]["rise"]
+    found = thevenin.source(table_data(), INV, "rise", *point)
+    for key in ("rth_ohm", "tr_ps", "offset_ps"):
+        assert found[key] == pytest.approx(entry[key][SLEWS.index(slew)][LOADS.index(load)][TAUS.index(tau)], rel=1e-12)
+
+
+OUTSIDE = [
+    ("input slew", (19.8, 4.0, 30.0), "19.8"), ("input slew", (101.0, 4.0, 30.0), "101"),
+    ("load", (50.0, 0.99, 30.0), "0.99"), ("load", (50.0, 10.1, 30.0), "10.1"),
+    ("victim time constant", (50.0, 4.0, 4.95), "4.95"), ("victim time constant", (50.0, 4.0, 181.8), "181.8")]
+
+
+@pytest.mark.parametrize("axis, point, text", OUTSIDE)
+def test_source_outside_the_grid_fails_with_cell_edge_and_value(axis, point, text):
+    with pytest.raises(thevenin.TheveninError) as error:
+        thevenin.source(table_data(), INV, "rise", *point)
+    message = str(error.value)
+    assert INV in message and "rise" in message and axis in message and text in message
+
+
+@pytest.mark.parametrize("axis", [0, 1, 2])
+@pytest.mark.parametrize("side", [0, -1])
+def test_source_just_past_each_edge_fails(axis, side):
+    point = [50.0, 4.0, 30.0]
+    edge = (SLEWS, LOADS, TAUS)[axis][side]
+    point[axis] = edge * (1 - 1e-7 if side == 0 else 1 + 1e-7)
+    with pytest.raises(thevenin.TheveninError, match="outside its grid"):
+        thevenin.source(table_data(), INV, "rise", *point)
+
+    # Rounding inside the tolerance of 1e-9 still reads the edge
+    point[axis] = edge * (1 - 1e-10 if side == 0 else 1 + 1e-10)
+    found = thevenin.source(table_data(), INV, "rise", *point)
+    point[axis] = edge
+    assert found["rth_ohm"] == pytest.approx(planes(*point)["rth_ohm"], rel=1e-12)
+
+
+def test_source_message_tells_a_value_just_past_the_edge_from_the_edge():
+    with pytest.raises(thevenin.TheveninError, match="10.00001"):
+        thevenin.source(table_data(), INV, "rise", 50.0, 10.00001, 30.0)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_source_at_a_value_that_is_not_a_number_fails(value):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.source(table_data(), INV, "rise", 50.0, value, 30.0)
+
+
+def test_source_of_unknown_cell_or_edge_fails():
+    with pytest.raises(thevenin.TheveninError, match="sky130_fd_sc_hd__inv_1"):
+        thevenin.source(table_data(), "sky130_fd_sc_hd__inv_1", "rise", 50.0, 4.0, 30.0)
+    with pytest.raises(thevenin.TheveninError, match="fall"):
+        thevenin.source(table_data(), INV, "fall", 50.0, 4.0, 30.0)
+
+
+def test_source_table_without_rise_time_fails():
+    with pytest.raises(thevenin.TheveninError, match="tr_ps"):
+        thevenin.source(table_data(("rth_ohm", "offset_ps")), INV, "rise", 50.0, 4.0, 30.0)
+
+
+def test_source_table_with_a_missing_row_fails():
+    data = table_data()
+    del data["cells"][INV]["edges"]["rise"]["tr_ps"][1][2]
+    with pytest.raises(tables.TableError):
+        thevenin.source(data, INV, "rise", 70.0, 7.0, 30.0)
+
+
+# The one-pole victim and the closed form
+
+def test_hold_resistance_by_hand():
+    # 80 ps over 20 fF + 20 fF
+    assert thevenin.hold_ohm(80.0) == pytest.approx(2000.0, rel=1e-12)
+
+
+def test_one_pole_peak_matches_the_closed_form():
+    rth, rise_time, load, tau = 2000.0, 30.0, 10.0, 80.0
+    tx = reduce.coupling_time_constant(thevenin.check_template(rth, rise_time, load, tau)) * 1e12
+    peak = 1.8 * thevenin.hold_ohm(tau) * thevenin.COUPLE_FF * 1e-15 * 1e12 * thevenin.one_pole_peak(tx, tau)
+    assert peak == pytest.approx(thevenin.closed_form_peak(rth, rise_time, load, tau, 1.8), rel=1e-6)
+    assert thevenin.one_pole_closed_form_peak(rth, rise_time, load, tau, 1.8) == pytest.approx(peak, rel=1e-12)
+
+
+def test_one_pole_peak_by_hand():
+    # (10/40)^(10/30) / 40, the same with tx and tau swapped
+    assert thevenin.one_pole_peak(40.0, 10.0) == pytest.approx(0.25 ** (1 / 3) / 40, rel=1e-12)
+    assert thevenin.one_pole_peak(10.0, 40.0) == pytest.approx(0.25 ** (1 / 3) / 40, rel=1e-12)
+    assert thevenin.one_pole_peak(40.0, 10.0) == pytest.approx(0.0157490131, rel=1e-8)
+
+
+def test_one_pole_peak_against_its_waveform():
+    tx, tau = 37.0, 90.0
+    time = numpy.linspace(0, 1000, 200001)
+    wave = (numpy.exp(-time / tx) - numpy.exp(-time / tau)) / (tx - tau)
+    assert thevenin.one_pole_peak(tx, tau) == pytest.approx(wave.max(), rel=1e-7)
+
+
+def test_one_pole_peak_where_tx_equals_tau():
+    assert thevenin.one_pole_peak(25.0, 25.0) == pytest.approx(math.exp(-1) / 25, rel=1e-12)
+    assert thevenin.one_pole_peak(25.0 * (1 + 1e-6), 25.0) == pytest.approx(math.exp(-1) / 25, rel=1e-6)
+
+
+# Source fits
+
+def test_fit_source_recovers_its_source():
+    peak = thevenin.closed_form_peak(2000.0, 30.0, 10.0, 80.0, 1.8)
+    rth, rise_time = thevenin.fit_source(2000.0, 10.0, 80.0, peak, 1.8)
+    assert rth == pytest.approx(2000.0, rel=1e-6)
+    assert rise_time == pytest.approx(30.0, rel=1e-6)
+
+
+def test_fit_source_lowers_rth_when_the_slope_leaves_no_room():
+    peak = thevenin.closed_form_peak(2000.0, 30.0, 10.0, 80.0, 1.8)
+    rth, rise_time = thevenin.fit_source(1e5, 10.0, 80.0, peak, 1.8)
+    tx = reduce.coupling_time_constant(thevenin.check_template(rth, rise_time, 10.0, 80.0)) * 1e12
+    assert rth < 1e5
+    assert rise_time == pytest.approx(thevenin.MIN_SOURCE_SHARE * tx, rel=1e-6)
+    assert thevenin.closed_form_peak(rth, rise_time, 10.0, 80.0, 1.8) == pytest.approx(peak, rel=thevenin.FIT_TOLERANCE)
+
+
+@pytest.mark.parametrize("peak", [0.9, 0.9 * (1 + 1e-7), 1.2, 0.0, -0.1, math.nan])
+def test_fit_source_of_a_peak_the_victim_cannot_reach_fails(peak):
+    # 20 fF into 20 fF shares half of 1.8 V
+    with pytest.raises(thevenin.TheveninError, match="cannot come from"):
+        thevenin.fit_source(2000.0, 10.0, 80.0, peak, 1.8)
+
+
+# Averaged slope
+
+RAMP_S = 200e-12
+
+
+def ramp(falling=False):
+    time = numpy.concatenate([numpy.linspace(0, RAMP_S, 41), numpy.linspace(RAMP_S, 1e-9, 81)[1:]])
+    rising = 1.8 / RAMP_S * numpy.minimum(time, RAMP_S)
+    return time, 1.8 - rising if falling else rising
+
+
+@pytest.mark.parametrize("falling, sign", [(False, 1), (True, -1)])
+def test_averaged_slope_of_a_ramp_by_hand(falling, sign):
+    tau = 80e-12
+    found = thevenin.averaged_slope_peak(*ramp(falling), tau)
+    assert found == pytest.approx(sign * 1.8 / RAMP_S * (1 - math.exp(-RAMP_S / tau)), rel=1e-9)
+
+
+def garbled_ramps():
+    time, wave = ramp()
+    repeated = time.copy()
+    repeated[5] = repeated[4]
+    unknown = time.copy()
+    unknown[5] = math.nan
+    return {"length": (time, wave[:-1], 80e-12), "nan time": (unknown, wave, 80e-12),
+            "repeated time": (repeated, wave, 80e-12), "tau zero": (time, wave, 0.0),
+            "tau nan": (time, wave, math.nan), "two samples": (time[:2], wave[:2], 80e-12)}
+
+
+@pytest.mark.parametrize("case", list(garbled_ramps()))
+def test_averaged_slope_of_a_garbled_waveform_fails(case):
+    with pytest.raises(SpiceError):
+        thevenin.averaged_slope_peak(*garbled_ramps()[case])
+
+
+def test_averaged_slope_of_an_aggressor_with_nan_fails():
+    time, wave = ramp()
+    wave[20] = math.nan
+    with pytest.raises(SpiceError):
+        thevenin.averaged_slope_peak(time, wave, 80e-12)
+
+
+# Victim glitches
+
+GLITCH_TIME = numpy.linspace(0, 2e-9, 2001)
+
+
+def bump(peak, tail=0.0):
+    """A Gaussian glitch centred on a sample, then a late step to tail times its peak."""
+    shape = peak * numpy.exp(-((GLITCH_TIME - 0.5e-9) / 0.1e-9) ** 2)
+    return shape + tail * peak * 0.5 * (1 + numpy.tanh((GLITCH_TIME - 1.5e-9) / 0.05e-9))
+
+
+@pytest.mark.parametrize("peak, rising", [(0.3, True), (-0.3, False)])
+def test_victim_moving_with_its_edge_gives_its_peak(peak, rising):
+    assert thevenin.victim_peak(GLITCH_TIME, bump(peak), rising, "victim") == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("peak, rising", [(0.3, False), (-0.3, True)])
+def test_victim_moving_against_its_edge_fails(peak, rising):
+    with pytest.raises(SpiceError, match="against"):
+        thevenin.victim_peak(GLITCH_TIME, bump(peak), rising, "victim")
+
+
+def test_victim_settle_share():
+    assert thevenin.victim_peak(GLITCH_TIME, bump(0.3, 0.45), True, "victim") == pytest.approx(0.3, rel=1e-6)
+    with pytest.raises(SpiceError, match="does not return"):
+        thevenin.victim_peak(GLITCH_TIME, bump(0.3, 0.55), True, "victim")
+
+
+# Holding curves
+
+STEP_V = 0.001
+LEVELS = numpy.arange(1801) * STEP_V
+HOLD_OHM = 1400.0
+
+
+def curve(currents):
+    return {"step_v": STEP_V, "current_a": [float(value) for value in currents]}
+
+
+LINEAR = curve(LEVELS / HOLD_OHM)
+SQUARE_GAIN = 1e-3
+SQUARE = curve(SQUARE_GAIN * LEVELS ** 2)
+
+
+@pytest.mark.parametrize("start, sign", [(0.0, 1), (2e-6, 1), (2e-6, -1)])
+@pytest.mark.parametrize("level", [0.0, 0.0004, 0.3, 0.9005, 1.8])
+def test_chord_of_a_linear_curve(start, sign, level):
+    found = thevenin.chord_resistance(curve(start + sign * LEVELS / HOLD_OHM), level)
+    assert found == pytest.approx(HOLD_OHM, rel=1e-9)
+
+
+def test_chord_of_a_square_law_curve_by_hand():
+    # 0.9 V over 1 mA/V^2 times 0.81 V^2
+    assert thevenin.chord_resistance(SQUARE, 0.9) == pytest.approx(1111.111111, rel=1e-9)
+    assert thevenin.chord_resistance(SQUARE, 0.45) == pytest.approx(0.45 / (SQUARE_GAIN * 0.45 ** 2), rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [1.8 * (1 + 1e-7), 2.0, -1e-9, math.nan])
+def test_chord_outside_the_curve_fails(level):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.chord_resistance(LINEAR, level)
+
+
+GARBLED_CURVES = {
+    "none": None, "empty": {}, "no current": {"step_v": STEP_V},
+    "short": {"step_v": STEP_V, "current_a": [0.0, 1e-6]},
+    "text": {"step_v": STEP_V, "current_a": [0.0, "n/a", 2e-6, 3e-6]},
+    "nan": {"step_v": STEP_V, "current_a": [0.0, 1e-6, math.nan, 3e-6]},
+    "no first step": {"step_v": STEP_V, "current_a": [0.0, 0.0, 2e-6, 3e-6]},
+    "zero step": {"step_v": 0.0, "current_a": [0.0, 1e-6, 2e-6]},
+    "negative step": {"step_v": -STEP_V, "current_a": [0.0, 1e-6, 2e-6]},
+    "step as text": {"step_v": "0.001", "current_a": [0.0, 1e-6, 2e-6]}}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_CURVES))
+def test_garbled_curve_fails(case):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.curve_arrays(GARBLED_CURVES[case])
+
+
+def test_curve_with_a_number_written_as_text_fails():
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.curve_arrays({"step_v": STEP_V, "current_a": [0.0, 1e-6, "2e-6", 3e-6]})
+
+
+# Charge resistance
+
+def test_charge_resistance_of_a_linear_curve():
+    times = numpy.linspace(0, 1e-10, 301)
+    wave = 0.8 * numpy.sin(numpy.pi * times / 2e-10) ** 2 + 0.1 * numpy.sin(7e10 * times) ** 2
+    assert thevenin.charge_resistance(LINEAR, times, wave) == pytest.approx(HOLD_OHM, rel=1e-9)
+
+
+def test_charge_resistance_of_a_steady_ramp_by_hand():
+    # p^2 / (2 k p^3 / 3)
+    peak = 0.9
+    times, wave = numpy.linspace(0, 1e-10, 2001), numpy.linspace(0, peak, 2001)
+    expected = peak ** 2 / (2 * SQUARE_GAIN * peak ** 3 / 3)
+    assert thevenin.charge_resistance(SQUARE, times, wave) == pytest.approx(expected, rel=1e-5)
+    assert expected == pytest.approx(1666.667, rel=1e-6)
+
+
+def test_charge_resistance_at_a_steady_peak_is_the_chord():
+    times, wave = numpy.linspace(0, 1e-10, 101), numpy.full(101, 0.9)
+    assert thevenin.charge_resistance(SQUARE, times, wave) == pytest.approx(thevenin.chord_resistance(SQUARE, 0.9), rel=1e-12)
+
+
+def garbled_trajectories():
+    times, wave = numpy.linspace(0, 1e-10, 11), numpy.linspace(0, 0.9, 11)
+    unknown = wave.copy()
+    unknown[4] = math.nan
+    return {"past the curve": (times, wave * 2.02), "negative": (times, wave - 0.01), "length": (times, wave[:-1]),
+            "nan value": (times, unknown), "two samples": (times[:2], wave[:2])}
+
+
+@pytest.mark.parametrize("case", list(garbled_trajectories()))
+def test_charge_resistance_of_a_garbled_trajectory_fails(case):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.charge_resistance(SQUARE, *garbled_trajectories()[case])
+
+
+@pytest.mark.parametrize("change", ["nan", "backward"])
+def test_charge_resistance_of_garbled_times_fails(change):
+    times, wave = numpy.linspace(0, 1e-10, 11), numpy.linspace(0, 0.9, 11)
+    if change == "nan":
+        times[3] = math.nan
+    else:
+        times[[3, 4]] = times[[4, 3]]
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.charge_resistance(SQUARE, times, wave)
+
+
+def test_ramp_trajectory_by_hand():
+    # R Cc swing / T = 1.8 V, R (Cc + Cv) = 110 ps
+    times, wave = thevenin.ramp_trajectory(2000.0, 50e-15, 5e-15, 1.8, 100e-12)
+    assert len(times) == thevenin.HOLD_SAMPLES and times[-1] == pytest.approx(100e-12) and wave[0] == 0
+    assert wave[-1] == pytest.approx(1.8 * (1 - math.exp(-100 / 110)), rel=1e-12)
+    assert wave[-1] == pytest.approx(1.07479, rel=1e-5)
+
+
+# Holding search on the 50 fF case of a21oi_1
+
+LIMIT_V = 1.8 * 50 / 55
+SATURATING = curve(LEVELS / HOLD_OHM / (1 + LEVELS / 1.0))
+
+
+def hold_trajectory(resistance):
+    return thevenin.ramp_trajectory(resistance, 50e-15, 5e-15, 1.8, 100e-12)
+
+
+def test_holding_peak_of_a_linear_curve():
+    found = thevenin.holding_peak(hold_trajectory, LINEAR, LIMIT_V)
+    assert found["resistance"] == pytest.approx(HOLD_OHM, rel=1e-6)
+    assert found["peak"] == pytest.approx(hold_trajectory(HOLD_OHM)[1][-1], rel=1e-6)
+
+
+def test_holding_peak_of_a_saturating_holder():
+    found = thevenin.holding_peak(hold_trajectory, SATURATING, LIMIT_V)
+    at_rd = hold_trajectory(HOLD_OHM)[1][-1]
+    at_limit = hold_trajectory(thevenin.chord_resistance(SATURATING, LIMIT_V))[1][-1]
+    assert found["peak"] > 0.9
+    assert at_rd < found["peak"] < at_limit
+    assert thevenin.charge_resistance(SATURATING, *hold_trajectory(found["resistance"])) == pytest.approx(found["resistance"], rel=1e-6)
+    assert found["peak"] == hold_trajectory(found["resistance"])[1][-1]
+    assert found["evaluations"] <= thevenin.SEARCH_LIMIT
+
+
+def test_holding_search_stops_on_its_count():
+    needed = thevenin.holding_peak(hold_trajectory, SATURATING, LIMIT_V)["evaluations"]
+    assert thevenin.holding_peak(hold_trajectory, SATURATING, LIMIT_V, count=needed)["evaluations"] == needed
+    with pytest.raises(thevenin.TheveninError, match=f"count of {needed - 1} "):
+        thevenin.holding_peak(hold_trajectory, SATURATING, LIMIT_V, count=needed - 1)
+    with pytest.raises(thevenin.TheveninError, match="count of 2 "):
+        thevenin.holding_peak(hold_trajectory, SATURATING, LIMIT_V, count=2)
+
+
+def test_holding_curve_whose_resistance_falls_fails():
+    falling = curve(LEVELS / HOLD_OHM * (1 + LEVELS / 1.0))
+    with pytest.raises(thevenin.TheveninError, match="resistance falls"):
+        thevenin.holding_peak(hold_trajectory, falling, LIMIT_V)
+
+
+# Delay slope and the linear model
+
+def test_delay_slope_resistance_by_hand():
+    # 0.7 ps per fF over ln 2
+    assert thevenin.delay_slope_resistance([0.0, 10.0], [5.0, 12.0]) == pytest.approx(700 / math.log(2), rel=1e-9)
+
+    # Least squares through three points: 0.6 ps per fF
+    assert thevenin.delay_slope_resistance([0.0, 10.0, 20.0], [5.0, 12.0, 17.0]) == pytest.approx(600 / math.log(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("loads, delays", [([10.0], [5.0]), ([10.0, 10.0], [5.0, 6.0]), ([], [])])
+def test_delay_slope_with_one_load_fails(loads, delays):
+    with pytest.raises(thevenin.TheveninError, match="two loads"):
+        thevenin.delay_slope_resistance(loads, delays)
+
+
+def test_model_step_times_are_rc_logarithms():
+    # 1 kOhm into 15 fF and 5 fF of parasitic is 20 ps
+    found = thevenin.model_times(1000.0, 1e-4, 3.0, 5.0, 15.0)
+    expected = [3.0 + 20 * math.log(1 / 0.8), 3.0 + 20 * math.log(2), 3.0 + 20 * math.log(5)]
+    assert found == pytest.approx(expected, abs=1e-3)
+
+
+# Agreement windows
+
+WINDOWS = [thevenin.SLOPE_WINDOW, thevenin.RD_WINDOW, thevenin.AVERAGED_SLOPE_WINDOW]
+
+
+@pytest.mark.parametrize("window", WINDOWS)
+def test_window_edges(window):
+    low, high = window
+    assert thevenin.within(low, window) and thevenin.within(high, window)
+    assert not thevenin.within(numpy.nextafter(low, 0), window)
+    assert not thevenin.within(numpy.nextafter(high, 2), window)
+    assert not thevenin.within(math.nan, window)
+
+
+@pytest.mark.parametrize("window", WINDOWS)
+def test_window_rejects_twice_and_half_of_what_it_accepts(window):
+    for ratio in numpy.geomspace(*window, 101):
+        assert thevenin.agreement(ratio * 3.0, 3.0, window)["pass"]
+        assert not thevenin.agreement(2 * ratio * 3.0, 3.0, window)["pass"]
+        assert not thevenin.agreement(0.5 * ratio * 3.0, 3.0, window)["pass"]
+
+
+def test_agreement_ratio_is_fitted_over_second():
+    assert thevenin.agreement(1.3, 1.0, thevenin.SLOPE_WINDOW) == {"ratio": pytest.approx(1.3), "pass": True}
+    assert thevenin.agreement(1.0, 1.3, thevenin.SLOPE_WINDOW) == {"ratio": pytest.approx(1 / 1.3), "pass": True}
+    assert thevenin.agreement(1.5, 1.0, thevenin.SLOPE_WINDOW)["pass"] is False
+
+
+@pytest.mark.parametrize("fitted, second", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0), (0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (1.0, -1.0)])
+def test_garbled_agreement_fails(fitted, second):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.agreement(fitted, second, thevenin.RD_WINDOW)
+
+
+@pytest.mark.parametrize("ratios", [[0.9, 1.1], [1.1, 0.9]])
+def test_least_and_greatest_ratio_in_either_order(ratios):
+    assert thevenin.worst_ratio(ratios, min) == 0.9
+    assert thevenin.worst_ratio(ratios, max) == 1.1
+
+
+@pytest.mark.parametrize("values, expected", [([-3.0, 2.0], -3.0), ([2.0, -3.0], -3.0), ([3.0, -2.0], 3.0), ([-2.0, 3.0], 3.0)])
+def test_largest_magnitude_keeps_its_sign(values, expected):
+    assert thevenin.worst_magnitude(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf]])
+def test_nothing_to_pick_fails(values):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.worst_ratio(values, min)
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.worst_magnitude(values)
+
+
+# Failed checks
+
+def checks_data(linear_error_ps=0.50001):
+    low, high = thevenin.AVERAGED_SLOPE_WINDOW
+    return {"linear_model_error_ps": linear_error_ps, "linear_limit_ps": 0.5, "checks": {
+        "aggressor_x_rise": {"worst": {"error_pct": 4.99}},
+        "aggressor_x_fall": {"worst": {"error_pct": -5.01}},
+        "holding_x_low": {"worst": {"error_pct": -5.0}},
+        "averaged_slope_x_rise": {"least": low + 1e-4, "greatest": high - 1e-4},
+        "averaged_slope_x_fall": {"least": low - 1e-4, "greatest": 1.0},
+        "averaged_slope_y_rise": {"least": 1.0, "greatest": high + 1e-4},
+        "slope_x_rise": {"status": "not run"},
+        "slope_x_fall": {"status": "run", "ratio": 2.0, "pass": False},
+        "rd_x_low": {"ratio": 1.0, "pass": True}}}
+
+
+def test_failed_checks():
+    assert thevenin.failed_checks(checks_data()) == ["aggressor_x_fall", "averaged_slope_x_fall", "averaged_slope_y_rise",
+                                                     "slope_x_fall", "linear_model"]
+
+
+def test_linear_model_at_its_limit_passes():
+    assert "linear_model" not in thevenin.failed_checks(checks_data(0.5))
+
+
+def test_peak_error_of_nan_fails():
+    data = checks_data(0.1)
+    data["checks"] = {"aggressor_x_rise": {"worst": {"error_pct": math.nan}}}
+    assert thevenin.failed_checks(data) == ["aggressor_x_rise"]
+
+
+# Kit table slope
+
+def inv_table(edge):
+    pin, output = thevenin.ARCS[INV]
+    timing = [group for group in kit.liberty_cell("tt", INV).one("pin", output).find("timing")
+              if group.attributes.get("related_pin") == pin]
+    assert len(timing) == 1
+    return kit.table(timing[0].one(f"cell_{edge}"))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_table_slope_on_index_points_by_hand(edge):
+    # Slew and loads on the table's own index, in ns and pF
+    slews, loads, rows = inv_table(edge)
+    chord = (rows[3][4] - rows[3][3]) / (loads[4] - loads[3])
+    found = thevenin.table_slope("tt", INV, edge, slews[3] * 1e3, loads[3] * 1e3, loads[4] * 1e3)
+    assert found == pytest.approx(chord, rel=1e-9)
+
+
+def test_table_slope_at_100_ps_by_hand():
+    slews, loads, rows = inv_table("rise")
+    assert slews[2] < 0.1 < slews[3]
+    share = (0.1 - slews[2]) / (slews[3] - slews[2])
+    chords = [(rows[index][4] - rows[index][3]) / (loads[4] - loads[3]) for index in (2, 3)]
+    found = thevenin.table_slope("tt", INV, "rise", 100.0, loads[3] * 1e3, loads[4] * 1e3)
+    assert found == pytest.approx((1 - share) * chords[0] + share * chords[1], rel=1e-9)
+
+    # The fall table is far enough away that a swapped edge shows
+    fall = thevenin.table_slope("tt", INV, "fall", 100.0, loads[3] * 1e3, loads[4] * 1e3)
+    assert abs(fall / found - 1) > 0.2
+
+
+# Load grid and check points
+
+def fake_capacitance(values):
+    def found(corner_name, cell, pin):
+        assert (cell, pin) == (INV, "Y")
+        return values[corner_name]
+    return found
+
+
+@pytest.mark.parametrize("values", [{"tt": 0.3, "ss": 0.2, "ff": 0.25}, {"tt": 0.25, "ss": 0.3, "ff": 0.2}])
+def test_load_grid_ends_below_the_least_max_capacitance(monkeypatch, values):
+    # Put the least max_capacitance at another corner in each case, and spare the parse of three Liberty files
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance(values))
+    loads = thevenin.loads_ff(INV)
+    assert len(loads) == thevenin.LOAD_COUNT
+    assert loads[0] == pytest.approx(1.0, rel=1e-12)
+    assert loads[-1] == pytest.approx(0.9 * 200.0, rel=1e-12)
+    assert all(second > first for first, second in zip(loads, loads[1:]))
+
+
+def test_load_grid_without_room_fails(monkeypatch):
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 1.1e-3, "ff": 0.2}))
+    with pytest.raises(thevenin.TheveninError, match="max_capacitance"):
+        thevenin.loads_ff(INV)
+
+
+def test_load_grid_of_a_cell_without_arc_fails():
+    with pytest.raises(thevenin.TheveninError, match="sky130_fd_sc_hd__inv_1"):
+        thevenin.loads_ff("sky130_fd_sc_hd__inv_1")
+
+
+def test_check_points_are_corners_and_centre(monkeypatch):
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 0.2, "ff": 0.25}))
+    loads = thevenin.loads_ff(INV)
+    slews = thevenin.SLEWS_PS
+    points = thevenin.check_points(INV)
+    assert points[:4] == [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+    slew, load = points[4]
+    assert slew == pytest.approx(math.sqrt(20.0 * 400.0)) and load == pytest.approx(math.sqrt(180.0))
+    assert slew not in slews and load not in loads
+
+
+# Linear model decks
+
+def test_linear_groups_by_decade():
+    # Time scales of 3 ns, 20 ps and 50 ps
+    models = [(1000.0, 1000.0, 2000.0), (1000.0, 0.0, 20.0), (1000.0, 10.0, 40.0)]
+    assert thevenin.linear_groups(models) == [[1, 2], [0]]
+
+
+def test_linear_groups_split_at_a_decade():
+    models = [(1000.0, 0.0, 100.1), (1000.0, 0.0, 99.9)]
+    assert thevenin.linear_groups(models) == [[1], [0]]

@@ -8,7 +8,7 @@ You need two commands. Both install the Python packages first.
 
 | command | what it does |
 |---|---|
-| `make demo` | extracts the six cells and prints their driver models at tt |
+| `make demo` | extracts the six cells, fits their driver models at tt and prints them |
 | `make test` | runs the unit tests, extracts the cells, runs `signoff run signoff/deltanoise.toml` and prints the pending list |
 
 `make test` fails when a unit test fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -32,7 +32,7 @@ The bench runs on the tools of this machine and installs only Python packages (n
 
 ## Driver models
 
-`deltanoise thevenin --corner C` fits a linear model of each cell's driver arc at one corner and writes `build/thevenin/C.json`.
+`deltanoise thevenin --corner C` fits the driver models of the six cells for one set of process, supply and temperature, writes `build/thevenin/SET.json` and prints them. `--models P` takes the process section `P` with the supply and temperature of `--corner` (set `ss_1v80_25C` for `--models ss`). The command fits only when the set's file is missing, unless you give `--refit`, and each file holds the hash of its own content.
 
 | corner | process | supply | temperature | kit Liberty |
 |---|---|---|---|---|
@@ -51,35 +51,19 @@ The bench runs on the tools of this machine and installs only Python packages (n
 
 The side inputs take the slowest state that lets the arc switch, found by simulation at 100 ps input slew. The input is a linear ramp, and its slew is the 20% to 80% time.
 
-| figure | definition |
+Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), load (1 fF to 0.9 of the least `max_capacitance` of the kit corners) and victim time constant (5 ps to 1 ns). At each point the source is chosen so that the closed form, run with it on a coupled check victim, meets the cell's own glitch peak. `deltanoise.thevenin.source` interpolates the table and refuses a point outside it. Each held rail is stored as its DC curve from rail to rail in 1 mV steps, with the output capacitance from an AC run. The victim is held by the resistance that draws the same charge as that curve along the glitch's rise, found by Brent's method from `Rd`. `doc/method.rst` gives the reasons and the targets that were tried.
+
+| printed figure | definition |
 |---|---|
-| `Rth` | least-squares slope of the 50% delay against load, over ln 2, for five loads from 5 fF to 200 fF (or 0.9 of the cell's `max_capacitance` at tt), at each input slew of 20, 50, 100, 200 and 400 ps |
-| `tr` | time constant of the exponential source behind `Rth`, fitted with a start offset to the 20%, 50% and 80% times of those runs |
-| `Rd` | slope of the output voltage against injected current at the held rail, from a DC sweep in 1 mV steps |
-| `Rd` at 10%, 20%, 30% | voltage over current at that share of the supply away from the rail |
+| `Rth`, `tr`, offset | the source at the geometric centre of the slew and load grid and a 75 ps victim |
+| worst peak | worst closed-form peak error against the cell over the check points and victims |
+| slope ratio | delay-against-load slope of the fitted sources over the kit table's chord |
+| `Rd` | slope of the held rail's curve at the rail |
+| chord 10%, 20%, 30% | level over current at that share of the supply away from the rail |
+| worst holding peak | worst peak error of the holding model against the cell, 100 ps ramp through 20 fF and 50 fF |
+| at `Rd` | the same model held by `Rd`, the measured nonlinearity of the holder |
 
-A single linear source cannot follow both the 50% delay and the tail of a CMOS edge, so the fit reports its worst crossing-time error beside `tr`. The spread of `Rd` from the rail to 30% of the supply is the measured nonlinearity of the holding driver.
-
-Each reported figure is checked at one point against a second calculation.
-
-| figure | second calculation | window |
-|---|---|---|
-| `Rth` | chord of the kit table's `cell_rise` or `cell_fall` between the lightest and heaviest load at 100 ps input slew, over ln 2 | 0.71 to 1.41 |
-| `Rd` | resistance of the holding path by nodal analysis of an ngspice operating point at the rail, each device taken as 1/gds plus its diffusion resistance `rsh` (`nrd` + `nrs`) | 0.995 to 1.005 |
-| `Rd` at 10%, 20%, 30% | voltage over current from an ngspice operating point at that voltage | 0.995 to 1.005 |
-| `Rth` and `tr` together | the fitted source behind `Rth`, simulated as a circuit into the middle load, against the model's own 20%, 50% and 80% times | 0.5 ps |
-
-The table window is the widest window centred on 1 that still rejects twice and half of any value inside it. It is wide because the kit's tables were not made with these models and netlists. `Rd` and its second calculation are the same small-signal quantity, so that window is tight, and it also rejects the swapped rail of the balanced `nand3_2`. The circuit simulation of the fitted source checks what `Rth` and `tr` mean, not how well the source follows the cell, which the worst crossing-time error of the fit reports.
-
-How well the source serves as an aggressor is measured on a coupled victim. Each cell and its fitted source drive the middle load at 100 ps input slew, coupled by 20 fF to a 20 fF victim that an ideal 2 kOhm resistor holds at the rail the aggressor leaves, and the bench prints the error of the source's glitch peak against the cell's. The goal is 5%, held by a stretch row that gates nothing. The figures below come from `signoff run signoff/deltanoise.toml` in `.ci/run` at commit 0076ac3.
-
-| corner | worst peak error of the fitted source | cell and edge |
-|---|---|---|
-| tt | +17.7% | `a21oi_1` rise |
-| ss | +26.2% | `a21oi_1` rise |
-| ff | -18.7% | `inv_2` fall |
-
-The linear source misses because a CMOS edge starts as a current source and ends as a resistor, so its steepest slope and its 50% delay cannot both be met by one resistance. Fitting `Rth` to the first moment of the edge or to its slew instead made the peak error larger on the same loads. The closed form will choose what the driver is fitted to by its peak error against transistor-level runs.
+The thevenin bench holds every cell and edge to its aggressor peak within 5% on victims of 5 ps to 1 ns at the four corners and the centre of the slew and load grid, and every cell and held rail to its holding peak within 5%. `doc/method.rst` gives the second calculations and their windows.
 
 ## Closed form
 
@@ -98,7 +82,7 @@ Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.T
 
 ## Sign-off
 
-`signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints every fitted figure and agreement ratio. A `[[spec]]` row holds each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
+`signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints the aggressor and holding peak errors, every agreement ratio and the fitted figures beside them. `[[spec]]` rows hold each peak error to 5% and each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
 
 The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger, and prints the whole closed form on six linear templates without a bound, because its area-matched coupling-node exponential changes the edge's shape.
 
@@ -115,4 +99,4 @@ The planted fault `mutual_sign` flips the sign of every mutual inductance in the
 | `deltanoise/bench/` | the commands that sign-off runs |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
-| `doc/` | method of the closed form, design review |
+| `doc/` | method of the closed form and the driver models, measured cost, design review |
