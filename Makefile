@@ -7,7 +7,6 @@ JOBS ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 export OPENBLAS_NUM_THREADS := 1
-export OMP_NUM_THREADS := 1
 
 .PHONY: install demo test extract thevenin signoff pending clean
 

@@ -485,7 +485,8 @@ through with small numpy and ngspice probes on this machine.
        check points. The check points share one deck with the grid, and the
        free copies of the held cells have a deck of their own, so that the DC
        sweeps solve only the forced cells. The cost that remains is in
-       ``doc/results.rst``.
+       ``doc/results.rst``. On two cores the three sets now run within the
+       528 s of the sign-off group that holds them.
      - Step times in the CI log, ``doc/results.rst``
    * - 2
      - The table check took the slope of the fitted sources' delays, whose

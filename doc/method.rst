@@ -191,7 +191,7 @@ Checks
 Two sign-off benches hold the closed form and its circuits. Neither simulates a
 corner, because their circuits are linear and carry no device model. The figures
 in this section come from ``signoff run signoff/deltanoise.toml`` in ``.ci/run``
-at commit d1ff8b9, unless a paragraph names another run.
+at commit 5d55543, unless a paragraph names another run.
 
 Example network
 ~~~~~~~~~~~~~~~
@@ -271,7 +271,7 @@ case, so that a case that misses stands on the pending list by itself.
    * - Quiet line
      - Full two-pi held line behind ``Cc``, charge through ``Cc`` at ``5 tau``
      - 6
-     - 0.80%
+     - 0.91%
    * - Downstream part and branch
      - Section to the receiver and an eight-section branch, charge delivered at
        ``5 tau``
@@ -315,7 +315,7 @@ step rather than its arithmetic.
    * - ``ramp_S_peak_error_pct``
      - A 100 ps ramp at the coupling node into one-pole victims of 0.4, 1.6 and
        6.4 times its area-matched ``tx``
-     - +9.3%, -20.0% and -17.4%
+     - +9.2%, -20.0% and -17.4%
 
 Each step alone is within 1% on its own circuits, and on the whole templates
 the closed form still reads the peak 9% to 12% low and the width 13% to 18%
@@ -430,19 +430,25 @@ of an edge can show only the fit's tolerance.
      - ss
      - ff
    * - ``tr`` and offset fitted to the 20%, 50% and 80% times
-     - FIGURES
-     - FIGURES
-     - FIGURES
+     - +53.2%
+     - +62.0%
+     - +50.2%
    * - One ``tr`` per slew and load, least worst peak error over the victims
-     - FIGURES
-     - FIGURES
-     - FIGURES
+     - +26.4%
+     - +28.6%
+     - +31.1%
    * - ``tr`` per slew, load and victim time constant (chosen)
-     - FIGURES
-     - FIGURES
-     - FIGURES
+     - -3.4%
+     - -3.9%
+     - -3.7%
 
-RUNNOTE
+The figures are the worst of ``crossing_target_error_pct_CELL_EDGE``,
+``single_source_error_pct_CELL_EDGE`` and ``aggressor_peak_error_pct_CELL_EDGE``
+printed by the thevenin bench in ``signoff run signoff/deltanoise.toml`` in
+``.ci/run`` at commit 5d55543. One source per slew and load misses by up to 31%,
+so the victim time constant is an axis of the table. The worst case of the
+chosen target at every corner is ``buf_8`` falling at the centre of its load
+grid.
 
 Holding resistance
 ------------------
@@ -480,19 +486,22 @@ without a bound (``held_out_peak_error_pct_CELL_RAIL``).
      - ss
      - ff
    * - ``Rd`` at the rail
-     - FIGURES
-     - FIGURES
-     - FIGURES
+     - -33.2%
+     - -37.6%
+     - -34.7%
    * - Chord at the model's own peak
-     - FIGURES
-     - FIGURES
-     - FIGURES
+     - +22.5%
+     - +24.3%
+     - +25.8%
    * - Resistance of equal charge along the rise (chosen)
-     - FIGURES
-     - FIGURES
-     - FIGURES
+     - -3.6%
+     - -5.7%
+     - -4.4%
 
-RUNNOTE
+The figures are the worst of ``rd_peak_error_pct_CELL_RAIL``,
+``chord_peak_error_pct_CELL_RAIL`` and ``holding_peak_error_pct_CELL_RAIL`` in
+the same run. The case that took no part in the choice read within 1.4% at
+every corner (``held_out_peak_error_pct_CELL_RAIL``).
 
 At ss, ``ebufn_2`` holding high misses by 5.7% at 20 fF. The same one-node
 model on the cell's DC curve itself, solved without linearising, is already
