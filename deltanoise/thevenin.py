@@ -914,6 +914,12 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def worst_point(points):
+    """The point of largest peak error in magnitude, keeping its sign."""
+    worst_magnitude([point["error_pct"] for point in points])
+    return max(points, key=lambda point: abs(point["error_pct"]))
+
+
 def within(ratio, window):
     return window[0] <= ratio <= window[1]
 
@@ -1136,8 +1142,7 @@ def checks(data, runs):
                     errors.append({"slew_ps": slew, "load_ff": load, "tau_ps": tau, "cell_v": peak, "model_v": predicted,
                                    "error_pct": 100 * (predicted / peak - 1)})
                     ratios.append(ratio)
-            worst = max(errors, key=lambda item: abs(item["error_pct"]))
-            found[f"aggressor_{short}_{edge}"] = {"worst": worst, "points": errors}
+            found[f"aggressor_{short}_{edge}"] = {"worst": worst_point(errors), "points": errors}
             centre = runs[cell][edge]["check"][check_points(cell)[-1]]
             middle = len(CHECK_TAUS_PS) // 2
             found[f"averaged_slope_{short}_{edge}"] = {
@@ -1168,8 +1173,7 @@ def checks(data, runs):
                                "resistance_ohm": model["resistance"],
                                "chord_ohm": chord_resistance(hold["curve"], model["peak"])})
             gated, held_out = errors[:len(HOLD_CASES)], errors[len(HOLD_CASES):]
-            found[f"holding_{short}_{rail}"] = {"worst": max(gated, key=lambda item: abs(item["error_pct"])), "points": gated,
-                                                "held_out": held_out}
+            found[f"holding_{short}_{rail}"] = {"worst": worst_point(gated), "points": gated, "held_out": held_out}
             found[f"rd_{short}_{rail}"] = {"fitted_ohm": hold["rd_ohm"], "gds_ohm": hold["rd_gds_ohm"]} | agreement(hold["rd_ohm"], hold["rd_gds_ohm"], RD_WINDOW)
             for percent, second in hold["rd_op_ohm"].items():
                 fitted = hold[f"rd_{percent}_ohm"]

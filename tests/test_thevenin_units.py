@@ -674,3 +674,17 @@ def test_linear_groups_by_decade():
 def test_linear_groups_split_at_a_decade():
     models = [(1000.0, 0.0, 100.1), (1000.0, 0.0, 99.9)]
     assert thevenin.linear_groups(models) == [[1], [0]]
+
+
+# Worst point of a check
+
+@pytest.mark.parametrize("errors", [[1.0, -4.2, 3.9], [3.9, -4.2, 1.0], [-4.2, 3.9, 1.0]])
+def test_worst_point_is_the_largest_magnitude_in_any_order(errors):
+    points = [{"error_pct": value, "tau_ps": index} for index, value in enumerate(errors)]
+    assert thevenin.worst_point(points)["error_pct"] == -4.2
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, float("nan")]])
+def test_worst_point_of_nothing_or_a_garbled_error_fails(errors):
+    with pytest.raises(thevenin.TheveninError):
+        thevenin.worst_point([{"error_pct": value} for value in errors])
