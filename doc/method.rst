@@ -445,7 +445,11 @@ of an edge can show only the fit's tolerance.
 The figures are the worst of ``crossing_target_error_pct_CELL_EDGE``,
 ``single_source_error_pct_CELL_EDGE`` and ``aggressor_peak_error_pct_CELL_EDGE``
 printed by the thevenin bench in ``signoff run signoff/deltanoise.toml`` in
-``.ci/run`` at commit 5d55543. One source per slew and load misses by up to 31%,
+``.ci/run`` at commit 5d55543 on six cores. Magic writes the capacitors of an
+extracted cell in an order that changes from run to run, so ngspice's figures
+move in their last digits, and the fit's alternative figures in their first
+decimal (the crossing-time target at tt read +53.1% to +53.5% in three runs of
+``.ci/run`` at commits 5d55543 and f20b332). One source per slew and load misses by up to 31%,
 so the victim time constant is an axis of the table. The worst case of the
 chosen target at every corner is ``buf_8`` falling at the centre of its load
 grid.
