@@ -19,11 +19,7 @@ def _interval(index, value, name):
 
 def bilinear(first, second, rows, x, y):
     """Value at (x, y) of a table with rows over first and columns over second. No extrapolation."""
-    row, u = _interval(first, x, "first")
-    column, v = _interval(second, y, "second")
-    corners = rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1]
-    return (corners[0] * (1 - u) * (1 - v) + corners[1] * (1 - u) * v
-            + corners[2] * u * (1 - v) + corners[3] * u * v)
+    return multilinear((first, second), rows, (x, y))
 
 
 def multilinear(axes, values, point):

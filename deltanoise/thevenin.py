@@ -160,9 +160,9 @@ def sensitising_states(corner_name, cell):
 
 def loads_ff(cell):
     """The load axis of a cell's tables: the same at every set."""
-    _, output = ARCS[cell] if cell in ARCS else (None, None)
-    if output is None:
+    if cell not in ARCS:
         raise TheveninError(f"no driver arc is defined for {cell}")
+    output = ARCS[cell][1]
     least = min(kit.max_capacitance_pf(name, cell, output) for name in kit.CORNERS) * 1e3
     heaviest = LOAD_SHARE * least
     if heaviest <= LIGHTEST_LOAD_FF:
@@ -357,16 +357,20 @@ def _aggressor_measure(folder, log, parameters):
     return {"points": found}
 
 
+def _held_inputs(index, cell, state, input_high):
+    """Port nodes and sources of the inputs of held cell index, whose copies share them."""
+    nodes, sources = _side_nodes(cell, state, f"h{index}")
+    return nodes | {ARCS[cell][0]: f"h{index}_in"}, sources + [f"Vh{index}_in h{index}_in 0 {'{vdd}' if input_high else '0'}"]
+
+
 def holding_deck(holds, header, netlists, vdd):
     """Each (cell, rail, side state, input high, devices) of holds with its output forced to the rail, for
     operating points, the output admittance and a DC sweep from rail to rail."""
     instances, runs = [], ["op"]
     for index, (cell, rail, state, input_high, devices) in enumerate(holds):
-        pin, output = ARCS[cell]
-        nodes, sources = _side_nodes(cell, state, f"h{index}")
+        nodes, sources = _held_inputs(index, cell, state, input_high)
         rail_v = vdd if rail == "high" else 0.0
-        instances += sources + [f"Vh{index}_in h{index}_in 0 {'{vdd}' if input_high else '0'}",
-                                f"Xh{index} {_pins(cell, nodes | {pin: f'h{index}_in', output: f'h{index}_out'})} {cell}",
+        instances += sources + [f"Xh{index} {_pins(cell, nodes | {ARCS[cell][1]: f'h{index}_out'})} {cell}",
                                 f"Vforce{index} h{index}_out 0 dc {rail_v:g} ac 1"]
         for name, model, *_ in devices:
             device = f"m.xh{index}.{name}.m{model}"
@@ -389,12 +393,11 @@ def held_deck(holds, header, netlists):
     moves away from the held rail, in one transient."""
     instances, outputs = [], []
     for index, (cell, rail, state, input_high, _) in enumerate(holds):
-        pin, output = ARCS[cell]
-        nodes, sources = _side_nodes(cell, state, f"h{index}")
-        instances += sources + [f"Vh{index}_in h{index}_in 0 {'{vdd}' if input_high else '0'}"]
+        nodes, sources = _held_inputs(index, cell, state, input_high)
+        instances += sources
         for number, (couple, victim, _) in enumerate(HOLD_CASES + HELD_OUT_CASES):
             free = f"f{index}_{number}"
-            instances += [f"Xf{index}_{number} {_pins(cell, nodes | {pin: f'h{index}_in', output: free})} {cell}",
+            instances += [f"Xf{index}_{number} {_pins(cell, nodes | {ARCS[cell][1]: free})} {cell}",
                           f"Cc{index}_{number} {free} {'fall' if rail == 'high' else 'rise'}{number} {couple:g}f",
                           f"Cv{index}_{number} {free} 0 {victim:g}f"]
             outputs.append(f"v({free})")
@@ -916,8 +919,8 @@ def worst_magnitude(values):
 
 def worst_point(points):
     """The point of largest peak error in magnitude, keeping its sign."""
-    worst_magnitude([point["error_pct"] for point in points])
-    return max(points, key=lambda point: abs(point["error_pct"]))
+    worst = worst_magnitude([point["error_pct"] for point in points])
+    return next(point for point in points if point["error_pct"] == worst)
 
 
 def within(ratio, window):
@@ -1276,7 +1279,7 @@ def table_text(data):
     heading = (f"set {data['set']} ({data['process']}, {data['vdd']:g} V, {data['temp']:g} C), hash {data.get('hash', '')[:12]}\n"
                f"aggressor sources at the centre of the grid ({math.sqrt(SLEWS_PS[0] * SLEWS_PS[-1]):.0f} ps, geometric centre of the loads) "
                f"and a {middle:g} ps victim; worst closed-form peak error against the cell over the check victims; ohm and ps")
-    holding = ("holding resistance in ohm; worst peak error of the chord model against the cell, 100 ps ramp through "
+    holding = ("holding resistance in ohm; worst peak error of the holding model, held by the resistance of equal charge, against the cell, 100 ps ramp through "
                "20 and 50 fF; 'at Rd' is the same model held by Rd")
     return f"{heading}\n{first}\n\n{holding}\n{second}"
 
@@ -1296,12 +1299,14 @@ def main(argv=None):
     parser.add_argument("--refit", action="store_true", help="fit again even when the set's file exists")
     options = parser.parse_args(argv)
     dset = driver_set(options.corner, options.models)
-    if options.refit or options.cells:
+
+    # Print a fit of some cells without storing it, because a set holds every cell
+    if options.cells:
         data = characterise(dset, options.cells, jobs=options.jobs)
-        if not options.cells:
-            write_set(data, options.out)
-        data = read_set(set_path(dset.name, options.out)) if not options.cells else data | {"hash": content_hash(data)}
+        data |= {"hash": content_hash(data)}
     else:
+        if options.refit:
+            write_set(characterise(dset, jobs=options.jobs), options.out)
         data = need_set(dset, options.out, jobs=options.jobs)
     print(table_text(data))
     failed = failed_checks(data)
