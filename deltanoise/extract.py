@@ -173,8 +173,69 @@ def subckt_ports(lines, cell):
     return [word for word in words[2:] if "=" not in word]
 
 
+# Group the element kinds in writing order
+ELEMENT_GROUPS = (("X", "M"), ("C",), ("D",), ("R",))
+
+
+def element_line(words, continuations, cell, kind):
+    """An element's text after its name and its continuation lines, checked for its kind."""
+    shown = " ".join(words + [line.strip() for line in continuations])
+    if kind == "C":
+        every = words + [word for line in continuations for word in line[1:].split()]
+        if len(every) != 4:
+            raise ExtractError(f"{cell}: cannot read the capacitor line {shown!r}: it needs a name, two nodes and a value")
+        return " ".join(sorted(every[1:3]) + every[3:]), []
+    if len(words) + sum(len(line[1:].split()) for line in continuations) < 4:
+        raise ExtractError(f"{cell}: the element line {shown!r} has too few fields")
+    return " ".join(words[1:]), continuations
+
+
+def canonical(lines, cell):
+    """The lines between cell's .subckt card and its .ends with the elements in a fixed order: devices,
+    capacitors, diodes, then resistors, each group sorted by its text after the name and numbered from 0.
+    Comment and blank lines keep their places."""
+    items = []
+    for line in lines:
+        line = line.rstrip()
+        if line.startswith("+"):
+            if not items or isinstance(items[-1], str):
+                raise ExtractError(f"{cell}: the continuation line {line!r} follows no element line")
+            items[-1][1].append(line)
+        elif not line or line.startswith("*"):
+            items.append(line)
+        else:
+            items.append((line.split(), []))
+
+    # Refuse what a cell should not hold
+    elements = [item for item in items if not isinstance(item, str)]
+    known = {kind for group in ELEMENT_GROUPS for kind in group}
+    for words, continuations in elements:
+        if words[0][0].upper() not in known:
+            shown = " ".join(words + [line.strip() for line in continuations])
+            raise ExtractError(f"{cell}: Magic's subcircuit holds the line {shown!r}, which an extracted cell should not hold")
+
+    # Sort each group and number it
+    ordered = []
+    for group in ELEMENT_GROUPS:
+        members = []
+        for words, continuations in elements:
+            kind = words[0][0].upper()
+            if kind in group:
+                text, rest = element_line(words, continuations, cell, kind)
+                members.append((text, rest, words[0][0]))
+        members.sort(key=lambda member: (member[0], member[1]))
+        ordered += [[f"{letter}{number} {text}", *rest] for number, (text, rest, letter) in enumerate(members)]
+
+    # Put the elements back around the comments
+    sequence = iter(ordered)
+    result = []
+    for item in items:
+        result += [item] if isinstance(item, str) else next(sequence)
+    return result
+
+
 def in_kit_order(text, cell):
-    """Magic's netlist with cell's .subckt card in the kit subcircuit's port order."""
+    """Magic's netlist with cell's .subckt card in the kit subcircuit's port order and its elements in canonical order."""
     lines = text.splitlines()
     found = subckt_lines(lines, cell)
     if found is None:
@@ -204,7 +265,8 @@ def in_kit_order(text, cell):
         raise ExtractError(f"{cell}: Magic's netlist holds no transistor")
     note = [f"* Ports in the order of the kit's subcircuit (deltanoise.extract); Magic's order was {' '.join(have)}"]
     card = [f".subckt {cell} {' '.join(want)}"]
-    return "\n".join(lines[:first] + note + card + body) + "\n"
+    elements = canonical(body[:ends[0]], cell)
+    return "\n".join(lines[:first] + note + card + elements + body[ends[0]:]) + "\n"
 
 
 def extract_cell(cell, out_dir=OUT_DIR, work_dir=WORK_DIR):

@@ -1,6 +1,7 @@
 """Magic extraction and the netgen comparison."""
 
 import os
+import random
 import re
 import subprocess
 import sys
@@ -12,12 +13,40 @@ from deltanoise import extract as ex
 from deltanoise import kit
 
 CELL = "sky130_fd_sc_hd__inv_2"
+A21OI = "sky130_fd_sc_hd__a21oi_1"
 ROOT = Path(__file__).resolve().parents[1]
+
+# Part of a21oi_1 as Magic writes it, without the element names
+A21OI_DEVICES = [
+    "a_199_47# A1 Y VNB sky130_fd_pr__nfet_01v8 ad=0.09588 pd=0.945 as=0.091 ps=0.93 w=0.65 l=0.15",
+    "a_113_297# A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.265 pd=2.53 as=0.1475 ps=1.295 w=1 l=0.15",
+    "Y B1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.091 pd=0.93 as=0.17225 ps=1.83 w=0.65 l=0.15",
+    "VPWR A1 a_113_297# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1475 pd=1.295 as=0.14 ps=1.28 w=1 l=0.15",
+    "a_113_297# B1 Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.14 pd=1.28 as=0.265 ps=2.53 w=1 l=0.15",
+    "VGND A2 a_199_47# VNB sky130_fd_pr__nfet_01v8 ad=0.17225 pd=1.83 as=0.09588 ps=0.945 w=0.65 l=0.15",
+]
+A21OI_CAPACITORS = [
+    "VGND Y 0.06556f", "Y A1 0.08125f", "VPWR A1 0.01539f", "a_199_47# a_113_297# 0",
+    "A2 A1 0.09123f", "VPB A1 0.02639f", "VGND VNB 0.28505f", "VPB VNB 0.42757f",
+]
 
 
 def subckt_ports(path, cell):
     lines = Path(path).read_text().splitlines()
     return ex.subckt_ports(lines, cell)
+
+
+def magic_netlist(devices, capacitors, seed):
+    """A Magic-style netlist of a21oi_1 with its devices and capacitors shuffled by seed."""
+    order = random.Random(seed)
+    devices, capacitors = list(devices), list(capacitors)
+    order.shuffle(devices)
+    order.shuffle(capacitors)
+    lines = [f"* NGSPICE file created from {A21OI}.ext - technology: sky130A", "",
+             f".subckt {A21OI} A1 A2 B1 VGND VNB VPB VPWR Y"]
+    lines += [f"X{number} {text}" for number, text in enumerate(devices)]
+    lines += [f"C{number} {text}" for number, text in enumerate(capacitors)]
+    return "\n".join(lines + [".ends", ""])
 
 
 def with_doubled_l(source, target):
@@ -159,3 +188,49 @@ def test_interrupted_write_leaves_no_file(tmp_path):
     with pytest.raises(TypeError):
         ex.write_atomically(target, None)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_two_extractions_are_byte_equal(tmp_path):
+    texts = []
+    for run in ("first", "second"):
+        folder = tmp_path / run
+        results = ex.extract([A21OI], folder / "out", jobs=1, work_dir=folder / "work", compare_dir=folder / "compare")
+        print(f"{run} extraction of {A21OI}: {results[0].extract_seconds:.1f} s")
+        texts.append(results[0].netlist.read_bytes())
+    assert texts[0] == texts[1]
+
+
+def test_shuffled_elements_give_the_same_text():
+    first = ex.in_kit_order(magic_netlist(A21OI_DEVICES, A21OI_CAPACITORS, 1), A21OI)
+    second = ex.in_kit_order(magic_netlist(A21OI_DEVICES, A21OI_CAPACITORS, 2), A21OI)
+    print(f"canonical {A21OI} from two shuffles: {len(first.splitlines())} lines")
+    assert magic_netlist(A21OI_DEVICES, A21OI_CAPACITORS, 1) != magic_netlist(A21OI_DEVICES, A21OI_CAPACITORS, 2)
+    assert first == second
+    names = [line.split()[0] for line in first.splitlines() if line[:1] in ("X", "C")]
+    assert names == [f"X{number}" for number in range(6)] + [f"C{number}" for number in range(8)]
+
+
+def test_capacitor_nodes_are_sorted():
+    one = ex.canonical(["C3 VPWR A1 0.01539f"], A21OI)
+    other = ex.canonical(["C9 A1 VPWR 0.01539f"], A21OI)
+    assert one == other == ["C0 A1 VPWR 0.01539f"]
+
+
+def test_continuation_stays_with_its_device():
+    lines = ["X1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8", "+ w=0.65 l=0.15", "* a comment",
+             "C0 Y VGND 0.1f", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8", "+ w=0.65 l=0.3"]
+    assert ex.canonical(lines, A21OI) == ["X0 Y A VGND VNB sky130_fd_pr__nfet_01v8", "+ w=0.65 l=0.3", "* a comment",
+                                          "X1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8", "+ w=0.65 l=0.15", "C0 VGND Y 0.1f"]
+
+
+def test_garbled_capacitor_fails():
+    line = "C8 VPWR 0.01539f"
+    text = magic_netlist(A21OI_DEVICES, A21OI_CAPACITORS, 3).replace(".ends", f"{line}\n.ends")
+    with pytest.raises(ex.ExtractError, match=re.escape(line)) as caught:
+        ex.in_kit_order(text, A21OI)
+    assert A21OI in str(caught.value)
+
+
+def test_source_in_the_cell_fails():
+    with pytest.raises(ex.ExtractError, match=re.escape("V1 VPWR VGND 1.8")):
+        ex.canonical(["X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "V1 VPWR VGND 1.8"], A21OI)
