@@ -15,10 +15,14 @@ export OPENBLAS_NUM_THREADS := 1
 
 install: $(VENV)/installed
 
+# Ask the registry for the project's own dependencies only, and link the package in place with the
+# venv's own setuptools, because an editable pip install fetches its build tools from the registry
 $(VENV)/installed: pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -c "import tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+		print('\n'.join(project['dependencies'] + project['optional-dependencies']['test']))" > $(VENV)/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
+	$(PYTHON) -W ignore -c "import setuptools; setuptools.setup()" --quiet develop --no-deps
 	touch $@
 
 extract: install
@@ -27,10 +31,10 @@ extract: install
 thevenin: extract
 	deltanoise thevenin --corner $(CORNER) --jobs $(JOBS)
 
-sample: thevenin
+sample: extract
 	deltanoise sample --net $(NET) --corner $(CORNER) --n $(POINTS) --seed $(SEED) --jobs $(JOBS)
 
-demo: sample
+demo: thevenin sample
 
 signoff: extract
 	signoff run signoff/deltanoise.toml

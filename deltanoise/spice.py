@@ -1,5 +1,6 @@
 """ngspice runner and result cache."""
 
+import ast
 import functools
 import hashlib
 import inspect
@@ -148,6 +149,11 @@ def _digest_of(path, seen=()):
     return digest.hexdigest()
 
 
+def file_digest(path):
+    """Hash of a file's content and of the files that it includes."""
+    return _digest_of(path)
+
+
 def circuit_digest(text, folder="."):
     """Hash of a deck with each included file replaced by its content's hash, so that equal content hits."""
 
@@ -164,18 +170,77 @@ def circuit_digest(text, folder="."):
     return hashlib.sha256("\n".join(body).encode()).hexdigest()
 
 
-def code_digest(*functions):
-    """Hash of the measuring functions' modules and of every module of this package.
+PACKAGE = Path(__file__).resolve().parent
 
-    The whole package is hashed because a measuring function calls helpers in other modules, and a
-    changed helper must miss the cache as surely as a changed function.
-    """
+
+def _module_file(name):
+    """The source file of a module of this package, or None for any other module."""
+    parts = name.split(".")
+    if parts[0] != PACKAGE.name:
+        return None
+    base = PACKAGE.parent.joinpath(*parts)
+    if base.with_suffix(".py").is_file():
+        return base.with_suffix(".py")
+    if (base / "__init__.py").is_file():
+        return base / "__init__.py"
+    return None
+
+
+def _imports(path, name):
+    """Names of the modules of this package that one source file imports, anywhere in its text."""
+    package = name if path.name == "__init__.py" else name.rpartition(".")[0]
+    found = set()
+    for node in ast.walk(ast.parse(path.read_bytes(), str(path))):
+        if isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            if node.level:
+                words = package.split(".")
+                words = words[:len(words) - node.level + 1]
+                base = ".".join(words + ([node.module] if node.module else []))
+            else:
+                base = node.module
+            # Count the package itself only for a name that is not one of its modules
+            for alias in node.names:
+                found.add(f"{base}.{alias.name}" if _module_file(f"{base}.{alias.name}") else base)
+    return {module for module in found if _module_file(module)}
+
+
+def _source_digest(starts):
+    """Hash of the source files {module name: path} and of every module of this package that they import,
+    directly or through each other."""
+    files, waiting = {}, sorted(starts.items())
+    while waiting:
+        name, path = waiting.pop()
+        if name in files:
+            continue
+        if path is None or not path.is_file():
+            raise SpiceError(f"cannot find the source of module {name}")
+        files[name] = path
+        waiting += [(module, _module_file(module)) for module in sorted(_imports(path, name) - set(files))]
     digest = hashlib.sha256()
-    sources = {Path(inspect.getsourcefile(function)).resolve() for function in functions}
-    sources |= {path.resolve() for path in Path(__file__).parent.rglob("*.py")}
-    for path in sorted(sources):
-        digest.update(str(path.name).encode())
-        digest.update(path.read_bytes())
+    for name in sorted(files):
+        digest.update(name.encode())
+        digest.update(files[name].read_bytes())
+    return digest.hexdigest()
+
+
+def module_digest(*names):
+    """Hash of the named modules of this package and of the package modules that they import."""
+    return _source_digest({name: _module_file(name) for name in names})
+
+
+def code_digest(*functions):
+    """Hash of the measuring functions, their modules and the package modules that those import.
+
+    A measuring function calls helpers in other modules, so a changed helper must miss the cache as surely
+    as a changed function, while a module that it never imports (the 4-pi reduction, say) leaves it alone.
+    """
+    starts = {}
+    for function in functions:
+        found = inspect.getsourcefile(function)
+        starts[function.__module__] = Path(found).resolve() if found else None
+    digest = hashlib.sha256(_source_digest(starts).encode())
     for function in functions:
         digest.update(function.__qualname__.encode())
     return digest.hexdigest()
@@ -189,6 +254,108 @@ def cache_key(text, measure, parameters=None, folder="."):
         "parameters": parameters or {},
     }
     return hashlib.sha256(json.dumps(parts, sort_keys=True, default=str).encode()).hexdigest()
+
+
+# Headers as ngspice resolves them
+
+# The random seed is left out of a header's key: the decks hold no random source, and a section with
+# mismatch switched on already differs in its .param lines
+UNKEYED_OPTIONS = ("seed",)
+
+
+def _joined(text):
+    """Statements of a SPICE text, continuation lines joined, without comments or blank lines."""
+    statements = []
+    for line in text.split("\n"):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and statements:
+            statements[-1] += " " + stripped[1:].strip()
+        else:
+            statements.append(stripped)
+    return tuple(statements)
+
+
+@functools.cache
+def _statements(path, stamp):
+    return _joined(Path(path).read_text(errors="replace"))
+
+
+def _file_statements(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"included file {path} is missing")
+    status = path.stat()
+    return _statements(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+
+
+def _section(path, name):
+    """Statements of one .lib section of a library file."""
+    statements = _file_statements(path)
+    for start, statement in enumerate(statements):
+        words = statement.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == name.lower():
+            for end in range(start + 1, len(statements)):
+                if statements[end].split()[0].lower() == ".endl":
+                    return statements[start + 1:end]
+            raise SpiceError(f"section {name} of {path} has no .endl")
+    raise SpiceError(f"{path} has no section {name}")
+
+
+def _option_value(text):
+    try:
+        return repr(float(text))
+    except ValueError:
+        return text.lower()
+
+
+def _walk(statements, folder, found, stack):
+    skipping = False
+    for statement in statements:
+        words = statement.split()
+        command = words[0].lower()
+        if skipping:
+            skipping = command != ".endl"
+            continue
+        if command in (".include", ".inc") or (command == ".lib" and len(words) == 3):
+            if len(words) < 2:
+                raise SpiceError(f"cannot read {statement!r}")
+            target = Path(words[1].strip("\"'"))
+            target = (target if target.is_absolute() else Path(folder) / target).resolve()
+            if str(target) in stack:
+                raise SpiceError(f"{target} includes itself")
+            inner = _section(target, words[2]) if command == ".lib" else _file_statements(target)
+            _walk(inner, target.parent, found, (*stack, str(target)))
+        elif command == ".lib" and len(words) == 2:
+            skipping = True
+        elif command == ".temp" and len(words) == 2:
+            found["temp"] = float(words[1])
+        elif command in (".option", ".options"):
+            for word in re.sub(r"\s*=\s*", "=", " ".join(words[1:])).split():
+                name, equals, value = word.partition("=")
+                if name.lower() not in UNKEYED_OPTIONS:
+                    found["options"][name.lower()] = _option_value(value) if equals else "set"
+        elif command in (".lib", ".endl", ".temp", ".control", ".endc", ".end"):
+            raise SpiceError(f"a header cannot hold {statement!r}")
+        else:
+            found["statements"].update(re.sub(r"\s*=\s*", "=", " ".join(words).lower()).encode() + b"\n")
+
+
+def resolved_header(text, folder="."):
+    """What ngspice makes of a header: a hash of its statements in order, with each included file and
+    selected library section read in, and its temperature and options.
+
+    File names, comments and layout drop out, so two headers that load the same models in the same order
+    at the same supply, temperature and options resolve alike, and two process sections do not.
+    """
+    found = {"statements": hashlib.sha256(), "temp": None, "options": {}}
+    _walk(_joined(text), folder, found, ())
+    return {"statements": found["statements"].hexdigest(), "temp": found["temp"], "options": dict(sorted(found["options"].items()))}
+
+
+def header_key(text, folder="."):
+    return hashlib.sha256(json.dumps(resolved_header(text, folder), sort_keys=True).encode()).hexdigest()
 
 
 # Running

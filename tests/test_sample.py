@@ -1,5 +1,6 @@
 """Sampling of coupled nets: measurements, geometry, decks and runs."""
 
+import ast
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -367,7 +368,7 @@ def test_eight_sections_against_thirty_two(cells, monkeypatch):
 def test_point_with_too_short_a_window_fails_with_its_reason(tmp_path, monkeypatch):
     monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
     monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "work"))
-    monkeypatch.setattr(sample, "SETTLE_COUNT", 0.05)
+    monkeypatch.setattr(sample.decks, "SETTLE_COUNT", 0.05)
     point = stand_in_point({"victim.length_um": 50.0, "agg.spacing_um": 0.14, "stimulus.aggressor_slew_ps": 200.0,
                             "stimulus.victim_slew_ps": 200.0})
     stand_in = sample.StandIn({"victim": 2000.0, "agg": 10.0, "quiet": 10.0},
@@ -384,6 +385,105 @@ def test_command_names_a_failed_point_and_exits_non_zero(monkeypatch, capsys):
     with pytest.raises(sample.SampleError, match="1 of 2 points failed, first point 1"):
         sample.main(["--net", "nokit.yaml"])
     assert "point 1 failed: glitch_rise: victim never returns" in capsys.readouterr().err
+
+
+# Folders of samples, written without a simulation
+
+BARE_HEADER = ".lib /nokit/models.lib tt\n.temp 25\n.param vdd=1.8\n"
+
+
+@pytest.fixture
+def unsimulated(tmp_path, monkeypatch):
+    """sample.sample on victim_2agg with stand-in driver models and runs; run.calls counts what was simulated."""
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* stand-in netlist\n")
+    holds = {"low": {"rd_ohm": 2000.0, "output_ff": 3.0}, "high": {"rd_ohm": 1800.0, "output_ff": 3.0}}
+    net = netfile.load(CASES / "victim_2agg.yaml")
+    data = {"cells": {wire.driver.cell: {"hold": holds} for wire in net.wires()}, "checks": {}}
+    calls = []
+
+    def need_holding(*args, **options):
+        calls.append("driver models")
+        return data
+
+    def run_points(points, header, *args, **options):
+        calls.append(f"{len(points)} points")
+        return [{"point": point.index, "failed": "not simulated"} for point in points], [header]
+
+    monkeypatch.setattr(sample.thevenin, "need_holding", need_holding)
+    monkeypatch.setattr(sample.spice, "version", lambda: "none")
+    monkeypatch.setattr(sample, "run_points", run_points)
+
+    def run(seed=7, options=None):
+        header = BARE_HEADER + spice.options_line(options) + "\n"
+        return sample.sample(CASES / "victim_2agg.yaml", count=3, seed=seed, options=options, out=tmp_path / "runs",
+                             sets=tmp_path / "sets", netlist_for=lambda cell: netlist, header=header)
+
+    run.calls = calls
+    return run
+
+
+def test_options_and_seeds_write_four_samples(unsimulated, tmp_path):
+    settings = [(seed, options) for seed in (7, 8) for options in (None, {"method": "gear"})]
+    set_name = sample.thevenin.driver_set("tt").name
+    folders = {sample.run_folder(tmp_path / "runs", "victim_2agg", set_name, "nom", 3, seed, options) for seed, options in settings}
+    assert len(folders) == 4
+
+    # Write each sample and find all four on disk
+    written = {unsimulated(seed, options)[0] for seed, options in settings}
+    for path in sorted(written):
+        print(f"wrote {path.relative_to(tmp_path)}")
+    assert written == {folder / "points.csv" for folder in folders}
+    assert sorted(tmp_path.glob("runs/*/*/*/points.csv")) == sorted(written)
+
+
+def test_default_option_names_no_folder_of_its_own():
+    bare = sample.run_folder("runs", "victim_2agg", "tt", "nom", 120, 7, None)
+    assert bare == Path("runs/victim_2agg/tt/rcnom_n120_seed7")
+    assert sample.run_folder("runs", "victim_2agg", "tt", "nom", 120, 7, dict(spice.DEFAULT_OPTIONS)) == bare
+
+    # Name the options that differ, sorted, and leave the defaults out
+    options = dict(spice.DEFAULT_OPTIONS) | {"reltol": "2e-5", "method": "gear", "maxord": "3"}
+    named = sample.run_folder("runs", "victim_2agg", "tt", "max", 120, 7, options)
+    print(f"named folder {named}")
+    assert named.name == "rcmax_n120_seed7_maxord-3_method-gear_reltol-2e-5"
+
+
+@pytest.mark.parametrize("options", [{"method": "gear/2"}, {"rel tol": "1e-5"}, {"reltol": ""}, {"temp": "27;"}],
+                         ids=["slash", "space", "empty", "semicolon"])
+def test_option_of_other_characters_is_refused(unsimulated, options):
+    with pytest.raises(sample.SampleError, match="may hold only"):
+        unsimulated(options=options)
+    assert unsimulated.calls == []
+
+
+def test_sample_over_other_settings_is_refused(unsimulated, monkeypatch):
+    path, rows, _ = unsimulated()
+
+    # Write over a sample of equal settings
+    path.write_text(path.read_text().replace("not simulated", "marked"))
+    assert unsimulated()[0] == path and "marked" not in path.read_text()
+
+    # Change a default option, which leaves the folder as it was
+    kept = path.read_text()
+    monkeypatch.setitem(spice.DEFAULT_OPTIONS, "chgtol", "1e-15")
+    with pytest.raises(sample.SampleError, match="options") as caught:
+        unsimulated()
+    print(caught.value)
+    assert rows[0]["options"] in str(caught.value) and spice.options_line()[len(".option "):] in str(caught.value)
+    assert path.read_text() == kept
+
+
+def test_measurement_imports_no_other_module_of_the_package():
+    # Each deck's cache key covers the package modules that its measuring function's module imports
+    found = []
+    for node in ast.walk(ast.parse(Path(sample._measure.__code__.co_filename).read_text())):
+        if isinstance(node, ast.ImportFrom) and (node.level or node.module.split(".")[0] == "deltanoise"):
+            found += [alias.name for alias in node.names]
+        elif isinstance(node, ast.Import):
+            found += [alias.name for alias in node.names if alias.name.split(".")[0] == "deltanoise"]
+    print(f"package imports of the measurement: {sorted(found)}")
+    assert sorted(found) == ["measure", "spice"]
 
 
 def test_failed_point_is_written_with_its_reason():

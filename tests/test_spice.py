@@ -121,7 +121,9 @@ def test_wrdata_with_wrong_columns_fails(tmp_path):
         spice.read_wrdata(tmp_path / "absent.dat", ["a"])
 
 
-def test_changed_helper_of_the_package_misses(monkeypatch):
+@pytest.mark.parametrize("name, misses", [("files.py", True), ("reduce.py", False)])
+def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, name, misses):
+    # This test's own measure imports deltanoise.spice, which imports deltanoise.files but never the reduction
     def measure(folder, log, parameters):
         return {}
 
@@ -131,10 +133,10 @@ def test_changed_helper_of_the_package_misses(monkeypatch):
 
     def edited(path):
         data = original(path)
-        return data + b"\n# changed\n" if path.name == "measure.py" else data
+        return data + b"\n# changed\n" if path.name == name else data
 
     monkeypatch.setattr(spice.Path, "read_bytes", edited)
-    assert spice.cache_key(text, measure) != before
+    assert (spice.cache_key(text, measure) != before) == misses
 
 
 def test_killed_ngspice_is_not_cached(place, monkeypatch):

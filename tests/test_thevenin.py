@@ -21,7 +21,7 @@ def models(tmp_path_factory):
         patch.setenv("DELTANOISE_WORK", str(folder / "run"))
         patch.chdir(folder)
         for name, value in SMALL_GRID.items():
-            patch.setattr(thevenin, name, value)
+            patch.setattr(thevenin.grid, name, value)
         print("characterising inv_2 and nand3_2 at tt on a small grid")
         data = thevenin.characterise("tt", [INV, NAND], netlist_for=lambda cell: f"extracted/{cell}.spice")
         path = thevenin.write_set(data, folder / "thevenin")
@@ -154,7 +154,7 @@ def test_linear_check_catches_a_doubled_rise_time(tmp_path, monkeypatch):
 
 def spice_run(deck, count):
     from deltanoise import spice
-    return spice.run(deck, thevenin._linear_measure, {"count": count}).need("linear")["times_ps"]
+    return spice.run(deck, thevenin.sources.linear_figures, {"count": count}).need("linear")["times_ps"]
 
 
 def test_linear_models_that_do_not_pair_fail():
@@ -244,7 +244,7 @@ def test_netlist_without_the_cell_fails():
 
 def test_holding_log_without_operating_point_fails(tmp_path):
     with pytest.raises(SpiceError):
-        thevenin._holding_measure(tmp_path, "no device lines here", {"vdd": 1.8, "holds": [("low", [("x0", "nfet", "Y", "VGND")])]})
+        thevenin.holding.holding_figures(tmp_path, "no device lines here", {"vdd": 1.8, "holds": [("low", [("x0", "nfet", "Y", "VGND")])]})
 
 
 def test_path_resistance_of_series_and_parallel_devices():

@@ -78,21 +78,6 @@ def test_missing_set_file_fails(tmp_path):
         thevenin.read_set(tmp_path / "tt.json")
 
 
-def test_need_set_fits_only_when_the_file_is_missing(tmp_path):
-    calls = []
-
-    def fit(dset, **options):
-        calls.append(options)
-        return {"set": dset.name, "vdd": dset.vdd}
-
-    dset = thevenin.driver_set("tt")
-    first = thevenin.need_set(dset, tmp_path, fit=fit, jobs=3)
-    second = thevenin.need_set(dset, tmp_path, fit=fit, jobs=3)
-    assert calls == [{"jobs": 3}]
-    assert first == second
-    assert first["vdd"] == 1.8 and first["hash"] == thevenin.content_hash(first)
-
-
 # Interpolation of the aggressor tables
 
 SLEWS = [20.0, 50.0, 100.0]

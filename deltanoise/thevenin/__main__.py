@@ -1,0 +1,7 @@
+"""deltanoise thevenin."""
+
+import sys
+
+from . import main
+
+sys.exit(main())

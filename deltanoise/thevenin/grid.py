@@ -1,0 +1,149 @@
+"""Driver-model grid and check circuits."""
+
+import math
+
+import numpy
+
+from .. import kit, measure
+
+
+# Arc of each cell used as a driver
+ARCS = {
+    "sky130_fd_sc_hd__inv_2": ("A", "Y"),
+    "sky130_fd_sc_hd__nand3_2": ("A", "Y"),
+    "sky130_fd_sc_hd__a21oi_1": ("B1", "Y"),
+    "sky130_fd_sc_hd__mux2_1": ("A0", "X"),
+    "sky130_fd_sc_hd__ebufn_2": ("A", "Z"),
+    "sky130_fd_sc_hd__buf_8": ("A", "X"),
+}
+
+# The fixed grid of the aggressor tables. Loads run from 1 fF to 0.9 of the least max_capacitance of
+# the cell's output over the kit's three Liberty files, so that one grid serves every set.
+SLEWS_PS = (20.0, 50.0, 100.0, 200.0, 400.0)
+LIGHTEST_LOAD_FF = 1.0
+LOAD_SHARE = 0.9
+LOAD_COUNT = 6
+TAUS_PS = (5.0, 12.0, 30.0, 75.0, 180.0, 420.0, 1000.0)
+
+# The coupled check victims: 20 fF of coupling into 20 fF to ground, held by an ideal resistor
+COUPLE_FF = 20.0
+VICTIM_FF = 20.0
+CHECK_TAUS_PS = (5.0, 20.0, 80.0, 320.0, 1000.0)
+PEAK_LIMIT_PCT = 5.0
+
+# The holding checks: an ideal ramp of 100 ps coupled by 20 fF and 50 fF into 5 fF on the cell's output,
+# and a case that took no part in choosing the holding rule: a 300 ps ramp through 10 fF into 30 fF.
+# Each case is (coupling, victim, ramp), in fF and ps.
+HOLD_CASES = ((20.0, 5.0, 100.0), (50.0, 5.0, 100.0))
+HELD_OUT_CASES = ((10.0, 30.0, 300.0),)
+HOLD_WINDOW_NS = 3.0
+SWEEP_STEP_V = 0.001
+NONLINEAR_SHARES = (0.1, 0.2, 0.3)
+SEARCH_LIMIT = 50
+HOLD_SAMPLES = 401
+OUTPUT_FREQUENCY_HZ = 1e9
+
+# Transients. The options of every deck set chgtol low enough that the step control also follows the
+# small charges of the check victims; the largest step is then 20 ps.
+EDGE_START_S = 0.1e-9
+MAX_STEP_PS = 20.0
+PROBE_SLEW_PS = 100.0
+PROBE_WINDOW_NS = 8.0
+VICTIM_SETTLE_SHARE = 0.5
+HOLD_START_S = 0.1e-9
+
+# The free copies of the held cells need a largest step of 0.5 ps: at 2 ps the glitch of buf_8 holding
+# low at ff read 6% apart between a deck of its own and a deck of every cell
+HOLD_STEP_PS = 0.5
+
+# The table check at 100 ps input slew; the printed source at a victim of 75 ps
+TABLE_SLEW_PS = 100.0
+TABLE_TAU_PS = 75.0
+
+# Agreement windows, as a ratio of a fitted value to its second calculation. The table window is centred
+# on 1 in log and kept just inside a factor of two wide, so that it still rejects twice and half of any
+# value it accepts. Rd and the chord are the same quantity as their operating points, so that window is
+# tight. The averaged slope is the exact response of the linear victim to the simulated aggressor node.
+SLOPE_WINDOW = (0.71, 1.41)
+DELAY_LIMIT_PCT = 5.0
+DELAY_FLOOR_PS = 2.0
+RD_WINDOW = (0.995, 1.005)
+AVERAGED_SLOPE_WINDOW = (0.98, 1.02)
+
+# Fitting: the closed form with the fitted source must meet the cell's peak this closely, and the source
+# keeps at least this share of the coupling-node time constant
+FIT_TOLERANCE = 1e-3
+MIN_SOURCE_SHARE = 0.05
+
+
+# The fitted sources simulated as circuits
+LINEAR_START_PS = 10.0
+LINEAR_LIMIT_PS = 0.5
+
+
+class TheveninError(Exception):
+    pass
+
+
+def axes():
+    """The grid and the check circuits, as every set and part key holds them."""
+    return {"slews_ps": list(SLEWS_PS), "taus_ps": list(TAUS_PS), "check_taus_ps": list(CHECK_TAUS_PS), "couple_ff": COUPLE_FF,
+            "victim_ff": VICTIM_FF, "loads": [LIGHTEST_LOAD_FF, LOAD_SHARE, LOAD_COUNT],
+            "hold_cases": [list(case) for case in HOLD_CASES + HELD_OUT_CASES]}
+
+
+# Load axis and check points
+
+def loads_ff(cell):
+    """The load axis of a cell's tables: the same at every set."""
+    if cell not in ARCS:
+        raise TheveninError(f"no driver arc is defined for {cell}")
+    output = ARCS[cell][1]
+    least = min(kit.max_capacitance_pf(name, cell, output) for name in kit.CORNERS) * 1e3
+    heaviest = LOAD_SHARE * least
+    if heaviest <= LIGHTEST_LOAD_FF:
+        raise TheveninError(f"{cell}: max_capacitance {least:g} fF leaves no load grid")
+    return [float(value) for value in numpy.geomspace(LIGHTEST_LOAD_FF, heaviest, LOAD_COUNT)]
+
+
+def check_points(cell):
+    """The four corners of the slew and load grid and its centre, geometric in both axes."""
+    loads = loads_ff(cell)
+    centre = (math.sqrt(SLEWS_PS[0] * SLEWS_PS[-1]), math.sqrt(loads[0] * loads[-1]))
+    return [(SLEWS_PS[0], loads[0]), (SLEWS_PS[0], loads[-1]), (SLEWS_PS[-1], loads[0]), (SLEWS_PS[-1], loads[-1]), centre]
+
+
+def hold_ohm(tau_ps):
+    """Holding resistance of the check victim with time constant tau."""
+    return tau_ps * 1e-12 / ((COUPLE_FF + VICTIM_FF) * 1e-15)
+
+
+# Deck pieces
+
+def pins(cell, nodes):
+    """The cell's ports in the kit's order, each mapped to its node; supplies to the rails."""
+    rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+    return " ".join(rails.get(name) or nodes[name] for name in kit.ports(cell))
+
+
+def side_nodes(cell, state, prefix):
+    """Port nodes and DC sources of one instance's side inputs."""
+    nodes = {name: f"{prefix}_{name.lower()}" for name in state}
+    sources = [f"V{prefix}_{name.lower()} {prefix}_{name.lower()} 0 {'{vdd}' if level else '0'}" for name, level in state.items()]
+    return nodes, sources
+
+
+def includes(paths):
+    """One .include line for each distinct netlist."""
+    return "\n".join(f".include {path}" for path in dict.fromkeys(str(path) for path in paths))
+
+
+def edge_windows(time, source, slew, t2, vdd):
+    """The two edge windows of a pulse whose falling ramp starts at t2, with the input's 50% time in each."""
+    ramp = slew * 1e-12 / 0.6
+    found = []
+    for start, stop, rising in ((0.0, t2, True), (t2, time[-1] + 1, False)):
+        inside = (time >= start) & (time <= stop)
+        mid = measure.first_crossing(time[inside], source[inside], vdd / 2, 1 if rising else -1, name="input")
+        found.append((inside, mid, ramp))
+    return found
