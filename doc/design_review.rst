@@ -629,3 +629,80 @@ every case run. The delay run of ``a21oi_1`` rising at ss and RC corner max
 reached its rail after five of its six settle times, so that window's margin is
 about one settle time.
 
+
+Findings on repeatable runs
+---------------------------
+
+A review of the landed code at commit 436725b ran the same inputs twice and
+priced the fault copies against the plan's budget. The plan was changed for
+each finding below (sections on repeatability, driver models and cache), and
+the numbers are those of the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Two extractions of ``inv_2`` hold the same 15 capacitors in another
+       order, and two cold tt driver sets fitted from two extractions differ
+       by up to 2.9% in their tables (hashes 2a6c9613 and b08d26a0). A
+       baseline would drift with nothing changed.
+     - High
+     - The extraction writes devices, then capacitors with their nodes
+       sorted, each group sorted by its text and numbered in that order.
+     - ``tests/test_extract.py`` (one cell extracted twice in two folders,
+       compared byte for byte; shuffled lines give one text); two cold
+       ``deltanoise thevenin --corner tt`` runs in separate clones
+       (``doc/results.rst``)
+   * - 18
+     - ``make test`` fits the tt set for the sample, and sign-off fits it
+       again from its own header text, about 215 s on two cores outside the
+       budget. A warm 120-point sample is only about 14 times faster than a
+       cold one.
+     - Medium
+     - Sets are keyed on the resolved header and stored in parts per cell,
+       so sign-off's bench reads what the sample stored, and the sample asks
+       for the holding part only. The warm-run benchmark and the Liberty kept
+       parsed are not built yet.
+     - ``tests/test_sets.py`` (the bench's and sign-off's headers give one
+       part key); ``.ci/run``'s step times (``doc/results.rst``); warm-run
+       benchmark not built yet
+   * - 20
+     - Every fault copy refit the whole tt set, because the set was keyed on
+       the package source, the options and every netlist: five entries at
+       215 s to 266 s each against a faults budget of 5 minutes.
+     - High
+     - A set has a holding part and an edge part for each cell, each keyed on
+       its own cell's subcircuit and on the modules that fit it. A deck's
+       cache key holds the measuring module and the package modules that it
+       imports, not the whole package.
+     - ``tests/test_sets.py`` (a changed netlist refits its own cell only; a
+       changed reduction leaves the keys of the sample's and the aggressor
+       decks' measurement; a changed measuring helper misses),
+       ``tests/test_spice.py``; faults group time in ``.ci/run``
+   * - 21
+     - Hashing every file of the model library's include tree, 39 files over
+       all 19 sections, would give tt and ss one key once the header's text
+       is dropped, and sign-off's tt header, which lists the section's files
+       in its own text, would not match the bench's one ``.lib`` line.
+     - High
+     - The header is resolved as ngspice reads it: the selected section's
+       statements and the files that it includes, in order, with the
+       temperature and options kept apart.
+     - ``tests/test_sets.py`` (tt against ``ss_1v80_25C``, the bench's
+       against sign-off's tt header, a section read in and the others
+       skipped, garbled headers refused)
+   * - 22
+     - An include hashed once for the life of a process returns the old digest
+       after the file is rewritten, so a long-lived worker would return old
+       figures after a re-extraction.
+     - Medium
+     - Each included file is hashed again whenever its size or modification
+       time changes, in the deck cache and in the header resolver alike.
+     - ``tests/test_spice.py`` (a rewritten nested include misses),
+       ``tests/test_sets.py`` (a changed model file changes the key)

@@ -348,6 +348,28 @@ the ss models at the tt supply and temperature). A command that needs a set
 that is missing fits it first, and each file holds the SHA-256 of its own
 content under ``hash``.
 
+A set is assembled from two parts for each cell. The holding part holds the
+side-state probes, each held rail's curve with ``Rd``, the chords, the output
+capacitance and the holding checks. It costs one probe transient, one DC sweep
+with an AC run and one transient of free copies a cell, and it sizes every
+transient window. The edge part holds the aggressor tables, the fitted sources
+simulated as circuits and the aggressor checks, and only the closed form reads
+it. Every deck holds one cell, so that a cell's figures never depend on the
+other cells fitted beside it.
+
+Each part is stored under ``build/thevenin/parts/CELL/`` and keyed on the
+header as ngspice resolves it, never on its text. The resolver reads each
+``.lib FILE SECTION`` and ``.include`` in, joins continuation lines, drops
+comments, and hashes the remaining statements in order. ``.temp`` and the
+options are kept apart, and the option ``seed`` is left out because no deck
+holds a random source and a section with mismatch on differs in its ``.param``
+lines. The bench's own header (one ``.lib`` line) and sign-off's (the same
+section's ``.param`` lines and files in its own text) therefore resolve alike,
+while tt and ``ss_1v80_25C`` do not. The key also holds the supply, the ngspice
+installation, the grid, the cell's own subcircuit and the source of the modules
+that fit the part with the package modules they import. The edge part adds its
+cell's holding key and the kit Liberty that its table check reads.
+
 Aggressor tables
 ----------------
 
@@ -445,11 +467,11 @@ of an edge can show only the fit's tolerance.
 The figures are the worst of ``crossing_target_error_pct_CELL_EDGE``,
 ``single_source_error_pct_CELL_EDGE`` and ``aggressor_peak_error_pct_CELL_EDGE``
 printed by the thevenin bench in ``signoff run signoff/deltanoise.toml`` in
-``.ci/run`` at commit 5d55543 on six cores. Magic writes the capacitors of an
-extracted cell in an order that changes from run to run, so ngspice's figures
-move in their last digits, and the fit's alternative figures in their first
-decimal (the crossing-time target at tt read +53.1% to +53.5% in three runs of
-``.ci/run`` at commits 5d55543 and f20b332). One source per slew and load misses by up to 31%,
+``.ci/run`` at commit 5d55543 on six cores. At that commit Magic's capacitors
+were written in an order that changed from run to run, so the fit's alternative
+figures moved in their first decimal (the crossing-time target at tt read
++53.1% to +53.5% in three runs of ``.ci/run`` at commits 5d55543 and f20b332).
+The extraction now writes its element lines in a fixed order. One source per slew and load misses by up to 31%,
 so the victim time constant is an axis of the table. The worst case of the
 chosen target at every corner is ``buf_8`` falling at the centre of its load
 grid.

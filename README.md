@@ -9,13 +9,13 @@ You need two commands. Both install the Python packages first.
 | command | what it does |
 |---|---|
 | `make demo` | extracts the six cells, fits their driver models at tt, samples `victim_2agg` at tt (120 points, seed 7) and prints the sampled figures |
-| `make test` | runs the unit tests, extracts the cells, fits the tt driver models, samples `victim_2agg` at tt as the demo does, runs `signoff run signoff/deltanoise.toml` and prints the pending list |
+| `make test` | runs the unit tests, extracts the cells, samples `victim_2agg` at tt as the demo does (fitting the holding part of the tt driver models that sizes its windows), runs `signoff run signoff/deltanoise.toml` and prints the pending list |
 
 `make test` fails when a unit test fails, when a sampled point fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools and calls `make test`. `make demo` takes `NET`, `CORNER`, `POINTS` and `SEED` (for example `make demo POINTS=20`).
 
 ## Tools
 
-The bench runs on the tools of this machine and installs only Python packages (numpy, scipy, sympy, scikit-learn, matplotlib, PyYAML, joblib and pytest).
+The bench runs on the tools of this machine and installs only Python packages. `make install` asks the registry for the project's own dependencies (numpy, scipy, sympy, scikit-learn, matplotlib, PyYAML, joblib and pytest, listed in `pyproject.toml`) and nothing else: it does not upgrade pip, and it links the package into `build/venv` with the setuptools that the virtual environment already holds, because an editable install through pip would fetch its build tools from the registry.
 
 | tool | use |
 |---|---|
@@ -28,11 +28,22 @@ The bench runs on the tools of this machine and installs only Python packages (n
 
 ## Extraction
 
-`deltanoise extract CELL...` runs Magic on the kit's layout of each cell and writes `build/extracted/CELL.spice`, with the ports in the order of the kit's subcircuit. netgen then compares the netlist with the kit's schematic (devices, w, l and connectivity), and a mismatch fails the command with the cell's name. With no cell named, the six cells of the bench are extracted: `inv_2`, `nand3_2`, `a21oi_1`, `mux2_1`, `ebufn_2` and `buf_8` of `sky130_fd_sc_hd`.
+`deltanoise extract CELL...` runs Magic on the kit's layout of each cell and writes `build/extracted/CELL.spice`, with the ports in the order of the kit's subcircuit. netgen then compares the netlist with the kit's schematic (devices, w, l and connectivity), and a mismatch fails the command with the cell's name. Magic writes the parasitic capacitors in an order that changes from run to run, so the netlist is written in a fixed order: devices first, then capacitors (each with its two nodes sorted), each group sorted by its text and numbered in that order. Two extractions of the same layout give the same bytes. With no cell named, the six cells of the bench are extracted: `inv_2`, `nand3_2`, `a21oi_1`, `mux2_1`, `ebufn_2` and `buf_8` of `sky130_fd_sc_hd`.
 
 ## Driver models
 
-`deltanoise thevenin --corner C` fits the driver models of the six cells for one set of process, supply and temperature, writes `build/thevenin/SET.json` and prints them. `--models P` takes the process section `P` with the supply and temperature of `--corner` (set `ss_1v80_25C` for `--models ss`). The command fits only when the set's file is missing, unless you give `--refit`, and each file holds the hash of its own content.
+`deltanoise thevenin --corner C` fits the driver models of the six cells for one set of process, supply and temperature, writes `build/thevenin/SET.json` and prints them. `--models P` takes the process section `P` with the supply and temperature of `--corner` (set `ss_1v80_25C` for `--models ss`).
+
+A set is made of two parts for each cell, each stored under `build/thevenin/parts/CELL/` and keyed on what it was fitted from.
+
+| part | contents | read by |
+|---|---|---|
+| `hold` | the slowest side states, each held rail's DC curve with `Rd`, the chords and the output capacitance, and the holding checks | every command that sizes a transient window (the sampler), and the closed form |
+| `edges` | the aggressor tables of both edges, the fitted sources simulated as circuits, and the aggressor checks | the closed form only |
+
+A part's key holds the model header as ngspice resolves it (the statements of the selected library section and of every file that it includes, in order, with the temperature and the options), the supply, the ngspice installation, the grid, the cell's own subcircuit, and the source of the modules that fit the part with the package modules that they import. The edge part's key also holds its cell's holding key and the kit Liberty that its table check reads. The random seed option is left out, because no deck holds a random source. A command reads each part whose key matches and fits only the others, so the sign-off bench, whose header lists the same section's files in its own text, reads the parts that `deltanoise thevenin` or `deltanoise sample` stored, and a changed netlist refits only its own cell. `--refit` fits every part again. Each part file and each set file holds the hash of its own content, and a file that does not match it is refused.
+
+A check that misses its bound or window is printed with its figure and its bound, and the command still writes the set and exits with 0. Only a failed run or a model that could not be fitted makes it exit non-zero. The bench's rows judge every check.
 
 | corner | process | supply | temperature | kit Liberty |
 |---|---|---|---|---|
@@ -94,7 +105,7 @@ The bench `wires` extracts a drawn met1 pair (`tests/cases/met1_pair.mag`, 0.14 
 
 ## Sampling
 
-`deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/points.csv` (`SET_rcRC` for an RC corner other than `nom`). `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. The driver models of the set are fitted first if they are missing, because each point's window is sized from them.
+`deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/rcRC_nN_seedS/points.csv`. `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. Each option that differs from the default is added to the folder's name (for example `rcnom_n120_seed7_method-gear`), so a sample of other settings never overwrites another. As a second guard, the command refuses to write over a `points.csv` whose settings columns differ from its own (after a changed default option, say) and names each difference. The holding part of the drivers' models is fitted first if it is missing, because each point's window is sized from it.
 
 | run | victim driver | active aggressor | figures at the victim receiver input |
 |---|---|---|---|
@@ -135,11 +146,11 @@ A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`,
 
 ## Cache and runs
 
-Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of every module of the package, so any change to the measuring code or its helpers misses the cache. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
+Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
 
 ## Sign-off
 
-`signoff/deltanoise.toml` is of kind `models` with kit `sky130hd`, the three corners and the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists and prints the aggressor and holding peak errors, every agreement ratio and the fitted figures beside them. `[[spec]]` rows hold each peak error to 5% and each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
+`signoff/deltanoise.toml` includes `signoff/deltanoise.limits.toml`, the locked part of the specification (the kind `models`, the kit `sky130hd` and the three corners), which is copied unchanged from the platform group's lock and which sign-off's `lock` check compares. The configuration itself lists the six cells, and it names the extracted netlists so that sign-off simulates exactly what the bench characterised. The bench `thevenin` runs `python3 -m deltanoise.bench.thevenin` at each corner on sign-off's models and netlists, reads the parts whose keys match those that the bench's own commands stored, fits the others, and prints the aggressor and holding peak errors, every agreement ratio and the fitted figures beside them. `[[spec]]` rows hold each peak error to 5% and each ratio to its window. The bench refuses a sign-off corner whose process, supply or temperature differs from the kit corner of the same name.
 
 The bench `wires` simulates no corner either, because it compares a Magic extraction with the kit's rule tables and holds no device model. It prints the ratio of the table's resistance, ground capacitance and coupling capacitance per micron to Magic's, and `[[spec]]` rows hold each to 0.71 to 1.41, a window just inside a factor of two wide, so that half or double of any value that it accepts fails.
 
@@ -152,6 +163,8 @@ The planted fault `mutual_sign` flips the sign of every mutual inductance in the
 | path | contents |
 |---|---|
 | `deltanoise/` | the package |
+| `deltanoise/thevenin/` | the driver models: grid, side-state probes, holding curves, aggressor decks, source fitting, checks, and the sets with their parts and keys |
+| `deltanoise/sample/` | the sampler: the point's geometry, its decks, its measurement and the command |
 | `deltanoise/fourpi/` | the closed form: derivation, generated expressions, reduction and evaluation |
 | `deltanoise/decks/` | SPICE deck templates |
 | `deltanoise/tcl/` | Magic and netgen scripts |
