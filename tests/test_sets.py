@@ -160,6 +160,16 @@ def test_parts_are_fitted_once_and_a_changed_cell_alone_again(tmp_path, fitting)
     assert third["parts"][NAND] == first["parts"][NAND] and third["parts"][INV] != first["parts"][INV]
 
 
+def test_garbled_set_file_is_written_again_from_its_parts(tmp_path, fitting):
+    dset = thevenin.driver_set("tt")
+    path = netlist(tmp_path, INV)
+    options = {"cells": [INV], "netlist_for": lambda cell: path, "progress": print}
+    first = thevenin.need_set(dset, tmp_path / "sets", **options)
+    (tmp_path / "sets" / "tt.json").write_text("{\"set\": ")
+    assert thevenin.need_set(dset, tmp_path / "sets", **options) == first
+    assert fitting == [("hold", (INV,)), ("edges", (INV,))]
+
+
 def test_holding_set_fits_no_edge_part(tmp_path, fitting):
     dset = thevenin.driver_set("tt")
     path = netlist(tmp_path, INV)

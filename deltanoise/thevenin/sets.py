@@ -186,7 +186,11 @@ def need_set(dset, folder=SETS, **options):
     """A set's driver models with both parts, its file written where it is missing or differs."""
     data = characterise(dset, folder=folder, **options)
     path = set_path(dset.name, folder)
-    if not path.is_file() or json.loads(path.read_text()).get("hash") != content_hash(data):
+    try:
+        stored = read_set(path)["hash"]
+    except TheveninError:
+        stored = None
+    if stored != content_hash(data):
         write_set(data, folder)
     return read_set(path)
 
