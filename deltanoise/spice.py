@@ -186,13 +186,34 @@ def _module_file(name):
     return None
 
 
-def _imports(path, name):
-    """Names of the modules of this package that one source file imports, anywhere in its text."""
+def _module_name(path):
+    """The dotted name of a source file of this package, or None for any other file."""
+    try:
+        parts = list(Path(path).resolve().relative_to(PACKAGE.parent).with_suffix("").parts)
+    except ValueError:
+        return None
+    if parts and parts[-1] == "__init__":
+        parts = parts[:-1]
+    return ".".join(parts) if parts and parts[0] == PACKAGE.name else None
+
+
+def _parsed(path, name):
+    """A source file's syntax without comments, docstrings or layout, the package modules that it imports
+    anywhere in its text, and the deck templates that it fills."""
+    tree = ast.parse(path.read_bytes(), str(path))
     package = name if path.name == "__init__.py" else name.rpartition(".")[0]
-    found = set()
-    for node in ast.walk(ast.parse(path.read_bytes(), str(path))):
+
+    # Drop docstrings, which no code of the package reads
+    for node in ast.walk(tree):
+        if (isinstance(node, (ast.Module, ast.ClassDef, ast.FunctionDef, ast.AsyncFunctionDef)) and node.body
+                and isinstance(node.body[0], ast.Expr) and isinstance(node.body[0].value, ast.Constant)
+                and isinstance(node.body[0].value.value, str)):
+            node.body = node.body[1:] or [ast.Pass()]
+
+    imported, templates = set(), set()
+    for node in ast.walk(tree):
         if isinstance(node, ast.Import):
-            found |= {alias.name for alias in node.names}
+            imported |= {alias.name for alias in node.names}
         elif isinstance(node, ast.ImportFrom):
             if node.level:
                 words = package.split(".")
@@ -200,15 +221,20 @@ def _imports(path, name):
                 base = ".".join(words + ([node.module] if node.module else []))
             else:
                 base = node.module
+
             # Count the package itself only for a name that is not one of its modules
             for alias in node.names:
-                found.add(f"{base}.{alias.name}" if _module_file(f"{base}.{alias.name}") else base)
-    return {module for module in found if _module_file(module)}
+                imported.add(f"{base}.{alias.name}" if _module_file(f"{base}.{alias.name}") else base)
+        elif (isinstance(node, ast.Call) and node.args and isinstance(node.args[0], ast.Constant)
+              and isinstance(node.args[0].value, str)
+              and (getattr(node.func, "attr", None) == "template" or getattr(node.func, "id", None) == "template")):
+            templates.add(node.args[0].value)
+    return ast.dump(tree), {module for module in imported if _module_file(module)}, templates
 
 
 def _source_digest(starts):
-    """Hash of the source files {module name: path} and of every module of this package that they import,
-    directly or through each other."""
+    """Hash of the source files {module name: path}, of every module of this package that they import,
+    directly or through each other, and of the deck templates that those fill."""
     files, waiting = {}, sorted(starts.items())
     while waiting:
         name, path = waiting.pop()
@@ -216,12 +242,19 @@ def _source_digest(starts):
             continue
         if path is None or not path.is_file():
             raise SpiceError(f"cannot find the source of module {name}")
-        files[name] = path
-        waiting += [(module, _module_file(module)) for module in sorted(_imports(path, name) - set(files))]
+        files[name] = _parsed(path, name)
+        waiting += [(module, _module_file(module)) for module in sorted(files[name][1] - set(files))]
     digest = hashlib.sha256()
     for name in sorted(files):
+        syntax, _, templates = files[name]
         digest.update(name.encode())
-        digest.update(files[name].read_bytes())
+        digest.update(syntax.encode())
+        for template_name in sorted(templates):
+            path = DECKS / template_name
+            if not path.is_file():
+                raise SpiceError(f"module {name} fills the deck template {template_name}, which is missing")
+            digest.update(template_name.encode())
+            digest.update(path.read_bytes())
     return digest.hexdigest()
 
 
@@ -235,11 +268,14 @@ def code_digest(*functions):
 
     A measuring function calls helpers in other modules, so a changed helper must miss the cache as surely
     as a changed function, while a module that it never imports (the 4-pi reduction, say) leaves it alone.
+    Comments, docstrings and layout are left out, so rewording them misses nothing.
     """
+    # Name a module by its file, because a bench run as python3 -m is __main__ to itself
     starts = {}
     for function in functions:
         found = inspect.getsourcefile(function)
-        starts[function.__module__] = Path(found).resolve() if found else None
+        path = Path(found).resolve() if found else None
+        starts[(_module_name(path) if path else None) or function.__module__] = path
     digest = hashlib.sha256(_source_digest(starts).encode())
     for function in functions:
         digest.update(function.__qualname__.encode())
@@ -258,9 +294,10 @@ def cache_key(text, measure, parameters=None, folder="."):
 
 # Headers as ngspice resolves them
 
-# The random seed is left out of a header's key: the decks hold no random source, and a section with
-# mismatch switched on already differs in its .param lines
-UNKEYED_OPTIONS = ("seed",)
+# The random seed is left out of a header's key while every mismatch switch of the models is off, because
+# the decks hold no random source
+SEED_OPTIONS = ("seed",)
+SWITCH = re.compile(r"^mc_\w*switch$")
 
 
 def _joined(text):
@@ -270,6 +307,7 @@ def _joined(text):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
+        stripped = re.sub(r"\s\$.*$", "", stripped)
         if stripped.startswith("+") and statements:
             statements[-1] += " " + stripped[1:].strip()
         else:
@@ -334,12 +372,14 @@ def _walk(statements, folder, found, stack):
         elif command in (".option", ".options"):
             for word in re.sub(r"\s*=\s*", "=", " ".join(words[1:])).split():
                 name, equals, value = word.partition("=")
-                if name.lower() not in UNKEYED_OPTIONS:
-                    found["options"][name.lower()] = _option_value(value) if equals else "set"
+                found["options"][name.lower()] = _option_value(value) if equals else "set"
         elif command in (".lib", ".endl", ".temp", ".control", ".endc", ".end"):
             raise SpiceError(f"a header cannot hold {statement!r}")
         else:
-            found["statements"].update(re.sub(r"\s*=\s*", "=", " ".join(words).lower()).encode() + b"\n")
+            normal = re.sub(r"\s*=\s*", "=", " ".join(words).lower())
+            found["statements"].update(normal.encode() + b"\n")
+            if command == ".param":
+                found["switches"] |= {name: value for name, value in re.findall(r"(\w+)=(\S+)", normal) if SWITCH.match(name)}
 
 
 def resolved_header(text, folder="."):
@@ -349,9 +389,12 @@ def resolved_header(text, folder="."):
     File names, comments and layout drop out, so two headers that load the same models in the same order
     at the same supply, temperature and options resolve alike, and two process sections do not.
     """
-    found = {"statements": hashlib.sha256(), "temp": None, "options": {}}
+    found = {"statements": hashlib.sha256(), "temp": None, "options": {}, "switches": {}}
     _walk(_joined(text), folder, found, ())
-    return {"statements": found["statements"].hexdigest(), "temp": found["temp"], "options": dict(sorted(found["options"].items()))}
+    options = found["options"]
+    if all(_option_value(value) == "0.0" for value in found["switches"].values()):
+        options = {name: value for name, value in options.items() if name not in SEED_OPTIONS}
+    return {"statements": found["statements"].hexdigest(), "temp": found["temp"], "options": dict(sorted(options.items()))}
 
 
 def header_key(text, folder="."):
@@ -429,16 +472,18 @@ def run(text, measure, parameters=None, folder=None):
 
 # Pool
 
+# A worker's run folder is named by the process that started the pool and the worker's slot, so that two
+# commands run at once in one project never share a folder
 _slot = None
 
 
-def _start_worker(slots):
+def _start_worker(slots, owner):
     global _slot
-    _slot = slots.get()
+    _slot = f"{owner}-{slots.get()}"
 
 
 def _worker_folder():
-    return work_dir() / str(_slot if _slot is not None else os.getpid())
+    return work_dir() / (_slot if _slot is not None else str(os.getpid()))
 
 
 def _run_job(job):
@@ -458,7 +503,7 @@ def run_many(jobs, workers=None, done=None):
     workers = max(1, min(workers or cores(), len(jobs) or 1))
     if workers == 1:
         global _slot
-        _slot = 0
+        _slot = f"{os.getpid()}-0"
         results = []
         for index, job in enumerate(jobs):
             results.append(_run_job(job))
@@ -470,7 +515,7 @@ def run_many(jobs, workers=None, done=None):
     for index in range(workers):
         slots.put(index)
     results = [None] * len(jobs)
-    with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(slots,)) as pool:
+    with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(slots, os.getpid())) as pool:
         futures = {pool.submit(_run_job, job): index for index, job in enumerate(jobs)}
         for future in as_completed(futures):
             index = futures[future]

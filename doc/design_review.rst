@@ -706,3 +706,117 @@ the numbers are those of the plan's own review.
        time changes, in the deck cache and in the header resolver alike.
      - ``tests/test_spice.py`` (a rewritten nested include misses),
        ``tests/test_sets.py`` (a changed model file changes the key)
+
+Review of repeatable runs as built
+----------------------------------
+
+The canonical extraction, the sets keyed on the resolved header in two parts a
+cell, the cache keys on the measuring modules, the sample folders and the
+install were built to the plan. One reviewer with the specification and the
+plan's sections on cache and job control, repeatability, driver models and
+sign-off worked cases through them in a clone of the project, with ngspice and
+Magic runs at tt and ff. Case 10 was found while the pending row of
+``ebufn_2`` holding high at ss was checked after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Editing ``holding.sp`` or ``aggressor.sp`` left every part key equal,
+       and ``deltanoise thevenin`` read all twelve stored parts, because the
+       key hashed the modules' Python source only.
+     - High
+     - A module's digest also holds the deck templates that it fills.
+     - ``tests/test_spice.py`` (a changed ``holding.sp`` changes the holding
+       module's digest and not the aggressor module's)
+   * - 2
+     - The benches ``example`` and ``steps`` run as ``python3 -m``, so their
+       measuring functions belong to ``__main__``, whose imports did not
+       resolve. A doubled peak in ``measure.glitch`` came back from the cache
+       unchanged.
+     - High
+     - A module is named by its file where the file lies in the package.
+     - ``tests/test_sets.py`` (a measuring function of ``__main__`` keys as
+       its own module)
+   * - 3
+     - A net file of the same ``name`` with ``offset_ps: 40`` wrote its sample
+       over the other's without refusal, and push-out moved by 13 ps.
+     - Medium
+     - ``points.csv`` holds the net file's hash and the ngspice version, and
+       both are compared before a sample is written over another.
+     - ``tests/test_sample.py`` (another net file of the same name is
+       refused)
+   * - 4
+     - A comment added to ``fourpi/reduce.py`` refit every edge part and
+       changed the tt set's hash with every figure equal, which a baseline
+       would take for a changed setting.
+     - Low
+     - Source is hashed as its syntax without comments, docstrings or layout.
+       A set's hash leaves out its part keys, and an edge part is keyed on
+       the side states that it runs rather than on the whole holding part.
+     - ``tests/test_spice.py`` (a comment and a docstring leave the digest),
+       ``tests/test_sets.py`` (set hash without part keys, edge key on the side
+       states)
+   * - 5
+     - The cell's key held its own subcircuit only, so a subcircuit that it
+       calls could change unseen.
+     - Low
+     - The key holds the subcircuits that the cell calls, directly or through
+       another, and the netlist's top-level statements.
+     - ``tests/test_sets.py`` (a called subcircuit changes the key, another
+       does not)
+   * - 6
+     - The seed option was left out of the key even with a mismatch switch on.
+     - Low
+     - The seed is left out only while every ``mc_*switch`` parameter is 0.
+     - ``tests/test_sets.py``
+   * - 7
+     - ``.temp 30 $ room`` runs in ngspice but the resolver refused it. The
+       resolver also reads a nested relative include from the including
+       file's folder, while ngspice looks in its working folder first.
+     - Low
+     - Inline ``$`` comments are dropped. The search order is left as it is,
+       because every deck runs in a fresh worker folder that holds only the
+       deck and its start-up file.
+     - ``tests/test_sets.py`` (inline comment)
+   * - 8
+     - Deck cache keys hash the header's text with its includes, so the same
+       held deck keys differently with the bench's header and with sign-off's.
+     - Low
+     - None in this part. The thevenin bench reads the stored parts and runs
+       no deck when they match. The benches that share decks with sign-off
+       (noise, stage delay) must key them on the resolved header.
+     - Not built yet (noise, stage delay)
+   * - 9
+     - Finding 17 above cited two cold runs that ``doc/results.rst`` did not
+       hold.
+     - Low
+     - The runs are recorded there.
+     - ``doc/results.rst`` (Repeatability)
+   * - 10
+     - The output capacitance from an AC run at 1 GHz moved with the order of
+       the extracted netlist's elements: ``ebufn_2`` holding high at ss read
+       5.16 fF in Magic's order and 4.64 fF in the fixed one, with equal
+       operating points, and its holding row moved from -5.7% to -4.1%.
+       Over every cell, rail and corner the AC figure read 0% to 25% below
+       the charge of a 10 mV step, which read the same in both orders.
+     - High
+     - The output capacitance is the charge of a 10 mV step away from the
+       rail less the holder's own current, and a step that has not settled
+       fails. ``ebufn_2`` holding high at ss then reads -6.4% and stays on
+       the pending list.
+     - ``tests/test_thevenin_units.py`` (step by hand, the settle limit just
+       inside and just past, garbled steps), ``tests/test_thevenin.py`` (5 fF
+       and 6 kohm read back from ngspice at both rails)
+
+Two commands run at once in one project shared the worker folders
+``build/work/0`` and ``build/work/1`` while this review was checked, and a
+measurement that found its waveform file gone was stored in the cache as a
+failed deck. Each worker's folder is now named by the process that started the
+pool (``tests/test_spice.py``).

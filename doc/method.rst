@@ -351,7 +351,7 @@ content under ``hash``.
 A set is assembled from two parts for each cell. The holding part holds the
 side-state probes, each held rail's curve with ``Rd``, the chords, the output
 capacitance and the holding checks. It costs one probe transient, one DC sweep
-with an AC run and one transient of free copies a cell, and it sizes every
+with a small output step and one transient of free copies a cell, and it sizes every
 transient window. The edge part holds the aggressor tables, the fitted sources
 simulated as circuits and the aggressor checks, and only the closed form reads
 it. Every deck holds one cell, so that a cell's figures never depend on the
@@ -483,8 +483,21 @@ Each held rail is stored as its DC curve from rail to rail in 1 mV steps, the
 output forced by a source and the side inputs in the slowest state of the edge
 that leaves that rail. ``Rd`` is the slope at the rail, and the chord at a level
 is the level over the current drawn from the rail there. The output
-capacitance of the holding cell is read from an AC run at 1 GHz at the rail and
-is added to the victim.
+capacitance of the holding cell is added to the victim. It is the charge that
+the forcing source draws when it steps the output 10 mV away from the rail in
+1 ps, less the holder's own current (the settled current times the integral of
+the step), over a window of 2 ns. The same figure over the first four fifths of
+the window must agree within 0.5%, or the step fails as unsettled.
+
+The output capacitance was first read from an AC run at 1 GHz at the rail. That
+figure moved with the order of the extracted netlist's elements, for the same
+elements: ebufn_2 holding high at ss read 5.16 fF in Magic's order and 4.64 fF
+in the fixed order, and mux2_1 holding high at tt 2.09 fF and 1.66 fF, while the
+operating points agreed to the printed digit. Over every cell, rail and corner
+the AC figure also read 0% to 25% below the charge of the step, which read the
+same in both orders (5.39 fF and 2.10 fF for those two). The measurements were
+made with ngspice-45 on the extractions of commit 395562a and of Magic's own
+order, with the holding decks of ``deltanoise.thevenin.holding``.
 
 A glitch moves the output along a curve whose resistance rises, so ``Rd`` reads
 the peak low. The chord at the glitch's own peak reads it high, because the

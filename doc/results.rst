@@ -8,14 +8,16 @@ Driver models
 -------------
 
 The thevenin bench fits and checks one set at each of the corners tt, ss and
-ff. A set takes one deck of side-state probes, one coupled deck for each cell
-and side state (30 grid points and 5 check points, each a transient with eight
-copies of the cell), one DC deck for each cell with both rails forced, one
-deck of the free copies of every held cell, and three to four decks of the
-fitted sources as circuits. That is 210 to 245 transients with eight cells each,
-12 DC sweeps of 1.6 V to 1.95 V in 1 mV steps, and one transient with 36 cells.
-The budget of the architecture (Sign-off and CI) allows 9 minutes on two cores
-for about 2,100 short transients at three corners.
+ff. Each deck holds one cell. The holding part of a cell takes one deck of
+side-state probes, one DC deck with both rails forced and one deck of the free
+copies of its held rails. The edge part takes one coupled deck for each side
+state (30 grid points and 5 check points, each a transient with eight copies of
+the cell) and two to four decks of the fitted sources as circuits. A set of six
+cells is 210 to 245 transients with eight cells each, 12 DC sweeps of 1.6 V to
+1.95 V in 1 mV steps, and six transients of free copies. The budget of the
+architecture (Sign-off and CI) allows 9 minutes on two cores for about 2,100
+short transients at three corners. The tables below were measured when the set
+was one piece, with one probe deck and one deck of free copies for every cell.
 
 Sign-off runs the three corners of the bench at the same time, each on a pool of
 as many workers as the cores it may use. The table gives ``.ci/run`` on a fresh
@@ -52,6 +54,36 @@ on the code of commit 5d55543, a set took 266 s at tt and 415 s at ss, because a
 set leaves a core idle while its last and longest deck runs. The longest decks are the coupled
 deck of ``buf_8``, whose load grid reaches 4.5 pF, and the deck of the free
 copies of the held cells, which needs a largest step of 0.5 ps.
+
+Repeatability
+-------------
+
+Two cold runs of ``make demo JOBS=3`` in two fresh clones of commit 1f68e6b, each
+with an empty ``HOME`` and its own three cores (``taskset -c 2,3,4`` and
+``taskset -c 5,6,7``), extracted the six cells, fitted the tt set with
+``deltanoise thevenin --corner tt`` and sampled 120 points of ``victim_2agg``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Result
+     - First clone
+     - Second clone
+   * - Extracted netlists of the six cells
+     - byte-equal
+     - byte-equal
+   * - Hash of the tt set (``build/thevenin/tt.json``)
+     - 1dbfc2192bb9
+     - 1dbfc2192bb9
+   * - SHA-256 of ``build/runs/victim_2agg/tt/rcnom_n120_seed7/points.csv``
+     - 7ca80070fe0c
+     - 7ca80070fe0c
+   * - ``make demo``, wall time
+     - 14.3 min
+     - 15.2 min
+
+The two set files are byte-equal, and so are the two ``points.csv`` files.
 
 Sampling
 --------

@@ -414,9 +414,9 @@ def unsimulated(tmp_path, monkeypatch):
     monkeypatch.setattr(sample.spice, "version", lambda: "none")
     monkeypatch.setattr(sample, "run_points", run_points)
 
-    def run(seed=7, options=None):
+    def run(seed=7, options=None, net=CASES / "victim_2agg.yaml"):
         header = BARE_HEADER + spice.options_line(options) + "\n"
-        return sample.sample(CASES / "victim_2agg.yaml", count=3, seed=seed, options=options, out=tmp_path / "runs",
+        return sample.sample(net, count=3, seed=seed, options=options, out=tmp_path / "runs",
                              sets=tmp_path / "sets", netlist_for=lambda cell: netlist, header=header)
 
     run.calls = calls
@@ -474,6 +474,18 @@ def test_sample_over_other_settings_is_refused(unsimulated, monkeypatch):
     assert path.read_text() == kept
 
 
+def test_other_net_file_of_the_same_name_is_refused(unsimulated, tmp_path):
+    path, _, _ = unsimulated()
+    kept = path.read_text()
+    changed = tmp_path / "victim_2agg.yaml"
+    changed.write_text((CASES / "victim_2agg.yaml").read_text().replace("offset_ps: 0", "offset_ps: 40"))
+    assert changed.read_text() != (CASES / "victim_2agg.yaml").read_text()
+    with pytest.raises(sample.SampleError, match="net_hash") as caught:
+        unsimulated(net=changed)
+    print(caught.value)
+    assert path.read_text() == kept
+
+
 def test_measurement_imports_no_other_module_of_the_package():
     # Each deck's cache key covers the package modules that its measuring function's module imports
     found = []
@@ -492,7 +504,7 @@ def test_failed_point_is_written_with_its_reason():
                             "stimulus.victim_slew_ps": 200.0})
     settings = {"process": "tt", "vdd": 1.8, "temp": 25.0, "options": {"reltol": "1e-4"}}
     rows = sample.table_rows(net, [point], [{"point": 0, "failed": "quiet_rise: no crossing"}], settings,
-                             sample.thevenin.driver_set("tt"), "nom", 7, {})
+                             sample.thevenin.driver_set("tt"), "nom", 7, {}, "0123456789abcdef")
     text = sample.csv_text(rows)
     print(text.splitlines()[1][:120])
     assert rows[0]["status"] == "failed" and rows[0]["reason"] == "quiet_rise: no crossing"

@@ -2,6 +2,7 @@
 
 import importlib
 import json
+import types
 from pathlib import Path
 
 import pytest
@@ -80,6 +81,16 @@ def test_section_of_a_library_is_read_in_and_others_skipped(tmp_path):
     assert spice.header_key(f".include {library}\n") == spice.header_key("")
 
 
+def test_inline_comment_is_dropped():
+    assert spice.header_key(".temp 30 $ room\n.param a=1\n") == spice.header_key(".temp 30\n.param a=1\n")
+
+
+@pytest.mark.parametrize("switch, same", [("0", True), ("1", False)])
+def test_seed_counts_only_with_mismatch_on(switch, same):
+    first, second = (f".param mc_mm_switch={switch}\n.option seed={seed}\n" for seed in (1, 2))
+    assert (spice.header_key(first) == spice.header_key(second)) == same
+
+
 @pytest.mark.parametrize("text, message", [
     (".lib {folder}/models.lib nokit\n", "no section nokit"),
     (".include {folder}/absent.spice\n", "missing"),
@@ -100,9 +111,10 @@ def test_bench_and_signoff_give_one_part_key(tmp_path):
     path = netlist(tmp_path, INV)
     bundle = tmp_path / "cells.spice"
     bundle.write_text(f'* The cells of bench thevenin\n.include "{path}"\n')
-    _, ours = sets.part_keys(dset, thevenin.set_header(dset), lambda cell: path, [INV])
-    _, theirs = sets.part_keys(dset, bench_header(tmp_path), lambda cell: str(bundle), [INV])
-    assert ours == theirs
+    holds = {INV: {"states": {"rise": {"state": {}}, "fall": {"state": {}}}}}
+    _, ours = sets.part_keys(dset, thevenin.set_header(dset), lambda cell: path, [INV], holds)
+    _, theirs = sets.part_keys(dset, bench_header(tmp_path), lambda cell: str(bundle), [INV], holds)
+    assert ours == theirs and set(ours[INV]) == {"hold", "edges"}
 
 
 def test_one_cell_netlist_changes_its_own_keys_only(tmp_path):
@@ -112,10 +124,41 @@ def test_one_cell_netlist_changes_its_own_keys_only(tmp_path):
         (tmp_path / name).mkdir()
     first = {INV: netlist(tmp_path / "a", INV), NAND: netlist(tmp_path / "a", NAND)}
     second = {INV: netlist(tmp_path / "b", INV, width="1.3"), NAND: netlist(tmp_path / "b", NAND)}
-    _, before = sets.part_keys(dset, header, first.get, [INV, NAND])
-    _, after = sets.part_keys(dset, header, second.get, [INV, NAND])
+    holds = {cell: {"states": {"rise": {"state": {}}, "fall": {"state": {}}}} for cell in (INV, NAND)}
+    _, before = sets.part_keys(dset, header, first.get, [INV, NAND], holds)
+    _, after = sets.part_keys(dset, header, second.get, [INV, NAND], holds)
     assert before[NAND] == after[NAND]
     assert before[INV]["hold"] != after[INV]["hold"] and before[INV]["edges"] != after[INV]["edges"]
+
+
+def test_edge_key_follows_the_side_states_not_the_holding_curves(tmp_path):
+    dset = thevenin.driver_set("tt")
+    path = netlist(tmp_path, INV)
+    states = {"rise": {"state": {}, "ohm": 4000.0}, "fall": {"state": {}, "ohm": 1400.0}}
+    keys = [sets.part_keys(dset, thevenin.set_header(dset), lambda cell: path, [INV], {INV: hold})[1][INV]["edges"]
+            for hold in ({"states": states, "hold": {"low": {"output_ff": 2.4}}}, {"states": states, "hold": {"low": {"output_ff": 2.6}}},
+                         {"states": states | {"rise": {"state": {}, "ohm": 4100.0}}})]
+    assert keys[0] == keys[1] and keys[0] != keys[2]
+
+
+def test_cell_key_follows_the_subcircuits_that_it_calls(tmp_path):
+    def bundle(name, holder_width, other_width):
+        path = tmp_path / name
+        path.write_text(f"* cells\n.param lscale=1\n.subckt holder D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w={holder_width} l=0.15\n.ends\n"
+                        f".subckt other D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w={other_width} l=0.15\n.ends\n"
+                        f".subckt {INV} A VGND VNB VPB VPWR Y\nX1 Y A VGND VNB holder\n.ends\n")
+        return sets.cell_digest(path, INV)
+
+    base = bundle("a.spice", "0.65", "0.65")
+    assert bundle("b.spice", "1.3", "0.65") != base
+    assert bundle("c.spice", "0.65", "1.3") == base
+    assert sets.cell_digest(tmp_path / "a.spice", INV) == base
+
+
+def test_set_hash_leaves_out_the_part_keys():
+    data = {"set": "tt", "vdd": 1.8, "parts": {INV: {"hold": "a"}}}
+    assert thevenin.content_hash(data) == thevenin.content_hash(data | {"parts": {INV: {"hold": "b"}}})
+    assert thevenin.content_hash(data) != thevenin.content_hash(data | {"vdd": 1.6})
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
@@ -129,7 +172,8 @@ def fake_parts(calls, kind):
     def fit(cells, *arguments, **options):
         calls.append((kind, tuple(cells)))
         if kind == "hold":
-            return {cell: {"input": "A", "output": "Y", "states": {}, "hold": {"low": {"rd_ohm": 1000.0}}, "checks": {}} for cell in cells}
+            return {cell: {"input": "A", "output": "Y", "states": {"rise": {"state": {}}}, "hold": {"low": {"rd_ohm": 1000.0}}, "checks": {}}
+                    for cell in cells}
         return {cell: {"loads_ff": [1.0, 2.0], "edges": {}, "linear_model_error_ps": 0.1, "checks": {}} for cell in cells}
     return fit
 
@@ -232,7 +276,7 @@ def test_measuring_module_keys_on_its_own_imports(monkeypatch):
     def edited(name):
         def read(path):
             data = original(path)
-            return data + b"\n# changed\n" if path.name == name else data
+            return data + b"\nCHANGED = 1\n" if path.name == name else data
         return read
 
     # The 4-pi reduction measures nothing
@@ -244,3 +288,12 @@ def test_measuring_module_keys_on_its_own_imports(monkeypatch):
     monkeypatch.setattr(spice.Path, "read_bytes", edited("measure.py"))
     assert spice.code_digest(figures._measure) != before["sample"]
     assert spice.code_digest(aggressor.aggressor_figures) != before["aggressor"]
+
+
+def test_bench_run_as_main_keys_as_its_module():
+    from deltanoise.bench import example
+
+    copy = types.FunctionType(example._measure.__code__, example._measure.__globals__, "_measure")
+    copy.__module__ = "__main__"
+    copy.__qualname__ = example._measure.__qualname__
+    assert spice.code_digest(copy) == spice.code_digest(example._measure)

@@ -121,9 +121,13 @@ def test_wrdata_with_wrong_columns_fails(tmp_path):
         spice.read_wrdata(tmp_path / "absent.dat", ["a"])
 
 
-@pytest.mark.parametrize("name, misses", [("files.py", True), ("reduce.py", False)])
-def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, name, misses):
-    # This test's own measure imports deltanoise.spice, which imports deltanoise.files but never the reduction
+@pytest.mark.parametrize("name, addition, misses", [("files.py", b"\nCHANGED = 1\n", True), ("reduce.py", b"\nCHANGED = 1\n", False),
+                                                    ("files.py", b"\n# a reworded comment\n", False),
+                                                    ("files.py", b'\ndef helper():\n    """Reworded."""\n', True)],
+                         ids=["imported", "not-imported", "comment", "new-function"])
+def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, name, addition, misses):
+    # This test's own measure imports deltanoise.spice, which imports deltanoise.files but never the reduction,
+    # so this file must import nothing else of the package
     def measure(folder, log, parameters):
         return {}
 
@@ -133,10 +137,18 @@ def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, na
 
     def edited(path):
         data = original(path)
-        return data + b"\n# changed\n" if path.name == name else data
+        return data + addition if path.name == name else data
 
     monkeypatch.setattr(spice.Path, "read_bytes", edited)
     assert (spice.cache_key(text, measure) != before) == misses
+
+
+def test_changed_deck_template_changes_its_module_digest(monkeypatch):
+    before = {name: spice.module_digest(name) for name in ("deltanoise.thevenin.holding", "deltanoise.thevenin.aggressor")}
+    original = spice.Path.read_bytes
+    monkeypatch.setattr(spice.Path, "read_bytes", lambda path: original(path) + (b"\n* changed\n" if path.name == "holding.sp" else b""))
+    assert spice.module_digest("deltanoise.thevenin.holding") != before["deltanoise.thevenin.holding"]
+    assert spice.module_digest("deltanoise.thevenin.aggressor") == before["deltanoise.thevenin.aggressor"]
 
 
 def test_killed_ngspice_is_not_cached(place, monkeypatch):
@@ -171,3 +183,18 @@ def test_start_up_variables_do_not_reach_ngspice(monkeypatch, tmp_path):
     environment = spice._environment(tmp_path)
     assert "SPICE_SCRIPTS" not in environment and "SPICE_LIB_DIR" not in environment
     assert environment["SPICE_USERINIT_DIR"] == str(tmp_path.resolve())
+
+
+def test_run_folders_are_named_by_the_starting_process(place):
+    measure = load_module(place / "measure_w.py", "SCALE = 1\n" + MEASURE).measure
+    spice.run_many([(DECK.format(include=place / "one.inc", resistance="4k"), measure, None)], 1)
+    assert spice._worker_folder() == place / "work" / f"{spice.os.getpid()}-0"
+
+
+def test_reworded_docstring_leaves_the_digest(monkeypatch):
+    before = spice.module_digest("deltanoise.files")
+    original = spice.Path.read_bytes
+    monkeypatch.setattr(spice.Path, "read_bytes",
+                        lambda path: original(path).replace(b'"""File writing."""', b'"""Files written."""') if path.name == "files.py" else original(path))
+    assert b"Files written" in spice.Path.read_bytes(spice.PACKAGE / "files.py")
+    assert spice.module_digest("deltanoise.files") == before

@@ -1,5 +1,7 @@
 """Driver models on the extracted cells."""
 
+from pathlib import Path
+
 import pytest
 
 from deltanoise import extract, kit, thevenin
@@ -74,6 +76,30 @@ def test_window_rejects_swapped_edge(models, check, edge, other):
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
 def test_window_rejects_swapped_edge_of_balanced_nand3(models, check, edge, other):
     assert not CHECKS[check](models, NAND, edge, other)
+
+
+# Output capacitance by the charge of a step, against a known circuit in ngspice
+
+def step_figures(folder, log, parameters):
+    from deltanoise import spice
+    wave = spice.read_wrdata(Path(folder) / "step.dat", ["forced", "current"])
+    return dict(zip(("farad", "siemens"), thevenin.holding.step_capacitance(wave["time"], wave["forced"], wave["current"])))
+
+
+@pytest.mark.parametrize("rail", [0.0, 1.8])
+def test_step_reads_a_known_capacitance_in_ngspice(tmp_path, monkeypatch, rail):
+    from deltanoise import spice
+    monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "run"))
+    grid = thevenin.grid
+    away = rail - grid.STEP_V if rail else rail + grid.STEP_V
+    deck = (f"* step of a known output\nVforce out 0 dc {rail:g} pwl(0 {rail:g} {grid.STEP_START_S:g} {rail:g} "
+            f"{grid.STEP_START_S + grid.STEP_RAMP_S:g} {away:g})\nRhold out hold 6k\nVrail hold 0 {rail:g}\nCout out 0 5f\n"
+            f".control\ntran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p\n"
+            f"wrdata step.dat v(out) i(vforce)\n.endc\n.end\n")
+    found = spice.run(deck, step_figures).need("step")
+    print(f"rail {rail:g} V: {found['farad'] * 1e15:.4f} fF and {1 / found['siemens']:.1f} ohm against 5 fF and 6 kohm")
+    assert found["farad"] == pytest.approx(5e-15, rel=5e-3) and 1 / found["siemens"] == pytest.approx(6000.0, rel=1e-3)
 
 
 # Holding resistance at the rail and its operating point

@@ -673,3 +673,78 @@ def test_worst_point_is_the_largest_magnitude_in_any_order(errors):
 def test_worst_point_of_nothing_or_a_garbled_error_fails(errors):
     with pytest.raises(thevenin.TheveninError):
         thevenin.worst_point([{"error_pct": value} for value in errors])
+
+
+# Output capacitance from a small step
+
+STEP_TIME = numpy.linspace(0.0, 2e-9, 40001)
+
+
+def step_waveform(capacitance, conductance, tail=0.0):
+    """Forced node and source current of a capacitance and conductance to the rail, stepped 10 mV away from it;
+    tail adds a slow current that has not settled by the end."""
+    forced = numpy.interp(STEP_TIME, [0.0, 10e-12, 11e-12, 1.0], [0.0, 0.0, 0.01, 0.01])
+    current = -capacitance * numpy.gradient(forced, STEP_TIME) - conductance * forced
+    current += tail * (1 - numpy.exp(-STEP_TIME / 1e-9))
+    return STEP_TIME, forced, current
+
+
+def test_step_gives_capacitance_and_conductance_by_hand():
+    capacitance, conductance = thevenin.holding.step_capacitance(*step_waveform(5e-15, 1 / 6000.0))
+    print(f"step: {capacitance * 1e15:.4f} fF, {1 / conductance:.1f} ohm against 5 fF and 6000 ohm")
+    assert capacitance == pytest.approx(5e-15, rel=2e-3) and conductance == pytest.approx(1 / 6000.0, rel=1e-6)
+
+
+def test_step_toward_the_rail_of_a_high_holder():
+    time, forced, current = step_waveform(3e-15, 1 / 2000.0)
+    capacitance, conductance = thevenin.holding.step_capacitance(time, 1.8 - forced, -current)
+    assert capacitance == pytest.approx(3e-15, rel=2e-3) and conductance == pytest.approx(1 / 2000.0, rel=1e-6)
+
+
+def test_step_that_has_not_settled_fails():
+    with pytest.raises(SpiceError, match="settled"):
+        thevenin.holding.step_capacitance(*step_waveform(5e-15, 1 / 6000.0, tail=1e-7))
+
+
+@pytest.mark.parametrize("change", ["no step", "not a number", "short", "negative"])
+def test_garbled_step_fails(change):
+    time, forced, current = step_waveform(5e-15, 1 / 6000.0)
+    if change == "no step":
+        forced = numpy.zeros_like(forced)
+    elif change == "not a number":
+        current = current.copy()
+        current[100] = numpy.nan
+    elif change == "short":
+        time, forced, current = time[:5], forced[:5], current[:5]
+    else:
+        current = -current
+    with pytest.raises(SpiceError):
+        thevenin.holding.step_capacitance(time, forced, current)
+
+
+def window_disagreement(amplitude):
+    """|C over four fifths of the window / C over the whole window - 1| of a step with a slow tail, by hand."""
+    time, forced, current = step_waveform(5e-15, 1 / 6000.0, tail=amplitude)
+    start = 10e-12
+
+    def capacitance(end):
+        inside = time <= end
+        tail = inside & (time >= end - 0.2 * (end - start))
+        conductance = -(current[tail].mean() - current[0]) / 0.01
+        charge = numpy.trapezoid(current[inside] - current[0], time[inside]) + conductance * numpy.trapezoid(forced[inside], time[inside])
+        return -charge / 0.01
+
+    return abs(capacitance(start + 0.8 * (time[-1] - start)) / capacitance(time[-1]) - 1)
+
+
+@pytest.mark.parametrize("share, fails", [(0.9, False), (1.1, True)])
+def test_step_settle_limit_just_inside_and_just_past(share, fails):
+    # The disagreement grows in proportion to the tail, so scale a small tail to the limit
+    amplitude = 1e-10 * share * thevenin.grid.STEP_SETTLE_SHARE / window_disagreement(1e-10)
+    print(f"tail {amplitude:.3e} A gives {window_disagreement(amplitude):.4%} against {thevenin.grid.STEP_SETTLE_SHARE:.2%}")
+    waveform = step_waveform(5e-15, 1 / 6000.0, tail=amplitude)
+    if fails:
+        with pytest.raises(SpiceError, match="settled"):
+            thevenin.holding.step_capacitance(*waveform)
+    else:
+        thevenin.holding.step_capacitance(*waveform)

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import hashlib
 import io
 import re
 import sys
@@ -31,7 +32,7 @@ POINTS_PER_DECK = 10
 OPTION_TEXT = re.compile(r"[A-Za-z0-9.+-]+")
 
 # Columns of points.csv that must match before a sample is written over another
-SETTINGS = ("process", "vdd", "temp", "rc", "seed", "options", "sections")
+SETTINGS = ("net_hash", "process", "vdd", "temp", "rc", "seed", "options", "sections", "ngspice")
 
 
 # Sampling
@@ -208,7 +209,8 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
                                 per_deck=per_deck)
     settings = spice.settings_of(texts[0])
     path = folder / "points.csv"
-    rows = table_rows(net, points, records, settings, dset, rc, seed, drivers)
+    net_hash = hashlib.sha256(Path(net_path).read_bytes()).hexdigest()[:16]
+    rows = table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash)
     text = csv_text(rows)
     check_settings(path, text)
     write_atomically(path, text)
@@ -247,7 +249,7 @@ def check_settings(path, text):
         raise SampleError(f"{path} holds a sample of other settings ({', '.join(changed)}); move it away to sample again")
 
 
-def table_rows(net, points, records, settings, dset, rc, seed, drivers):
+def table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash):
     rows = []
     keys = [key for key, _ in net.sampled()]
     quiet = [f"ceq_over_cc_{wire.name}_{edge}" for wire in net.aggressors if wire.role == "quiet" for edge in EDGES]
@@ -258,7 +260,7 @@ def table_rows(net, points, records, settings, dset, rc, seed, drivers):
         row |= {name: found.get(name, "") for name in FIGURES + COUNTS}
         ratios = quiet_ratios(point, record, drivers)
         row |= {name: ratios.get(name, "") for name in quiet}
-        row |= {"step_ps": point.step_s * 1e12, "settle_ps": point.settle_s * 1e12, "net": net.name, "set": dset.name,
+        row |= {"step_ps": point.step_s * 1e12, "settle_ps": point.settle_s * 1e12, "net": net.name, "net_hash": net_hash, "set": dset.name,
                 "process": settings["process"], "vdd": settings["vdd"], "temp": settings["temp"], "rc": rc,
                 "sections": len([name for name in point.found.inductors if name.startswith("Lvictim_")]), "seed": seed,
                 "options": " ".join(f"{key}={value}" for key, value in settings["options"].items()), "ngspice": spice.version()}

@@ -41,7 +41,17 @@ SWEEP_STEP_V = 0.001
 NONLINEAR_SHARES = (0.1, 0.2, 0.3)
 SEARCH_LIMIT = 50
 HOLD_SAMPLES = 401
-OUTPUT_FREQUENCY_HZ = 1e9
+
+# The output capacitance is the charge that a 10 mV step away from the rail draws, less the holder's own
+# current. An AC run at the rail read up to 25% below that charge, and by up to 26% more or less with the
+# order of the extracted netlist's elements (ebufn_2 holding high at ss, mux2_1 holding high at tt), where
+# the charge did not move.
+STEP_V = 0.01
+STEP_START_S = 10e-12
+STEP_RAMP_S = 1e-12
+STEP_WINDOW_S = 2e-9
+STEP_MAX_PS = 0.1
+STEP_SETTLE_SHARE = 5e-3
 
 # Transients. The options of every deck set chgtol low enough that the step control also follows the
 # small charges of the check victims; the largest step is then 20 ps.

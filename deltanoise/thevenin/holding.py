@@ -23,17 +23,22 @@ def _held_inputs(index, cell, state, input_high):
 
 def holding_deck(holds, header, netlists, vdd):
     """Each (cell, rail, side state, input high, devices) of holds with its output forced to the rail, for
-    operating points, the output admittance and a DC sweep from rail to rail."""
+    operating points, a small step of the output and a DC sweep from rail to rail."""
     instances, runs = [], ["op"]
+    start, end = grid.STEP_START_S, grid.STEP_START_S + grid.STEP_RAMP_S
     for index, (cell, rail, state, input_high, devices) in enumerate(holds):
         nodes, sources = _held_inputs(index, cell, state, input_high)
         rail_v = vdd if rail == "high" else 0.0
+        away = rail_v - grid.STEP_V if rail == "high" else rail_v + grid.STEP_V
         instances += sources + [f"Xh{index} {pins(cell, nodes | {grid.ARCS[cell][1]: f'h{index}_out'})} {cell}",
-                                f"Vforce{index} h{index}_out 0 dc {rail_v:g} ac 1"]
+                                f"Vforce{index} h{index}_out 0 dc {rail_v:g} pwl(0 {rail_v:g} {start:g} {rail_v:g} {end:g} {away:.6g})"]
         for name, model, *_ in devices:
             device = f"m.xh{index}.{name}.m{model}"
             runs += [f"echo device {index} {name}", f"print @{device}[gds] @{device}[nrd] @{device}[nrs]", f"showmod {device} : rsh"]
-    runs += [f"ac lin 1 {grid.OUTPUT_FREQUENCY_HZ:g} {grid.OUTPUT_FREQUENCY_HZ:g}"] + [f"print imag(i(vforce{index}))" for index in range(len(holds))]
+
+    # Step each output 10 mV away from its rail for its capacitance
+    runs += [f"tran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p",
+             f"wrdata step.dat {' '.join(f'v(h{index}_out) i(vforce{index})' for index in range(len(holds)))}"]
     for index, (cell, rail, *_) in enumerate(holds):
         rail_v, other = (vdd, 0.0) if rail == "high" else (0.0, vdd)
         step = -grid.SWEEP_STEP_V if rail == "high" else grid.SWEEP_STEP_V
@@ -86,8 +91,11 @@ def _device_figures(block, index, name):
 
 
 def holding_figures(folder, log, parameters):
-    """Per holding instance: device figures at the rail, its output capacitance, its sweep and its operating points."""
+    """Per holding instance: device figures at the rail, its output capacitance from a 10 mV step, its sweep and its
+    operating points."""
     blocks = {(int(index), name.lower()): text for index, name, text in _DEVICE.findall(log)}
+    step = spice.read_wrdata(Path(folder) / "step.dat",
+                             [name for index in range(len(parameters["holds"])) for name in (f"forced{index}", f"current{index}")])
     found = []
     for index, (rail, devices) in enumerate(parameters["holds"]):
         figures = {}
@@ -103,12 +111,46 @@ def holding_figures(folder, log, parameters):
             if not match:
                 raise spice.SpiceError(f"the operating point of holding instance {index} at {percent}% of the supply was not printed")
             shares[str(percent)] = float(match[1])
-        match = re.search(rf"^imag\(i\(vforce{index}\)\)\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise spice.SpiceError(f"the output admittance of holding instance {index} was not printed")
+        capacitance, conductance = step_capacitance(step["time"], step[f"forced{index}"], step[f"current{index}"])
         found.append({"devices": figures, "vforce": sweep["time"].tolist(), "current": sweep["current"].tolist(),
-                      "shares": shares, "output_f": abs(float(match[1])) / (2 * math.pi * grid.OUTPUT_FREQUENCY_HZ)})
+                      "shares": shares, "output_f": capacitance, "step_ohm": 1 / conductance})
     return {"holds": found}
+
+
+def step_capacitance(time, forced, current):
+    """Capacitance and conductance at a forced output from a small step away from its rail.
+
+    The source's current is i0 - C dV/dt - G (V - V0), so the charge that it draws, less the conductance
+    times the integral of the step, is C times the step, with the conductance from the settled current.
+    The same figures from the first four fifths of the window must agree within 0.5%, or the current has
+    not settled and the step fails.
+    """
+    time, forced, current = (numpy.asarray(values, float) for values in (time, forced, current))
+    if (time.size < 10 or not time.size == forced.size == current.size or not numpy.all(numpy.diff(time) > 0)
+            or not numpy.all(numpy.isfinite(forced)) or not numpy.all(numpy.isfinite(current))):
+        raise spice.SpiceError("the output step is not a usable waveform")
+    before = time < grid.STEP_START_S
+    if not before.any():
+        raise spice.SpiceError("the output step has no samples before its start")
+    level, drawn = forced[before].mean(), current[before].mean()
+    swing = forced[-1] - level
+    if not abs(swing) >= 0.5 * grid.STEP_V:
+        raise spice.SpiceError(f"the forced output moved {swing * 1e3:.3g} mV, not {grid.STEP_V * 1e3:g} mV")
+
+    def figures(end):
+        inside = time <= end
+        tail = inside & (time >= end - 0.2 * (end - grid.STEP_START_S))
+        conductance = -(current[tail].mean() - drawn) / swing
+        charge = numpy.trapezoid(current[inside] - drawn, time[inside]) + conductance * numpy.trapezoid(forced[inside] - level, time[inside])
+        return -charge / swing, conductance
+
+    capacitance, conductance = figures(time[-1])
+    shorter, _ = figures(grid.STEP_START_S + 0.8 * (time[-1] - grid.STEP_START_S))
+    if not (capacitance > 0 and conductance > 0):
+        raise spice.SpiceError(f"the output step gives {capacitance:.4g} F and {conductance:.4g} S, not both positive")
+    if abs(shorter / capacitance - 1) > grid.STEP_SETTLE_SHARE:
+        raise spice.SpiceError(f"the output current has not settled: {capacitance:.4g} F over the window, {shorter:.4g} F over four fifths")
+    return float(capacitance), float(conductance)
 
 
 def held_figures(folder, log, parameters):
@@ -378,7 +420,8 @@ def holding_parts(cells, header, netlist_for, vdd, jobs=None, progress=print, na
         hold = {}
         for (_, rail, state, _, devices), value, rail_peaks in zip(holds[cell], values, peaks):
             curve = hold_curve(value["vforce"], value["current"], vdd)
-            figures = {"curve": curve, "side_state": state, "peaks_v": rail_peaks, "output_ff": value["output_f"] * 1e15} | _rd_figures(curve, vdd)
+            figures = ({"curve": curve, "side_state": state, "peaks_v": rail_peaks, "output_ff": value["output_f"] * 1e15,
+                        "step_ohm": value["step_ohm"]} | _rd_figures(curve, vdd))
             figures["rd_op_ohm"] = {percent: float(int(percent) / 100 * vdd / abs(current - value["current"][0]))
                                     for percent, current in value["shares"].items()}
             conductances = {device: 1 / device_resistance(found) for device, found in value["devices"].items()}

@@ -47,39 +47,67 @@ def set_header(dset, options=None):
 # Keys of the parts
 
 def cell_digest(netlist, cell):
-    """Hash of a cell's subcircuit as the netlist gives it, with the files that the netlist includes read in."""
-    text = holding.netlist_text(netlist)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", text, re.M | re.S | re.I)
-    if not match:
+    """Hash of a cell as the netlist gives it: its subcircuit, every subcircuit of the netlist that it calls,
+    directly or through another, and the netlist's top-level statements, with included files read in."""
+    blocks, top, current = {}, [], None
+    for line in holding.netlist_text(netlist).split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1]
+            blocks[current] = []
+        if current is None:
+            top.append(" ".join(words))
+        else:
+            blocks[current].append(" ".join(words))
+        if words[0].lower() == ".ends":
+            current = None
+    if cell not in blocks:
         raise TheveninError(f"{netlist} holds no subcircuit {cell}")
-    lines = [" ".join(line.split()) for line in match[0].split("\n") if line.strip() and not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+    used, waiting = [], [cell]
+    while waiting:
+        name = waiting.pop(0)
+        if name in used:
+            continue
+        used.append(name)
+        for line in blocks[name]:
+            words = [word for word in line.split() if "=" not in word]
+            if words[0][:1].lower() == "x" and words[-1] in blocks:
+                waiting.append(words[-1])
+    text = "\n".join(top + [line for name in used for line in blocks[name]])
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def _digest(value):
     return hashlib.sha256(json.dumps(value, sort_keys=True).encode()).hexdigest()
 
 
-def part_keys(dset, header, netlist_for, cells):
-    """The header as ngspice resolves it, and the keys of each cell's holding and edge parts.
+def part_keys(dset, header, netlist_for, cells, holds=None):
+    """The header as ngspice resolves it, and the keys of each cell's holding part, with those of its edge
+    part where holds gives the holding parts.
 
     A key holds the resolved header, the supply, the temperature, the ngspice installation, the grid, the
-    cell's own subcircuit and the source of the modules that fit the part, so that one cell's netlist
-    changes only that cell's keys. The edge part also holds its cell's holding key and the kit Liberty
-    that its table check reads.
+    cell's own subcircuit and the source of the modules and deck templates that fit the part, so that one
+    cell's netlist changes only that cell's keys. The holding part also holds the probe load and the kit's
+    function of the output, which choose the side states. The edge part holds the side states that it runs
+    and the kit Liberty that its table check reads, so that a change to the holding curves alone leaves it.
     """
     models = spice.resolved_header(header)
     base = {"models": models, "vdd": dset.vdd, "temp": dset.temp, "ngspice": spice.installation_digest(), "grid": grid.axes()}
     hold_code = spice.module_digest(holding.__name__)
-    edge_code = spice.module_digest(edges.__name__)
-    liberty = {"name": dset.liberty, "digest": spice.file_digest(kit.liberty_path(dset.liberty)) if dset.liberty else None}
+    if holds is not None:
+        edge_code = spice.module_digest(edges.__name__)
+        liberty = {"name": dset.liberty, "digest": spice.file_digest(kit.liberty_path(dset.liberty)) if dset.liberty else None}
     keys = {}
     for cell in cells:
         netlist = cell_digest(netlist_for(cell), cell)
-        hold = _digest(base | {"part": "hold", "cell": cell, "netlist": netlist, "code": hold_code})
-        edge = _digest(base | {"part": "edges", "cell": cell, "netlist": netlist, "code": edge_code, "hold": hold,
-                               "liberty": liberty, "loads_ff": loads_ff(cell)})
-        keys[cell] = {"hold": hold, "edges": edge}
+        pin = kit.liberty_cell("tt", cell).one("pin", grid.ARCS[cell][1]).attributes
+        chooses = {"loads_ff": loads_ff(cell), "function": pin.get("function"), "three_state": pin.get("three_state")}
+        keys[cell] = {"hold": _digest(base | {"part": "hold", "cell": cell, "netlist": netlist, "code": hold_code, "states": chooses})}
+        if holds is not None:
+            keys[cell]["edges"] = _digest(base | {"part": "edges", "cell": cell, "netlist": netlist, "code": edge_code,
+                                                  "states": holds[cell]["states"], "liberty": liberty, "loads_ff": loads_ff(cell)})
     return models, keys
 
 
@@ -157,6 +185,7 @@ def characterise(dset, cells=None, header=None, netlist_for=None, jobs=None, pro
                    progress, dset.name)
     found = None
     if "edges" in parts:
+        _, keys = part_keys(dset, header, netlist_for, cells, holds)
         found = _parts("edges", cells, keys, folder, refit,
                        lambda missing: edges.edge_parts(missing, holds, header, netlist_for, dset.vdd, dset.liberty, jobs, progress, dset.name),
                        progress, dset.name)
@@ -187,10 +216,10 @@ def need_set(dset, folder=SETS, **options):
     data = characterise(dset, folder=folder, **options)
     path = set_path(dset.name, folder)
     try:
-        stored = read_set(path)["hash"]
+        stored = read_set(path)
     except TheveninError:
         stored = None
-    if stored != content_hash(data):
+    if stored != data | {"hash": content_hash(data)}:
         write_set(data, folder)
     return read_set(path)
 
@@ -204,8 +233,9 @@ def need_holding(dset, folder=SETS, **options):
 # Set files
 
 def content_hash(data):
-    """SHA-256 of a set's content, without its own hash."""
-    body = {key: value for key, value in data.items() if key != "hash"}
+    """SHA-256 of a set's content, without its own hash and the keys of its parts, so that a change of code
+    that leaves every figure alone leaves the hash alone too."""
+    body = {key: value for key, value in data.items() if key not in ("hash", "parts")}
     return hashlib.sha256(json.dumps(body, sort_keys=True, separators=(",", ":")).encode()).hexdigest()
 
 

@@ -62,7 +62,7 @@ A check that misses its bound or window is printed with its figure and its bound
 
 The side inputs take the slowest state that lets the arc switch, found by simulation at 100 ps input slew. The input is a linear ramp, and its slew is the 20% to 80% time.
 
-Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), load (1 fF to 0.9 of the least `max_capacitance` of the kit corners) and victim time constant (5 ps to 1 ns). At each point the source is chosen so that the closed form, run with it on a coupled check victim, meets the cell's own glitch peak. `deltanoise.thevenin.source` interpolates the table and refuses a point outside it. Each held rail is stored as its DC curve from rail to rail in 1 mV steps, with the output capacitance from an AC run. The victim is held by the resistance that draws the same charge as that curve along the glitch's rise, found by Brent's method from `Rd`. `doc/method.rst` gives the reasons and the targets that were tried.
+Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), load (1 fF to 0.9 of the least `max_capacitance` of the kit corners) and victim time constant (5 ps to 1 ns). At each point the source is chosen so that the closed form, run with it on a coupled check victim, meets the cell's own glitch peak. `deltanoise.thevenin.source` interpolates the table and refuses a point outside it. Each held rail is stored as its DC curve from rail to rail in 1 mV steps, with the output capacitance from the charge of a 10 mV step away from the rail (an AC run read it up to 25% low, and differently for two orders of the same netlist's elements). The victim is held by the resistance that draws the same charge as that curve along the glitch's rise, found by Brent's method from `Rd`. `doc/method.rst` gives the reasons and the targets that were tried.
 
 | printed figure | definition |
 |---|---|
@@ -105,7 +105,7 @@ The bench `wires` extracts a drawn met1 pair (`tests/cases/met1_pair.mag`, 0.14 
 
 ## Sampling
 
-`deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/rcRC_nN_seedS/points.csv`. `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. Each option that differs from the default is added to the folder's name (for example `rcnom_n120_seed7_method-gear`), so a sample of other settings never overwrites another. As a second guard, the command refuses to write over a `points.csv` whose settings columns differ from its own (after a changed default option, say) and names each difference. The holding part of the drivers' models is fitted first if it is missing, because each point's window is sized from it.
+`deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/rcRC_nN_seedS/points.csv`. `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. Each option that differs from the default is added to the folder's name (for example `rcnom_n120_seed7_method-gear`), so a sample of other settings never overwrites another. As a second guard, the command refuses to write over a `points.csv` whose settings columns (net file hash, process, supply, temperature, RC corner, seed, options, sections, ngspice version and count of points) differ from its own, after a changed default option or an edited net file of the same name, say, and names each difference. The holding part of the drivers' models is fitted first if it is missing, because each point's window is sized from it.
 
 | run | victim driver | active aggressor | figures at the victim receiver input |
 |---|---|---|---|
@@ -130,6 +130,7 @@ Quiet aggressors hold the output that an input at 0 gives in every run. The firs
 | `ceq_over_cc_NAME_EDGE` | equivalent over coupling capacitance of quiet aggressor NAME, by the closed form's reduction at the measured `aggressor_tau_EDGE_ps`, with the line held by the `Rd` of its rail |
 | `step_ps`, `settle_ps` | largest step (a twentieth of the faster input edge) and slowest time constant of the RC network with every driver at its holding resistance; each window ends six of these after the last input ramp |
 | `process`, `vdd`, `temp`, `options` | read back from the deck text |
+| `net_hash`, `ngspice` | the first 16 hex digits of the net file's SHA-256, and the ngspice version |
 
 A deck holds up to ten points: it loads the models once and sets every wire value and ramp of each point with `alterparam` before `reset` and `tran`. Waveforms are measured and deleted. A point fails when a measurement finds no crossing, when a glitch does not return within 10% of its peak, or when a delay run does not end within 10% of the supply from its rail. A failed point is written with its reason, and the command exits non-zero naming it.
 
@@ -146,7 +147,7 @@ A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`,
 
 ## Cache and runs
 
-Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`.
+Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder.
 
 ## Sign-off
 
