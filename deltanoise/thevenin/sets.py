@@ -3,6 +3,7 @@
 import hashlib
 import json
 import re
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -149,9 +150,11 @@ def _parts(kind, cells, keys, folder, refit, fit, progress, name):
     missing = [cell for cell in cells if cell not in found]
     progress(f"thevenin {name}: {kind} parts of {len(found)} cells stored, {len(missing)} to fit")
     if missing:
+        start = time.monotonic()
         for cell, part in fit(missing).items():
             path = write_part(part_path(folder, cell, kind, keys[cell][kind]), keys[cell][kind], part)
             found[cell] = read_part(path, keys[cell][kind])
+        progress(f"thevenin {name}: {kind} parts of {len(missing)} cells fitted in {time.monotonic() - start:.0f} s")
     return {cell: found[cell] for cell in cells}
 
 
