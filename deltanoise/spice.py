@@ -315,9 +315,14 @@ def _joined(text):
     return tuple(statements)
 
 
+def _prepared(statements):
+    """Each statement's words and its text in lower case with the blanks around each = taken out."""
+    return tuple((statement.split(), re.sub(r"\s*=\s*", "=", " ".join(statement.split()).lower())) for statement in statements)
+
+
 @functools.cache
 def _statements(path, stamp):
-    return _joined(Path(path).read_text(errors="replace"))
+    return _prepared(_joined(Path(path).read_text(errors="replace")))
 
 
 def _file_statements(path):
@@ -331,11 +336,10 @@ def _file_statements(path):
 def _section(path, name):
     """Statements of one .lib section of a library file."""
     statements = _file_statements(path)
-    for start, statement in enumerate(statements):
-        words = statement.split()
+    for start, (words, _) in enumerate(statements):
         if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == name.lower():
             for end in range(start + 1, len(statements)):
-                if statements[end].split()[0].lower() == ".endl":
+                if statements[end][0][0].lower() == ".endl":
                     return statements[start + 1:end]
             raise SpiceError(f"section {name} of {path} has no .endl")
     raise SpiceError(f"{path} has no section {name}")
@@ -350,8 +354,8 @@ def _option_value(text):
 
 def _walk(statements, folder, found, stack):
     skipping = False
-    for statement in statements:
-        words = statement.split()
+    for words, normal in statements:
+        statement = " ".join(words)
         command = words[0].lower()
         if skipping:
             skipping = command != ".endl"
@@ -376,7 +380,6 @@ def _walk(statements, folder, found, stack):
         elif command in (".lib", ".endl", ".temp", ".control", ".endc", ".end"):
             raise SpiceError(f"a header cannot hold {statement!r}")
         else:
-            normal = re.sub(r"\s*=\s*", "=", " ".join(words).lower())
             found["statements"].update(normal.encode() + b"\n")
             if command == ".param":
                 found["switches"] |= {name: value for name, value in re.findall(r"(\w+)=(\S+)", normal) if SWITCH.match(name)}
@@ -390,7 +393,7 @@ def resolved_header(text, folder="."):
     at the same supply, temperature and options resolve alike, and two process sections do not.
     """
     found = {"statements": hashlib.sha256(), "temp": None, "options": {}, "switches": {}}
-    _walk(_joined(text), folder, found, ())
+    _walk(_prepared(_joined(text)), folder, found, ())
     options = found["options"]
     if all(_option_value(value) == "0.0" for value in found["switches"].values()):
         options = {name: value for name, value in options.items() if name not in SEED_OPTIONS}

@@ -815,6 +815,16 @@ Magic runs at tt and ff. Case 10 was found while the pending row of
        inside and just past, garbled steps), ``tests/test_thevenin.py`` (5 fF
        and 6 kohm read back from ngspice at both rails)
 
+The unit tests took 291 s in ``.ci/run`` on two cores at commit 909eebf,
+against the architecture's 2 minutes, so that step is more than half over its
+budget. It was 181 s at commit 436725b. The tests of this change add about
+45 s, of which 12 s is the first parse of the kit's three Liberty files and the
+rest the header resolutions and part keys of ``tests/test_sets.py``. A header
+is now resolved from statements kept per file, 0.07 s against 0.33 s a call
+after the first. The cell-level ngspice tests, which take most of the rest,
+and the Liberty kept parsed are left to the repair of warm runs, which holds
+the unit tests to 2 minutes.
+
 Two commands run at once in one project shared the worker folders
 ``build/work/0`` and ``build/work/1`` while this review was checked, and a
 measurement that found its waveform file gone was stored in the cache as a

@@ -58,7 +58,7 @@ copies of the held cells, which needs a largest step of 0.5 ps.
 Repeatability
 -------------
 
-Two cold runs of ``make demo JOBS=3`` in two fresh clones of commit 1f68e6b, each
+Two cold runs of ``make demo JOBS=3`` in two fresh clones of commit 909eebf, each
 with an empty ``HOME`` and its own three cores (``taskset -c 2,3,4`` and
 ``taskset -c 5,6,7``), extracted the six cells, fitted the tt set with
 ``deltanoise thevenin --corner tt`` and sampled 120 points of ``victim_2agg``.
@@ -74,16 +74,71 @@ with an empty ``HOME`` and its own three cores (``taskset -c 2,3,4`` and
      - byte-equal
      - byte-equal
    * - Hash of the tt set (``build/thevenin/tt.json``)
-     - 1dbfc2192bb9
-     - 1dbfc2192bb9
+     - 285ca5d585d2
+     - 285ca5d585d2
    * - SHA-256 of ``build/runs/victim_2agg/tt/rcnom_n120_seed7/points.csv``
-     - 7ca80070fe0c
-     - 7ca80070fe0c
+     - 3c5f6b38ad24
+     - 3c5f6b38ad24
+   * - Holding parts, six cells
+     - 95 s
+     - 98 s
+   * - Edge parts, six cells
+     - 162 s
+     - 169 s
    * - ``make demo``, wall time
-     - 14.3 min
-     - 15.2 min
+     - 12.0 min
+     - 12.5 min
 
-The two set files are byte-equal, and so are the two ``points.csv`` files.
+The two set files are byte-equal, and so are the two ``points.csv`` files. The
+same pair of runs at commit 1f68e6b, before the output capacitance was taken
+from a step, gave the set hash 1dbfc2192bb9 and the ``points.csv`` SHA-256
+7ca80070fe0c in both clones, and ``.ci/run`` at that commit wrote a
+``points.csv`` equal to theirs on two workers, although it fitted the holding
+parts of only the sample's three drivers.
+
+``.ci/run`` on a fresh clone of commit 909eebf, with an empty ``HOME``, on two
+cores (``taskset -c 0,1``) while the two runs above used the other six cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Step
+     - Time
+   * - Python packages
+     - 64 s
+   * - Unit tests
+     - 291 s
+   * - Holding parts of the sample's three drivers at tt
+     - 58 s
+   * - Sample of 120 points of ``victim_2agg`` at tt, less the holding parts
+     - 616 s
+   * - Sign-off group ``spec`` (benches thevenin, example, steps and wires at
+       tt, ss and ff)
+     - 802 s
+   * - Sign-off group ``faults``
+     - 17 s
+   * - ``make test``
+     - 1797 s
+
+In the ``spec`` group, the thevenin bench at tt read the three holding parts
+that the sample had stored and fitted the other three (63 s) and the six edge
+parts (340 s). At ss and ff it fitted every part (126 s and 378 s, 92 s and
+276 s). Each bench's ``characterise_seconds`` was 416 s at tt, 519 s at ss and
+381 s at ff, all three side by side on the two cores. Each set is fitted once.
+Before, ``make test`` fitted the whole tt set for the sample (about 215 s on two
+cores at commit d4e5992) and sign-off fitted it again, so the sample step now
+pays 58 s for its holding parts in place of about 215 s, and the second fit of
+the tt holding parts is gone from sign-off. The holding parts cost more than
+the architecture's estimate of a minute for six cells on two cores, because
+every deck now holds one cell and loads the models once (12 decks a set): 126 s
+at ss in sign-off, and 144 s at ss alone on two cores
+(``thevenin.characterise(..., parts=("hold",), jobs=2)`` under
+``taskset -c 0,1`` at commit 859fb3a).
+
+The unit tests took 291 s on two cores against the architecture's 2 minutes,
+more than half over its budget. This is a finding of the issue that made the
+step (Sign-off and CI), and it is written in ``doc/design_review.rst``.
 
 Sampling
 --------
