@@ -137,28 +137,23 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
 
     # Simulate the sources at 100 ps and the lightest and heaviest load again as circuits, in decks of one cell
     views = {cell: {"set": name, "vdd": vdd, "liberty": liberty, "grid": grid.axes(), "cells": {cell: parts[cell]}} for cell in cells}
-    models, owners = [], []
+    models, decks = {}, []
     for cell in cells:
         loads = parts[cell]["loads_ff"]
+        models[cell] = []
         for edge in ("rise", "fall"):
             for load in (loads[0], loads[-1]):
                 for tau in grid.TAUS_PS:
                     found = sources.source(views[cell], cell, edge, grid.TABLE_SLEW_PS, load, tau)
-                    models.append((found["rth_ohm"], found["tr_ps"], load + grid.COUPLE_FF))
-                    owners.append(cell)
-    groups = []
+                    models[cell].append((found["rth_ohm"], found["tr_ps"], load + grid.COUPLE_FF))
+        decks += [(cell, [models[cell][index] for index in group]) for group in sources.linear_groups(models[cell])]
+    progress(f"thevenin {name}: {len(decks)} decks of {sum(len(found) for found in models.values())} fitted sources")
+    results = spice.run_many([(sources.linear_deck(group), sources.linear_figures, {"count": len(group)}) for _, group in decks], jobs)
+    simulated = {cell: ([], []) for cell in cells}
+    for (cell, group), result in zip(decks, results):
+        simulated[cell][0].extend(group)
+        simulated[cell][1].extend(result.need("fitted sources")["times_ps"])
     for cell in cells:
-        mine = [index for index, owner in enumerate(owners) if owner == cell]
-        groups += [[mine[position] for position in group] for group in sources.linear_groups([models[index] for index in mine])]
-    progress(f"thevenin {name}: {len(groups)} decks of {len(models)} fitted sources")
-    results = spice.run_many([(sources.linear_deck([models[index] for index in group]), sources.linear_figures, {"count": len(group)})
-                              for group in groups], jobs)
-    times = [None] * len(models)
-    for group, result in zip(groups, results):
-        for index, found in zip(group, result.need("fitted sources")["times_ps"]):
-            times[index] = found
-    for cell in cells:
-        mine = [index for index in range(len(models)) if owners[index] == cell]
-        parts[cell]["linear_model_error_ps"] = sources.linear_model_error([models[index] for index in mine], [times[index] for index in mine])
+        parts[cell]["linear_model_error_ps"] = sources.linear_model_error(*simulated[cell])
         parts[cell]["checks"] = edge_checks(views[cell], cell, runs[cell])
     return parts
