@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: install demo test extract thevenin sample signoff pending clean
+.PHONY: install demo test extract thevenin sample signoff pending benchmark clean
 
 install: $(VENV)/installed
 
@@ -42,12 +42,22 @@ signoff: extract
 pending: install
 	$(PYTHON) -m deltanoise.pending signoff/pending
 
+# Run one step of the tests and print its time, keeping its exit status
+timed = (start=$$(date +%s); $(2); status=$$?; echo "=== step $(1): $$(( $$(date +%s) - start )) s"; exit $$status)
+
 test: install
-	$(PYTHON) -m pytest -v tests
-	$(MAKE) sample CORNER=tt NET=tests/cases/victim_2agg.yaml POINTS=120 SEED=7
-	status=0; signoff run signoff/deltanoise.toml || status=1; \
+	@$(call timed,unit tests,$(PYTHON) -m pytest -v -m "not cells" tests)
+	@$(call timed,cell tests,$(PYTHON) -m pytest -v -m cells tests)
+	@$(call timed,extraction,deltanoise extract --jobs $(JOBS))
+	@$(call timed,sample,deltanoise sample --net tests/cases/victim_2agg.yaml --corner tt --n 120 --seed 7 --jobs $(JOBS))
+	@status=0; \
+	$(call timed,signoff,signoff run signoff/deltanoise.toml) || status=1; \
 	$(PYTHON) -m deltanoise.pending signoff/pending || status=1; \
 	exit $$status
+
+benchmark: extract
+	$(PYTHON) benchmarks/liberty_store.py
+	$(PYTHON) benchmarks/warm_sample.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

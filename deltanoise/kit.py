@@ -1,10 +1,15 @@
 """Kit paths, corners and the kit's Liberty."""
 
 import functools
+import hashlib
+import inspect
+import json
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from .files import write_atomically
 
 LIBRARY = "sky130_fd_sc_hd"
 
@@ -195,16 +200,105 @@ def parse_liberty(text):
     return root.groups[0]
 
 
+# Liberty parses kept by the file's hash
+
+def liberty_store():
+    return Path(os.environ.get("DELTANOISE_LIBERTY", "build/liberty"))
+
+
+def _as_list(group):
+    return [group.kind, group.args, group.attributes, [_as_list(child) for child in group.groups]]
+
+
+def _as_group(item):
+    kind, args, attributes, groups = item
+    return Group(kind, args, attributes, [_as_group(child) for child in groups])
+
+
 @functools.cache
-def liberty(corner_name):
-    path = liberty_path(corner_name)
-    if not path.is_file():
-        raise KitError(f"the kit's Liberty {path} is missing")
-    return parse_liberty(path.read_text())
+def _parser_digest():
+    source = inspect.getsource(parse_liberty) + _TOKEN.pattern + inspect.getsource(_as_list)
+    return hashlib.sha256(source.encode()).hexdigest()[:12]
 
 
+def _content_hash(path):
+    """SHA-256 of a file, kept in the store by its path, size and modification time, because hashing a kit
+    Liberty costs more than reading back the cells that a command needs."""
+    status = path.stat()
+    stamp = [str(path.resolve()), status.st_mtime_ns, status.st_size]
+    memo = liberty_store() / "hashes.json"
+    try:
+        known = json.loads(memo.read_text())
+    except (OSError, ValueError):
+        known = []
+    if not isinstance(known, list):
+        known = []
+    for entry in known:
+        if isinstance(entry, list) and len(entry) == 4 and entry[:3] == stamp and isinstance(entry[3], str):
+            return entry[3]
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    kept = [entry for entry in known if isinstance(entry, list) and len(entry) == 4 and entry[0] != stamp[0]]
+    write_atomically(memo, json.dumps(sorted(kept + [stamp + [digest]]), indent=0))
+    return digest
+
+
+class StoredLiberty:
+    """A Liberty file's parse as kept under the store: its library attributes and an index of its cells,
+    each of which is read back on demand."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise KitError(f"the Liberty file {path} is missing")
+        self.source = path
+        self.path = liberty_store() / f"{_content_hash(path)}-{_parser_digest()}.json"
+        if not self.path.is_file():
+            self._store(path.read_bytes())
+        try:
+            with self.path.open("rb") as stream:
+                head = json.loads(stream.readline())
+                self.body = stream.tell()
+            self.library = _as_group(head["library"])
+            self.cells = {name: [tuple(span) for span in spans] for name, spans in head["cells"].items()}
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise KitError(f"the stored parse {self.path} of {path} is garbled ({error}); remove it to parse again")
+
+    def _store(self, data):
+        """Parse the file once, and write its library group without cells on the first line and each cell
+        after it, as JSON."""
+        library = parse_liberty(data.decode("latin-1"))
+        spans, chunks, offset = {}, [], 0
+        for group in library.groups:
+            if group.kind == "cell" and group.args:
+                chunk = json.dumps(_as_list(group), separators=(",", ":")) + "\n"
+                spans.setdefault(group.args[0], []).append([offset, len(chunk)])
+                chunks.append(chunk)
+                offset += len(chunk)
+        head = _as_list(Group(library.kind, library.args, library.attributes,
+                              [group for group in library.groups if group.kind != "cell"]))
+        write_atomically(self.path, json.dumps({"library": head, "cells": spans}, separators=(",", ":")) + "\n" + "".join(chunks))
+
+    def cell(self, name):
+        spans = self.cells.get(name, [])
+        if len(spans) != 1:
+            raise KitError(f"{self.source}: expected one cell {name}, found {len(spans)}")
+        start, length = spans[0]
+        try:
+            with self.path.open("rb") as stream:
+                stream.seek(self.body + start)
+                return _as_group(json.loads(stream.read(length)))
+        except (OSError, ValueError, TypeError) as error:
+            raise KitError(f"the stored parse {self.path} of {self.source} is garbled ({error}); remove it to parse again")
+
+
+@functools.cache
+def _stored(corner_name):
+    return StoredLiberty(liberty_path(corner_name))
+
+
+@functools.cache
 def liberty_cell(corner_name, cell):
-    return liberty(corner_name).one("cell", check_cell(cell))
+    return _stored(corner_name).cell(check_cell(cell))
 
 
 def numbers(text):

@@ -135,34 +135,59 @@ def _own_digest(path, stamp):
     return hashlib.sha256(text.encode()).hexdigest(), tuple(targets)
 
 
-def _digest_of(path, seen=()):
-    """Hash of a file and of every file that it includes, each read anew when its stamp changes."""
+def _stamp(path):
+    status = os.stat(path)
+    return status.st_mtime_ns, status.st_size
+
+
+def _digest_of(path, seen, visited):
+    """Hash of a file and of every file that it includes, each read anew when its stamp changes; visited
+    collects the stamp of every file of the tree."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"included file {path} is missing")
-    status = path.stat()
-    own, targets = _own_digest(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    resolved = str(path.resolve())
+    visited[resolved] = _stamp(resolved)
+    own, targets = _own_digest(resolved, visited[resolved])
     digest = hashlib.sha256(own.encode())
     for target in targets:
         if target not in seen:
-            digest.update(_digest_of(target, (*seen, str(path.resolve()))).encode())
+            digest.update(_digest_of(target, (*seen, resolved), visited).encode())
     return digest.hexdigest()
 
 
+# Digest of each include tree with the stamps of its files
+_trees = {}
+
+
 def file_digest(path):
-    """Hash of a file's content and of the files that it includes."""
-    return _digest_of(path)
+    """Hash of a file's content and of the files that it includes. A tree is walked again only when a
+    file of it changes its stamp, because the kit's model library reaches its 194 files by 2,186 includes."""
+    resolved = str(Path(path).resolve())
+    known = _trees.get(resolved)
+    if known:
+        try:
+            if all(_stamp(file) == stamp for file, stamp in known[1].items()):
+                return known[0]
+        except OSError:
+            pass
+    visited = {}
+    digest = _digest_of(path, (), visited)
+    _trees[resolved] = (digest, visited)
+    return digest
 
 
 def circuit_digest(text, folder="."):
-    """Hash of a deck with each included file replaced by its content's hash, so that equal content hits."""
+    """Hash of a deck with each included file replaced by its content's hash, and each library section by
+    the hash of its statements as ngspice reads them, so that equal content hits."""
 
     def replace(match):
         target = Path(match[2].strip("\"'"))
         if not target.is_absolute():
             target = Path(folder) / target
-        section = f" {match[3]}" if match[3] else ""
-        return f".{match[1].lower()} <{_digest_of(target)}>{section}"
+        if match[1].lower() == "lib" and match[3]:
+            return f".lib <{section_digest(target, match[3])}>"
+        return f".{match[1].lower()} <{file_digest(target)}>"
 
     lines = [line.rstrip() for line in _INCLUDE.sub(replace, text).split("\n")]
     # Drop comment lines and the title so that renaming a deck does not miss
@@ -199,7 +224,14 @@ def _module_name(path):
 
 def _parsed(path, name):
     """A source file's syntax without comments, docstrings or layout, the package modules that it imports
-    anywhere in its text, and the deck templates that it fills."""
+    anywhere in its text, and the deck templates that it fills; parsed again only when its stamp changes."""
+    status = path.stat()
+    return _parsed_at(str(path), name, (status.st_mtime_ns, status.st_size))
+
+
+@functools.cache
+def _parsed_at(path, name, stamp):
+    path = Path(path)
     tree = ast.parse(path.read_bytes(), str(path))
     package = name if path.name == "__init__.py" else name.rpartition(".")[0]
 
@@ -325,17 +357,20 @@ def _statements(path, stamp):
     return _prepared(_joined(Path(path).read_text(errors="replace")))
 
 
-def _file_statements(path):
+def _file_statements(path, visited=None):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"included file {path} is missing")
-    status = path.stat()
-    return _statements(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    resolved = str(path.resolve())
+    stamp = _stamp(resolved)
+    if visited is not None:
+        visited[resolved] = stamp
+    return _statements(resolved, stamp)
 
 
-def _section(path, name):
+def _section(path, name, visited=None):
     """Statements of one .lib section of a library file."""
-    statements = _file_statements(path)
+    statements = _file_statements(path, visited)
     for start, (words, _) in enumerate(statements):
         if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == name.lower():
             for end in range(start + 1, len(statements)):
@@ -367,7 +402,8 @@ def _walk(statements, folder, found, stack):
             target = (target if target.is_absolute() else Path(folder) / target).resolve()
             if str(target) in stack:
                 raise SpiceError(f"{target} includes itself")
-            inner = _section(target, words[2]) if command == ".lib" else _file_statements(target)
+            visited = found.get("visited")
+            inner = _section(target, words[2], visited) if command == ".lib" else _file_statements(target, visited)
             _walk(inner, target.parent, found, (*stack, str(target)))
         elif command == ".lib" and len(words) == 2:
             skipping = True
@@ -392,12 +428,72 @@ def resolved_header(text, folder="."):
     File names, comments and layout drop out, so two headers that load the same models in the same order
     at the same supply, temperature and options resolve alike, and two process sections do not.
     """
-    found = {"statements": hashlib.sha256(), "temp": None, "options": {}, "switches": {}}
-    _walk(_prepared(_joined(text)), folder, found, ())
-    options = found["options"]
-    if all(_option_value(value) == "0.0" for value in found["switches"].values()):
-        options = {name: value for name, value in options.items() if name not in SEED_OPTIONS}
-    return {"statements": found["statements"].hexdigest(), "temp": found["temp"], "options": dict(sorted(options.items()))}
+
+    def walk():
+        visited = {}
+        found = {"statements": hashlib.sha256(), "temp": None, "options": {}, "switches": {}, "visited": visited}
+        _walk(_prepared(_joined(text)), folder, found, ())
+        options = found["options"]
+        if all(_option_value(value) == "0.0" for value in found["switches"].values()):
+            options = {name: value for name, value in options.items() if name not in SEED_OPTIONS}
+        return {"statements": found["statements"].hexdigest(), "temp": found["temp"], "options": dict(sorted(options.items()))}, visited
+
+    return _kept("header", [text, str(Path(folder).resolve())], walk)
+
+
+def section_digest(path, name):
+    """Hash of one .lib section of a library file, with the files that it includes read in."""
+    resolved = str(Path(path).resolve())
+
+    def walk():
+        visited = {}
+        found = {"statements": hashlib.sha256(), "temp": None, "options": {}, "switches": {}, "visited": visited}
+        _walk(_section(path, name, visited), Path(resolved).parent, found, (resolved,))
+        digest = hashlib.sha256(json.dumps({"statements": found["statements"].hexdigest(), "temp": found["temp"],
+                                            "options": found["options"]}, sort_keys=True).encode()).hexdigest()
+        return digest, visited
+
+    return _kept("section", [resolved, name.lower()], walk)
+
+
+# Resolutions kept with the stamps of the files that they read
+
+_resolutions = {}
+
+
+@functools.cache
+def _resolver_digest():
+    source = "".join(inspect.getsource(function) for function in (_joined, _prepared, _walk, _section, _file_statements,
+                                                                   _option_value, resolved_header, section_digest))
+    return hashlib.sha256(source.encode()).hexdigest()
+
+
+def _kept(kind, name, resolve):
+    """resolve() -> (value, {file: stamp}), kept in this process and under the cache folder, and run again
+    only when a file that it read changes its stamp or the resolver's source changes. The model files of one
+    section take most of a second to read, which every command would pay again."""
+    name = [kind, _resolver_digest(), *name]
+    text = json.dumps(name)
+    path = cache_dir() / "resolved" / f"{kind}-{hashlib.sha256(text.encode()).hexdigest()}.json"
+    known = _resolutions.get(text)
+    if known is None:
+        try:
+            data = json.loads(path.read_text())
+            if data["name"] == name:
+                known = (data["value"], {file: tuple(stamp) for file, stamp in data["stamps"].items()})
+        except (OSError, ValueError, KeyError, TypeError, AttributeError):
+            known = None
+    if known is not None:
+        try:
+            if all(_stamp(file) == stamp for file, stamp in known[1].items()):
+                _resolutions[text] = known
+                return known[0]
+        except OSError:
+            pass
+    value, stamps = resolve()
+    _resolutions[text] = (value, stamps)
+    write_atomically(path, json.dumps({"name": name, "value": value, "stamps": stamps}))
+    return value
 
 
 def header_key(text, folder="."):
@@ -450,6 +546,10 @@ def run(text, measure, parameters=None, folder=None):
     found = _load(key)
     if found:
         return found
+    return _simulated(key, text, measure, parameters, folder)
+
+
+def _simulated(key, text, measure, parameters=None, folder=None):
     folder = Path(folder or _worker_folder())
     if folder.exists():
         shutil.rmtree(folder)
@@ -490,8 +590,7 @@ def _worker_folder():
 
 
 def _run_job(job):
-    text, measure, parameters = job
-    return run(text, measure, parameters)
+    return _simulated(*job)
 
 
 def cores():
@@ -503,23 +602,34 @@ def run_many(jobs, workers=None, done=None):
     """Run (deck text, measure, parameters) jobs on a pool with one run folder a worker; done(index, result)
     is called as each job ends, and the results come back in the order of the jobs."""
     jobs = list(jobs)
-    workers = max(1, min(workers or cores(), len(jobs) or 1))
+    results = [None] * len(jobs)
+
+    # Read the cached results here and send only the others to the pool
+    missed = []
+    for index, (text, measure, parameters) in enumerate(jobs):
+        key = cache_key(text, measure, parameters)
+        results[index] = _load(key)
+        if results[index] is None:
+            missed.append((index, (key, text, measure, parameters)))
+        elif done:
+            done(index, results[index])
+    if not missed:
+        return results
+    workers = max(1, min(workers or cores(), len(missed)))
     if workers == 1:
         global _slot
         _slot = f"{os.getpid()}-0"
-        results = []
-        for index, job in enumerate(jobs):
-            results.append(_run_job(job))
+        for index, job in missed:
+            results[index] = _run_job(job)
             if done:
-                done(index, results[-1])
+                done(index, results[index])
         return results
     manager = multiprocessing.Manager()
     slots = manager.Queue()
     for index in range(workers):
         slots.put(index)
-    results = [None] * len(jobs)
     with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(slots, os.getpid())) as pool:
-        futures = {pool.submit(_run_job, job): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(_run_job, job): index for index, job in missed}
         for future in as_completed(futures):
             index = futures[future]
             results[index] = future.result()

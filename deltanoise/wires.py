@@ -167,17 +167,17 @@ def parse_rules(text, layer, corner, name="rule file"):
 
 
 @functools.cache
-def _rule_text(path, stamp):
-    return Path(path).read_text(errors="replace")
+def _rule_table_at(path, stamp, layer, corner):
+    return parse_rules(Path(path).read_text(errors="replace"), layer, corner, Path(path).name)
 
 
 def rule_table(layer, corner="nom"):
-    """The kit's table of one layer at one RC corner."""
+    """The kit's table of one layer at one RC corner, read again when the rule file changes."""
     path = rule_file(corner)
     if not path.is_file():
         raise WireError(f"the kit's rule file {path} is missing")
     status = path.stat()
-    return parse_rules(_rule_text(str(path), (status.st_mtime_ns, status.st_size)), layer, corner, path.name)
+    return _rule_table_at(str(path), (status.st_mtime_ns, status.st_size), layer, corner)
 
 
 @dataclass(frozen=True)
@@ -192,6 +192,11 @@ class LineRC:
 def line_rc(table, width_um, spacings_um):
     """Values per micron of a wire of the table's width with a neighbour at each of two spacings; None is a
     side with no neighbour, which takes the table's last row. Linear in spacing, never outside the table."""
+    return _line_rc(table, width_um, tuple(spacings_um))
+
+
+@functools.lru_cache(maxsize=4096)
+def _line_rc(table, width_um, spacings_um):
     if not math.isclose(width_um, table.width_um, rel_tol=0, abs_tol=1e-9):
         raise WireError(f"{table.layer} is tabled at width {table.width_um:g} um only, not {width_um:g} um")
     if len(spacings_um) != 2:

@@ -80,3 +80,83 @@ def test_shipped_table_of_inv_2():
     assert pin.attributes["function"] == "(!A)"
     first, second, rows = kit.table(pin.one("timing").one("cell_rise"))
     assert len(rows) == len(first) and all(len(row) == len(second) for row in rows)
+
+
+# Stored Liberty parses
+
+TWO_CELLS = SMALL.replace('  cell ("and2") {', '  cell ("buf1") {\n    area : 3.75;\n  }\n  cell ("and2") {', 1)
+
+
+@pytest.fixture
+def store(tmp_path, monkeypatch):
+    monkeypatch.setenv("DELTANOISE_LIBERTY", str(tmp_path / "store"))
+    path = tmp_path / "small.lib"
+    path.write_text(TWO_CELLS)
+    return path
+
+
+def test_stored_cells_match_the_parse(store):
+    library = kit.parse_liberty(TWO_CELLS)
+    stored = kit.StoredLiberty(store)
+    assert stored.cell("and2") == library.one("cell", "and2")
+    assert stored.cell("buf1") == library.one("cell", "buf1")
+    assert stored.library.attributes == library.attributes and stored.library.find("cell") == []
+
+
+def test_stored_parse_is_read_back_without_parsing(store, monkeypatch):
+    kit.StoredLiberty(store)
+
+    def refuse(text):
+        raise AssertionError("parsed a second time")
+
+    monkeypatch.setattr(kit, "parse_liberty", refuse)
+    assert kit.StoredLiberty(store).cell("buf1").attributes["area"] == "3.75"
+
+
+def test_changed_liberty_is_stored_apart(store):
+    first = kit.StoredLiberty(store)
+    store.write_text(TWO_CELLS.replace("3.75", "5.0"))
+    second = kit.StoredLiberty(store)
+    assert second.path != first.path and first.path.is_file()
+    assert second.cell("buf1").attributes["area"] == "5.0"
+
+
+def test_garbled_store_fails(store):
+    stored = kit.StoredLiberty(store)
+    stored.path.write_text('{"library": [')
+    with pytest.raises(kit.KitError, match="garbled"):
+        kit.StoredLiberty(store)
+
+
+def test_cut_store_fails_at_its_cell(store):
+    stored = kit.StoredLiberty(store)
+    text = stored.path.read_text()
+    stored.path.write_text(text[:len(text) - 20])
+    with pytest.raises(kit.KitError, match="garbled"):
+        kit.StoredLiberty(store).cell("and2")
+
+
+@pytest.mark.parametrize("name, found", [("nokit", 0), ("buf1", 2)])
+def test_missing_or_repeated_cell_fails(store, name, found):
+    store.write_text(TWO_CELLS.replace('  cell ("and2") {', '  cell ("buf1") {\n  }\n  cell ("and2") {', 1))
+    with pytest.raises(kit.KitError, match=f"found {found}"):
+        kit.StoredLiberty(store).cell(name)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.StoredLiberty(tmp_path / "nokit.lib")
+
+
+def test_hash_is_taken_again_when_the_stamp_changes(store):
+    first = kit.StoredLiberty(store)
+    store.write_text(TWO_CELLS.replace("3.75", "9.99"))
+    status = store.stat()
+    kit.os.utime(store, ns=(status.st_atime_ns, status.st_mtime_ns + 10**9))
+    assert kit.StoredLiberty(store).path != first.path
+
+
+def test_garbled_hash_memo_is_taken_again(store):
+    first = kit.StoredLiberty(store)
+    (first.path.parent / "hashes.json").write_text("[[1, 2")
+    assert kit.StoredLiberty(store).path == first.path

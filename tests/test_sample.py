@@ -334,28 +334,38 @@ DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "output_ff": 3.9}, "sk
            "sky130_fd_sc_hd__inv_2": {"rd_ohm": 2100.0, "output_ff": 3.4}}
 
 
-def cell_run(cells, monkeypatch, sections):
-    folder, netlists = cells
-    monkeypatch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
-    monkeypatch.setenv("DELTANOISE_WORK", str(folder / f"work{sections}"))
+def victim_point(index, sections):
     net = netfile.load(CASES / "victim_2agg.yaml")
     values = {"victim.length_um": 130.0, "agg.spacing_um": 0.14, "stimulus.aggressor_slew_ps": 20.0, "stimulus.victim_slew_ps": 50.0}
-    point = sample.prepare(net, 0, values, "nom", DRIVERS, sections)
-    header = f".lib {sample.kit.model_library()} tt\n.temp 25\n.param vdd=1.8\n{spice.options_line()}\n"
-    records, _ = sample.run_points([point], header, netlists, VDD, f"victim_2agg, {sections} sections", jobs=1)
-    return records[0]
+    return sample.prepare(net, index, values, "nom", DRIVERS, sections)
 
 
-def test_three_wires_at_minimum_pitch_run_and_settle(cells, monkeypatch):
-    record = cell_run(cells, monkeypatch, 8)
+def cell_header():
+    return f".lib {sample.kit.model_library()} tt\n.temp 25\n.param vdd=1.8\n{spice.options_line()}\n"
+
+
+@pytest.fixture(scope="module")
+def section_records(cells):
+    """One point of victim_2agg at 8 and at 32 sections, a deck each, run side by side on two workers."""
+    folder, netlists = cells
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
+        patch.setenv("DELTANOISE_WORK", str(folder / "work"))
+        points = [victim_point(index, sections) for index, sections in enumerate((8, 32))]
+        records, _ = sample.run_points(points, cell_header(), netlists, VDD, "victim_2agg, 8 and 32 sections", jobs=2, per_deck=1)
+    return dict(zip((8, 32), records))
+
+
+def test_three_wires_at_minimum_pitch_run_and_settle(section_records):
+    record = section_records[8]
     assert "failed" not in record, record.get("failed")
     for run, figures in record["runs"].items():
         print(f"{run}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
     assert set(record["runs"]) == set(sample.RUNS)
 
 
-def test_eight_sections_against_thirty_two(cells, monkeypatch):
-    coarse, fine = (sample.figures(cell_run(cells, monkeypatch, count)) for count in (8, 32))
+def test_eight_sections_against_thirty_two(section_records):
+    coarse, fine = (sample.figures(section_records[count]) for count in (8, 32))
     for name in ("peak_rise_v", "peak_fall_v", "quiet_delay_rise_ps", "quiet_delay_fall_ps", "switching_delay_rise_ps",
                  "switching_delay_fall_ps"):
         error = 100 * (coarse[name] / fine[name] - 1)
@@ -516,16 +526,21 @@ def test_shielded_net_against_four_times_its_sections(cells, monkeypatch):
     # the peak 4% high
     folder, netlists = cells
     monkeypatch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(folder / "shielded"))
     net = netfile.load(CASES / "quiet_shielded.yaml")
     values = {"victim.length_um": 1300.0, "agg.spacing_um": 0.28, "stimulus.aggressor_slew_ps": 20.0}
-    header = f".lib {sample.kit.model_library()} tt\n.temp 25\n.param vdd=1.8\n{spice.options_line()}\n"
     runs = ("glitch_rise", "glitch_fall")
-    peaks = {}
-    for count in (net.sections, 4 * net.sections):
-        monkeypatch.setenv("DELTANOISE_WORK", str(folder / f"shielded{count}"))
+    counts = (net.sections, 4 * net.sections)
+
+    # Run both section counts side by side
+    decks = []
+    for count in counts:
         point = sample.prepare(net, 0, values, "nom", DRIVERS, count)
-        text = sample.deck([point], runs, header, netlists, f"quiet_shielded, {count} sections", VDD)
-        record = spice.run(text, sample._measure, {"vdd": VDD, "points": [0], "runs": list(runs)}).need("quiet_shielded")["points"][0]
+        decks.append((sample.deck([point], runs, cell_header(), netlists, f"quiet_shielded, {count} sections", VDD), sample._measure,
+                      {"vdd": VDD, "points": [0], "runs": list(runs)}))
+    peaks = {}
+    for count, result in zip(counts, spice.run_many(decks, 2)):
+        record = result.need(f"quiet_shielded, {count} sections")["points"][0]
         assert "failed" not in record, record.get("failed")
         peaks[count] = {run: record["runs"][run]["peak_v"] for run in runs}
     for run in runs:

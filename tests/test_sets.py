@@ -266,7 +266,7 @@ def test_failed_fit_exits_non_zero(monkeypatch, capsys):
 
 # Cache keys on what measures
 
-def test_measuring_module_keys_on_its_own_imports(monkeypatch):
+def test_measuring_module_keys_on_its_own_imports(monkeypatch, fresh_parses):
     figures = importlib.import_module("deltanoise.sample.measurement")
     aggressor = importlib.import_module("deltanoise.thevenin.aggressor")
 
@@ -281,11 +281,13 @@ def test_measuring_module_keys_on_its_own_imports(monkeypatch):
 
     # The 4-pi reduction measures nothing
     monkeypatch.setattr(spice.Path, "read_bytes", edited("reduce.py"))
+    fresh_parses()
     assert spice.code_digest(figures._measure) == before["sample"]
     assert spice.code_digest(aggressor.aggressor_figures) == before["aggressor"]
 
     # A measuring helper misses
     monkeypatch.setattr(spice.Path, "read_bytes", edited("measure.py"))
+    fresh_parses()
     assert spice.code_digest(figures._measure) != before["sample"]
     assert spice.code_digest(aggressor.aggressor_figures) != before["aggressor"]
 

@@ -125,7 +125,7 @@ def test_wrdata_with_wrong_columns_fails(tmp_path):
                                                     ("files.py", b"\n# a reworded comment\n", False),
                                                     ("files.py", b'\ndef helper():\n    """Reworded."""\n', True)],
                          ids=["imported", "not-imported", "comment", "new-function"])
-def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, name, addition, misses):
+def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, fresh_parses, name, addition, misses):
     # This test's own measure imports deltanoise.spice, which imports deltanoise.files but never the reduction,
     # so this file must import nothing else of the package
     def measure(folder, log, parameters):
@@ -140,10 +140,11 @@ def test_changed_module_misses_only_where_the_measure_imports_it(monkeypatch, na
         return data + addition if path.name == name else data
 
     monkeypatch.setattr(spice.Path, "read_bytes", edited)
+    fresh_parses()
     assert (spice.cache_key(text, measure) != before) == misses
 
 
-def test_changed_deck_template_changes_its_module_digest(monkeypatch):
+def test_changed_deck_template_changes_its_module_digest(monkeypatch, fresh_parses):
     before = {name: spice.module_digest(name) for name in ("deltanoise.thevenin.holding", "deltanoise.thevenin.aggressor")}
     original = spice.Path.read_bytes
     monkeypatch.setattr(spice.Path, "read_bytes", lambda path: original(path) + (b"\n* changed\n" if path.name == "holding.sp" else b""))
@@ -191,10 +192,109 @@ def test_run_folders_are_named_by_the_starting_process(place):
     assert spice._worker_folder() == place / "work" / f"{spice.os.getpid()}-0"
 
 
-def test_reworded_docstring_leaves_the_digest(monkeypatch):
+def test_reworded_docstring_leaves_the_digest(monkeypatch, fresh_parses):
     before = spice.module_digest("deltanoise.files")
     original = spice.Path.read_bytes
     monkeypatch.setattr(spice.Path, "read_bytes",
                         lambda path: original(path).replace(b'"""File writing."""', b'"""Files written."""') if path.name == "files.py" else original(path))
+    fresh_parses()
     assert b"Files written" in spice.Path.read_bytes(spice.PACKAGE / "files.py")
     assert spice.module_digest("deltanoise.files") == before
+
+
+def test_changed_module_is_parsed_again(place):
+    path = place / "measure_k.py"
+    load_module(path, "SCALE = 1\n" + MEASURE)
+    before = spice._parsed(path, "measure_k")
+    path.write_text("SCALE = 20\n" + MEASURE)
+    assert spice._parsed(path, "measure_k")[0] != before[0]
+
+
+def test_cached_decks_skip_the_pool(place, monkeypatch):
+    measure = load_module(place / "measure_j.py", "SCALE = 1\n" + MEASURE).measure
+    jobs = [(DECK.format(include=place / "one.inc", resistance=f"{ohms}k"), measure, None) for ohms in (5, 6)]
+    first = spice.run_many(jobs, 1)
+    assert [result.cached for result in first] == [False, False]
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a pool was started for cached decks")
+
+    monkeypatch.setattr(spice, "ProcessPoolExecutor", refuse)
+    monkeypatch.setattr(spice, "simulate", refuse)
+    done = []
+    again = spice.run_many(jobs, 2, done=lambda index, result: done.append(index))
+    assert [result.cached for result in again] == [True, True] and sorted(done) == [0, 1]
+    assert [result.values for result in again] == [result.values for result in first]
+
+
+def library(folder, fast="1.0", slow="2.0"):
+    (folder / "fast.spice").write_text(f".param corner_scale = {fast}\n")
+    (folder / "slow.spice").write_text(f".param corner_scale = {slow}\n")
+    (folder / "models.lib.spice").write_text(".lib tt\n.include fast.spice\n.endl tt\n\n.lib ss\n.include slow.spice\n.endl ss\n")
+    return folder / "models.lib.spice"
+
+
+def test_library_section_keys_on_its_own_files(tmp_path):
+    path = library(tmp_path)
+    deck = "* t\n.lib {path} {section}\nV1 a 0 1\n.end\n"
+    tt = spice.circuit_digest(deck.format(path=path, section="tt"))
+    assert tt != spice.circuit_digest(deck.format(path=path, section="ss"))
+
+    # Edit the other section's file, then this section's, each to another size so that its stamp changes
+    (tmp_path / "slow.spice").write_text(".param corner_scale = 30.0\n")
+    assert spice.circuit_digest(deck.format(path=path, section="tt")) == tt
+    (tmp_path / "fast.spice").write_text(".param corner_scale = 1.55\n")
+    assert spice.circuit_digest(deck.format(path=path, section="tt")) != tt
+
+
+def test_equal_sections_in_other_files_key_alike(tmp_path):
+    first, second = tmp_path / "one", tmp_path / "two"
+    first.mkdir()
+    second.mkdir()
+    assert spice.section_digest(library(first), "tt") == spice.section_digest(library(second), "tt")
+    assert spice.section_digest(library(first), "tt") != spice.section_digest(library(second, fast="1.25"), "tt")
+
+
+def test_missing_section_or_file_fails(tmp_path):
+    path = library(tmp_path)
+    with pytest.raises(spice.SpiceError, match="no section"):
+        spice.section_digest(path, "nokit")
+    (tmp_path / "fast.spice").unlink()
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.section_digest(path, "tt")
+
+
+@pytest.fixture
+def kept(place, monkeypatch):
+    """A fresh process's view: no resolution held in memory."""
+    monkeypatch.setattr(spice, "_resolutions", {})
+    return place
+
+
+def test_resolution_is_read_back_in_a_new_process(kept, monkeypatch):
+    path = library(kept)
+    first = spice.resolved_header(f".lib {path} tt\n.temp 25\n")
+    monkeypatch.setattr(spice, "_resolutions", {})
+
+    def refuse(*args):
+        raise AssertionError("walked again")
+
+    monkeypatch.setattr(spice, "_walk", refuse)
+    assert spice.resolved_header(f".lib {path} tt\n.temp 25\n") == first
+
+
+def test_resolution_is_taken_again_when_a_file_changes(kept, monkeypatch):
+    path = library(kept)
+    first = spice.section_digest(path, "tt")
+    monkeypatch.setattr(spice, "_resolutions", {})
+    (kept / "fast.spice").write_text(".param corner_scale = 1.125\n")
+    assert spice.section_digest(path, "tt") != first
+
+
+def test_garbled_kept_resolution_is_taken_again(kept, monkeypatch):
+    path = library(kept)
+    first = spice.section_digest(path, "tt")
+    for stored in (kept / "cache" / "resolved").glob("section-*.json"):
+        stored.write_text('{"name": ["section"')
+    monkeypatch.setattr(spice, "_resolutions", {})
+    assert spice.section_digest(path, "tt") == first

@@ -1,5 +1,6 @@
 """Stimulus and decks of sampled points."""
 
+import functools
 from dataclasses import dataclass
 
 from .. import kit, spice, thevenin
@@ -23,11 +24,16 @@ QUIET_INPUT = 0
 
 def input_level(driver, output_level):
     """The driver's input level that gives output_level with its side inputs tied."""
-    function = kit.function("tt", driver.cell, driver.output)
+    return _input_level(driver.cell, driver.output, driver.input, tuple(sorted(dict(driver.tie).items())), output_level)
+
+
+@functools.lru_cache(maxsize=256)
+def _input_level(cell, output, pin, tie, output_level):
+    function = kit.function("tt", cell, output)
     for level in (0, 1):
-        if int(kit.evaluate(function, dict(driver.tie) | {driver.input: level})) == output_level:
+        if int(kit.evaluate(function, dict(tie) | {pin: level})) == output_level:
             return level
-    raise SampleError(f"{driver.cell} never drives {driver.output} to {output_level}")
+    raise SampleError(f"{cell} never drives {output} to {output_level}")
 
 
 def _active(net):

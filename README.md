@@ -9,9 +9,13 @@ You need two commands. Both install the Python packages first.
 | command | what it does |
 |---|---|
 | `make demo` | extracts the six cells, fits their driver models at tt, samples `victim_2agg` at tt (120 points, seed 7) and prints the sampled figures |
-| `make test` | runs the unit tests, extracts the cells, samples `victim_2agg` at tt as the demo does (fitting the holding part of the tt driver models that sizes its windows), runs `signoff run signoff/deltanoise.toml` and prints the pending list |
+| `make test` | runs the unit tests and then the cell tests, extracts the cells, samples `victim_2agg` at tt as the demo does (fitting the holding part of the tt driver models that sizes its windows), runs `signoff run signoff/deltanoise.toml` and prints the pending list, with the time of each step |
 
-`make test` fails when a unit test fails, when a sampled point fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools and calls `make test`. `make demo` takes `NET`, `CORNER`, `POINTS` and `SEED` (for example `make demo POINTS=20`).
+`make test` fails when a test fails, when a sampled point fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools, calls `make test`, and then prints the time of each sign-off group and of each fault entry. `make demo` takes `NET`, `CORNER`, `POINTS` and `SEED` (for example `make demo POINTS=20`).
+
+The tests come in two steps. The unit tests (`pytest -m "not cells"`) check the code on hand calculations, linear circuits and small decks. The cell tests (`pytest -m cells`) fit driver models of `inv_2` and `nand3_2` on a small grid and run points of the nets with extracted cells at tt, and they take most of the time. A test that takes the fixture `models` or `cells` is a cell test.
+
+`make benchmark` times a cold and a warm `deltanoise sample` of the CI's 120 points side by side in a scratch project under `build/benchmark/`, checks that both write the same `points.csv`, and profiles a third, warm run in one process.
 
 ## Tools
 
@@ -147,7 +151,9 @@ A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`,
 
 ## Cache and runs
 
-Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder.
+Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder. The cache is read before the pool starts, and only the decks that miss are sent to it.
+
+Each kit Liberty is parsed once and kept in `build/liberty/` under the SHA-256 of the file and a hash of the parser's source. The stored file holds the library's own attributes and an index on its first line, and each cell as JSON after it, so that a command reads back only the cells that it asks for (0.3 s for six cells at three corners, against about 3 s a file to parse). A stored file that cannot be read fails with its path; remove it to parse the Liberty again. Each package source file's parse for the cache keys is kept for the life of a process and read again when its size or modification time changes.
 
 ## Sign-off
 
@@ -171,5 +177,6 @@ The planted fault `mutual_sign` flips the sign of every mutual inductance in the
 | `deltanoise/tcl/` | Magic and netgen scripts |
 | `deltanoise/bench/` | the commands that sign-off runs |
 | `signoff/` | sign-off configuration and the pending list |
-| `tests/` | unit tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
+| `tests/` | unit and cell tests, with `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere and `faults/` for planted faults |
+| `benchmarks/` | the cold and warm sample benchmark |
 | `doc/` | method of the closed form, the driver models and the sampler, measured cost, design review |
