@@ -667,11 +667,29 @@ the numbers are those of the plan's own review.
      - Medium
      - Sets are keyed on the resolved header and stored in parts per cell,
        so sign-off's bench reads what the sample stored, and the sample asks
-       for the holding part only. The warm-run benchmark and the Liberty kept
-       parsed are not built yet.
+       for the holding part only. Each kit Liberty is parsed once and kept
+       under ``build/liberty/`` by its hash. Source parses, include trees,
+       library sections and resolved headers are kept by the stamps of the
+       files that they read, and the cache is read before the pool starts.
      - ``tests/test_sets.py`` (the bench's and sign-off's headers give one
-       part key); ``.ci/run``'s step times (``doc/results.rst``); warm-run
-       benchmark not built yet
+       part key); ``.ci/run``'s step times (``doc/results.rst``); the cold
+       and warm sample benchmark (``make benchmark``, ``doc/results.rst``)
+   * - 19
+     - A fresh draw at review (seed 20261221) left ``ebufn_2`` holding high at
+       tt 5.22% low at 10 fF of coupling and a 30 ps ramp; the bench's own
+       cases read it 3.6% low at tt and 5.7% low at ss.
+     - Medium
+     - The holding check gains the 30 ps ramp through 10 fF into 5 fF. The
+       output capacitance is taken over a 30 ps swing from the rail to half the
+       supply in place of a 10 mV step at the rail, because the output stage
+       saturates and cuts its inner nodes off as the glitch grows. Every cell,
+       rail and corner then meets 5% on every case (worst -4.3%, ``inv_2``
+       holding low at ff), and the pending row of ``ebufn_2`` holding high at
+       ss is gone.
+     - The holding rows of bench ``thevenin``; ``tests/test_thevenin_units.py``
+       (the swing by hand at both rails, the swing just short of half the
+       supply, garbled swings); ``tests/test_thevenin.py`` (5 fF beside a bent
+       curve read back from ngspice at both rails)
    * - 20
      - Every fault copy refit the whole tt set, because the set was keyed on
        the package source, the options and every netlist: five entries at

@@ -484,10 +484,33 @@ output forced by a source and the side inputs in the slowest state of the edge
 that leaves that rail. ``Rd`` is the slope at the rail, and the chord at a level
 is the level over the current drawn from the rail there. The output
 capacitance of the holding cell is added to the victim. It is the charge that
-the forcing source draws when it steps the output 10 mV away from the rail in
-1 ps, less the holder's own current (the settled current times the integral of
-the step), over a window of 2 ns. The same figure over the first four fifths of
-the window must agree within 0.5%, or the step fails as unsettled.
+the forcing source draws while it ramps the output from the rail to half the
+supply in 30 ps, less the holding curve's current at each level that the ramp
+passes, over that swing. The charge is counted up to the end of the ramp. The
+same deck first steps the output 10 mV away from the rail in 1 ps and reads the
+charge of that step over a window of 2 ns, less the holder's own current. That
+gives the conductance at the rail and the capacitance at the rail
+(``step_ff_RAIL_CELL`` in the bench's figures), and the same figures over the
+first four fifths of the window must agree within 0.5%, or the step fails as
+unsettled. After the step, the forcing source's ramp is changed with ``alter``
+and a second transient of 45 ps runs the swing, so that no second copy of the
+cell is needed.
+
+The capacitance at the rail overstates what a glitch sees. At the rail the
+output stage's transistors are in their linear region and reach the diffusion
+of their inner nodes. As the output moves away, they saturate and cut those
+nodes off. For ``ebufn_2`` holding high at tt, a 10 mV step read 5.28 fF at the
+rail, 3.85 fF at 30% of the supply away from it and 2.56 fF at half the supply,
+and its inner node between the two stacked pull-up pairs followed the output
+with a slope of 0.52 at the rail and 0.09 at half the supply. Held by the
+capacitance at the rail, the model read the glitch peak of that cell 4.2% to
+6.2% low at tt and up to 9.1% low at ss. A ramp of 30 ps, the fastest of the
+holding cases, is used because some cells holding low (``mux2_1``, ``ebufn_2``,
+``buf_8``) draw part of their charge slowly: ``mux2_1`` holding low drew 46% of
+it within 10 ps and 81% within 100 ps. A 100 ps ramp also met every case, with
+a worst error of 3.8%, but read ``mux2_1`` and ``ebufn_2`` holding low 2.5 to
+3.6 points lower on the 30 ps case. These figures come from probe runs of the
+holding decks of commit e845554 at tt, ss and ff, outside the repository.
 
 The output capacitance was first read from an AC run at 1 GHz at the rail. That
 figure moved with the order of the extracted netlist's elements, for the same
@@ -512,9 +535,10 @@ holder, the chord at the peak for a glitch that rises at once and stays, and
 the mean over the curve for one that rises steadily.
 
 Each cell and held rail is checked against an ideal ramp of 100 ps coupled by
-20 fF and 50 fF into 5 fF on the cell's output. A further case, a 300 ps ramp
-through 10 fF into 30 fF, took no part in choosing the rule and is printed
-without a bound (``held_out_peak_error_pct_CELL_RAIL``).
+20 fF and 50 fF into 5 fF on the cell's output, and a 30 ps ramp coupled by
+10 fF into 5 fF. A further case, a 300 ps ramp through 10 fF into 30 fF, took no
+part in choosing the rule or the output capacitance and is printed without a
+bound (``held_out_peak_error_pct_CELL_RAIL``).
 
 .. list-table::
    :header-rows: 1
@@ -525,30 +549,37 @@ without a bound (``held_out_peak_error_pct_CELL_RAIL``).
      - ss
      - ff
    * - ``Rd`` at the rail
-     - -33.2%
-     - -37.6%
+     - -33.1%
+     - -37.5%
      - -34.7%
    * - Chord at the model's own peak
-     - +22.5%
-     - +24.3%
-     - +25.8%
+     - +21.0%
+     - +22.6%
+     - +25.9%
    * - Resistance of equal charge along the rise (chosen)
-     - -3.6%
-     - -5.7%
-     - -4.4%
+     - +2.7%
+     - -3.8%
+     - -4.3%
+   * - The case that took no part in the choice
+     - +1.0%
+     - +1.9%
+     - -2.0%
 
 The figures are the worst of ``rd_peak_error_pct_CELL_RAIL``,
-``chord_peak_error_pct_CELL_RAIL`` and ``holding_peak_error_pct_CELL_RAIL`` in
-the same run. The case that took no part in the choice read within 1.4% at
-every corner (``held_out_peak_error_pct_CELL_RAIL``).
+``chord_peak_error_pct_CELL_RAIL``, ``holding_peak_error_pct_CELL_RAIL`` and
+``held_out_peak_error_pct_CELL_RAIL`` over the six cells and both rails, from
+``thevenin.characterise(CORNER, parts=("hold",))`` on the code of this change.
+The worst at ff is ``inv_2`` holding low at 50 fF, whose error comes from the
+resistance: even no output capacitance at all leaves it 1.7% low.
 
-At ss, ``ebufn_2`` holding high misses by 5.7% at 20 fF. The same one-node
-model on the cell's DC curve itself, solved without linearising, is already
-5.6% low there, so the cell holds less firmly during the glitch than its DC
-curve says, and the row stands on the pending list. A charge match weighted
-toward the end of the rise by the decay of the model's own time constant was
-also tried on the stored curves, outside the bench, and gave a larger worst
-error (``mux2_1`` holding low), so it was not kept.
+The 30 ps case and the output capacitance over a swing came together. With the
+capacitance at the rail, the 30 ps case read ``ebufn_2`` holding high 6.2% low at
+tt, 9.1% low at ss and 5.6% low at ff, and ``inv_2``, ``nand3_2`` and ``a21oi_1``
+holding high 5.5% to 5.8% low at ss. The swing was chosen on the bench's own
+cases, so the case at 300 ps is the one that was not looked at. A charge match
+weighted toward the end of the rise by the decay of the model's own time
+constant was also tried on the stored curves, outside the bench, and gave a
+larger worst error (``mux2_1`` holding low), so it was not kept.
 
 Second calculations
 -------------------
@@ -586,6 +617,10 @@ Second calculations
    * - Chord at 10%, 20% and 30% of the supply
      - ngspice operating point at that level
      - 0.995 to 1.005
+   * - Output capacitance over the swing, and at the rail from the step
+     - The same measurement on a known 5 fF beside 6 kohm (and, for the swing, a
+       diode that bends the curve) in ngspice at both rails, in the unit tests
+     - 0.5%
 
 A set without a kit Liberty, such as ``ss_1v80_25C``, reports its table check as
 not run. The windows reject twice and half of the right value, and the swapped

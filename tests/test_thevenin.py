@@ -102,6 +102,35 @@ def test_step_reads_a_known_capacitance_in_ngspice(tmp_path, monkeypatch, rail):
     assert found["farad"] == pytest.approx(5e-15, rel=5e-3) and 1 / found["siemens"] == pytest.approx(6000.0, rel=1e-3)
 
 
+def swing_figures(folder, log, parameters):
+    from deltanoise import spice
+    wave = spice.read_wrdata(Path(folder) / "swing.dat", ["forced", "current"])
+    sweep = spice.read_wrdata(Path(folder) / "sweep.dat", ["current"])
+    return {"farad": thevenin.holding.swing_capacitance(wave["time"], wave["forced"], wave["current"], sweep["time"], sweep["current"],
+                                                        parameters["vdd"])}
+
+
+@pytest.mark.parametrize("rail", [0.0, 1.8])
+def test_swing_reads_a_known_capacitance_in_ngspice(tmp_path, monkeypatch, rail):
+    # A diode in parallel with the holder bends the curve, which the swing must take out
+    from deltanoise import spice
+    monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "run"))
+    grid = thevenin.grid
+    start, end = grid.STEP_START_S, grid.STEP_START_S + grid.SWING_RAMP_PS * 1e-12
+    level = rail - 0.9 if rail else rail + 0.9
+    other = 0.0 if rail else 1.8
+    anode, cathode = ("hold", "out") if rail else ("out", "hold")
+    deck = (f"* swing of a known output\nVforce out 0 dc {rail:g} pwl(0 {rail:g} 1 {rail:g})\nRhold out hold 6k\nVrail hold 0 {rail:g}\n"
+            f"Dbend {anode} {cathode} dbend\n.model dbend d(is=1e-12 n=2)\nCout out 0 5f\n"
+            f".control\nalter @vforce[pwl] = [ 0 {rail:g} {start:g} {rail:g} {end:g} {level:g} ]\n"
+            f"tran {grid.STEP_MAX_PS / 10:g}p {end + 5e-12:g} 0 {grid.STEP_MAX_PS:g}p\nwrdata swing.dat v(out) i(vforce)\n"
+            f"dc vforce {rail:g} {other:g} {-1e-3 if rail else 1e-3:g}\nwrdata sweep.dat i(vforce)\n.endc\n.end\n")
+    found = spice.run(deck, swing_figures, {"vdd": 1.8}).need("swing")
+    print(f"rail {rail:g} V: {found['farad'] * 1e15:.4f} fF over the swing against 5 fF")
+    assert found["farad"] == pytest.approx(5e-15, rel=5e-3)
+
+
 # Holding resistance at the rail and its operating point
 
 @pytest.mark.parametrize("rail", ["low", "high"])

@@ -748,3 +748,67 @@ def test_step_settle_limit_just_inside_and_just_past(share, fails):
             thevenin.holding.step_capacitance(*waveform)
     else:
         thevenin.holding.step_capacitance(*waveform)
+
+
+# Output capacitance over a swing to half the supply
+
+SWING_TIME = numpy.linspace(0.0, 45e-12, 4501)
+SWING_VDD = 1.8
+
+
+def swing_waveform(capacitance, conductance, bend=0.0, share=0.5):
+    """Forced node, source current and holding curve of a capacitance to ground and a holder whose current
+    is conductance times v plus bend times v squared, swung from 0 V to share of 1.8 V in 30 ps."""
+    end = 10e-12 + thevenin.grid.SWING_RAMP_PS * 1e-12
+    forced = numpy.interp(SWING_TIME, [0.0, 10e-12, end, 1.0], [0.0, 0.0, share * SWING_VDD, share * SWING_VDD])
+    current = -capacitance * numpy.gradient(forced, SWING_TIME) - conductance * forced - bend * forced ** 2
+    sweep_v = numpy.arange(0.0, SWING_VDD + 5e-4, 1e-3)
+    return SWING_TIME, forced, current, sweep_v, -conductance * sweep_v - bend * sweep_v ** 2
+
+
+def test_swing_gives_capacitance_by_hand():
+    found = thevenin.holding.swing_capacitance(*swing_waveform(4e-15, 1 / 3000.0, bend=2e-4), SWING_VDD)
+    print(f"swing: {found * 1e15:.4f} fF against 4 fF")
+    assert found == pytest.approx(4e-15, rel=2e-3)
+
+
+def test_swing_toward_ground_of_a_high_holder():
+    time, forced, current, sweep_v, sweep_current = swing_waveform(2.5e-15, 1 / 1500.0, bend=1e-4)
+    found = thevenin.holding.swing_capacitance(time, SWING_VDD - forced, -current, SWING_VDD - sweep_v, -sweep_current, SWING_VDD)
+    assert found == pytest.approx(2.5e-15, rel=2e-3)
+
+
+def test_swing_counts_no_current_after_its_ramp():
+    time, forced, current, sweep_v, sweep_current = swing_waveform(4e-15, 1 / 3000.0)
+    late = time > 10e-12 + thevenin.grid.SWING_RAMP_PS * 1e-12 + 1e-13
+    current = current.copy()
+    current[late] -= 1e-3
+    assert thevenin.holding.swing_capacitance(time, forced, current, sweep_v, sweep_current, SWING_VDD) == pytest.approx(4e-15, rel=2e-3)
+
+
+@pytest.mark.parametrize("share, fails", [(0.4975, False), (0.4945, True)], ids=["inside", "past"])
+def test_swing_short_of_half_the_supply_fails(share, fails):
+    waveform = swing_waveform(4e-15, 1 / 3000.0, share=share)
+    if fails:
+        with pytest.raises(SpiceError, match="swung"):
+            thevenin.holding.swing_capacitance(*waveform, SWING_VDD)
+    else:
+        thevenin.holding.swing_capacitance(*waveform, SWING_VDD)
+
+
+@pytest.mark.parametrize("change", ["not a number", "short", "negative", "off the rail", "no curve"])
+def test_garbled_swing_fails(change):
+    time, forced, current, sweep_v, sweep_current = swing_waveform(4e-15, 1 / 3000.0)
+    if change == "not a number":
+        current = current.copy()
+        current[100] = numpy.nan
+    elif change == "short":
+        time, forced, current = time[:5], forced[:5], current[:5]
+    elif change == "negative":
+        current = 2 * numpy.interp(forced, sweep_v, sweep_current) - current
+    elif change == "off the rail":
+        forced = forced + 0.1
+    else:
+        sweep_v, sweep_current = sweep_v[:2], sweep_current[:2]
+    with pytest.raises(SpiceError):
+        thevenin.holding.swing_capacitance(time, forced, current, sweep_v, sweep_current, SWING_VDD)

@@ -42,6 +42,7 @@ def figures(data):
             for key in ("rd_ohm", "rd_10_ohm", "rd_20_ohm", "rd_30_ohm"):
                 lines[f"{key.removesuffix('_ohm')}_{rail}_{short}"] = hold[key]
             lines[f"output_ff_{rail}_{short}"] = hold["output_ff"]
+            lines[f"step_ff_{rail}_{short}"] = hold["step_ff"]
             lines[f"rd_ratio_{short}_{rail}"] = checks[f"rd_{short}_{rail}"]["ratio"]
             worst = checks[f"holding_{short}_{rail}"]["worst"]
             lines[f"holding_peak_error_pct_{short}_{rail}"] = worst["error_pct"]

@@ -31,10 +31,10 @@ VICTIM_FF = 20.0
 CHECK_TAUS_PS = (5.0, 20.0, 80.0, 320.0, 1000.0)
 PEAK_LIMIT_PCT = 5.0
 
-# The holding checks: an ideal ramp of 100 ps coupled by 20 fF and 50 fF into 5 fF on the cell's output,
-# and a case that took no part in choosing the holding rule: a 300 ps ramp through 10 fF into 30 fF.
-# Each case is (coupling, victim, ramp), in fF and ps.
-HOLD_CASES = ((20.0, 5.0, 100.0), (50.0, 5.0, 100.0))
+# The holding checks: an ideal ramp of 100 ps coupled by 20 fF and 50 fF into 5 fF on the cell's output, a
+# 30 ps ramp through 10 fF into 5 fF, and a case that took no part in choosing the holding rule: a 300 ps
+# ramp through 10 fF into 30 fF. Each case is (coupling, victim, ramp), in fF and ps.
+HOLD_CASES = ((20.0, 5.0, 100.0), (50.0, 5.0, 100.0), (10.0, 5.0, 30.0))
 HELD_OUT_CASES = ((10.0, 30.0, 300.0),)
 HOLD_WINDOW_NS = 3.0
 SWEEP_STEP_V = 0.001
@@ -42,10 +42,14 @@ NONLINEAR_SHARES = (0.1, 0.2, 0.3)
 SEARCH_LIMIT = 50
 HOLD_SAMPLES = 401
 
-# The output capacitance is the charge that a 10 mV step away from the rail draws, less the holder's own
-# current. An AC run at the rail read up to 25% below that charge, and by up to 26% more or less with the
-# order of the extracted netlist's elements (ebufn_2 holding high at ss, mux2_1 holding high at tt), where
-# the charge did not move.
+# The output capacitance is the charge that the output draws beyond the holding curve's current while it is
+# forced from the rail to half the supply in 30 ps, over that swing. A glitch of that size sees much less
+# capacitance than the rail does, because the output stage leaves its linear region and cuts off the
+# diffusion of its inner nodes (ebufn_2 holding high at tt: 5.3 fF at the rail, 2.6 fF at half the supply).
+# The ramp is the fastest of the holding cases, so slow charge that a slower glitch also reaches is left
+# out. The 10 mV step gives the conductance at the rail and the capacitance at the rail, which is printed.
+SWING_SHARE = 0.5
+SWING_RAMP_PS = 30.0
 STEP_V = 0.01
 STEP_START_S = 10e-12
 STEP_RAMP_S = 1e-12

@@ -23,7 +23,7 @@ def _held_inputs(index, cell, state, input_high):
 
 def holding_deck(holds, header, netlists, vdd):
     """Each (cell, rail, side state, input high, devices) of holds with its output forced to the rail, for
-    operating points, a small step of the output and a DC sweep from rail to rail."""
+    operating points, a small step of the output, a swing to half the supply and a DC sweep from rail to rail."""
     instances, runs = [], ["op"]
     start, end = grid.STEP_START_S, grid.STEP_START_S + grid.STEP_RAMP_S
     for index, (cell, rail, state, input_high, devices) in enumerate(holds):
@@ -36,9 +36,15 @@ def holding_deck(holds, header, netlists, vdd):
             device = f"m.xh{index}.{name}.m{model}"
             runs += [f"echo device {index} {name}", f"print @{device}[gds] @{device}[nrd] @{device}[nrs]", f"showmod {device} : rsh"]
 
-    # Step each output 10 mV away from its rail for its capacitance
-    runs += [f"tran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p",
-             f"wrdata step.dat {' '.join(f'v(h{index}_out) i(vforce{index})' for index in range(len(holds)))}"]
+    # Step each output 10 mV away from its rail, then swing it to half the supply
+    forced = ' '.join(f'v(h{index}_out) i(vforce{index})' for index in range(len(holds)))
+    runs += [f"tran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p", f"wrdata step.dat {forced}"]
+    swing_end = start + grid.SWING_RAMP_PS * 1e-12
+    for index, (_, rail, *_) in enumerate(holds):
+        rail_v = vdd if rail == "high" else 0.0
+        level = rail_v - grid.SWING_SHARE * vdd if rail == "high" else rail_v + grid.SWING_SHARE * vdd
+        runs.append(f"alter @vforce{index}[pwl] = [ 0 {rail_v:g} {start:g} {rail_v:g} {swing_end:g} {level:.6g} ]")
+    runs += [f"tran {grid.STEP_MAX_PS / 10:g}p {swing_end + 5e-12:g} 0 {grid.STEP_MAX_PS:g}p", f"wrdata swing.dat {forced}"]
     for index, (cell, rail, *_) in enumerate(holds):
         rail_v, other = (vdd, 0.0) if rail == "high" else (0.0, vdd)
         step = -grid.SWEEP_STEP_V if rail == "high" else grid.SWEEP_STEP_V
@@ -94,8 +100,9 @@ def holding_figures(folder, log, parameters):
     """Per holding instance: device figures at the rail, its output capacitance from a 10 mV step, its sweep and its
     operating points."""
     blocks = {(int(index), name.lower()): text for index, name, text in _DEVICE.findall(log)}
-    step = spice.read_wrdata(Path(folder) / "step.dat",
-                             [name for index in range(len(parameters["holds"])) for name in (f"forced{index}", f"current{index}")])
+    names = [name for index in range(len(parameters["holds"])) for name in (f"forced{index}", f"current{index}")]
+    step = spice.read_wrdata(Path(folder) / "step.dat", names)
+    swing = spice.read_wrdata(Path(folder) / "swing.dat", names)
     found = []
     for index, (rail, devices) in enumerate(parameters["holds"]):
         figures = {}
@@ -112,8 +119,10 @@ def holding_figures(folder, log, parameters):
                 raise spice.SpiceError(f"the operating point of holding instance {index} at {percent}% of the supply was not printed")
             shares[str(percent)] = float(match[1])
         capacitance, conductance = step_capacitance(step["time"], step[f"forced{index}"], step[f"current{index}"])
+        swung = swing_capacitance(swing["time"], swing[f"forced{index}"], swing[f"current{index}"], sweep["time"], sweep["current"],
+                                  parameters["vdd"])
         found.append({"devices": figures, "vforce": sweep["time"].tolist(), "current": sweep["current"].tolist(),
-                      "shares": shares, "output_f": capacitance, "step_ohm": 1 / conductance})
+                      "shares": shares, "output_f": swung, "step_f": capacitance, "step_ohm": 1 / conductance})
     return {"holds": found}
 
 
@@ -151,6 +160,32 @@ def step_capacitance(time, forced, current):
     if abs(shorter / capacitance - 1) > grid.STEP_SETTLE_SHARE:
         raise spice.SpiceError(f"the output current has not settled: {capacitance:.4g} F over the window, {shorter:.4g} F over four fifths")
     return float(capacitance), float(conductance)
+
+
+def swing_capacitance(time, forced, current, sweep_v, sweep_current, vdd):
+    """Capacitance of a forced output over its swing from the rail to half the supply: the charge that the
+    source draws up to the end of the ramp, less the holding curve's current at each level that it passes,
+    over the swing."""
+    time, forced, current = (numpy.asarray(values, float) for values in (time, forced, current))
+    sweep_v, sweep_current = numpy.asarray(sweep_v, float), numpy.asarray(sweep_current, float)
+    if (time.size < 10 or not time.size == forced.size == current.size or not numpy.all(numpy.diff(time) > 0)
+            or not numpy.all(numpy.isfinite(forced)) or not numpy.all(numpy.isfinite(current))
+            or sweep_v.size < 3 or sweep_v.size != sweep_current.size or not numpy.all(numpy.isfinite(sweep_current))):
+        raise spice.SpiceError("the output swing is not a usable waveform")
+    rail = float(sweep_v[0])
+    levels = numpy.abs(sweep_v - rail)
+    inside = time <= (grid.STEP_START_S + grid.SWING_RAMP_PS * 1e-12) * (1 + 1e-9)
+    swing = forced[inside][-1] - rail
+    if not abs(swing) >= 0.99 * grid.SWING_SHARE * vdd or abs(forced[0] - rail) > 1e-6:
+        raise spice.SpiceError(f"the forced output swung {swing:.4g} V from {forced[0]:.4g} V, not {grid.SWING_SHARE:g} of "
+                               f"{vdd:g} V from the rail")
+
+    # Take out the holding curve's current along the swing
+    conduction = numpy.interp(numpy.abs(forced[inside] - rail), levels, sweep_current)
+    capacitance = -numpy.trapezoid(current[inside] - conduction, time[inside]) / swing
+    if not capacitance > 0:
+        raise spice.SpiceError(f"the output swing gives {capacitance:.4g} F, not a positive capacitance")
+    return float(capacitance)
 
 
 def held_figures(folder, log, parameters):
@@ -421,7 +456,7 @@ def holding_parts(cells, header, netlist_for, vdd, jobs=None, progress=print, na
         for (_, rail, state, _, devices), value, rail_peaks in zip(holds[cell], values, peaks):
             curve = hold_curve(value["vforce"], value["current"], vdd)
             figures = ({"curve": curve, "side_state": state, "peaks_v": rail_peaks, "output_ff": value["output_f"] * 1e15,
-                        "step_ohm": value["step_ohm"]} | _rd_figures(curve, vdd))
+                        "step_ff": value["step_f"] * 1e15, "step_ohm": value["step_ohm"]} | _rd_figures(curve, vdd))
             figures["rd_op_ohm"] = {percent: float(int(percent) / 100 * vdd / abs(current - value["current"][0]))
                                     for percent, current in value["shares"].items()}
             conductances = {device: 1 / device_resistance(found) for device, found in value["devices"].items()}
