@@ -250,8 +250,9 @@ class StoredLiberty:
         path = Path(path)
         if not path.is_file():
             raise KitError(f"the Liberty file {path} is missing")
+        # Resolve the store now, because a command may change its working folder before it reads a cell
         self.source = path
-        self.path = liberty_store() / f"{_content_hash(path)}-{_parser_digest()}.json"
+        self.path = liberty_store().resolve() / f"{_content_hash(path)}-{_parser_digest()}.json"
         if not self.path.is_file():
             self._store(path.read_bytes())
         try:

@@ -160,3 +160,13 @@ def test_garbled_hash_memo_is_taken_again(store):
     first = kit.StoredLiberty(store)
     (first.path.parent / "hashes.json").write_text("[[1, 2")
     assert kit.StoredLiberty(store).path == first.path
+
+
+def test_cell_is_read_after_a_change_of_folder(store, tmp_path, monkeypatch):
+    monkeypatch.setenv("DELTANOISE_LIBERTY", "store")
+    monkeypatch.chdir(tmp_path)
+    stored = kit.StoredLiberty(store)
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    assert stored.cell("buf1").attributes["area"] == "3.75"
