@@ -38,11 +38,15 @@ def main(folder):
         if not faults.is_dir():
             print(f"times: {faults} is missing, so the fault entries' times are unknown", file=sys.stderr)
             return 1
-        print(f"{'fault entry':<24} {'seconds':>8}")
-        clean = [path for path in faults.rglob("*") if path.is_file() and path.relative_to(faults).parts[0].startswith("clean")]
-        entries = [(path.name, [file for file in path.rglob("*") if file.is_file()])
-                   for path in sorted(faults.iterdir()) if path.is_dir() and not path.name.startswith("clean")]
-        for name, files in entries + [("(runs without a fault)", clean)]:
+        # Group the runs without a fault by their own names, because they run apart from each other
+        print("fault entries and runs without a fault, each from its first command to its last file; the spans overlap")
+        print(f"{'fault entry or run':<24} {'seconds':>8}")
+        entries = {}
+        for path in sorted(faults.iterdir()):
+            files = [file for file in path.rglob("*") if file.is_file()] if path.is_dir() else [path]
+            name = path.name if path.is_dir() else path.name.split(".")[0]
+            entries.setdefault(name, []).extend(files)
+        for name, files in sorted(entries.items(), key=lambda item: (item[0].startswith("clean"), item[0])):
             seconds = span(files)
             if seconds is None:
                 missing.append(f"fault {name}")

@@ -217,29 +217,15 @@ def _as_group(item):
 
 @functools.cache
 def _parser_digest():
-    source = inspect.getsource(parse_liberty) + _TOKEN.pattern + inspect.getsource(_as_list)
+    source = "".join(inspect.getsource(code) for code in (Group, parse_liberty, _as_list, _as_group)) + _TOKEN.pattern
     return hashlib.sha256(source.encode()).hexdigest()[:12]
 
 
-def _content_hash(path):
-    """SHA-256 of a file, kept in the store by its path, size and modification time, because hashing a kit
-    Liberty costs more than reading back the cells that a command needs."""
-    status = path.stat()
-    stamp = [str(path.resolve()), status.st_mtime_ns, status.st_size]
-    memo = liberty_store() / "hashes.json"
-    try:
-        known = json.loads(memo.read_text())
-    except (OSError, ValueError):
-        known = []
-    if not isinstance(known, list):
-        known = []
-    for entry in known:
-        if isinstance(entry, list) and len(entry) == 4 and entry[:3] == stamp and isinstance(entry[3], str):
-            return entry[3]
-    digest = hashlib.sha256(path.read_bytes()).hexdigest()
-    kept = [entry for entry in known if isinstance(entry, list) and len(entry) == 4 and entry[0] != stamp[0]]
-    write_atomically(memo, json.dumps(sorted(kept + [stamp + [digest]]), indent=0))
-    return digest
+@functools.cache
+def _content_hash(path, stamp):
+    """SHA-256 of a file, taken once a process; a stamp alone is not trusted, because the kit's files all
+    carry one modification time."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 class StoredLiberty:
@@ -252,7 +238,9 @@ class StoredLiberty:
             raise KitError(f"the Liberty file {path} is missing")
         # Resolve the store now, because a command may change its working folder before it reads a cell
         self.source = path
-        self.path = liberty_store().resolve() / f"{_content_hash(path)}-{_parser_digest()}.json"
+        status = path.stat()
+        digest = _content_hash(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+        self.path = liberty_store().resolve() / f"{digest}-{_parser_digest()}.json"
         if not self.path.is_file():
             self._store(path.read_bytes())
         try:
@@ -287,9 +275,13 @@ class StoredLiberty:
         try:
             with self.path.open("rb") as stream:
                 stream.seek(self.body + start)
-                return _as_group(json.loads(stream.read(length)))
+                group = _as_group(json.loads(stream.read(length)))
         except (OSError, ValueError, TypeError) as error:
             raise KitError(f"the stored parse {self.path} of {self.source} is garbled ({error}); remove it to parse again")
+        if group.kind != "cell" or group.args[:1] != [name]:
+            raise KitError(f"the stored parse {self.path} of {self.source} gives {group.kind} {group.args} for cell {name}; "
+                           f"remove it to parse again")
+        return group
 
 
 @functools.cache

@@ -354,18 +354,24 @@ def _prepared(statements):
 
 @functools.cache
 def _statements(path, stamp):
-    return _prepared(_joined(Path(path).read_text(errors="replace")))
+    return _prepared(_joined(Path(path).read_text(errors="replace"))), _content_digest(path, stamp)
+
+
+@functools.cache
+def _content_digest(path, stamp):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def _file_statements(path, visited=None):
+    """A file's statements; visited maps the path as the include wrote it to its target and content hash."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"included file {path} is missing")
     resolved = str(path.resolve())
-    stamp = _stamp(resolved)
+    statements, digest = _statements(resolved, _stamp(resolved))
     if visited is not None:
-        visited[resolved] = stamp
-    return _statements(resolved, stamp)
+        visited[str(path)] = [resolved, digest]
+    return statements
 
 
 def _section(path, name, visited=None):
@@ -398,12 +404,13 @@ def _walk(statements, folder, found, stack):
         if command in (".include", ".inc") or (command == ".lib" and len(words) == 3):
             if len(words) < 2:
                 raise SpiceError(f"cannot read {statement!r}")
-            target = Path(words[1].strip("\"'"))
-            target = (target if target.is_absolute() else Path(folder) / target).resolve()
+            written = Path(words[1].strip("\"'"))
+            written = written if written.is_absolute() else Path(folder) / written
+            target = written.resolve()
             if str(target) in stack:
                 raise SpiceError(f"{target} includes itself")
             visited = found.get("visited")
-            inner = _section(target, words[2], visited) if command == ".lib" else _file_statements(target, visited)
+            inner = _section(written, words[2], visited) if command == ".lib" else _file_statements(written, visited)
             _walk(inner, target.parent, found, (*stack, str(target)))
         elif command == ".lib" and len(words) == 2:
             skipping = True
@@ -456,43 +463,59 @@ def section_digest(path, name):
     return _kept("section", [resolved, name.lower()], walk)
 
 
-# Resolutions kept with the stamps of the files that they read
+# Resolutions kept with the files that they read
 
 _resolutions = {}
 
 
 @functools.cache
 def _resolver_digest():
-    source = "".join(inspect.getsource(function) for function in (_joined, _prepared, _walk, _section, _file_statements,
+    source = "".join(inspect.getsource(function) for function in (_joined, _prepared, _statements, _walk, _section, _file_statements,
                                                                    _option_value, resolved_header, section_digest))
+    source += repr((SEED_OPTIONS, SWITCH.pattern))
     return hashlib.sha256(source.encode()).hexdigest()
 
 
+def _same_stamps(stamps):
+    try:
+        return all(_stamp(file) == stamp for file, stamp in stamps.items())
+    except OSError:
+        return False
+
+
+def _same_files(files):
+    """Whether every include still reaches the same target with the same content. A stamp is not enough
+    across processes, because the kit's files all carry one modification time."""
+    try:
+        for written, (resolved, digest) in files.items():
+            if str(Path(written).resolve()) != resolved or _content_digest(resolved, _stamp(resolved)) != digest:
+                return False
+    except (OSError, TypeError, ValueError):
+        return False
+    return True
+
+
 def _kept(kind, name, resolve):
-    """resolve() -> (value, {file: stamp}), kept in this process and under the cache folder, and run again
-    only when a file that it read changes its stamp or the resolver's source changes. The model files of one
-    section take most of a second to read, which every command would pay again."""
+    """resolve() -> (value, {include as written: [target, content hash]}), kept in this process by the stamps
+    of its files and under the cache folder by their targets and content, and run again when one of those
+    or the resolver's source changes. Reading the model files of one section takes most of a second, which
+    every command would pay again, and hashing them a few hundredths."""
     name = [kind, _resolver_digest(), *name]
     text = json.dumps(name)
-    path = cache_dir() / "resolved" / f"{kind}-{hashlib.sha256(text.encode()).hexdigest()}.json"
     known = _resolutions.get(text)
-    if known is None:
-        try:
-            data = json.loads(path.read_text())
-            if data["name"] == name:
-                known = (data["value"], {file: tuple(stamp) for file, stamp in data["stamps"].items()})
-        except (OSError, ValueError, KeyError, TypeError, AttributeError):
-            known = None
-    if known is not None:
-        try:
-            if all(_stamp(file) == stamp for file, stamp in known[1].items()):
-                _resolutions[text] = known
-                return known[0]
-        except OSError:
-            pass
-    value, stamps = resolve()
-    _resolutions[text] = (value, stamps)
-    write_atomically(path, json.dumps({"name": name, "value": value, "stamps": stamps}))
+    if known is not None and _same_stamps(known[1]):
+        return known[0]
+    path = cache_dir() / "resolved" / f"{kind}-{hashlib.sha256(text.encode()).hexdigest()}.json"
+    try:
+        data = json.loads(path.read_text())
+        if data["name"] == name and _same_files(data["files"]):
+            _resolutions[text] = (data["value"], {resolved: _stamp(resolved) for resolved, _ in data["files"].values()})
+            return data["value"]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError):
+        pass
+    value, files = resolve()
+    _resolutions[text] = (value, {resolved: _stamp(resolved) for resolved, _ in files.values()})
+    write_atomically(path, json.dumps({"name": name, "value": value, "files": files}))
     return value
 
 

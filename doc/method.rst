@@ -496,7 +496,10 @@ unsettled. After the step, the forcing source's ramp is changed with ``alter``
 and a second transient of 45 ps runs the swing, so that no second copy of the
 cell is needed.
 
-The capacitance at the rail overstates what a glitch sees. At the rail the
+The figure is an effective capacitance for a fast glitch of a few hundred
+millivolts, and it depends on the ramp. ``ebufn_2`` holding low read 3.77 fF
+with a 30 ps ramp, 4.49 fF with 100 ps and 4.62 fF with 300 ps, because part of
+its charge arrives slowly. The capacitance at the rail overstates what a glitch sees. At the rail the
 output stage's transistors are in their linear region and reach the diffusion
 of their inner nodes. As the output moves away, they saturate and cut those
 nodes off. For ``ebufn_2`` holding high at tt, a 10 mV step read 5.28 fF at the
@@ -536,9 +539,10 @@ the mean over the curve for one that rises steadily.
 
 Each cell and held rail is checked against an ideal ramp of 100 ps coupled by
 20 fF and 50 fF into 5 fF on the cell's output, and a 30 ps ramp coupled by
-10 fF into 5 fF. A further case, a 300 ps ramp through 10 fF into 30 fF, took no
-part in choosing the rule or the output capacitance and is printed without a
-bound (``held_out_peak_error_pct_CELL_RAIL``).
+10 fF into 5 fF. Two further cases, a 300 ps ramp through 10 fF into 30 fF and a
+150 ps ramp through 20 fF into 5 fF, took no part in choosing the rule or the
+output capacitance and are printed without a bound
+(``held_out_peak_error_pct_CELL_RAIL``, the worst of the two).
 
 .. list-table::
    :header-rows: 1
@@ -560,23 +564,30 @@ bound (``held_out_peak_error_pct_CELL_RAIL``).
      - +2.7%
      - -3.8%
      - -4.3%
-   * - The case that took no part in the choice
-     - +1.0%
-     - +1.9%
-     - -2.0%
+   * - The cases that took no part in the choice
+     - -2.7%
+     - -3.0%
+     - -3.4%
 
 The figures are the worst of ``rd_peak_error_pct_CELL_RAIL``,
 ``chord_peak_error_pct_CELL_RAIL``, ``holding_peak_error_pct_CELL_RAIL`` and
 ``held_out_peak_error_pct_CELL_RAIL`` over the six cells and both rails, from
 ``thevenin.characterise(CORNER, parts=("hold",))`` on the code of this change.
 The worst at ff is ``inv_2`` holding low at 50 fF, whose error comes from the
-resistance: even no output capacitance at all leaves it 1.7% low.
+resistance: even no output capacitance at all leaves it 1.7% low. The worst of
+the cases that took no part is the one at 150 ps (``a21oi_1`` holding low at tt
+and ss, ``buf_8`` holding low at ff). The case at 300 ps moved by up to 1.8
+points (``buf_8`` holding low at ff, -2.0% to -0.2%) when the case at 150 ps was
+added to the same deck of free copies, while the gated cases moved by less than
+0.02 points, so its figure carries that much uncertainty from the step control.
 
 The 30 ps case and the output capacitance over a swing came together. With the
 capacitance at the rail, the 30 ps case read ``ebufn_2`` holding high 6.2% low at
 tt, 9.1% low at ss and 5.6% low at ff, and ``inv_2``, ``nand3_2`` and ``a21oi_1``
 holding high 5.5% to 5.8% low at ss. The swing was chosen on the bench's own
-cases, so the case at 300 ps is the one that was not looked at. A charge match
+cases, so the cases at 150 ps and 300 ps are the ones that were not looked at.
+The case at 300 ps moves little between the two capacitances (0.1 to 1.6
+points), so the case at 150 ps was added for this choice. A charge match
 weighted toward the end of the rise by the decay of the model's own time
 constant was also tried on the stored curves, outside the bench, and gave a
 larger worst error (``mux2_1`` holding low), so it was not kept.

@@ -30,7 +30,9 @@ def report(tmp_path):
     stamped(tmp_path / "faults" / "long_holder" / "build.log.cmd", 1002)
     stamped(tmp_path / "faults" / "long_holder" / "command.log", 1005)
     stamped(tmp_path / "faults" / "clean-1.log.cmd", 999)
-    stamped(tmp_path / "faults" / "clean-1.log", 1010)
+    stamped(tmp_path / "faults" / "clean-1.log", 1001)
+    stamped(tmp_path / "faults" / "clean-spec" / "run.log.cmd", 1003)
+    stamped(tmp_path / "faults" / "clean-spec" / "run.log", 1010)
     return tmp_path
 
 
@@ -38,7 +40,8 @@ def test_groups_and_faults_are_timed(report, capsys):
     assert times.main(report) == 0
     lines = {line.split()[0]: line.split()[-1] for line in capsys.readouterr().out.splitlines()}
     assert lines["spec"] == "733.0" and lines["faults"] == "17.0"
-    assert lines["mutual_sign"] == "9.0" and lines["long_holder"] == "3.0" and lines["(runs"] == "11.0"
+    assert lines["mutual_sign"] == "9.0" and lines["long_holder"] == "3.0"
+    assert lines["clean-1"] == "2.0" and lines["clean-spec"] == "7.0"
 
 
 def test_missing_report_fails(tmp_path):

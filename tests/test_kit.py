@@ -148,18 +148,24 @@ def test_missing_liberty_fails(tmp_path):
         kit.StoredLiberty(tmp_path / "nokit.lib")
 
 
-def test_hash_is_taken_again_when_the_stamp_changes(store):
+def test_edit_that_keeps_size_and_time_is_parsed_again(store):
     first = kit.StoredLiberty(store)
-    store.write_text(TWO_CELLS.replace("3.75", "9.99"))
     status = store.stat()
-    kit.os.utime(store, ns=(status.st_atime_ns, status.st_mtime_ns + 10**9))
-    assert kit.StoredLiberty(store).path != first.path
+    store.write_text(TWO_CELLS.replace("3.75", "9.99"))
+    kit.os.utime(store, ns=(status.st_atime_ns, status.st_mtime_ns))
+    kit._content_hash.cache_clear()
+    second = kit.StoredLiberty(store)
+    assert second.path != first.path and second.cell("buf1").attributes["area"] == "9.99"
 
 
-def test_garbled_hash_memo_is_taken_again(store):
-    first = kit.StoredLiberty(store)
-    (first.path.parent / "hashes.json").write_text("[[1, 2")
-    assert kit.StoredLiberty(store).path == first.path
+def test_cell_at_another_cell_offset_fails(store):
+    stored = kit.StoredLiberty(store)
+    head, _, body = stored.path.read_text().partition("\n")
+    index = kit.json.loads(head)
+    index["cells"]["buf1"], index["cells"]["and2"] = index["cells"]["and2"], index["cells"]["buf1"]
+    stored.path.write_text(kit.json.dumps(index) + "\n" + body)
+    with pytest.raises(kit.KitError, match="for cell buf1"):
+        kit.StoredLiberty(store).cell("buf1")
 
 
 def test_cell_is_read_after_a_change_of_folder(store, tmp_path, monkeypatch):

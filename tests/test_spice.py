@@ -264,17 +264,24 @@ def test_missing_section_or_file_fails(tmp_path):
         spice.section_digest(path, "tt")
 
 
+def forget(monkeypatch):
+    """Drop what this process holds in memory, as a new process would start."""
+    monkeypatch.setattr(spice, "_resolutions", {})
+    spice._statements.cache_clear()
+    spice._content_digest.cache_clear()
+
+
 @pytest.fixture
 def kept(place, monkeypatch):
-    """A fresh process's view: no resolution held in memory."""
-    monkeypatch.setattr(spice, "_resolutions", {})
-    return place
+    forget(monkeypatch)
+    yield place
+    forget(monkeypatch)
 
 
 def test_resolution_is_read_back_in_a_new_process(kept, monkeypatch):
     path = library(kept)
     first = spice.resolved_header(f".lib {path} tt\n.temp 25\n")
-    monkeypatch.setattr(spice, "_resolutions", {})
+    forget(monkeypatch)
 
     def refuse(*args):
         raise AssertionError("walked again")
@@ -286,7 +293,7 @@ def test_resolution_is_read_back_in_a_new_process(kept, monkeypatch):
 def test_resolution_is_taken_again_when_a_file_changes(kept, monkeypatch):
     path = library(kept)
     first = spice.section_digest(path, "tt")
-    monkeypatch.setattr(spice, "_resolutions", {})
+    forget(monkeypatch)
     (kept / "fast.spice").write_text(".param corner_scale = 1.125\n")
     assert spice.section_digest(path, "tt") != first
 
@@ -296,5 +303,48 @@ def test_garbled_kept_resolution_is_taken_again(kept, monkeypatch):
     first = spice.section_digest(path, "tt")
     for stored in (kept / "cache" / "resolved").glob("section-*.json"):
         stored.write_text('{"name": ["section"')
-    monkeypatch.setattr(spice, "_resolutions", {})
+    forget(monkeypatch)
     assert spice.section_digest(path, "tt") == first
+
+
+def test_edit_that_keeps_size_and_time_is_seen_by_a_new_process(kept, monkeypatch):
+    # Every file of the kit carries one modification time, so an edit of a value can keep the stamp
+    path = library(kept)
+    header = f".lib {path} tt\n"
+    first = (spice.resolved_header(header), spice.section_digest(path, "tt"))
+    fast = kept / "fast.spice"
+    stamp = fast.stat()
+    fast.write_text(".param corner_scale = 7.0\n")
+    spice.os.utime(fast, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+    assert fast.stat().st_size == stamp.st_size and fast.stat().st_mtime_ns == stamp.st_mtime_ns
+    forget(monkeypatch)
+    second = (spice.resolved_header(header), spice.section_digest(path, "tt"))
+    assert second[0] != first[0] and second[1] != first[1]
+
+
+def test_moved_link_is_seen_by_a_new_process(kept, monkeypatch):
+    for version, scale in (("one", "1.0"), ("two", "2.0")):
+        (kept / version).mkdir()
+        library(kept / version, fast=scale)
+    (kept / "current").symlink_to(kept / "one")
+    header = f".lib {kept / 'current' / 'models.lib.spice'} tt\n"
+    first = spice.resolved_header(header)
+    (kept / "current").unlink()
+    (kept / "current").symlink_to(kept / "two")
+    forget(monkeypatch)
+    assert spice.resolved_header(header) != first
+
+
+def test_changed_seed_rule_misses_the_kept_header(kept, monkeypatch):
+    path = library(kept)
+    header = f".lib {path} tt\n.option seed=3\n"
+    first = spice.resolved_header(header)
+    assert "seed" not in first["options"]
+    forget(monkeypatch)
+    monkeypatch.setattr(spice, "SEED_OPTIONS", ())
+    spice._resolver_digest.cache_clear()
+    try:
+        assert spice.resolved_header(header)["options"]["seed"] == "3.0"
+    finally:
+        monkeypatch.undo()
+        spice._resolver_digest.cache_clear()

@@ -31,11 +31,12 @@ VICTIM_FF = 20.0
 CHECK_TAUS_PS = (5.0, 20.0, 80.0, 320.0, 1000.0)
 PEAK_LIMIT_PCT = 5.0
 
-# The holding checks: an ideal ramp of 100 ps coupled by 20 fF and 50 fF into 5 fF on the cell's output, a
-# 30 ps ramp through 10 fF into 5 fF, and a case that took no part in choosing the holding rule: a 300 ps
-# ramp through 10 fF into 30 fF. Each case is (coupling, victim, ramp), in fF and ps.
+# The holding checks: an ideal ramp of 100 ps coupled by 20 fF and 50 fF into 5 fF on the cell's output and
+# a 30 ps ramp through 10 fF into 5 fF. Two cases took no part in choosing the holding rule or the output
+# capacitance, and are printed without a bound: a 300 ps ramp through 10 fF into 30 fF, and a 150 ps ramp
+# through 20 fF into 5 fF. Each case is (coupling, victim, ramp), in fF and ps.
 HOLD_CASES = ((20.0, 5.0, 100.0), (50.0, 5.0, 100.0), (10.0, 5.0, 30.0))
-HELD_OUT_CASES = ((10.0, 30.0, 300.0),)
+HELD_OUT_CASES = ((10.0, 30.0, 300.0), (20.0, 5.0, 150.0))
 HOLD_WINDOW_NS = 3.0
 SWEEP_STEP_V = 0.001
 NONLINEAR_SHARES = (0.1, 0.2, 0.3)
