@@ -236,10 +236,11 @@ class StoredLiberty:
         path = Path(path)
         if not path.is_file():
             raise KitError(f"the Liberty file {path} is missing")
-        # Resolve the store now, because a command may change its working folder before it reads a cell
         self.source = path
         status = path.stat()
         digest = _content_hash(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+
+        # Resolve the store now, because a command may change its working folder before it reads a cell
         self.path = liberty_store().resolve() / f"{digest}-{_parser_digest()}.json"
         if not self.path.is_file():
             self._store(path.read_bytes())

@@ -851,3 +851,97 @@ Two commands run at once in one project shared the worker folders
 measurement that found its waveform file gone was stored in the cache as a
 failed deck. Each worker's folder is now named by the process that started the
 pool (``tests/test_spice.py``).
+
+Review of warm runs as built
+----------------------------
+
+The Liberty store, the kept resolutions, the cache read before the pool, the
+split of the cell tests, the step times and the output capacitance over a swing
+were reviewed at commit afe6129 by one fresh reviewer with the specification and
+the plan's sections on cache and job control, repeatability, driver models and
+sign-off. The reviewer ran edits of a copied kit Liberty and of a small model
+library in new processes, the holding deck of ``ebufn_2`` and ``a21oi_1`` at tt
+with and without the swing, ``.ci/times.py`` on a stored sign-off run and a
+20-point benchmark, and read the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every kit file here carries a modification time of 1 s. A value edited
+       in a copy of the tt Liberty, with its size and time kept, was still
+       read from ``build/liberty`` by a new process, and a model file edited
+       the same way left the kept header, section and deck keys unchanged.
+     - Medium
+     - A kept resolution holds the content hash of every file that it read
+       and is checked against it in a new process (0.035 s for the 119
+       files of the tt section). Each command hashes the kit Liberty files
+       that it reads. Within one process the stamps still serve.
+     - ``tests/test_spice.py`` and ``tests/test_kit.py`` (an edit that keeps
+       size and time, seen by a new process)
+   * - 2
+     - Switching a symlinked model folder to another version left the kept
+       header key of the old one.
+     - Medium
+     - Each file is recorded as its include wrote it with its target, and a
+       new process resolves the include again.
+     - ``tests/test_spice.py`` (a moved link)
+   * - 3
+     - The resolver's digest held the source of its functions but not the
+       values of ``SEED_OPTIONS`` and ``SWITCH``.
+     - Low
+     - The values are hashed with the source.
+     - ``tests/test_spice.py`` (a changed seed rule misses the kept header)
+   * - 4
+     - ``.ci/times.py`` joined two runs without a fault into one span of
+       12.4 s that held fault work between them, and the rows add up to more
+       than the group.
+     - Medium
+     - Each run without a fault is timed apart, and the table says that the
+       spans overlap.
+     - ``tests/test_ci_times.py`` (two runs without a fault beside the
+       entries)
+   * - 5
+     - The held-out case at 300 ps moved by only 0.1 to 1.6 points between
+       the capacitance at the rail and over the swing, so it said little
+       about the choice. ``ebufn_2`` holding low read 3.77 fF at 30 ps and
+       4.62 fF at 300 ps. On cases that the choice never saw (20 fF and 5 fF
+       at 150 ps, 10 fF and 5 fF at 300 ps, tt), the swing stayed within
+       -2.7% to +1.1%.
+     - Low
+     - A held-out case of 20 fF into 5 fF at 150 ps is printed at every
+       corner (worst -3.4%, ``buf_8`` holding low at ff), and the method
+       describes the figure as an effective capacitance that depends on the
+       ramp. The reviewer's suggestion to hold a quiet line's driver by the
+       capacitance at the rail is left to the closed form on the nets, which
+       reads it.
+     - The held-out rows of bench ``thevenin``
+   * - 6
+     - Row 18 named a benchmark that ``doc/results.rst`` did not hold yet,
+       the README gave Liberty times recorded nowhere, and a row reason in
+       ``signoff/deltanoise.toml`` still said that ``ebufn_2`` holding high
+       at ss stood on the pending list.
+     - Low
+     - ``doc/results.rst`` gives the benchmark runs, and the split row of
+       ``ebufn_2`` holding high is one row again.
+     - This document and ``doc/results.rst``
+   * - 7
+     - A stored cell read back at the wrong offset would be taken as the cell
+       asked for, and the parser's digest left out ``_as_group`` and
+       ``Group``.
+     - Low
+     - A read-back cell must carry the asked name, and the digest holds the
+       reader and the group too.
+     - ``tests/test_kit.py`` (two cells' offsets swapped)
+
+The reviewer found sound that the ngspice ``alter`` of the forcing source's
+ramp starts the second transient from a fresh operating point at the rail, that
+the later DC sweeps and operating points are the same with and without the
+swing, that the test split keeps all 871 cases, and that the tt and ss sections
+still key apart.

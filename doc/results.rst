@@ -140,6 +140,164 @@ The unit tests took 291 s on two cores against the architecture's 2 minutes,
 more than half over its budget. This is a finding of the issue that made the
 step (Sign-off and CI), and it is written in ``doc/design_review.rst``.
 
+CI steps against the budget
+---------------------------
+
+``.ci/run`` prints the time of each step of ``make test`` and, from sign-off's
+own report and log folders, the time of each sign-off group and of each fault
+entry. The table gives ``.ci/run`` on a fresh clone of commit fc980cc with an
+empty ``HOME``, on two cores (``taskset -c 0,1``), beside the architecture's
+budget (Sign-off and CI). For its first ten minutes the benchmark above ran on
+two other cores. It ended with exit 0 in 27 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Step
+     - Measured
+     - Budget
+     - Over
+   * - Python packages
+     - 67 s
+     - 1 min
+     - 12%
+   * - Unit tests (``pytest -m "not cells"``, 839 cases)
+     - 47 s
+     - 2 min
+     -
+   * - Cell tests (``pytest -m cells``, 36 cases)
+     - 170 s
+     - none
+     -
+   * - Extraction of the six cells
+     - 6 s
+     - 1 min
+     -
+   * - Sample of 120 points of ``victim_2agg`` at tt, with the holding parts
+       of its three drivers (86 s)
+     - 641 s
+     - 9 min
+     - 19%
+   * - Sign-off group ``spec`` (benches thevenin at tt, ss and ff, example,
+       steps and wires)
+     - 662 s
+     - 9 min
+     - 23%
+   * - Sign-off group ``faults``
+     - 12 s
+     - 5 min
+     -
+   * - ``make test``
+     - 1539 s
+     -
+     -
+
+No step is more than half over its budget. The cell tests are a step that the
+budget does not price. They were part of the unit tests until this change, and
+they sit beside the 9 minutes that the budget holds back for the sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Fault entry, or sign-off's run without a fault, from its first command
+       to its last file
+     - Time
+   * - ``mutual_sign`` (patch applied, row ``example_peak`` run)
+     - 9.3 s
+   * - ``long_holder`` (netlist copied, comparison run)
+     - 1.6 s
+   * - Run without a fault (``clean-c940398e``)
+     - 1.1 s
+
+The spans overlap, so they do not add up to the group's 12 s. The holding
+parts of a set took 164 s to 173 s at each corner on two cores after the case at
+150 ps was added, against 132 s to 142 s before it
+(``thevenin.characterise(CORNER, parts=("hold",), jobs=2)``, three corners side
+by side on cores 2 to 7, at commit afe6129 without the case and on the code of
+commit fc980cc with it).
+
+The sample in that run wrote the same ``points.csv`` as both runs of the
+benchmark (SHA-256 06188ba10b15).
+
+Warm runs
+---------
+
+A warm command reads its cache entries and its driver set and simulates
+nothing, so its time is what the bench spends outside ngspice. ``make
+benchmark`` measures it on a scratch project under ``build/benchmark/``. It
+times each kit Liberty parsed from its text against the stored parse, then runs
+the CI's sample of ``victim_2agg`` (``deltanoise sample --net
+tests/cases/victim_2agg.yaml --corner tt --n 120 --seed 7 --jobs 2``) twice, first
+with every cache empty and then again on what the first run stored, and checks
+that both write the same ``points.csv``. The table gives ``make benchmark
+JOBS=2`` in a fresh clone of commit fc980cc under ``taskset -c 6,7``, while
+``.ci/run`` used cores 0 and 1 throughout and two runs of the tests used cores 2
+to 5 for the first three minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 25
+
+   * - Figure
+     - Value
+   * - Cold sample (extracted cells only; holding parts, Liberty store and
+       every deck to run)
+     - 683 s
+   * - Warm sample, the same command on the stored results
+     - 4.97 s
+   * - Cold over warm
+     - 137
+   * - SHA-256 of ``points.csv``, cold and warm
+     - 06188ba10b15, equal
+
+The same benchmark at commit afe6129, before each command hashed the kit files
+that it reads, gave 696 s cold and 4.09 s warm (170 times), with the same
+``points.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Kit Liberty
+     - Size
+     - Parse of the text
+     - Parse and store
+     - Six cells read back
+   * - tt
+     - 12.8 MB
+     - 2.49 s
+     - 2.97 s
+     - 0.011 s
+   * - ss
+     - 12.9 MB
+     - 2.53 s
+     - 2.94 s
+     - 0.011 s
+   * - ff
+     - 12.9 MB
+     - 2.56 s
+     - 3.00 s
+     - 0.011 s
+
+Each command still hashes each kit Liberty that it reads, about 0.08 s a file.
+The Liberty reader of PyPI's ``liberty-parser`` was not measured beside the
+stored parse, because installing a package only to time it is outside the
+project's rule for registries. The stored parse was kept because it leaves
+under 0.1 s a file.
+
+Where the warm time goes was measured by timing the steps of the warm sample in
+one process, five times, on the stored results of the benchmark above. The
+imports take 1.9 s to 2.6 s, of which ``scipy.stats`` (for its Latin hypercube)
+takes 1.6 s to 1.9 s. The rest of the command takes 1.1 s to 1.9 s: the 120
+points' layouts and settle times 0.41 s to 0.60 s, the net file with its
+Liberty lookups and hashes 0.21 s to 0.39 s, the holding parts' keys with the
+resolved header 0.19 s to 0.36 s, the cache keys of the 24 decks 0.10 s to
+0.21 s, the deck texts 0.08 s to 0.18 s and the rows of ``points.csv`` 0.09 s to
+0.15 s. A first run after the model files have left the page cache pays up to
+0.7 s more to hash them.
+
 Sampling
 --------
 

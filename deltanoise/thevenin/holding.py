@@ -97,8 +97,8 @@ def _device_figures(block, index, name):
 
 
 def holding_figures(folder, log, parameters):
-    """Per holding instance: device figures at the rail, its output capacitance from a 10 mV step, its sweep and its
-    operating points."""
+    """Per holding instance: device figures at the rail, its output capacitance over the swing and at the rail from
+    a 10 mV step, its sweep and its operating points."""
     blocks = {(int(index), name.lower()): text for index, name, text in _DEVICE.findall(log)}
     names = [name for index in range(len(parameters["holds"])) for name in (f"forced{index}", f"current{index}")]
     step = spice.read_wrdata(Path(folder) / "step.dat", names)
