@@ -238,10 +238,10 @@ class StoredLiberty:
             raise KitError(f"the Liberty file {path} is missing")
         self.source = path
         status = path.stat()
-        digest = _content_hash(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+        self.digest = _content_hash(str(path.resolve()), (status.st_mtime_ns, status.st_size))
 
         # Resolve the store now, because a command may change its working folder before it reads a cell
-        self.path = liberty_store().resolve() / f"{digest}-{_parser_digest()}.json"
+        self.path = liberty_store().resolve() / f"{self.digest}-{_parser_digest()}.json"
         if not self.path.is_file():
             self._store(path.read_bytes())
         try:
@@ -288,6 +288,11 @@ class StoredLiberty:
 @functools.cache
 def _stored(corner_name):
     return StoredLiberty(liberty_path(corner_name))
+
+
+def liberty_digest(corner_name):
+    """SHA-256 of a kit corner's Liberty file."""
+    return _stored(corner_name).digest
 
 
 @functools.cache

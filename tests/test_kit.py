@@ -176,3 +176,8 @@ def test_cell_is_read_after_a_change_of_folder(store, tmp_path, monkeypatch):
     elsewhere.mkdir()
     monkeypatch.chdir(elsewhere)
     assert stored.cell("buf1").attributes["area"] == "3.75"
+
+
+def test_liberty_digest_is_the_file_hash():
+    path = kit.liberty_path("tt")
+    assert kit.liberty_digest("tt") == kit.hashlib.sha256(path.read_bytes()).hexdigest()

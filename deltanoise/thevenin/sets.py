@@ -99,7 +99,7 @@ def part_keys(dset, header, netlist_for, cells, holds=None):
     hold_code = spice.module_digest(holding.__name__)
     if holds is not None:
         edge_code = spice.module_digest(edges.__name__)
-        liberty = {"name": dset.liberty, "digest": spice.file_digest(kit.liberty_path(dset.liberty)) if dset.liberty else None}
+        liberty = {"name": dset.liberty, "digest": kit.liberty_digest(dset.liberty) if dset.liberty else None}
     keys = {}
     for cell in cells:
         netlist = cell_digest(netlist_for(cell), cell)
