@@ -49,6 +49,8 @@ test: install
 	@$(call timed,unit tests,$(PYTHON) -m pytest -v -m "not cells" tests)
 	@$(call timed,cell tests,$(PYTHON) -m pytest -v -m cells tests)
 	@$(call timed,extraction,deltanoise extract --jobs $(JOBS))
+	@$(call timed,driver models,deltanoise thevenin --corner tt --jobs $(JOBS) && deltanoise thevenin --corner ss --jobs $(JOBS) \
+		&& deltanoise thevenin --corner ff --jobs $(JOBS))
 	@$(call timed,sample,deltanoise sample --net tests/cases/victim_2agg.yaml --corner tt --n 120 --seed 7 --jobs $(JOBS))
 	@status=0; \
 	$(call timed,signoff,signoff run signoff/deltanoise.toml) || status=1; \

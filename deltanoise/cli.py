@@ -7,6 +7,7 @@ COMMANDS = {
     "thevenin": "deltanoise.thevenin",
     "sample": "deltanoise.sample",
     "predict": "deltanoise.predict",
+    "report": "deltanoise.report",
 }
 
 

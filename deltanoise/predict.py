@@ -8,12 +8,14 @@ from pathlib import Path
 
 import yaml
 
+from . import netfile
 from .fourpi.evaluate import FourPiError
 from .fourpi.reduce import EXAMPLE, FourPi, Line, Quiet, Section, closed_form
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
             "a": 1e-18}
 NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?(ohm|[shfv])?\s*$", re.I)
+CASES = Path("tests/cases")
 LINE_KEYS = [item.name for item in dataclasses.fields(Line)]
 
 # Share of the peak by which inductance may move the full victim function before the output says so
@@ -125,14 +127,62 @@ def report(prediction, swing):
     return "\n".join(lines)
 
 
+def net_file(name):
+    """A net file by its path, or by its name in tests/cases."""
+    for path in (Path(name), CASES / f"{name}.yaml"):
+        if path.is_file():
+            return path
+    raise PredictError(f"no net file {name} (neither a file nor {CASES / f'{name}.yaml'})")
+
+
+def predict_net(options):
+    """The closed form beside every point of a stored sample, written as closed_form.csv beside its points.csv."""
+    from . import closed_form, sample, thevenin
+
+    path = net_file(options.net)
+    net = netfile.load(path)
+    dset = thevenin.driver_set(options.corner, options.models)
+    settings = dict(text.split("=", 1) for text in options.option if "=" in text)
+    if len(settings) != len(options.option):
+        raise PredictError(f"an option is not NAME=VALUE: {', '.join(options.option)}")
+    folder = sample.run_folder(options.out, net.name, dset.name, options.rc, options.n, options.seed, settings, options.runs)
+    if not (folder / "points.csv").is_file():
+        raise PredictError(f"{folder / 'points.csv'} is missing; run deltanoise sample with the same settings first")
+    data = thevenin.need_set(dset, jobs=options.jobs)
+    rows, seconds = closed_form.predictions(path, folder / "points.csv", dset, data, thevenin.set_header(dset, settings),
+                                            lambda cell: Path("build/extracted") / f"{cell}.spice", options.jobs)
+    closed_form.write(rows, folder / "closed_form.csv")
+    print(closed_form.summary(rows))
+    print(f"wrote {folder / 'closed_form.csv'}; the closed form took {1e3 * seconds:.0f} ms a point")
+    refused = [row for row in rows if row["status"] == "refused"]
+    if refused:
+        raise PredictError(f"{len(refused)} points refused, first point {refused[0]['point']}: {refused[0]['reason']}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deltanoise predict", description="4-pi closed form for a 1 V aggressor edge, "
-                                     "scaled by --swing")
+                                     "scaled by --swing, or beside every point of a sampled net with --net")
     parser.add_argument("parameters", nargs="?", help="YAML file of the template's parameters")
     parser.add_argument("assignments", nargs="*", help="NAME=VALUE overrides, such as victim.driver=300 or tr=100p")
     parser.add_argument("--example", action="store_true", help="start from the reference document's example network")
     parser.add_argument("--swing", type=float, default=1.0, help="aggressor swing in volts")
+    sampled = parser.add_argument_group("a sampled net")
+    sampled.add_argument("--net", help="net file, or the name of one in tests/cases")
+    sampled.add_argument("--corner", default="tt")
+    sampled.add_argument("--models", help="process section only, keeping the supply and temperature of --corner")
+    sampled.add_argument("--rc", default="nom")
+    sampled.add_argument("--n", type=int, default=120, help="points of the sample")
+    sampled.add_argument("--seed", type=int, default=7)
+    sampled.add_argument("--runs", default="all", choices=("all", "glitch"))
+    sampled.add_argument("--option", action="append", default=[], metavar="NAME=VALUE")
+    sampled.add_argument("--jobs", type=int)
+    sampled.add_argument("--out", default="build/runs", help="runs folder of the sample")
     options = parser.parse_args(argv)
+    if options.net:
+        if options.parameters or options.assignments or options.example:
+            raise PredictError("--net takes no parameter file, override or --example")
+        return predict_net(options)
 
     # Collect the parameters
     assignments = list(options.assignments)

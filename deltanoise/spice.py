@@ -627,6 +627,13 @@ def run_many(jobs, workers=None, done=None):
     jobs = list(jobs)
     results = [None] * len(jobs)
 
+    # Refuse a relative include, which ngspice would look for in the worker's folder while the key reads
+    # it from here, so that its failure would be kept under the key of the file's content
+    for text, _, _ in jobs:
+        for match in _INCLUDE.finditer(text):
+            if not Path(match[2].strip("\"'")).is_absolute():
+                raise SpiceError(f"the deck includes {match[2]} by a relative path; give the absolute path")
+
     # Read the cached results here and send only the others to the pool
     missed = []
     for index, (text, measure, parameters) in enumerate(jobs):
@@ -679,17 +686,25 @@ def settings_of(text):
         if len(matches) != 1:
             raise SpiceError(f"the deck holds {len(matches)} {name} lines, not one")
         found[name] = matches[0]
-    options = {}
-    for word in found["options"].split():
-        key, equals, value = word.partition("=")
-        if not equals or not key or not value:
-            raise SpiceError(f"cannot read the option {word!r} of the deck")
-        options[key.lower()] = value
     try:
         temp, vdd = float(found["temp"]), float(found["vdd"])
     except ValueError as error:
         raise SpiceError(f"cannot read the deck's temperature or supply: {error}") from error
-    return {"process": found["library"][1], "temp": temp, "vdd": vdd, "options": options}
+    return {"process": found["library"][1], "temp": temp, "vdd": vdd, "options": options_of(text)}
+
+
+def options_of(text):
+    """The options of the one .options line of a deck's own text."""
+    matches = _SETTING_LINES["options"].findall(text)
+    if len(matches) != 1:
+        raise SpiceError(f"the deck holds {len(matches)} options lines, not one")
+    options = {}
+    for word in matches[0].split():
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise SpiceError(f"cannot read the option {word!r} of the deck")
+        options[key.lower()] = value
+    return options
 
 
 # Waveform files

@@ -1,6 +1,7 @@
 """Sampling of coupled nets: measurements, geometry, decks and runs."""
 
 import ast
+import csv
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -77,7 +78,9 @@ def test_glitch_must_return_within_a_tenth_of_its_peak(tail, fails):
         with pytest.raises(SpiceError, match="does not return"):
             sample.glitch_figures(TIME, victim, aggressor, aggressor, 0, VDD, True)
     else:
-        sample.glitch_figures(TIME, victim, aggressor, aggressor, 0, VDD, True)
+        found = sample.glitch_figures(TIME, victim, aggressor, aggressor, 0, VDD, True)
+        print(f"share of the peak left at the end: {found['end_share']:.6f}")
+        assert found["end_share"] == pytest.approx(tail, rel=1e-6)
 
 
 def test_glitch_without_an_aggressor_edge_fails():
@@ -137,6 +140,14 @@ def test_figures_take_push_out_per_edge():
     assert found["pushout_rise_ps"] == 120.0
     assert found["pushout_fall_ps"] == -10.0
     assert found["crossings_switching_fall"] == 3
+
+    # Take the glitch figures alone from a glitch-only point, and refuse it as a point of all six runs
+    glitch_only = {"point": 4, "runs": {run: runs[run] for run in sample.GLITCH_RUNS}}
+    found = sample.figures(glitch_only, "glitch")
+    print(f"glitch-only figures: {sorted(found)}")
+    assert found["peak_fall_v"] == 0.2 and "quiet_delay_rise_ps" not in found and "pushout_fall_ps" not in found
+    with pytest.raises(sample.SampleError, match="point 4 lacks the runs quiet_rise, quiet_fall, switching_rise, switching_fall"):
+        sample.figures(glitch_only)
 
 
 # Settings read back from a deck
@@ -266,6 +277,64 @@ def test_settle_time_of_a_single_section_by_hand():
     assert settle == pytest.approx(by_hand, rel=1e-9)
 
 
+def two_wires():
+    """victim_2agg in one section a wire, without its quiet line: nodes victim_0, victim_1, agg_0, agg_1 and agg_branch_1."""
+    net = standard(**{"victim.length_um": 100.0})
+    return replace(net, sections=1, aggressors=tuple(wire for wire in net.aggressors if wire.role == "active"))
+
+
+def slowest_mode(conductance, capacitance):
+    return max(numpy.linalg.eigvals(numpy.linalg.solve(numpy.array(conductance), numpy.diag(capacitance))).real)
+
+
+@pytest.mark.parametrize("victim_ohm, aggressor_ohm, slower", [(8000.0, 200.0, "victim"), (200.0, 8000.0, "agg")],
+                         ids=["victim-slower", "aggressor-slower"])
+def test_settle_time_of_two_coupled_wires_by_hand(victim_ohm, aggressor_ohm, slower):
+    net = two_wires()
+    found = sample.layout(net)
+    drivers = {net.victim.driver.cell: {"rd_ohm": victim_ohm, "output_ff": 3.0},
+               "sky130_fd_sc_hd__buf_8": {"rd_ohm": aggressor_ohm, "output_ff": 12.0}}
+    receivers = {"victim_1": 2.0, "agg_1": 5.0, "agg_branch_1": 4.0}
+    settle = sample.settle_time(net, found, drivers, receivers)
+
+    # Put each coupling capacitor to ground at its own wire's end
+    ground = {node: value for (node,), value in found.ground.items()}
+    near, far = found.coupling[("victim_0", "agg_0")], found.coupling[("victim_1", "agg_1")]
+    wire = found.elements["Rvictim_0"][2]
+    by_hand = {"victim": slowest_mode([[1 / victim_ohm + 1 / wire, -1 / wire], [-1 / wire, 1 / wire]],
+                                      [ground["victim_0"] + near + 3e-15, ground["victim_1"] + far + 2e-15])}
+
+    # Hang the branch off the aggressor's far end
+    wire, branch = found.elements["Ragg_0"][2], found.elements["Ragg_branch_0"][2]
+    by_hand["agg"] = slowest_mode([[1 / aggressor_ohm + 1 / wire, -1 / wire, 0], [-1 / wire, 1 / wire + 1 / branch, -1 / branch],
+                                   [0, -1 / branch, 1 / branch]],
+                                  [ground["agg_0"] + near + 12e-15, ground["agg_1"] + far + 5e-15, ground["agg_branch_1"] + 4e-15])
+    print(f"victim {by_hand['victim'] * 1e12:.3f} ps, aggressor {by_hand['agg'] * 1e12:.3f} ps, settle time {settle * 1e12:.3f} ps")
+    faster = "agg" if slower == "victim" else "victim"
+    assert by_hand[faster] < by_hand[slower]
+    assert settle == pytest.approx(by_hand[slower], rel=1e-9)
+
+
+def test_quiet_line_leaves_the_settle_time_alone():
+    net = standard()
+    found = sample.layout(net)
+    receivers = sample._receiver_loads(net, found)
+    settle = sample.settle_time(net, found, DRIVERS, receivers)
+
+    # Hold the quiet line a thousand times more weakly behind a heavier receiver
+    weak = DRIVERS | {"sky130_fd_sc_hd__inv_2": {"rd_ohm": 2.1e6, "output_ff": 340.0}}
+    heavy = receivers | {found.ends["quiet"]: 500.0}
+    print(f"settle time {settle * 1e12:.3f} ps with the quiet line held or floating")
+    assert sample.settle_time(net, found, weak, heavy) == settle
+
+
+def test_network_without_a_positive_time_constant_is_refused():
+    net = replace(standard(**{"victim.length_um": 100.0}), sections=1, aggressors=())
+    found = sample.layout(net)
+    with pytest.raises(sample.SampleError, match="no positive time constant"):
+        sample.settle_time(net, found, {net.victim.driver.cell: {"rd_ohm": 2000.0, "output_ff": -1e6}}, {"victim_1": -1e6})
+
+
 @pytest.mark.parametrize("victim_ps, aggressor_ps", [(300.0, 100.0), (100.0, 300.0)], ids=["aggressor-later", "aggressor-earlier"])
 def test_switching_edge_is_aligned_at_the_coupling_node(victim_ps, aggressor_ps):
     net = standard(**{"stimulus.aggressor_slew_ps": 60.0, "stimulus.victim_slew_ps": 120.0})
@@ -315,6 +384,29 @@ def test_stand_in_peak_against_a_hand_calculation(tmp_path, monkeypatch):
           f"by hand {by_hand * 1e3:.2f} mV (tau {tau * 1e12:.1f} ps)")
     for edge in ("rise", "fall"):
         assert runs[f"glitch_{edge}"]["peak_v"] == pytest.approx(by_hand, rel=0.1)
+
+
+def test_glitch_only_stand_in_runs_in_one_pass(tmp_path, monkeypatch):
+    monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(tmp_path / "work"))
+    point = stand_in_point({"victim.length_um": 50.0, "agg.spacing_um": 0.14, "stimulus.aggressor_slew_ps": 200.0,
+                            "stimulus.victim_slew_ps": 200.0})
+    stand_in = sample.StandIn({"victim": 2000.0, "agg": 10.0, "quiet": 10.0},
+                              {"victim": 2.0, "agg": 2.0, "quiet": 2.0, "agg_branch": 2.0})
+    stages = []
+    records, texts = sample.run_points([point], STAND_IN_HEADER, [], VDD, "stand-in", jobs=1, stand_in=stand_in, runs="glitch",
+                                       progress=lambda stage, done, total: stages.append(stage))
+    assert "failed" not in records[0], records[0].get("failed")
+    print(f"passes {stages}, deck title {texts[0].splitlines()[0]!r}")
+    assert stages == ["glitch pass"] and len(texts) == 1
+    assert set(records[0]["runs"]) == set(sample.GLITCH_RUNS)
+
+    # Read the same glitch figures as the first pass of all six runs
+    full, _ = sample.run_points([point], STAND_IN_HEADER, [], VDD, "stand-in", jobs=1, stand_in=stand_in)
+    for run in sample.GLITCH_RUNS:
+        alone, both = records[0]["runs"][run], full[0]["runs"][run]
+        print(f"{run}: {alone['peak_v'] * 1e3:.4f} mV glitch-only, {both['peak_v'] * 1e3:.4f} mV of all runs")
+        assert alone == both
 
 
 # Decks in ngspice with the extracted cells
@@ -424,10 +516,10 @@ def unsimulated(tmp_path, monkeypatch):
     monkeypatch.setattr(sample.spice, "version", lambda: "none")
     monkeypatch.setattr(sample, "run_points", run_points)
 
-    def run(seed=7, options=None, net=CASES / "victim_2agg.yaml"):
+    def run(seed=7, options=None, net=CASES / "victim_2agg.yaml", runs="all"):
         header = BARE_HEADER + spice.options_line(options) + "\n"
         return sample.sample(net, count=3, seed=seed, options=options, out=tmp_path / "runs",
-                             sets=tmp_path / "sets", netlist_for=lambda cell: netlist, header=header)
+                             sets=tmp_path / "sets", netlist_for=lambda cell: netlist, header=header, runs=runs)
 
     run.calls = calls
     return run
@@ -457,6 +549,69 @@ def test_default_option_names_no_folder_of_its_own():
     named = sample.run_folder("runs", "victim_2agg", "tt", "max", 120, 7, options)
     print(f"named folder {named}")
     assert named.name == "rcmax_n120_seed7_maxord-3_method-gear_reltol-2e-5"
+
+    # Mark a glitch-only sample ahead of its options
+    assert sample.run_folder("runs", "victim_2agg", "tt", "nom", 120, 7, None, "all") == bare
+    assert sample.run_folder("runs", "victim_2agg", "tt", "max", 120, 7, options, "glitch").name == \
+        "rcmax_n120_seed7_glitch_maxord-3_method-gear_reltol-2e-5"
+
+
+def test_glitch_only_sample_has_its_own_folder_and_empty_delay_columns(unsimulated, tmp_path, monkeypatch):
+    glitch = {"peak_v": 0.2, "peak_time_ps": 100.0, "width_ps": 80.0, "end_share": 0.01, "aggressor_node_ps": 30.0,
+              "aggressor_tau_ps": 12.0}
+    asked = []
+
+    def run_points(points, header, *args, **options):
+        asked.append(options["runs"])
+        return [{"point": point.index, "runs": {run: dict(glitch) for run in sample.GLITCH_RUNS}} for point in points], [header]
+
+    monkeypatch.setattr(sample, "run_points", run_points)
+    path, rows, failed = unsimulated(runs="glitch")
+    print(f"wrote {path.relative_to(tmp_path)}")
+    assert asked == ["glitch"] and failed == []
+    assert path.parent.name == "rcnom_n3_seed7_glitch"
+
+    # Leave every figure of the delay runs empty and fill the rest
+    rows = list(csv.DictReader(path.open()))
+    delays = [name for name in sample.FIGURES + sample.COUNTS if name.split("_")[0] in ("quiet", "switching", "pushout", "crossings")]
+    assert len(delays) == 10
+    for row in rows:
+        assert all(row[name] == "" for name in delays)
+        assert all(row[name] != "" for name in sample.FIGURES + sample.COUNTS if name not in delays)
+        assert row["ceq_over_cc_quiet_rise"] != "" and row["step_ps"] != ""
+
+    # Name the delay figures as not run in the summary
+    text = sample.summary(rows)
+    print(text)
+    assert "quiet_delay_rise_ps" in text and text.count("not run") == 10
+    assert any(line.split()[:2] == ["peak_rise_v", "0.2"] for line in text.splitlines())
+
+
+@pytest.mark.parametrize("empty", [0, 1], ids=["first", "second"])
+def test_summary_refuses_a_figure_empty_at_some_points(empty):
+    rows = [{"point": index, "status": "ok"} | {name: 1.0 for name in sample.FIGURES + sample.COUNTS} for index in range(2)]
+    rows[empty]["pushout_rise_ps"] = ""
+    with pytest.raises(sample.SampleError, match=f"pushout_rise_ps is empty at 1 of the 2 points that ran, first point {empty}"):
+        sample.summary(rows)
+
+
+@pytest.mark.parametrize("call", [
+    lambda runs: sample.run_folder("runs", "victim_2agg", "tt", "nom", 3, 7, runs=runs),
+    lambda runs: sample.run_points([], "", [], VDD, "none", runs=runs),
+    lambda runs: sample.figures({"runs": {}}, runs),
+], ids=["folder", "run-points", "figures"])
+@pytest.mark.parametrize("runs", ["delay", "", ["glitch"]], ids=["other", "empty", "list"])
+def test_unknown_runs_are_refused(call, runs):
+    with pytest.raises(sample.SampleError, match="unknown runs .*; known: all, glitch"):
+        call(runs)
+
+
+def test_sample_of_unknown_runs_is_refused(unsimulated):
+    with pytest.raises(sample.SampleError, match="unknown runs 'delay'"):
+        unsimulated(runs="delay")
+    assert unsimulated.calls == []
+    with pytest.raises(SystemExit):
+        sample.main(["--net", "nokit.yaml", "--runs", "delay"])
 
 
 @pytest.mark.parametrize("options", [{"method": "gear/2"}, {"rel tol": "1e-5"}, {"reltol": ""}, {"temp": "27;"}],
@@ -548,3 +703,28 @@ def test_shielded_net_against_four_times_its_sections(cells, monkeypatch):
         print(f"{run}: {net.sections} sections {peaks[net.sections][run] * 1e3:.3f} mV, "
               f"{4 * net.sections} sections {peaks[4 * net.sections][run] * 1e3:.3f} mV, {error:+.3f}%")
         assert abs(error) <= 0.5
+
+
+def test_shielded_glitch_returns_within_its_window(cells, monkeypatch):
+    # The shortest victim at the slowest aggressor edge and the longest at the fastest, both at the least
+    # spacing; the quiet line floats for far longer than either window
+    folder, netlists = cells
+    monkeypatch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(folder / "windows"))
+    net = netfile.load(CASES / "quiet_shielded.yaml")
+    corners = [{"victim.length_um": 1100.0, "agg.spacing_um": 0.28, "stimulus.aggressor_slew_ps": 40.0},
+               {"victim.length_um": 1300.0, "agg.spacing_um": 0.28, "stimulus.aggressor_slew_ps": 20.0}]
+    points = [sample.prepare(net, index, values, "nom", DRIVERS) for index, values in enumerate(corners)]
+    records, _ = sample.run_points(points, cell_header(), netlists, VDD, "quiet_shielded, glitch runs", jobs=2, per_deck=1,
+                                   runs="glitch", progress=lambda stage, done, total: print(f"{stage}: {done}/{total} points"))
+
+    # Read the share of the peak left at the end of each window
+    for point, record in zip(points, records):
+        assert "failed" not in record, record.get("failed")
+        for run in sample.GLITCH_RUNS:
+            figures = record["runs"][run]
+            stop = sample.edges_of(point, run)[2]
+            print(f"{point.values['victim.length_um']:.0f} um, {run}: window {stop * 1e9:.3f} ns ({sample.SETTLE_COUNT} times "
+                  f"{point.settle_s * 1e12:.1f} ps past the edge), peak {figures['peak_v'] * 1e3:.2f} mV, "
+                  f"{figures['end_share']:.2%} of it left at the end")
+            assert figures["end_share"] <= sample.RETURN_SHARE

@@ -210,6 +210,14 @@ def test_changed_module_is_parsed_again(place):
     assert spice._parsed(path, "measure_k")[0] != before[0]
 
 
+def test_relative_include_is_refused_before_the_cache(place, monkeypatch):
+    measure = load_module(place / "measure_r.py", "SCALE = 1\n" + MEASURE).measure
+    monkeypatch.chdir(place)
+    monkeypatch.setattr(spice, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(AssertionError("ngspice ran")))
+    with pytest.raises(spice.SpiceError, match="relative path"):
+        spice.run_many([(DECK.format(include="one.inc", resistance="4k"), measure, None)], 1)
+
+
 def test_cached_decks_skip_the_pool(place, monkeypatch):
     measure = load_module(place / "measure_j.py", "SCALE = 1\n" + MEASURE).measure
     jobs = [(DECK.format(include=place / "one.inc", resistance=f"{ohms}k"), measure, None) for ohms in (5, 6)]

@@ -63,20 +63,26 @@ def figures(data):
     return lines
 
 
-def main():
+def signoff_corner(bench):
+    """Sign-off's header, netlist and corner name, with the corner held to the kit corner of that name; the
+    header comes back as the text that the bench's decks start with, sign-off's models with the bench's own
+    options."""
     header, netlist, corner_name = (environment(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
     corner = kit.corner(corner_name)
 
     # Refuse a sign-off corner that is not the kit corner of the same name
     stated = (environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
     if stated[0] != corner.process or abs(stated[1] - corner.vdd) > 1e-6 or abs(stated[2] - corner.temp) > 1e-6:
-        raise SystemExit(f"thevenin bench: corner {corner_name} is {corner.process} {corner.vdd} V {corner.temp} C here "
+        raise SystemExit(f"{bench} bench: corner {corner_name} is {corner.process} {corner.vdd} V {corner.temp} C here "
                          f"and {stated[0]} {stated[1]} V {stated[2]} C in sign-off")
     os.environ["DELTANOISE_WORK"] = str(Path(environment("SIGNOFF_DIR")) / "work")
+    return f".include {header}\n{spice.options_line()}", netlist, corner_name
 
-    # Use sign-off's models and netlist with the bench's own options. Parts whose header resolves as the
-    # bench's own run did are read from build/thevenin, so each set is fitted once.
-    text = f".include {header}\n{spice.options_line()}"
+
+def main():
+    # Parts whose header resolves as the bench's own run did are read from build/thevenin, so each set is
+    # fitted once
+    text, netlist, corner_name = signoff_corner("thevenin")
     start = time.monotonic()
     data = thevenin.need_set(thevenin.driver_set(corner_name), header=text, netlist_for=lambda cell: netlist,
                              jobs=int(os.environ.get("DELTANOISE_JOBS", "0")) or None,

@@ -1,6 +1,13 @@
 """Wires of a sampled net as lines of the 4-pi template."""
 
-from . import reduce
+import math
+from dataclasses import dataclass, replace
+
+import numpy
+import scipy.linalg
+
+from . import expressions, reduce
+from .evaluate import FourPiError, Rational, glitch, peak_time
 
 
 class NetReductionError(Exception):
@@ -45,3 +52,290 @@ def quiet_ratio(found, quiet, node, driver_ohm, load_f, tau):
         raise NetReductionError(f"{quiet} is not coupled to the victim")
     line = split_line(found, quiet, node, driver_ohm, load_f)
     return reduce.quiet_capacitance(line, cc, tau) / cc
+
+
+# Wires as chains of sections
+
+@dataclass(frozen=True)
+class Ladder:
+    """A wire as a chain of nodes: capacitance and conductance to ground at each node, series r and l
+    from each node to the next."""
+
+    capacitance: tuple
+    conductance: tuple
+    resistance: tuple
+    inductance: tuple
+
+    def added(self, node, capacitance=0.0, conductance=0.0):
+        """The same chain with more capacitance and conductance at one node."""
+        caps, conductances = list(self.capacitance), list(self.conductance)
+        caps[node] += capacitance
+        conductances[node] += conductance
+        return replace(self, capacitance=tuple(caps), conductance=tuple(conductances))
+
+    def spread(self, extra):
+        """The same chain with extra capacitance at every node."""
+        return replace(self, capacitance=tuple(value + more for value, more in zip(self.capacitance, extra, strict=True)))
+
+
+def wire_nodes(found, name):
+    count = len([key for key in found.section_ground if key[0] == name])
+    if count == 0:
+        raise NetReductionError(f"the layout holds no wire {name}")
+    return [f"{name}_{index}" for index in range(count + 1)]
+
+
+def node_index(found, name, node):
+    nodes = wire_nodes(found, name)
+    if node not in nodes:
+        raise NetReductionError(f"{node} is not a node of wire {name}")
+    return nodes.index(node)
+
+
+def wire_ladder(found, name):
+    """A wire of a point's layout with its ground capacitance, without its driver or receiver."""
+    nodes = wire_nodes(found, name)
+    return Ladder(capacitance=tuple(found.ground.get((node,), 0.0) for node in nodes), conductance=(0.0,) * len(nodes),
+                  resistance=tuple(found.elements[f"R{name}_{index}"][2] for index in range(len(nodes) - 1)),
+                  inductance=tuple(found.elements[f"L{name}_{index}"][2] for index in range(len(nodes) - 1)))
+
+
+def coupling_at(found, name, other):
+    """Coupling capacitance to another wire at each node of a wire."""
+    nodes = wire_nodes(found, name)
+    found_at = dict.fromkeys(nodes, 0.0)
+    for (node_a, node_b), value in found.coupling.items():
+        for mine, theirs in ((node_a, node_b), (node_b, node_a)):
+            if mine in found_at and theirs.rpartition("_")[0] == other:
+                found_at[mine] += value
+    return [found_at[node] for node in nodes]
+
+
+def tree_admittance(found, name, node, receivers_f, skip_f=0.0):
+    """Admittance series at a node of a driven wire, looking away from its driver: the rest of the wire,
+    its branch and their receivers. skip_f is capacitance at the node to leave out."""
+    wires = (name, f"{name}_branch")
+    children = {}
+    for element, (kind, nodes, value) in found.elements.items():
+        wire, _, index = element[1:].rpartition("_")
+        if kind == "R" and wire in wires and index.isdigit():
+            inductor = found.elements[f"L{wire}_{index}"]
+            children.setdefault(nodes[0], []).append((value, inductor[2], inductor[1][1]))
+    if node not in children and node != found.ends.get(name):
+        raise NetReductionError(f"{node} is not a node of wire {name}")
+
+    def admittance(here, depth):
+        if depth > len(found.elements):
+            raise NetReductionError(f"wire {name} is not a tree")
+        load = reduce._term(0.0, found.ground.get((here,), 0.0) + receivers_f.get(here, 0.0))
+        for resistance, inductance, child in children.get(here, []):
+            load = load + reduce._through(resistance, inductance, admittance(child, depth + 1))
+        return load
+
+    return admittance(node, 0) - reduce._term(0.0, skip_f)
+
+
+# The victim function from the sections
+
+@dataclass(frozen=True)
+class VictimFunction:
+    """The victim held at its driver and driven through cc at one node: n0, n1, d1, d2 of the two kept poles
+    at the receiver and at the driver, the dominant time constant, and the first two terms of the admittance
+    at the coupling node without cc."""
+
+    receiver: tuple
+    driver: tuple
+    time_constant: float
+    admittance: tuple
+
+
+def _matrices(ladder):
+    """Nodal matrices G and C of a chain, with a current for each section after the node voltages."""
+    count, sections = len(ladder.capacitance), len(ladder.resistance)
+    size = count + sections
+    conductance, capacitance = numpy.zeros((size, size)), numpy.zeros((size, size))
+    conductance[:count, :count] = numpy.diag(ladder.conductance)
+    capacitance[:count, :count] = numpy.diag(ladder.capacitance)
+    for index, (resistance, inductance) in enumerate(zip(ladder.resistance, ladder.inductance)):
+        column = count + index
+        conductance[index, column], conductance[index + 1, column] = 1.0, -1.0
+        conductance[column, index], conductance[column, index + 1] = -1.0, 1.0
+        conductance[column, column] = resistance
+        capacitance[column, column] = inductance
+    return conductance, capacitance
+
+
+def victim_function(ladder, node, cc):
+    """The sectioned victim's function from the aggressor coupling node, cut to two poles with its first two
+    moments at the receiver (the last node) and at the driver (the first)."""
+    if not cc > 0 or not 0 <= node < len(ladder.capacitance):
+        raise NetReductionError(f"no victim function with cc {cc:g} F at node {node}")
+    conductance, capacitance = _matrices(ladder)
+    inner = capacitance.copy()
+    inner[node, node] += cc
+    unit = numpy.zeros(len(conductance))
+    unit[node] = 1.0
+    try:
+        static = numpy.linalg.solve(conductance, unit)
+        first = numpy.linalg.solve(conductance, inner @ static)
+        outside = numpy.linalg.solve(conductance, capacitance @ static)
+    except numpy.linalg.LinAlgError as error:
+        raise NetReductionError(f"the victim network has no path to ground: {error}") from error
+
+    # Keep the finite poles, because a section without inductance adds none
+    poles = scipy.linalg.eigvals(-conductance, inner)
+    poles = poles[numpy.isfinite(poles)]
+    d1, d2 = reduce.dominant_poles(poles)
+
+    def reduced(index):
+        return (*expressions.dominant_numerator(cc * static[index], -cc * first[index], 0.0, d1, d2), d1, d2)
+
+    z0, z1 = static[node], -outside[node]
+    return VictimFunction(receiver=reduced(len(ladder.capacitance) - 1), driver=reduced(0),
+                          time_constant=float(1 / numpy.min(numpy.abs(poles))), admittance=(1 / z0, -z1 / z0 ** 2))
+
+
+# A sampled point in the 4-pi closed form
+
+def ladder_admittance(ladder, node):
+    """y0 and y1 of the admittance of a held chain at one of its nodes."""
+    conductance, capacitance = _matrices(ladder)
+    unit = numpy.zeros(len(conductance))
+    unit[node] = 1.0
+    try:
+        static = numpy.linalg.solve(conductance, unit)
+    except numpy.linalg.LinAlgError as error:
+        raise NetReductionError(f"the held network has no path to ground: {error}") from error
+    z0, z1 = static[node], -numpy.linalg.solve(conductance, capacitance @ static)[node]
+    return 1 / z0, -z1 / z0 ** 2
+
+
+@dataclass(frozen=True)
+class QuietShare:
+    """A held quiet line, the node where the victim's charge is taken to enter it, its total coupling to the
+    victim and that coupling at each victim node."""
+
+    line: Ladder
+    node: int
+    cc: float
+    at_nodes: tuple
+
+    def ratio(self, tau):
+        """Equivalent over coupling capacitance at the victim time constant tau."""
+        moments = ladder_admittance(self.line, self.node)
+        return reduce.held_capacitance(moments, sum(self.line.inductance[:self.node]), self.cc, tau) / self.cc
+
+
+@dataclass(frozen=True)
+class NetTemplate:
+    """A point of a net, reduced for one glitch: the aggressor's upstream pi and the admittance beyond its
+    coupling node, the victim's sections without their holder, and the quiet lines."""
+
+    upstream: reduce.Line
+    downstream: tuple
+    victim: Ladder
+    node: int
+    cc: float
+    quiet: tuple
+
+
+def net_template(found, aggressor, lengths, receivers_f, victim_f, quiet_lines):
+    """The template of a point from its layout. lengths gives each wire's length, receivers_f the receiver
+    capacitance at each wire end, victim_f the victim driver's output capacitance, and quiet_lines each quiet
+    line's holding resistance and its driver's output capacitance."""
+    node = node_index(found, "victim", found.coupling_nodes["victim"])
+    coupling = found.coupling_nodes[aggressor]
+    cut = node_index(found, aggressor, coupling)
+
+    # Aggressor: one pi up to the coupling node, and all that lies beyond it
+    upstream = replace(split_line(found, aggressor, coupling, 1.0, 0.0), r2=0.0, l2=0.0, c_down=0.0, load=0.0)
+    skip = found.section_ground[(aggressor, cut - 1)] / 2 if cut > 0 else 0.0
+    downstream = tree_admittance(found, aggressor, coupling, receivers_f, skip_f=skip)
+
+    # Victim: its sections with the driver's output capacitance and the receiver
+    victim = wire_ladder(found, "victim").added(0, capacitance=victim_f)
+    victim = victim.added(len(victim.capacitance) - 1, capacitance=receivers_f.get(found.ends["victim"], 0.0))
+    cc = coupling_between(found, "victim", aggressor)
+    if not cc > 0:
+        raise NetReductionError(f"{aggressor} is not coupled to the victim")
+
+    # Quiet lines: each held at its driver and entered at its node nearest the victim's coupling node
+    quiet = []
+    position = node / (len(victim.capacitance) - 1) * lengths["victim"]
+    for name, (holding_ohm, output_f) in sorted(quiet_lines.items()):
+        line = wire_ladder(found, name).added(0, capacitance=output_f, conductance=1 / holding_ohm)
+        line = line.added(len(line.capacitance) - 1, capacitance=receivers_f.get(found.ends[name], 0.0))
+        count = len(line.capacitance) - 1
+        near = min(count, max(0, round(position / lengths[name] * count)))
+        total = coupling_between(found, "victim", name)
+        if not total > 0:
+            raise NetReductionError(f"{name} is not coupled to the victim")
+        quiet.append(QuietShare(line=line, node=near, cc=total, at_nodes=tuple(coupling_at(found, "victim", name))))
+    return NetTemplate(upstream=upstream, downstream=tuple(downstream), victim=victim, node=node, cc=cc, quiet=tuple(quiet))
+
+
+@dataclass
+class NetPrediction:
+    """The closed form of one glitch of a point: peak for a 1 V edge, its time from the source's start,
+    width, and the values it was reduced with."""
+
+    peak: float
+    peak_time: float
+    width: float
+    tx: float
+    time_constant: float
+    source: dict
+    quiet_ratios: list
+    c_victim: float
+    c_downstream: float
+    c_node: float
+    iterations: int
+    function: VictimFunction
+
+
+def _solve(template, holding_ohm, source_of):
+    """The fixed point of one holding resistance: the source looked up at the victim's dominant time constant,
+    the quiet lines spread over the victim's sections, and the loads of the coupling node."""
+    held = template.victim.added(0, conductance=1 / holding_ohm)
+    upstream = template.upstream
+
+    def step(tau):
+        ratios = [quiet.ratio(tau) for quiet in template.quiet]
+        extra = [sum(ratio * quiet.at_nodes[index] for ratio, quiet in zip(ratios, template.quiet))
+                 for index in range(len(held.capacitance))]
+        ladder = held.spread(extra)
+        function = victim_function(ladder, template.node, template.cc)
+        source = source_of(function.time_constant)
+        moments = ladder_admittance(ladder, template.node)
+        c_victim = reduce.held_capacitance(moments, sum(ladder.inductance[:template.node]), template.cc, tau)
+        c_downstream = reduce.pi_capacitance(numpy.array(template.downstream), tau)
+        c_node = upstream.c_up / 2 + c_downstream + c_victim
+        tx = expressions.area_time_constant(source["tr_s"], source["rth_ohm"], upstream.r1, upstream.l1, upstream.c1, c_node)
+        return tx, (ratios, function, source, c_victim, c_downstream, c_node)
+
+    start = source_of(victim_function(held, template.node, template.cc).time_constant)["tr_s"]
+    return reduce.settle(start, step)
+
+
+def net_closed_form(template, holding_ohm, source_of):
+    """Peak, time of peak and width at the victim receiver for a 1 V aggressor edge, with the victim held by
+    a fixed resistance. source_of(victim time constant) gives rth_ohm, tr_s and offset_s of the aggressor."""
+    tx, (ratios, function, source, c_victim, c_downstream, c_node), iterations = _solve(template, holding_ohm, source_of)
+    found = glitch(Rational(*expressions.noise(*function.receiver, tx)))
+    return NetPrediction(peak=found.peak, peak_time=found.peak_time, width=found.width, tx=tx, time_constant=function.time_constant,
+                         source=source, quiet_ratios=ratios, c_victim=c_victim, c_downstream=c_downstream, c_node=c_node,
+                         iterations=iterations, function=function)
+
+
+def driver_rise(template, holding_ohm, source_of, swing, samples):
+    """The closed form's rise at the victim driver up to its peak, in volts: (times, values)."""
+    tx, (_, function, *_), _ = _solve(template, holding_ohm, source_of)
+    response = Rational(*expressions.noise(*function.driver, tx))
+    end = peak_time(response)
+    return numpy.linspace(0.0, end, samples), swing * response.values_to(end, samples)
+
+
+def charge_limit(template, swing):
+    """The level that the victim would reach if its ground capacitance alone shared the aggressor's charge
+    through cc, which no glitch passes."""
+    return swing * template.cc / (template.cc + sum(template.victim.capacitance))

@@ -183,16 +183,26 @@ def line_admittance(line, extra=0.0):
 
 def quiet_capacitance(line, cc, tau, extra=0.0):
     """Equivalent capacitance of a held line behind cc, by its charge over five time constants of tau."""
-    moments = line_admittance(line, extra)
-    r_line, c_line = expressions.quiet_line(moments[0], moments[1], line.l1)
-    numerator, denominator = expressions.quiet_node(cc, c_line, r_line, line.l1, tau)
+    return held_capacitance(line_admittance(line, extra), line.l1, cc, tau)
+
+
+def held_capacitance(moments, inductance, cc, tau):
+    """Equivalent capacitance behind cc of a held network with the given admittance series, reduced to a
+    resistance, an inductance and a capacitance, by its charge over five time constants of tau."""
+    r_line, c_line = expressions.quiet_line(moments[0], moments[1], inductance)
+    numerator, denominator = expressions.quiet_node(cc, c_line, r_line, inductance, tau)
     node = Rational(numerator, denominator).value(5 * tau)
     return expressions.charge_capacitance(cc, node, expressions.window_level())
 
 
 def downstream_capacitance(line, branch, tau):
     """Equivalent capacitance of the part beyond the coupling node, from its pi and its charge over 5 tau."""
-    moments = downstream_admittance(line, branch, inductive=False)
+    return pi_capacitance(downstream_admittance(line, branch, inductive=False), tau)
+
+
+def pi_capacitance(moments, tau):
+    """Equivalent capacitance of a floating RC network from the pi of its admittance series and its charge
+    over five time constants of tau."""
     if moments[2] == 0:
         return float(moments[1])
     c_near, r_pi, c_far = expressions.pi_from_moments(moments[1], moments[2], moments[3])
@@ -216,9 +226,20 @@ def dominant(numerator, denominator):
         lowered += [0.0] * (3 - len(lowered))
         return inner[0], inner[1], lowered[1], lowered[2]
 
-    # Keep the slowest pole with its conjugate or with the next pole
-    poles = sorted(numpy.roots(lowered[::-1]), key=abs)
-    if any(pole.real >= 0 for pole in poles):
+    d1, d2 = dominant_poles(numpy.roots(lowered[::-1]))
+    n0, n1 = expressions.dominant_numerator(inner[0], inner[1], lowered[1], d1, d2)
+    return n0, n1, d1, d2
+
+
+def dominant_poles(poles):
+    """d1 and d2 of the denominator 1 + d1 s + d2 s^2 of the two poles that are kept.
+
+    The slowest pole is kept with its conjugate or with the next pole.
+    """
+    poles = sorted(poles, key=abs)
+    if len(poles) < 2:
+        raise FourPiError("the victim function has fewer than two poles")
+    if any(not pole.real < 0 for pole in poles):
         raise FourPiError("the victim function has a pole that is not in the left half plane")
     slowest, following = poles[0], poles[1]
     if abs(slowest.imag) > REAL_POLE_SHARE * abs(slowest):
@@ -230,22 +251,33 @@ def dominant(numerator, denominator):
         kept = [slowest.real, -abs(following)]
     d1 = float(numpy.real(-(1 / kept[0] + 1 / kept[1])))
     d2 = float(numpy.real(1 / (kept[0] * kept[1])))
-    n0, n1 = expressions.dominant_numerator(inner[0], inner[1], lowered[1], d1, d2)
-    return n0, n1, d1, d2
+    return d1, d2
 
 
 def _fixed_point(template):
     """Iterate the reductions at the coupling-node time constant until it settles."""
     aggressor, victim = template.aggressor, template.victim
-    tau = template.tr
-    for iteration in range(1, MAX_ITERATIONS + 1):
+
+    def step(tau):
         c_quiet = [quiet_capacitance(quiet.line, quiet.cc, tau) for quiet in template.quiet]
         c_victim = quiet_capacitance(victim, template.cc, tau, extra=sum(c_quiet))
         c_downstream = downstream_capacitance(aggressor, template.branch, tau)
         c_node = aggressor.c2 + c_downstream + c_victim
         tx = expressions.area_time_constant(template.tr, aggressor.driver, aggressor.r1, aggressor.l1, aggressor.c1, c_node)
+        return tx, (c_quiet, c_victim, c_downstream, c_node)
+
+    tx, loads, iteration = settle(template.tr, step)
+    return (tx, *loads, iteration)
+
+
+def settle(start, step):
+    """The coupling-node time constant at which step(tau), which reduces the loads at tau and gives the
+    area-matched tx with them, gives tau back: (tx, the loads, the iteration)."""
+    tau = start
+    for iteration in range(1, MAX_ITERATIONS + 1):
+        tx, loads = step(tau)
         if abs(tx - tau) <= FIXED_POINT_TOLERANCE * tx:
-            return tx, c_quiet, c_victim, c_downstream, c_node, iteration
+            return tx, loads, iteration
         tau = tx
     raise FourPiError(f"the coupling-node time constant did not settle in {MAX_ITERATIONS} iterations")
 

@@ -15,9 +15,9 @@ from scipy.stats import qmc
 from .. import kit, netfile, spice, thevenin, wires
 from ..fourpi import nets
 from ..files import write_atomically
-from .decks import (EDGE_START_S, FIRST_PASS, QUIET_INPUT, RUNS, SECOND_PASS, SETTLE_COUNT, StandIn, _active, _cell_pins,
-                    _parameter, _scaled, _stimulus, _tie_nodes, cell_lines, deck, edges_of, element_lines, input_level,
-                    probe_nodes, stand_in_lines)
+from .decks import (EDGE_START_S, FIRST_PASS, GLITCH_RUNS, QUIET_INPUT, RUN_SETS, RUNS, SECOND_PASS, SETTLE_COUNT, StandIn, _active,
+                    _cell_pins, _parameter, _scaled, _stimulus, _tie_nodes, cell_lines, deck, edges_of, element_lines, input_level,
+                    probe_nodes, run_names, stand_in_lines)
 from .measurement import PROBES, RETURN_SHARE, _data_name, _measure, delay_figures, glitch_figures, run_plan
 from .points import (STEP_SHARE, Layout, Point, SampleError, _checked_name, _length, _overlap, _overlap_span, _receiver_loads,
                      _receivers, _spacing, _span, check_passive, layout, prepare, settle_time, track_positions)
@@ -87,22 +87,25 @@ def batches(points, size=POINTS_PER_DECK):
     return [points[start:start + size] for start in range(0, len(points), size)]
 
 
-def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, progress=None, per_deck=POINTS_PER_DECK):
-    """Both passes over prepared points; returns a record per point, failed or with the six runs."""
+def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, progress=None, per_deck=POINTS_PER_DECK, runs="all"):
+    """Passes over prepared points, two for all six runs and one for the glitch runs only; returns a record
+    per point, failed or with its runs."""
+    glitch_only = run_names(runs) == GLITCH_RUNS
+    first_runs, stage = (GLITCH_RUNS, "glitch pass") if glitch_only else (FIRST_PASS, "first pass")
     records = {}
     total = len(points)
 
-    # Run the glitch and quiet-delay runs of every point
+    # Run the glitch runs of every point, and the quiet-delay runs unless the sample is glitch-only
     groups = batches(points, per_deck)
-    decks = [(deck(group, FIRST_PASS, header, netlists, f"{title}, first pass, points {group[0].index} to {group[-1].index}", vdd,
-                   stand_in=stand_in), _measure, {"vdd": vdd, "points": [point.index for point in group], "runs": list(FIRST_PASS)})
+    decks = [(deck(group, first_runs, header, netlists, f"{title}, {stage}, points {group[0].index} to {group[-1].index}", vdd,
+                   stand_in=stand_in), _measure, {"vdd": vdd, "points": [point.index for point in group], "runs": list(first_runs)})
              for group in groups]
     counted = {"first": 0, "done": 0}
 
     def first_done(index, result):
         counted["first"] += len(groups[index])
         if progress:
-            progress("first pass", counted["first"], total)
+            progress(stage, counted["first"], total)
 
     results = spice.run_many(decks, jobs, first_done)
     texts = [text for text, _, _ in decks]
@@ -112,6 +115,8 @@ def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, p
         if not result.failed:
             for record in result.values["points"]:
                 records[record["point"]] = record
+    if glitch_only:
+        return [records[point.index] for point in points], texts
 
     # Align the switching runs from the first pass
     ready = [point for point in points if "failed" not in records[point.index]]
@@ -146,16 +151,22 @@ def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, p
     return [records[point.index] for point in points], texts
 
 
-def figures(record):
-    """Named figures of one point's six runs, push-out included."""
-    runs = record["runs"]
+def figures(record, runs="all"):
+    """Named figures of one point's runs, push-out included when the delay runs ran."""
+    names = run_names(runs)
+    ran = record["runs"]
+    missing = [name for name in names if name not in ran]
+    if missing:
+        raise SampleError(f"point {record.get('point')} lacks the runs {', '.join(missing)} of a sample of {runs} runs")
     found = {}
     for edge in EDGES:
-        glitch = runs[f"glitch_{edge}"]
-        quiet, switching = runs[f"quiet_{edge}"], runs[f"switching_{edge}"]
+        glitch = ran[f"glitch_{edge}"]
         found |= {f"peak_{edge}_v": glitch["peak_v"], f"peak_time_{edge}_ps": glitch["peak_time_ps"], f"width_{edge}_ps": glitch["width_ps"],
-                  f"aggressor_tau_{edge}_ps": glitch["aggressor_tau_ps"],
-                  f"quiet_delay_{edge}_ps": quiet["delay_ps"], f"switching_delay_{edge}_ps": switching["delay_ps"],
+                  f"aggressor_tau_{edge}_ps": glitch["aggressor_tau_ps"]}
+        if f"quiet_{edge}" not in names:
+            continue
+        quiet, switching = ran[f"quiet_{edge}"], ran[f"switching_{edge}"]
+        found |= {f"quiet_delay_{edge}_ps": quiet["delay_ps"], f"switching_delay_{edge}_ps": switching["delay_ps"],
                   f"pushout_{edge}_ps": switching["delay_ps"] - quiet["delay_ps"],
                   f"crossings_quiet_{edge}": quiet["crossings"], f"crossings_switching_{edge}": switching["crossings"]}
     return found
@@ -168,15 +179,19 @@ COUNTS = [f"crossings_{kind}_{edge}" for edge in EDGES for kind in ("quiet", "sw
 
 
 def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, options=None, jobs=None, out="build/runs",
-           sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK):
-    """Sample a net at one set and RC corner, write points.csv, and return its path and the rows."""
+           sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK, runs="all",
+           models_of=None):
+    """Sample a net at one set and RC corner, all six runs or the glitch runs only, write points.csv, and
+    return its path and the rows. A header that includes its models from a file of its own, as sign-off's
+    does, comes with models_of, its process, supply and temperature."""
     net = netfile.load(net_path)
     if not any(wire.role == "active" for wire in net.aggressors):
         raise SampleError(f"{net.name} has no active aggressor, so it has no glitch or switching run to sample")
     if rc not in wires.RC_CORNERS:
         raise SampleError(f"unknown RC corner {rc!r}; known: {', '.join(wires.RC_CORNERS)}")
+    run_names(runs)
     dset = thevenin.driver_set(corner, models)
-    folder = run_folder(out, net.name, dset.name, rc, count, seed, options)
+    folder = run_folder(out, net.name, dset.name, rc, count, seed, options, runs)
 
     # Size the windows from the holding part of the drivers' models, which is all that the sampler reads
     data = thevenin.need_holding(dset, sets, cells=sorted({wire.driver.cell for wire in net.wires()}), netlist_for=netlist_for,
@@ -197,8 +212,9 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
     # Draw the points and size each one's window and step
     values = latin_hypercube(net, count, seed)
     points = [prepare(net, index, point, rc, drivers, sections) for index, point in enumerate(values)]
+    only = ", glitch runs only" if runs == "glitch" else ""
     echo(f"sample {net.name} {dset.name} rc {rc}: {count} points, seed {seed}, "
-         f"{len(batches(points, per_deck))} decks of at most {per_deck} points a pass")
+         f"{len(batches(points, per_deck))} decks of at most {per_deck} points a pass{only}")
 
     def progress(stage, done, total):
         width = 30
@@ -206,11 +222,11 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
         echo(f"sample {net.name} {dset.name}: {stage} [{'#' * filled}{'.' * (width - filled)}] {done}/{total} points")
 
     records, texts = run_points(points, header, netlists, dset.vdd, f"{net.name} at {dset.name}, rc {rc}", jobs, progress=progress,
-                                per_deck=per_deck)
-    settings = spice.settings_of(texts[0])
+                                per_deck=per_deck, runs=runs)
+    settings = spice.settings_of(texts[0]) if models_of is None else models_of | {"options": spice.options_of(texts[0])}
     path = folder / "points.csv"
     net_hash = hashlib.sha256(Path(net_path).read_bytes()).hexdigest()[:16]
-    rows = table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash)
+    rows = table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash, runs)
     text = csv_text(rows)
     check_settings(path, text)
     write_atomically(path, text)
@@ -218,8 +234,9 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
     return path, rows, failed
 
 
-def run_folder(out, net_name, set_name, rc, count, seed, options=None):
-    """Folder of one sample, named by every setting that changes its figures."""
+def run_folder(out, net_name, set_name, rc, count, seed, options=None, runs="all"):
+    """Folder of one sample, named by every setting that changes its figures and by a glitch-only run."""
+    run_names(runs)
     changed = {}
     for key, value in (options or {}).items():
         for text in (str(key), str(value)):
@@ -227,7 +244,8 @@ def run_folder(out, net_name, set_name, rc, count, seed, options=None):
                 raise SampleError(f"option {key}={value}: {text!r} may hold only letters, digits, '.', '+' and '-'")
         if spice.DEFAULT_OPTIONS.get(key) != str(value):
             changed[key] = value
-    name = f"rc{rc}_n{count}_seed{seed}" + "".join(f"_{key}-{changed[key]}" for key in sorted(changed))
+    name = f"rc{rc}_n{count}_seed{seed}" + ("_glitch" if runs == "glitch" else "")
+    name += "".join(f"_{key}-{changed[key]}" for key in sorted(changed))
     return Path(out) / net_name / set_name / name
 
 
@@ -249,14 +267,14 @@ def check_settings(path, text):
         raise SampleError(f"{path} holds a sample of other settings ({', '.join(changed)}); move it away to sample again")
 
 
-def table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash):
+def table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash, runs="all"):
     rows = []
     keys = [key for key, _ in net.sampled()]
     quiet = [f"ceq_over_cc_{wire.name}_{edge}" for wire in net.aggressors if wire.role == "quiet" for edge in EDGES]
     for point, record in zip(points, records):
         row = {"point": point.index, "status": "failed" if "failed" in record else "ok", "reason": record.get("failed", "")}
         row |= {key: point.values[key] for key in keys}
-        found = {} if "failed" in record else figures(record)
+        found = {} if "failed" in record else figures(record, runs)
         row |= {name: found.get(name, "") for name in FIGURES + COUNTS}
         ratios = quiet_ratios(point, record, drivers)
         row |= {name: ratios.get(name, "") for name in quiet}
@@ -278,11 +296,20 @@ def csv_text(rows):
 
 
 def summary(rows):
-    """Median, least and greatest of each figure over the points that ran."""
+    """Median, least and greatest of each figure over the points that ran; a figure of a run left out of the
+    sample is named as not run."""
     lines = [f"{'figure':<24} {'median':>10} {'least':>10} {'greatest':>10}"]
     good = [row for row in rows if row["status"] == "ok"]
     extra = [name for name in (rows[0] if rows else {}) if name.startswith("ceq_over_cc_")]
     for name in FIGURES + COUNTS + extra:
+        empty = [row["point"] for row in good if row[name] == ""]
+
+        # Refuse a figure that is empty at only some of the points that ran
+        if empty and len(empty) < len(good):
+            raise SampleError(f"{name} is empty at {len(empty)} of the {len(good)} points that ran, first point {empty[0]}")
+        if empty:
+            lines.append(f"{name:<24} {'not run':>10}")
+            continue
         values = numpy.array([float(row[name]) for row in good])
         if values.size:
             lines.append(f"{name:<24} {numpy.median(values):>10.4g} {values.min():>10.4g} {values.max():>10.4g}")
@@ -301,8 +328,10 @@ def main(argv=None):
                         help="ngspice option; one that differs from the default is named in the sample's folder")
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--out", default="build/runs",
-                        help="runs folder; the sample goes to OUT/NET/SET/rcRC_nN_seedS[_NAME-VALUE...]/points.csv")
+                        help="runs folder; the sample goes to OUT/NET/SET/rcRC_nN_seedS[_glitch][_NAME-VALUE...]/points.csv")
     parser.add_argument("--per-deck", type=int, default=POINTS_PER_DECK, help="points of one deck")
+    parser.add_argument("--runs", default="all", choices=sorted(RUN_SETS),
+                        help="all six runs of each point, or the two glitch runs only in one pass")
     args = parser.parse_args(argv)
     if args.per_deck < 1:
         raise SampleError("a deck needs at least one point")
@@ -314,7 +343,7 @@ def main(argv=None):
         options[key] = value
     start = time.monotonic()
     path, rows, failed = sample(args.net, args.corner, args.models, args.rc, args.n, args.seed, options, args.jobs, args.out,
-                                per_deck=args.per_deck)
+                                per_deck=args.per_deck, runs=args.runs)
     print(summary(rows))
     print(f"wrote {path} in {time.monotonic() - start:.0f} s on {args.jobs or spice.cores()} workers")
     if failed:

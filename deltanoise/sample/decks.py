@@ -12,7 +12,11 @@ FIRST_PASS = ("glitch_rise", "glitch_fall", "quiet_rise", "quiet_fall")
 SECOND_PASS = ("switching_rise", "switching_fall")
 RUNS = FIRST_PASS + SECOND_PASS
 
-# Per point, the window runs six settle times of the linear network past the last input ramp
+# A glitch-only sample runs these in one pass
+GLITCH_RUNS = ("glitch_rise", "glitch_fall")
+RUN_SETS = {"all": RUNS, "glitch": GLITCH_RUNS}
+
+# Per point, the window runs six settle times of the switching wires past the last input ramp
 EDGE_START_S = 0.1e-9
 SETTLE_COUNT = 6
 
@@ -34,6 +38,13 @@ def _input_level(cell, output, pin, tie, output_level):
         if int(kit.evaluate(function, dict(tie) | {pin: level})) == output_level:
             return level
     raise SampleError(f"{cell} never drives {output} to {output_level}")
+
+
+def run_names(runs):
+    """Runs of a sample of all runs or of the glitch runs only."""
+    if not isinstance(runs, str) or runs not in RUN_SETS:
+        raise SampleError(f"unknown runs {runs!r}; known: {', '.join(RUN_SETS)}")
+    return RUN_SETS[runs]
 
 
 def _active(net):

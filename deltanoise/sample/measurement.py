@@ -32,8 +32,8 @@ PROBES = ("victim_in", "victim_node", "victim_end", "aggressor_in", "aggressor_n
 
 def glitch_figures(time, victim, aggressor_in, aggressor_node, rail, vdd, rising):
     """Peak toward the middle of the supply, its time after the aggressor's input 50% point, its width,
-    the aggressor's delay from its input to its coupling node, and the time constant of an exponential
-    with the same 10% to 90% time there."""
+    the share of the peak left at the end of the window, the aggressor's delay from its input to its
+    coupling node, and the time constant of an exponential with the same 10% to 90% time there."""
     direction = 1 if rising else -1
     level = rail * vdd
     found = measure.glitch(time, victim, level, settle_share=RETURN_SHARE, name="victim receiver input")
@@ -43,7 +43,8 @@ def glitch_figures(time, victim, aggressor_in, aggressor_node, rail, vdd, rising
                  for share in ((0.1, 0.9) if rising else (0.9, 0.1)))
     inward = found["peak"] if rail == 0 else -found["peak"]
     return {"peak_v": inward, "peak_time_ps": (found["peak_time"] - start) * 1e12, "width_ps": found["width"] * 1e12,
-            "aggressor_node_ps": (node - start) * 1e12, "aggressor_tau_ps": (high - low) / math.log(9) * 1e12}
+            "end_share": abs(victim[-1] - level) / abs(found["peak"]), "aggressor_node_ps": (node - start) * 1e12,
+            "aggressor_tau_ps": (high - low) / math.log(9) * 1e12}
 
 
 def delay_figures(time, victim_in, victim_node, victim_end, vdd, rising):

@@ -205,14 +205,40 @@ def check_passive(found, title):
         raise SampleError(str(error)) from error
 
 
-# Settle time of the linear network
+# Settle time of the switching wires
 
 def settle_time(net, found, drivers, receivers_ff):
-    """Slowest time constant of the RC network with each driver as its holding resistance at the rail."""
-    nodes = {node for kind, nodes, _ in found.elements.values() if kind in "RCL" for node in nodes if node != "0"}
+    """Slowest time constant of the victim and the active aggressor, each wire alone with its driver as its
+    holding resistance at the rail and its coupling capacitance to every other wire put to ground."""
+    slowest = 0.0
+    for wire in net.wires():
+        if wire.role in ("victim", "active"):
+            slowest = max(slowest, _wire_settle_time(net, wire, found, drivers, receivers_ff))
+    return slowest
+
+
+def _wire_nodes(found, start):
+    """Nodes joined to start through resistors and inductors: one wire with its branch."""
+    neighbours = {}
+    for kind, (node_a, node_b), _ in found.elements.values():
+        if kind in "RL":
+            neighbours.setdefault(node_a, set()).add(node_b)
+            neighbours.setdefault(node_b, set()).add(node_a)
+    reached, waiting = {start}, [start]
+    while waiting:
+        for node in neighbours.get(waiting.pop(), ()):
+            if node not in reached and node != "0":
+                reached.add(node)
+                waiting.append(node)
+    return reached
+
+
+def _wire_settle_time(net, wire, found, drivers, receivers_ff):
+    driver_node = f"{wire.name}_0"
+    nodes = _wire_nodes(found, driver_node)
 
     # Merge each inductor's two ends, because the settle time is an RC figure
-    merged = {node_a: node_b for kind, (node_a, node_b), _ in found.elements.values() if kind == "L"}
+    merged = {node_a: node_b for kind, (node_a, node_b), _ in found.elements.values() if kind == "L" and node_a in nodes}
 
     def root(node):
         while node in merged:
@@ -224,8 +250,8 @@ def settle_time(net, found, drivers, receivers_ff):
     capacitance = numpy.zeros((len(names), len(names)))
 
     def stamp(matrix, node_a, node_b, value):
-        a = index.get(root(node_a)) if node_a != "0" else None
-        b = index.get(root(node_b)) if node_b != "0" else None
+        a = index[root(node_a)] if node_a in nodes else None
+        b = index[root(node_b)] if node_b in nodes else None
         if a is not None:
             matrix[a, a] += value
         if b is not None:
@@ -234,17 +260,18 @@ def settle_time(net, found, drivers, receivers_ff):
             matrix[a, b] -= value
             matrix[b, a] -= value
 
+    # Stamp the wire alone, so a capacitor to another wire lands on ground
     for kind, (node_a, node_b), value in found.elements.values():
-        if kind == "R":
+        if kind == "R" and node_a in nodes:
             stamp(conductance, node_a, node_b, 1 / value)
-        elif kind == "C":
+        elif kind == "C" and (node_a in nodes or node_b in nodes):
             stamp(capacitance, node_a, node_b, value)
-    for wire in net.wires():
-        figures = drivers[wire.driver.cell]
-        stamp(conductance, f"{wire.name}_0", "0", 1 / figures["rd_ohm"])
-        stamp(capacitance, f"{wire.name}_0", "0", figures["output_ff"] * 1e-15)
+    figures = drivers[wire.driver.cell]
+    stamp(conductance, driver_node, "0", 1 / figures["rd_ohm"])
+    stamp(capacitance, driver_node, "0", figures["output_ff"] * 1e-15)
     for end, farads in receivers_ff.items():
-        stamp(capacitance, end, "0", farads * 1e-15)
+        if end in nodes:
+            stamp(capacitance, end, "0", farads * 1e-15)
     values = numpy.linalg.eigvals(numpy.linalg.solve(conductance, capacitance))
     if not numpy.all(numpy.isfinite(values)) or values.real.max() <= 0:
         raise SampleError(f"{net.name}: the linear network has no positive time constant")
