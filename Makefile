@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: install demo test extract thevenin sample signoff pending benchmark clean
+.PHONY: install demo test extract thevenin sample predict signoff pending benchmark clean
 
 install: $(VENV)/installed
 
@@ -34,7 +34,11 @@ thevenin: extract
 sample: extract
 	deltanoise sample --net $(NET) --corner $(CORNER) --n $(POINTS) --seed $(SEED) --jobs $(JOBS)
 
-demo: thevenin sample
+predict: sample
+	deltanoise predict --net $(NET) --corner $(CORNER) --n $(POINTS) --seed $(SEED) --jobs $(JOBS)
+	deltanoise report
+
+demo: thevenin predict
 
 signoff: extract
 	signoff run signoff/deltanoise.toml

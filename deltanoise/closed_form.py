@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, linear, measure, network, receivers, sample, thevenin
+from . import kit, linear, measure, netfile, network, receivers, sample, thevenin
 from .files import write_atomically
 from .fourpi import nets
 from .fourpi.evaluate import FourPiError
@@ -67,13 +67,13 @@ def number(row, name, path):
 
 def sampled_points(net_path, rows, dset, drivers, path):
     """The points of a sample drawn again from its seed and count, each checked against its row."""
-    net = kit_net = sample.netfile.load(net_path)
+    net = netfile.load(net_path)
     first = rows[0]
     net_hash = hashlib.sha256(Path(net_path).read_bytes()).hexdigest()[:16]
     for name, found, wanted in (("net", first["net"], net.name), ("net_hash", first["net_hash"], net_hash), ("set", first["set"], dset.name)):
         if found != wanted:
             raise ClosedFormError(f"{path}: {name} is {found!r}, and {wanted!r} is asked for")
-    values = sample.latin_hypercube(kit_net, len(rows), int(first["seed"]))
+    values = sample.latin_hypercube(net, len(rows), int(first["seed"]))
     points = []
     for row, drawn in zip(rows, values):
         for key, value in drawn.items():
@@ -287,17 +287,8 @@ def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=Non
     return table, seconds / counted
 
 
-def csv_text(rows):
-    stream = io.StringIO()
-    writer = csv.DictWriter(stream, fieldnames=list(rows[0]), lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
-    return stream.getvalue()
-
-
 def write(rows, path):
-    write_atomically(Path(path), csv_text(rows))
+    write_atomically(Path(path), sample.csv_text(rows))
 
 
 # Worst and median

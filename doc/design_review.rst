@@ -150,7 +150,9 @@ Findings of the second review
      - The noise bench also checks the closed form on a few points at ss and
        ff. The fit tests unseen points at its own corner and refuses to save a
        model that misses.
-     - Not built yet (noise bench, fit), listed
+     - The closed-form row ``noise_closed_form_corners`` of bench ``noise``
+       (five points of ``victim_2agg`` at ss and at ff). The fit is not built
+       yet and stays listed (``unbuilt:fit_corners``)
 
 Review of the driver models and cache as built
 ----------------------------------------------
@@ -593,19 +595,24 @@ for ``a21oi_1``.
        runs of the closed-form row would take about 175 core seconds against
        the one minute on two cores budgeted.
      - Low
-     - None in this part. The closed-form row on ``quiet_shielded`` measures
-       its own cost when it is built.
-     - Not built yet (noise)
+     - Each window is sized from the victim and the active aggressor, each
+       alone with its coupling put to ground. The windows of
+       ``quiet_shielded`` became 8.5 times shorter, and its glitches are back
+       within 0.41% of their peak at the end.
+     - ``tests/test_sample.py`` (two points of ``quiet_shielded`` at tt back
+       within 10% of their peak; a quiet line leaves the settle time alone);
+       bench ``noise``
    * - 3
      - The cache key holds the source of every module of the package, so a
        fault patched into the 4-pi reduction misses every transistor-level
        entry. The quiet-Cc fault alone would run about 240 transients (3.3
        minutes on two cores) against 6 minutes budgeted for five faults.
      - Low
-     - None in this part. The key stays whole, because a changed helper must
-       miss (second review, case 2), and the faults row is priced from its
-       measured times when the noise bench is built.
-     - Not built yet (noise)
+     - The key holds the measuring module and the package modules that it
+       imports (finding 20), and the fault ``quiet_cc`` is planted in the net
+       reduction, which no measuring module imports, so its copy reruns no
+       transistor-level deck.
+     - The faults group of ``.ci/run`` (``doc/results.rst``)
    * - 4
      - Section inductances summed without the mutuals between sections of one
        wire: a 130 um wire had 121.7 pH in eight sections and 86.2 pH in 32,
@@ -724,6 +731,55 @@ the numbers are those of the plan's own review.
        time changes, in the deck cache and in the header resolver alike.
      - ``tests/test_spice.py`` (a rewritten nested include misses),
        ``tests/test_sets.py`` (a changed model file changes the key)
+
+Findings on the closed form on the nets
+---------------------------------------
+
+A probe of the landed code at commit 436725b ran the closed form on every
+sampled point of the nets. The plan was changed for each finding below (section
+"On the nets"), and the numbers are those of the plan's own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - ``quiet_shielded`` at tt, 20 points: with the quiet line's equivalent
+       capacitance at the coupling node, the peak read +21.0% high on rising
+       glitches and +9.6% on falling ones, nearly all from the template.
+     - High
+     - The victim is a chain of its own sections, each quiet line's
+       ``Ceq / Cc`` times the coupling at each node is added to that node, and
+       the victim function takes its poles and moments from the chain. On the
+       20 points the worst peak error is now +4.2%.
+     - Row ``noise_closed_form_quiet_shielded`` of bench ``noise``; the fault
+       ``quiet_cc``
+   * - 16
+     - ``victim_2agg`` at tt, 120 points: the kit Liberty's pin capacitance of
+       the receivers accounted for -2.9 to -4.3 points of a -5% bias of the
+       falling glitches.
+     - Medium
+     - Each receiver is loaded with its input capacitance at the held rail
+       from an AC run on the extracted cell, and a 10 mV step measures it a
+       second time.
+     - Row ``noise_closed_form_unseen``; ``tests/test_receivers.py`` (AC
+       against the step at both rails of ``inv_2`` and ``nand3_2``, a factor
+       of 2 and a swapped rail rejected)
+   * - 23
+     - Both CI nets run the quiet line along the whole victim, so a spread
+       written in reverse would pass every row.
+     - Medium
+     - The sectioned victim function is held to a state-space solve of the
+       same sections with a quiet line over the first and over the last 30% of
+       a 1200 um victim, and the closed form runs against ngspice on one point
+       of the second.
+     - ``tests/test_closed_form.py`` (both nets, two holders, and the reversed
+       spread seen to miss); row ``noise_closed_form_quiet_receiver_end``
 
 Review of repeatable runs as built
 ----------------------------------

@@ -681,11 +681,19 @@ element that exists at only some points of a deck is written at every point,
 with zero where it does not apply.
 
 The window of a run ends six time constants after its last input ramp. The time
-constant is the slowest mode of the RC network of the point, with every driver
-replaced by its holding resistance ``Rd`` (the larger of its two rails, from the
-set's driver models) and its output capacitance, and every receiver by its pin
-capacitance. The largest step is a twentieth of the faster of the two input
-edges of the point (its 20% to 80% slew).
+constant is the slowest mode of the victim and of the active aggressor (with its
+branch), each taken alone, with its driver replaced by its holding resistance
+``Rd`` (the larger of its two rails, from the set's driver models) and its output
+capacitance, its receivers by their pin capacitance, and its coupling to every
+other wire put to ground. A quiet line does not set the window. Its own slow
+mode, a weak holder behind a long resistive wire, made the windows of
+``quiet_shielded`` 8.5 times longer than its victim needs (1723 ps to 2032 ps
+against 197 ps to 248 ps on its 20 points at seed 7), while at the window's end
+its glitches are back within 0.23% to 0.41% of their peak. On ``victim_2agg`` the
+windows are 3% to 6% shorter than with the whole network. The largest step is a
+twentieth of the faster of the two input edges of the point (its 20% to 80%
+slew). With ``--runs glitch`` only the two glitch runs of each point run, in one
+pass.
 
 The first pass runs the glitch and quiet-delay runs. It also measures the
 aggressor's delay from its input to its coupling node in each glitch run and the
@@ -744,3 +752,137 @@ sections of ``quiet_shielded`` from 80 by at most 0.039% (the rising glitch
 peak, 58.108 mV against 58.131 mV). The stand-in's glitch peak is 28.92 mV on
 both edges against 28.48 mV by hand (+1.6%), because the lumped hand
 calculation leaves out the 62 ohm of the victim wire.
+
+
+The closed form on sampled nets
+===============================
+
+``deltanoise predict --net`` puts the closed form beside every point of a stored
+sample. Each point is drawn again from the sample's seed and count, checked
+against the values that ``points.csv`` holds, and laid out by the sampler's own
+code, so the closed form sees the wires that ngspice ran. Each glitch is reduced
+on its own, because the held rail, the aggressor's edge and the receivers'
+capacitance differ between the two.
+
+Template of a point
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Reduction
+   * - Aggressor
+     - One pi from its driver to its node nearest the centre of its window
+       (``R1a``, ``L1a`` and its ground capacitance split between the two
+       ends), and the admittance series of all that lies beyond that node: the
+       rest of the wire, its branch and their receivers, reduced to an
+       equivalent capacitance through its pi (step 3)
+   * - Victim
+     - Its own sections, held at its driver by the holding resistance and the
+       driver's output capacitance over the swing, with its receiver at the far
+       end. The total coupling to the active aggressor is placed at its
+       coupling node
+   * - Quiet line
+     - Its own sections held at its driver by ``Rd`` of the rail that its driver
+       holds and the driver's capacitance at that rail (the 10 mV step), with
+       its receiver at its own rail. Its equivalent capacitance (step 2) is
+       taken at its node nearest the victim's coupling node, and ``Ceq / Cc``
+       times the coupling at each victim node is added to that node
+   * - Receivers
+     - Input capacitance at the held rail from the bench's own AC run on the
+       extracted cell: the victim's receiver at the rail that the glitch holds,
+       a switching wire's receivers at the mean of both rails, a quiet line's at
+       its own rail
+
+The victim function comes from the victim's chain itself. Its nodal matrices
+hold one voltage a node and one current a section, so the sections' inductance
+stays in. The first two moments of the function from the aggressor's coupling
+node to the receiver, and to the driver, follow from solves with the
+conductance matrix, and its poles are the generalised eigenvalues of the pair.
+The two kept poles and the numerator that matches both moments follow the rule
+of step 5. The victim's dominant time constant is one over the magnitude of its
+slowest pole.
+
+The coupling-node time constant is found as in the template, by iterating until
+``tx`` settles, and each pass looks the source up again. At each pass the quiet
+lines' ratios are taken at the current time constant, spread over the victim,
+and the victim's poles, its dominant time constant and its admittance at the
+coupling node are found from the spread chain. The source is read from the set's
+tables at the aggressor's input slew, at its own capacitance and at that time
+constant. The victim's equivalent capacitance behind ``Cc`` comes from its
+admittance series with the upstream inductance, as in step 2. The iteration
+starts at the source's ``tr`` for the victim without quiet lines.
+
+The victim is held by the resistance that draws the same charge as its driver's
+held rail along the closed form's own rise at the driver node, found by Brent's
+method between ``Rd`` and the chord at the level that the victim's ground
+capacitance alone would reach by charge sharing. The rise is the two-pole
+response at the driver, in 401 samples up to its peak. The predicted peak time
+is the source's offset after the input's 50% point plus the closed form's peak
+time, which is what the sampler measures.
+
+The source tables were fitted on a check victim coupled by 20 fF, with the load
+as the capacitance at the driver beside that coupling. A point is looked up on
+the same convention, with the aggressor's own ground capacitance, its branch's
+and its receivers', without its coupling to the victim. With the coupling added
+as well, the rising peaks of ``victim_2agg`` at tt move by about half a point
+(``doc/results.rst``), so the fit's own convention is kept.
+
+A point whose driver models stand on the pending list is marked in
+``closed_form.csv`` with the rows that name them. A lookup outside a table is
+refused with the net, the point, the edge and the value, and the command exits
+non-zero.
+
+Checks of the closed form on nets
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Check
+     - Second calculation
+     - Bound
+   * - Closed-form peak on sampled points (bench ``noise``)
+     - ngspice with the extracted cells: 30 unseen points of ``victim_2agg``
+       at tt, 20 of ``quiet_shielded``, one of ``quiet_receiver_end``, five
+       of ``victim_2agg`` at ss and at ff
+     - 10%
+   * - Victim function of the sections, quiet line over the first or the last
+       30% of a 1200 um victim, held by 150 ohm and 1.5 kohm
+     - A state-space solve of the same sections built from the layout's own
+       elements
+     - 5% or 2 ps
+   * - The same spread written in reverse
+     - The same solve, which it must miss
+     - more than 5% or 2 ps
+   * - Peak and ``tx`` of one point's reduced circuit
+     - ``Cc (Rh + R1v)``, the area formula and a partial-fraction sum on a fine
+       grid, by hand in the test
+     - 0.01%
+   * - Peak of one point with driver models whose edges and rails differ
+       widely
+     - The point's whole linear network with the same models, solved in state
+       space (``closed_form.linear_glitch``)
+     - 10%
+   * - Receiver input capacitance from the AC run
+     - The charge that a 10 mV step from the rail draws
+     - 0.99 to 1.01
+
+The quiet-line checks run in ``tests/test_closed_form.py``. With
+``pytest -s tests/test_closed_form.py`` at commit 10b153b the sectioned
+function is within ratios of 0.42 to 0.73 of its bound on both nets and both
+holders, and the reversed spread misses at ratios of 3.79 and 5.56. The linear
+network read the closed form 4.5% to 6.7% away from its own peak on two points
+whose rising and falling glitches differ by a factor of 3.4 to 3.6. The
+receiver checks run in ``tests/test_receivers.py``. At tt the AC run gives the
+input A of ``inv_2`` 4.334 fF at 0 V and 3.690 fF at 1.8 V, and of ``nand3_2``
+4.354 fF and 3.710 fF, and the step agrees within 0.2%. The two rails differ
+by 15%, so a swapped rail fails the window, and so does a factor of 2.
+
+The planted fault ``quiet_cc`` loads every quiet line with its full coupling
+capacitance in the net reduction. On ``quiet_shielded``, whose quiet line
+mostly floats, the closed form then reads the peaks 24% and 31% low, and the row
+``noise_closed_form_quiet_shielded`` fails.

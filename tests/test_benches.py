@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from deltanoise.bench import example, steps
+from deltanoise.bench import example, noise, steps
 from deltanoise.fourpi.reduce import Prediction
 from deltanoise.spice import SpiceError
 
@@ -172,3 +172,40 @@ def test_ramp_errors_are_printed_and_gate_nothing():
     lines = steps.figures({("ramp", 1): {"peak": predicted["peak"] * 1.25, "peak_time": 1.0, "width": 1.0}})
     assert lines["ramp_1.6_peak_error_pct"] == pytest.approx(-20.0)
     assert not [key for key in lines if key.endswith("_ratio")]
+
+
+# Closed-form figures of the noise bench
+
+def noise_rows(rise, fall):
+    """Rows of closed_form.csv with the given peak errors per edge; widths and times follow the peaks."""
+    rows = []
+    for index, (up, down) in enumerate(zip(rise, fall)):
+        row = {"point": index, "status": "ok", "pending": ""}
+        for edge, value in (("rise", up), ("fall", down)):
+            for name in ("peak", "width", "peak_time"):
+                row[f"{name}_error_{edge}_pct"] = value
+        rows.append(row)
+    rows.append({"point": len(rows), "status": "failed", "pending": "deltanoise:spec:thevenin_slope_buf_8_rise_ff"})
+    return rows
+
+
+@pytest.mark.parametrize("rise, fall, worst", [((9.9, -2.0), (1.0, 3.0), 9.9), ((-2.0, 9.9), (3.0, 1.0), 9.9),
+                                               ((1.0, 3.0), (-10.1, 2.0), -10.1), ((1.0, 3.0), (2.0, -10.1), -10.1)])
+def test_noise_worst_over_both_edges_in_either_order(rise, fall, worst):
+    lines = noise.figures("unseen", noise_rows(rise, fall))
+    print(f"rise {rise}, fall {fall}: worst {lines['closed_form_peak_error_pct_unseen']:+.1f}%")
+    assert lines["closed_form_peak_error_pct_unseen"] == worst
+    assert lines["closed_form_points_unseen"] == 2 and lines["closed_form_pending_points_unseen"] == 1
+    assert lines["closed_form_peak_median_pct_unseen"] == pytest.approx(sorted([*rise, *fall])[1:3][0] / 2
+                                                                        + sorted([*rise, *fall])[1:3][1] / 2)
+
+
+def test_noise_samples_of_each_corner():
+    assert [item.label for item in noise.samples("tt")] == ["unseen", "quiet_shielded", "quiet_receiver_end"]
+    assert [(item.count, item.runs) for item in noise.samples("ss")] == [(5, "glitch")]
+    assert noise.samples("tt")[0].seed != noise.samples("ss")[0].seed and noise.samples("tt")[0].runs == "all"
+
+
+def test_noise_figures_of_no_point_fail():
+    with pytest.raises(Exception, match="no error"):
+        noise.figures("unseen", noise_rows((), ()))

@@ -2,25 +2,19 @@
 
 import math
 import time
-from pathlib import Path
 
 import numpy
 import pytest
 
-from deltanoise import netfile, receivers, spice, thevenin
+from deltanoise import extract, netfile, receivers, spice, thevenin
 from deltanoise.receivers import Pin, ReceiverError
 
 INV = "sky130_fd_sc_hd__inv_2"
 NAND = "sky130_fd_sc_hd__nand3_2"
 TIED = (("B", 1), ("C", 1))
 VDD = 1.8
-EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 HEADER = ".lib /nokit/models.lib tt\n.temp 25\n.param vdd=1.8\n"
 grid = thevenin.grid
-
-
-def netlist(cell):
-    return str(EXTRACTED / f"{cell}.spice")
 
 
 # Pins
@@ -262,12 +256,20 @@ PINS = [Pin(INV, "A", (), 0), Pin(INV, "A", (), 1), Pin(NAND, "A", TIED, 0), Pin
 def cells(tmp_path_factory):
     folder = tmp_path_factory.mktemp("receivers")
     dset = thevenin.driver_set("tt")
+
+    # Extract the two cells here, because the cell tests run before make test extracts
+    print(f"extracting {INV} and {NAND} into {folder}")
+    extract.extract([INV, NAND], out_dir=folder / "extracted", work_dir=folder / "work", compare_dir=folder / "compare")
+
+    def extracted(cell):
+        return str(folder / "extracted" / f"{cell}.spice")
+
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
         patch.setenv("DELTANOISE_WORK", str(folder / "run"))
         print(f"measuring {len(PINS)} receiver pins of inv_2 and nand3_2 at tt, a deck per cell on 2 workers")
         started = time.perf_counter()
-        found = receivers.input_capacitances(PINS, thevenin.set_header(dset), netlist, dset.vdd, jobs=2)
+        found = receivers.input_capacitances(PINS, thevenin.set_header(dset), extracted, dset.vdd, jobs=2)
         print(f"2 decks in {time.perf_counter() - started:.1f} s")
     for pin, figures in found.items():
         print(f"{pin.cell.removeprefix('sky130_fd_sc_hd__')} {pin.pin} {dict(pin.tie)} level {pin.level}: AC {figures['ac_ff']:.4f} fF, "

@@ -1,13 +1,12 @@
 """Wires of a sampled net as lines of the 4-pi template."""
 
-import math
 from dataclasses import dataclass, replace
 
 import numpy
 import scipy.linalg
 
 from . import expressions, reduce
-from .evaluate import FourPiError, Rational, glitch, peak_time
+from .evaluate import Rational, glitch, peak_time
 
 
 class NetReductionError(Exception):

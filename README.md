@@ -1,6 +1,6 @@
 # deltanoise
 
-deltanoise is a regression bench for crosstalk on sky130 coupled nets. It extracts the kit's standard cells with Magic, fits linear driver models that the 4-pi closed form needs, and samples coupled nets in ngspice with those cells as drivers and receivers. Every number comes from the bench's own ngspice runs on the extracted netlists.
+deltanoise is a regression bench for crosstalk on sky130 coupled nets. It extracts the kit's standard cells with Magic, fits linear driver models that the 4-pi closed form needs, samples coupled nets in ngspice with those cells as drivers and receivers, and puts the closed form's glitch beside every sampled point. Every number comes from the bench's own ngspice runs on the extracted netlists.
 
 ## Commands
 
@@ -8,8 +8,8 @@ You need two commands. Both install the Python packages first.
 
 | command | what it does |
 |---|---|
-| `make demo` | extracts the six cells, fits their driver models at tt, samples `victim_2agg` at tt (120 points, seed 7) and prints the sampled figures |
-| `make test` | runs the unit tests and then the cell tests, extracts the cells, samples `victim_2agg` at tt as the demo does (fitting the holding part of the tt driver models that sizes its windows), runs `signoff run signoff/deltanoise.toml` and prints the pending list, with the time of each step |
+| `make demo` | extracts the six cells, fits their driver models at tt, samples `victim_2agg` at tt (120 points, seed 7), prints the sampled figures, puts the closed form beside every point and draws the histograms of its errors |
+| `make test` | runs the unit tests and then the cell tests, extracts the cells, fits the driver models at tt, ss and ff, samples `victim_2agg` at tt as the demo does, runs `signoff run signoff/deltanoise.toml` and prints the pending list, with the time of each step |
 
 `make test` fails when a test fails, when a sampled point fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools, calls `make test`, and then prints the time of each sign-off group and of each fault entry. `make demo` takes `NET`, `CORNER`, `POINTS` and `SEED` (for example `make demo POINTS=20`).
 
@@ -97,6 +97,8 @@ Every driver must be one of the six arcs of the driver models, with every other 
 |---|---|
 | `victim_2agg.yaml` | a weak `a21oi_1` victim, a `buf_8` aggressor with a branch and an `inv_2` quiet line |
 | `quiet_shielded.yaml` | a long victim beside a quiet line held by `a21oi_1` holding high, the weakest holder of the six, so that the quiet line mostly floats during a glitch (`Ceq / Cc` of 0.41 to 0.44 at tt, `doc/results.rst`) |
+| `quiet_receiver_end.yaml`, `quiet_driver_end.yaml` | a 1200 um victim with a held quiet line beside its last or its first 30%, for the spread of the quiet line over the victim's sections |
+| `one_aggressor.yaml` | `victim_2agg` without its quiet line, for the unit tests of the closed form |
 | `ring_coupled.yaml` | the coupled segment for the ring oscillator |
 
 ## Wires
@@ -109,7 +111,7 @@ The bench `wires` extracts a drawn met1 pair (`tests/cases/met1_pair.mag`, 0.14 
 
 ## Sampling
 
-`deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/rcRC_nN_seedS/points.csv`. `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. Each option that differs from the default is added to the folder's name (for example `rcnom_n120_seed7_method-gear`), so a sample of other settings never overwrites another. As a second guard, the command refuses to write over a `points.csv` whose settings columns (net file hash, process, supply, temperature, RC corner, seed, options, sections, ngspice version and count of points) differ from its own, after a changed default option or an edited net file of the same name, say, and names each difference. The holding part of the drivers' models is fitted first if it is missing, because each point's window is sized from it.
+`deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/rcRC_nN_seedS/points.csv`. `--runs glitch` runs the two glitch runs only, in one pass, into a folder whose name ends in `_glitch`, and leaves the delay columns empty. `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. Each option that differs from the default is added to the folder's name (for example `rcnom_n120_seed7_method-gear`), so a sample of other settings never overwrites another. As a second guard, the command refuses to write over a `points.csv` whose settings columns (net file hash, process, supply, temperature, RC corner, seed, options, sections, ngspice version and count of points) differ from its own, after a changed default option or an edited net file of the same name, say, and names each difference. The holding part of the drivers' models is fitted first if it is missing, because each point's window is sized from it.
 
 | run | victim driver | active aggressor | figures at the victim receiver input |
 |---|---|---|---|
@@ -132,7 +134,7 @@ Quiet aggressors hold the output that an input at 0 gives in every run. The firs
 | `pushout_EDGE_ps` | switching delay less quiet delay |
 | `crossings_quiet_EDGE`, `crossings_switching_EDGE` | 50% crossings at the receiver input |
 | `ceq_over_cc_NAME_EDGE` | equivalent over coupling capacitance of quiet aggressor NAME, by the closed form's reduction at the measured `aggressor_tau_EDGE_ps`, with the line held by the `Rd` of its rail |
-| `step_ps`, `settle_ps` | largest step (a twentieth of the faster input edge) and slowest time constant of the RC network with every driver at its holding resistance; each window ends six of these after the last input ramp |
+| `step_ps`, `settle_ps` | largest step (a twentieth of the faster input edge) and the slowest time constant of the victim and of the active aggressor, each alone with its driver at its holding resistance and its coupling to the other wires put to ground; each window ends six of these after the last input ramp |
 | `process`, `vdd`, `temp`, `options` | read back from the deck text |
 | `net_hash`, `ngspice` | the first 16 hex digits of the net file's SHA-256, and the ngspice version |
 
@@ -149,6 +151,18 @@ deltanoise predict point.yaml victim.driver=3k tr=40p --swing 1.8
 
 A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`, `c_up`, `r2`, `l2`, `c_down` and `load`), `cc`, `tr` and optionally `m1`, `m2`, `quiet` and `branch`. Values take SPICE suffixes (`150f`, `100n`). The expressions are derived again with sympy by `python3 -m deltanoise.fourpi.derive`, which writes `deltanoise/fourpi/expressions.py`. `doc/method.rst` explains each reduction, lists where the derivation differs from the typeset equations, and gives the measured errors of each step.
 
+`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
+
+| column of `closed_form.csv` | definition |
+|---|---|
+| `status`, `reason` | `ok`, `failed` at transistor level, or `refused` by the closed form, with the reason |
+| `sampled_FIGURE_EDGE_UNIT`, `FIGURE_EDGE_UNIT` | the ngspice figure and the closed form's, for peak, peak time and width |
+| `FIGURE_error_EDGE_pct` | closed form over ngspice less one, in percent |
+| `holding_EDGE_ohm`, `time_constant_EDGE_ps`, `rth_EDGE_ohm`, `tr_EDGE_ps`, `offset_EDGE_ps`, `tx_EDGE_ps`, `load_EDGE_ff`, `quiet_ratio_EDGE` | what the glitch was reduced with |
+| `pending` | the rows of `signoff/pending` that name a driver model the point uses |
+
+`deltanoise report` draws a histogram of the peak, width and peak-time errors of every `closed_form.csv` under `build/runs` into `build/reports/`, with the 10% bound on the peak, from the stored files and without simulating. `doc/method.rst` describes the reduction of a point and its checks, and `doc/results.rst` gives the errors.
+
 ## Cache and runs
 
 Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes) and every `.lib FILE SECTION` line by the hash of that section's statements as ngspice reads them, with the files that it includes read in (so a deck at tt does not miss when a file of another section changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder. The cache is read before the pool starts, and only the decks that miss are sent to it.
@@ -163,7 +177,9 @@ The bench `wires` simulates no corner either, because it compares a Magic extrac
 
 The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger, and prints the whole closed form on six linear templates without a bound, because its area-matched coupling-node exponential changes the edge's shape.
 
-The planted fault `mutual_sign` flips the sign of every mutual inductance in the deck writer (`tests/faults/mutual_sign.patch`), and the row `example_peak` must fail. The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`).
+The bench `noise` samples `victim_2agg` at each corner with sign-off's models and netlists, puts the closed form beside every point and prints the worst peak, width and peak-time errors in percent of the ngspice figure. At tt it runs 30 unseen points (seed 1031, all six runs), 20 points of `quiet_shielded` and one point of `quiet_receiver_end`, and at ss and ff five points (seed 1033), the last three with the glitch runs only. `[[spec]]` rows hold each worst peak error to 10%, and the width and peak time stand beside them as stretch rows at 10%. The samples and their histograms are written to `build/runs` and `build/reports` as `deltanoise sample` and `deltanoise report` write them. `make test` fits the three driver sets before sign-off, so the benches read every part and none is fitted twice.
+
+The planted fault `mutual_sign` flips the sign of every mutual inductance in the deck writer (`tests/faults/mutual_sign.patch`), and the row `example_peak` must fail. The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`). The planted fault `quiet_cc` loads every quiet line with its full coupling capacitance in the net reduction (`tests/faults/quiet_cc.patch`), and the row `noise_closed_form_quiet_shielded` must fail.
 
 ## Layout
 
@@ -172,7 +188,8 @@ The planted fault `mutual_sign` flips the sign of every mutual inductance in the
 | `deltanoise/` | the package |
 | `deltanoise/thevenin/` | the driver models: grid, side-state probes, holding curves, aggressor decks, source fitting, checks, and the sets with their parts and keys |
 | `deltanoise/sample/` | the sampler: the point's geometry, its decks, its measurement and the command |
-| `deltanoise/fourpi/` | the closed form: derivation, generated expressions, reduction and evaluation |
+| `deltanoise/fourpi/` | the closed form: derivation, generated expressions, reduction and evaluation, and the reduction of a sampled point's wires |
+| `deltanoise/closed_form.py`, `deltanoise/receivers.py`, `deltanoise/report.py` | the closed form beside a sample, the receivers' input capacitance, and the histograms |
 | `deltanoise/decks/` | SPICE deck templates |
 | `deltanoise/tcl/` | Magic and netgen scripts |
 | `deltanoise/bench/` | the commands that sign-off runs |
