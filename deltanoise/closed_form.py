@@ -167,9 +167,8 @@ def glitch_inputs(point, data, measured, pins, edge, vdd, convention="own"):
         if wire.role == "quiet":
             hold = data["cells"][wire.driver.cell]["hold"][quiet_rail(wire)]
             quiet[wire.name] = (hold["rd_ohm"], hold["step_ff"] * 1e-15)
-    lengths = {wire.name: sample.points._length(wire, net) for wire in net.wires()}
     victim_f = victim_hold["output_ff"] * 1e-15
-    template = nets.net_template(found, active.name, lengths, loads, victim_f, quiet)
+    template = nets.net_template(found, active.name, loads, victim_f, quiet)
 
     # Look the source up at the aggressor's own capacitance, as its tables were fitted
     if convention not in LOAD_CONVENTIONS:

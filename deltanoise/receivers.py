@@ -208,6 +208,13 @@ def input_capacitances(pins, header, netlist_for, vdd, jobs=None):
             raise ReceiverError(f"receiver deck of {cell_pins[0].cell}: {result.failed}")
         for pin, figures in zip(cell_pins, result.values["receivers"], strict=True):
             found[pin] = {"ac_ff": figures["ac_f"] * 1e15, "step_ff": figures["step_f"] * 1e15}
+
+            # Refuse a pin whose two measurements disagree, at every corner that is asked for
+            agreed = methods_agree(found[pin])
+            if not agreed["pass"]:
+                raise ReceiverError(f"{pin.cell} {pin.pin} at level {pin.level}: the AC run gives {found[pin]['ac_ff']:.4g} fF and the "
+                                    f"step {found[pin]['step_ff']:.4g} fF, a ratio of {agreed['ratio']:.4f} outside "
+                                    f"{AGREEMENT_WINDOW[0]} to {AGREEMENT_WINDOW[1]}")
     return found
 
 

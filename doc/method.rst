@@ -777,8 +777,8 @@ Template of a point
      - One pi from its driver to its node nearest the centre of its window
        (``R1a``, ``L1a`` and its ground capacitance split between the two
        ends), and the admittance series of all that lies beyond that node: the
-       rest of the wire, its branch and their receivers, reduced to an
-       equivalent capacitance through its pi (step 3)
+       rest of the wire, its branch and their receivers, without inductance,
+       reduced to an equivalent capacitance through its pi (step 3)
    * - Victim
      - Its own sections, held at its driver by the holding resistance and the
        driver's output capacitance over the swing, with its receiver at the far
@@ -788,8 +788,9 @@ Template of a point
      - Its own sections held at its driver by ``Rd`` of the rail that its driver
        holds and the driver's capacitance at that rail (the 10 mV step), with
        its receiver at its own rail. Its equivalent capacitance (step 2) is
-       taken at its node nearest the victim's coupling node, and ``Ceq / Cc``
-       times the coupling at each victim node is added to that node
+       taken at its node nearest the centre of its coupling to the victim, and
+       ``Ceq / Cc`` times the coupling at each victim node is added to that
+       node
    * - Receivers
      - Input capacitance at the held rail from the bench's own AC run on the
        extracted cell: the victim's receiver at the rail that the glitch holds,
@@ -818,8 +819,21 @@ starts at the source's ``tr`` for the victim without quiet lines.
 The victim is held by the resistance that draws the same charge as its driver's
 held rail along the closed form's own rise at the driver node, found by Brent's
 method between ``Rd`` and the chord at the level that the victim's ground
-capacitance alone would reach by charge sharing. The rise is the two-pole
-response at the driver, in 401 samples up to its peak. The predicted peak time
+capacitance alone would reach by charge sharing. The rise is that of the
+victim's held sections driven through ``Cc`` by the area-matched exponential,
+solved in state space and sampled 401 times up to its peak. The two-pole
+function is fitted at the receiver, and its first two moments at the driver of
+a victim coupled near its receiver start the rise below zero (by 1.2 mV to
+2.6 mV before a peak of 24 mV to 30 mV on a 300 um to 1200 um victim), which no
+RC network does.
+
+The part beyond the aggressor's coupling node is reduced without its
+inductance, because the pi of step 3 is matched to an RC network. With the
+inductance kept, the third moment of a short wire beyond the node turns
+negative once its ``L`` exceeds ``R^2 C``, and the pi then holds a negative
+capacitance. On ``quiet_shielded`` at RC corner min that refused every point,
+while at ``nom`` the equivalent capacitance came out right by chance. A pi with
+a negative element is refused. The predicted peak time
 is the source's offset after the input's 50% point plus the closed form's peak
 time, which is what the sampler measures.
 
@@ -829,6 +843,10 @@ the same convention, with the aggressor's own ground capacitance, its branch's
 and its receivers', without its coupling to the victim. With the coupling added
 as well, the rising peaks of ``victim_2agg`` at tt move by about half a point
 (``doc/results.rst``), so the fit's own convention is kept.
+
+A receiver pin whose AC figure and step figure differ by more than 1% is
+refused at every corner, so the second measurement stands behind every value
+that the closed form reads.
 
 A point whose driver models stand on the pending list is marked in
 ``closed_form.csv`` with the rows that name them. A lookup outside a table is
@@ -858,6 +876,17 @@ Checks of the closed form on nets
    * - The same spread written in reverse
      - The same solve, which it must miss
      - more than 5% or 2 ps
+   * - Capacitance added at each victim node
+     - The quiet line's ratio times the layout's own coupling at that node
+     - exact
+   * - Admittance beyond the aggressor's coupling node
+     - The template's own downstream reduction of the same wire as one pi
+       section, at 5 ps, 50 ps and 500 ps
+     - 5%
+   * - Rise at the victim's driver
+     - The linear solver on the same held sections, driven through ``Cc`` by
+       the same exponential
+     - 0.1% of its peak
    * - Peak and ``tx`` of one point's reduced circuit
      - ``Cc (Rh + R1v)``, the area formula and a partial-fraction sum on a fine
        grid, by hand in the test

@@ -383,3 +383,154 @@ at a largest step of 1.1 ps to 1.9 ps. The same run gives the quiet line's
 44 ps to 47 ps at the coupling node) and 0.406 to 0.413 at the falling one (27 ps
 to 28 ps). The quiet line of ``victim_2agg``, held by ``inv_2``, has 0.934 to
 0.996 over the CI sample at commit 7651c72.
+
+The closed form on the nets
+---------------------------
+
+The bench ``noise`` puts the closed form beside transistor-level runs of the
+nets at each corner. The table gives its worst and median errors in percent of
+the ngspice figure, per edge, from ``signoff sim signoff/deltanoise.toml noise
+--corner C`` at commit 10b153b for tt, ss and ff. The bound of 10% holds the
+peak only, and width and peak time are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Net, corner, points
+     - Edge
+     - Peak, median / worst
+     - Width, median / worst
+     - Peak time, median / worst
+   * - ``victim_2agg``, tt, 30 unseen
+     - rise
+     - +1.49 / +2.13
+     - -6.08 / -9.59
+     - -5.31 / -9.76
+   * -
+     - fall
+     - +0.88 / +4.19
+     - +6.66 / +12.27
+     - +4.24 / +7.69
+   * - ``quiet_shielded``, tt, 20
+     - rise
+     - +3.42 / +4.19
+     - +1.74 / +2.93
+     - +3.66 / +4.52
+   * -
+     - fall
+     - +3.36 / +3.90
+     - +6.00 / +7.10
+     - +8.36 / +9.12
+   * - ``quiet_receiver_end``, tt, 1
+     - rise
+     - -0.35
+     - +4.23
+     - +0.87
+   * -
+     - fall
+     - +0.00
+     - +8.58
+     - +5.12
+   * - ``victim_2agg``, ss, 5
+     - rise
+     - -2.10 / -3.88
+     - -12.56 / -14.60
+     - -14.82 / -17.25
+   * -
+     - fall
+     - +0.43 / +4.50
+     - +9.98 / +14.82
+     - +4.09 / +4.96
+   * - ``victim_2agg``, ff, 5
+     - rise
+     - +1.28 / +1.51
+     - -9.81 / -12.08
+     - -7.46 / -17.06
+   * -
+     - fall
+     - +0.29 / +4.29
+     - +8.53 / +12.57
+     - +4.53 / +7.44
+
+No point was refused and none uses a driver model of the pending list. The
+widths and peak times miss 10% at some points of every corner but
+``quiet_shielded``, with the rising glitches short and early and the falling
+ones wide and late. The sources are fitted to the peak on a one-pole check
+victim, so the shape of the coupling-node edge after its area match is not
+theirs to hold.
+
+The split of the error on two points of each net at tt comes from
+``benchmarks/closed_form_split.py``, which solves each point's whole linear
+network in state space with the closed form's own driver models (the fitted
+source behind ``Rth``, the victim's holding resistance, each quiet line's
+``Rd``, every receiver and held driver as its capacitance). The part between
+ngspice with the cells and that network is the driver models', and the rest is
+the reduction's (the pi sections of the aggressor, the coupling lumped at one
+node, the two kept poles and the area-matched edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 20 20 20
+
+   * - Net, point
+     - Edge
+     - Peak error
+     - Driver models
+     - Reduction
+   * - ``victim_2agg``, unseen point 0
+     - rise
+     - +1.23%
+     - +4.85%
+     - -3.62%
+   * -
+     - fall
+     - +0.54%
+     - +2.15%
+     - -1.61%
+   * - ``victim_2agg``, unseen point 1
+     - rise
+     - +2.13%
+     - +5.71%
+     - -3.58%
+   * -
+     - fall
+     - +2.58%
+     - +3.05%
+     - -0.47%
+   * - ``quiet_shielded``, point 0
+     - rise
+     - +3.31%
+     - +2.63%
+     - +0.68%
+   * -
+     - fall
+     - +3.28%
+     - -0.06%
+     - +3.35%
+   * - ``quiet_shielded``, point 1
+     - rise
+     - +3.82%
+     - +2.91%
+     - +0.91%
+   * -
+     - fall
+     - +3.49%
+     - -0.18%
+     - +3.67%
+
+The rows come from ``python3 benchmarks/closed_form_split.py --net victim_2agg
+--n 30 --seed 1031`` and ``--net quiet_shielded --n 20 --runs glitch``, with
+``--points 0,1``, at commit 69121a7 on the samples of the runs above. On
+``victim_2agg`` the driver models read the rising peak 4.9% to 5.7% high, which
+is the ``buf_8`` rise source, and the reduction takes 3.6 points of it back. On
+``quiet_shielded`` the driver models are within 3% and the reduction adds 0.7 to
+3.7 points.
+
+The source tables are looked up at the aggressor's own capacitance, the
+convention on which they were fitted. The same 30 unseen points with the
+coupling to the victim added to the lookup load (``closed_form.predictions``
+with ``convention="with_coupling"``, at commit 69121a7) read the rising peaks
++0.89% in the median and +1.60% at worst, against +1.49% and +2.13% on the
+fitted convention, and the falling peaks +0.92% and +4.25% against +0.88% and
++4.19%. Both conventions stay well inside the bound, and the fitted one is kept.

@@ -8,7 +8,8 @@ import numpy
 import pytest
 
 from deltanoise import closed_form, linear, measure, netfile, receivers, sample
-from deltanoise.fourpi import expressions, nets
+from deltanoise.fourpi import expressions, nets, reduce
+from deltanoise.fourpi.evaluate import FourPiError
 from deltanoise.fourpi.evaluate import Rational, glitch
 from deltanoise.network import Branch, Capacitor, Exponential, Network, Resistor, VoltageSource
 
@@ -141,6 +142,101 @@ def test_quiet_coupling_lies_where_the_quiet_line_runs():
     assert sum(shares) == pytest.approx(nets.coupling_between(found, "victim", "quiet"), rel=1e-12)
     assert all(value == 0 for value in shares[:round(0.7 * count)])
     assert all(value > 0 for value in shares[round(0.7 * count) + 1:])
+
+
+def test_spread_lies_on_the_nodes_that_the_layout_couples():
+    """The capacitance added at each victim node is the ratio times the layout's own coupling there, so a
+    spread shifted by one section fails."""
+    point = point_of("quiet_receiver_end", {"stimulus.aggressor_slew_ps": 30.0})
+    found = point.found
+    template = nets.net_template(found, "agg", {}, 5e-15, {"quiet": (2000.0, 2e-15)})
+    source = {"rth_ohm": 200.0, "tr_s": 20e-12, "offset_s": 0.0}
+    tx, (ratios, *_, ladder), _ = nets._solve(template, 150.0, lambda tau: source)
+    held = template.victim.added(0, conductance=1 / 150.0)
+    for index, node in enumerate(nets.wire_nodes(found, "victim")):
+        coupled = sum(value for pair, value in found.coupling.items() if node in pair and any(end.startswith("quiet_") for end in pair))
+        assert ladder.capacitance[index] - held.capacitance[index] == pytest.approx(ratios[0] * coupled, rel=1e-12, abs=1e-24)
+    print(f"quiet_receiver_end: ratio {ratios[0]:.3f} over {sum(value > 0 for value in template.quiet[0].at_nodes)} coupled nodes")
+
+
+def test_quiet_line_is_entered_at_the_centre_of_its_coupling():
+    found = layout("quiet_receiver_end")
+    template = nets.net_template(found, "agg", {}, 5e-15, {"quiet": (2000.0, 2e-15)})
+    count = len(nets.wire_nodes(found, "quiet")) - 1
+    assert template.quiet[0].node == round(0.85 * count)
+    found = layout("quiet_driver_end")
+    assert nets.net_template(found, "agg", {}, 5e-15, {"quiet": (2000.0, 2e-15)}).quiet[0].node == round(0.15 * count)
+
+
+# Part beyond the aggressor's coupling node
+
+def test_part_beyond_the_coupling_node_is_the_template_downstream():
+    """A plain wire beyond its coupling node against the template's own downstream reduction."""
+    found = layout("quiet_receiver_end")
+    node = found.coupling_nodes["agg"]
+    cut = nets.node_index(found, "agg", node)
+    skip = found.section_ground[("agg", cut - 1)] / 2
+    series = nets.tree_admittance(found, "agg", node, {found.ends["agg"]: 3e-15}, skip_f=skip)
+    line = nets.split_line(found, "agg", node, 100.0, 3e-15)
+    for tau in (5e-12, 50e-12, 500e-12):
+        assert reduce.pi_capacitance(series, tau) == pytest.approx(reduce.downstream_capacitance(line, (), tau), rel=0.05)
+
+
+def test_short_wire_beyond_the_coupling_node_at_rc_min():
+    """quiet_shielded at RC corner min, where the wire's inductance would turn the pi's third moment negative."""
+    net = netfile.load(CASES / "quiet_shielded.yaml")
+    data = synthetic_set()
+    point = sample.prepare(net, 0, {"victim.length_um": 1300.0, "agg.spacing_um": 0.28, "stimulus.aggressor_slew_ps": 30.0}, "min",
+                           sample.driver_figures(data))
+    pins, measured = measured_pins(net)
+    for edge in ("rise", "fall"):
+        model = closed_form.glitch(point, data, measured, pins, edge, VDD)
+        print(f"quiet_shielded at rc min {edge}: peak {model['peak_v'] * 1e3:.2f} mV")
+        assert 0 < model["peak_v"] < VDD
+
+
+def test_pi_that_is_not_an_rc_network_is_refused():
+    with pytest.raises(FourPiError, match="not an RC network"):
+        reduce.pi_capacitance(numpy.array([0.0, 10e-15, -2e-27, -6.2e-39]), 20e-12)
+
+
+# Aggressor near the victim's receiver
+
+@pytest.mark.parametrize("length", [300.0, 700.0, 1300.0])
+def test_driver_rise_of_an_aggressor_near_the_receiver(length):
+    """The rise at the victim's driver starts at zero and never dips below it, and the glitch is reduced."""
+    data = synthetic_set()
+    point = point_of("aggressor_receiver_end", {"victim.length_um": length, "stimulus.aggressor_slew_ps": 30.0}, data)
+    pins, measured = measured_pins(point.net)
+    inputs = closed_form.glitch_inputs(point, data, measured, pins, "rise", VDD)
+    times, values = nets.driver_rise(inputs.template, HOLDERS["low"], inputs.source_of, VDD, 401)
+    print(f"aggressor_receiver_end at {length:g} um: driver rise to {values[-1] * 1e3:.2f} mV in {times[-1] * 1e12:.1f} ps, "
+          f"least {values.min() * 1e3:.3g} mV")
+    assert values[0] == 0 and values.min() >= 0 and values[-1] == values.max() > 0
+    for edge in ("rise", "fall"):
+        assert closed_form.glitch(point, data, measured, pins, edge, VDD)["peak_v"] > 0
+
+
+def test_driver_rise_against_the_state_space_solve():
+    """The driver's rise in the closed form against the linear solver on the same held sections."""
+    found = layout("quiet_receiver_end")
+    template = nets.net_template(found, "agg", {found.ends["victim"]: 4e-15}, 5e-15, {})
+    source = {"rth_ohm": 200.0, "tr_s": 20e-12, "offset_s": 0.0}
+    times, values = nets.driver_rise(template, 150.0, lambda tau: source, 1.0, 401)
+    tx, *_ = nets._solve(template, 150.0, lambda tau: source)
+    circuit = Network("held sections")
+    circuit.add(VoltageSource("aggressor", "a", Exponential(0.0, 1.0, tx, 1e-12)))
+    circuit.add(Capacitor("cc", "a", found.coupling_nodes["victim"], template.cc))
+    for name, (kind, nodes, value) in found.elements.items():
+        if kind == "L" and name.startswith("Lvictim_"):
+            circuit.add(Branch(name[1:], found.elements[f"R{name[1:]}"][1][0], nodes[1], found.elements[f"R{name[1:]}"][2], value))
+    for index, farads in enumerate(template.victim.capacitance):
+        circuit.add(Capacitor(f"g{index}", f"victim_{index}", "0", farads))
+    circuit.add(Resistor("hold", "victim_0", "0", 150.0))
+    wave = linear.solve(circuit, times[-1] + 1e-12, 0.05e-12, ["victim_0"])
+    solved = numpy.interp(times + 1e-12, wave["time"], wave["victim_0"])
+    print(f"driver rise: peak {values[-1] * 1e3:.4f} mV against {solved[-1] * 1e3:.4f} mV")
+    assert numpy.max(numpy.abs(values - solved)) < 1e-3 * values.max()
 
 
 # One point with synthetic driver models

@@ -229,6 +229,20 @@ def test_garbled_agreement_fails(ac, step):
         receivers.methods_agree({"ac_ff": ac, "step_ff": step})
 
 
+@pytest.mark.parametrize("ac_f, step_f, passes", [(4.04e-15, 4.0e-15, True), (4.05e-15, 4.0e-15, False), (4.0e-15, 4.05e-15, False)])
+def test_pin_whose_methods_disagree_is_refused(tmp_path, monkeypatch, ac_f, step_f, passes):
+    for cell in (INV,):
+        (tmp_path / f"{cell}.spice").write_text("* stand-in netlist\n")
+    figures = {"receivers": [{"ac_f": ac_f, "step_f": step_f}]}
+    monkeypatch.setattr(spice, "run_many", lambda jobs, workers=None: [spice.Result("key", values=figures) for _ in jobs])
+    pin = Pin(INV, "A", (), 0)
+    if passes:
+        assert receivers.input_capacitances([pin], HEADER, lambda cell: tmp_path / f"{cell}.spice", VDD)[pin]["ac_ff"] == pytest.approx(ac_f * 1e15)
+    else:
+        with pytest.raises(ReceiverError, match="outside"):
+            receivers.input_capacitances([pin], HEADER, lambda cell: tmp_path / f"{cell}.spice", VDD)
+
+
 # Both methods on a known capacitor in ngspice
 
 @pytest.mark.parametrize("level", [0, 1])

@@ -57,17 +57,6 @@ class Rational:
     def value(self, time):
         return float(self.output @ self._state(time * PICO))
 
-    def values_to(self, end, count):
-        """Values at count evenly spaced times from 0 to end, by powers of one step's transition matrix."""
-        if count < 2 or not end > 0:
-            raise FourPiError("a time grid needs two points or more and a positive end")
-        step = expm(self.matrix * end * PICO / (count - 1))
-        state, found = self.input.copy(), numpy.zeros(count)
-        for index in range(count):
-            found[index] = self.output @ state
-            state = step @ state
-        return found
-
     def slope(self, time):
         return float(self.output @ self.matrix @ self._state(time * PICO)) * PICO
 
@@ -117,8 +106,8 @@ def newton(function, derivative, start, low, high, rising):
     raise FourPiError(f"the width search stopped on its count of {MAX_ITERATIONS} iterations")
 
 
-def largest_extremum(response):
-    """Time in ps of the extremum of largest magnitude, and the grid that bracketed it."""
+def glitch(response):
+    """Peak, time of peak and width at half the peak of the largest extremum, in volts and seconds."""
     grid = response.grid_ps()
     slopes = numpy.array([response._slope_ps(time) for time in grid])
     signs = numpy.sign(slopes)
@@ -136,17 +125,7 @@ def largest_extremum(response):
         except RuntimeError as error:
             raise FourPiError(f"the peak search stopped: {error}") from error
         extrema.append((abs(response._value_ps(time)), time))
-    return max(extrema)[1], grid
-
-
-def peak_time(response):
-    """Time of the extremum of largest magnitude, in seconds."""
-    return largest_extremum(response)[0] / PICO
-
-
-def glitch(response):
-    """Peak, time of peak and width at half the peak of the largest extremum, in volts and seconds."""
-    peak_ps, grid = largest_extremum(response)
+    _, peak_ps = max(extrema)
     peak = response._value_ps(peak_ps)
     sense = 1.0 if peak > 0 else -1.0
     half = abs(peak) / 2

@@ -6,7 +6,7 @@ import numpy
 import scipy.linalg
 
 from . import expressions, reduce
-from .evaluate import Rational, glitch, peak_time
+from .evaluate import Rational, glitch
 
 
 class NetReductionError(Exception):
@@ -112,14 +112,18 @@ def coupling_at(found, name, other):
 
 def tree_admittance(found, name, node, receivers_f, skip_f=0.0):
     """Admittance series at a node of a driven wire, looking away from its driver: the rest of the wire,
-    its branch and their receivers. skip_f is capacitance at the node to leave out."""
+    its branch and their receivers, without inductance. skip_f is capacitance at the node to leave out.
+
+    The pi of step 3 is matched to an RC network. With the wire's inductance in, its third moment turns
+    negative wherever L exceeds R squared C of the part beyond the node, and the pi then holds a negative
+    capacitance.
+    """
     wires = (name, f"{name}_branch")
     children = {}
     for element, (kind, nodes, value) in found.elements.items():
         wire, _, index = element[1:].rpartition("_")
         if kind == "R" and wire in wires and index.isdigit():
-            inductor = found.elements[f"L{wire}_{index}"]
-            children.setdefault(nodes[0], []).append((value, inductor[2], inductor[1][1]))
+            children.setdefault(nodes[0], []).append((value, found.elements[f"L{wire}_{index}"][1][1]))
     if node not in children and node != found.ends.get(name):
         raise NetReductionError(f"{node} is not a node of wire {name}")
 
@@ -127,14 +131,18 @@ def tree_admittance(found, name, node, receivers_f, skip_f=0.0):
         if depth > len(found.elements):
             raise NetReductionError(f"wire {name} is not a tree")
         load = reduce._term(0.0, found.ground.get((here,), 0.0) + receivers_f.get(here, 0.0))
-        for resistance, inductance, child in children.get(here, []):
-            load = load + reduce._through(resistance, inductance, admittance(child, depth + 1))
+        for resistance, child in children.get(here, []):
+            load = load + reduce._through(resistance, 0.0, admittance(child, depth + 1))
         return load
 
     return admittance(node, 0) - reduce._term(0.0, skip_f)
 
 
 # The victim function from the sections
+
+# The driver's rise is searched for its peak over this many slowest time constants, on this grid
+RISE_HORIZON = 20
+RISE_GRID = 4001
 
 @dataclass(frozen=True)
 class VictimFunction:
@@ -238,10 +246,10 @@ class NetTemplate:
     quiet: tuple
 
 
-def net_template(found, aggressor, lengths, receivers_f, victim_f, quiet_lines):
-    """The template of a point from its layout. lengths gives each wire's length, receivers_f the receiver
-    capacitance at each wire end, victim_f the victim driver's output capacitance, and quiet_lines each quiet
-    line's holding resistance and its driver's output capacitance."""
+def net_template(found, aggressor, receivers_f, victim_f, quiet_lines):
+    """The template of a point from its layout. receivers_f gives the receiver capacitance at each wire end,
+    victim_f the victim driver's output capacitance, and quiet_lines each quiet line's holding resistance and
+    its driver's capacitance."""
     node = node_index(found, "victim", found.coupling_nodes["victim"])
     coupling = found.coupling_nodes[aggressor]
     cut = node_index(found, aggressor, coupling)
@@ -258,18 +266,16 @@ def net_template(found, aggressor, lengths, receivers_f, victim_f, quiet_lines):
     if not cc > 0:
         raise NetReductionError(f"{aggressor} is not coupled to the victim")
 
-    # Quiet lines: each held at its driver and entered at its node nearest the victim's coupling node
+    # Quiet lines: each held at its driver and entered at the centre of its coupling to the victim
     quiet = []
-    position = node / (len(victim.capacitance) - 1) * lengths["victim"]
     for name, (holding_ohm, output_f) in sorted(quiet_lines.items()):
         line = wire_ladder(found, name).added(0, capacitance=output_f, conductance=1 / holding_ohm)
         line = line.added(len(line.capacitance) - 1, capacitance=receivers_f.get(found.ends[name], 0.0))
-        count = len(line.capacitance) - 1
-        near = min(count, max(0, round(position / lengths[name] * count)))
         total = coupling_between(found, "victim", name)
         if not total > 0:
             raise NetReductionError(f"{name} is not coupled to the victim")
-        quiet.append(QuietShare(line=line, node=near, cc=total, at_nodes=tuple(coupling_at(found, "victim", name))))
+        centre = round(sum(index * value for index, value in enumerate(coupling_at(found, name, "victim"))) / total)
+        quiet.append(QuietShare(line=line, node=centre, cc=total, at_nodes=tuple(coupling_at(found, "victim", name))))
     return NetTemplate(upstream=upstream, downstream=tuple(downstream), victim=victim, node=node, cc=cc, quiet=tuple(quiet))
 
 
@@ -310,7 +316,7 @@ def _solve(template, holding_ohm, source_of):
         c_downstream = reduce.pi_capacitance(numpy.array(template.downstream), tau)
         c_node = upstream.c_up / 2 + c_downstream + c_victim
         tx = expressions.area_time_constant(source["tr_s"], source["rth_ohm"], upstream.r1, upstream.l1, upstream.c1, c_node)
-        return tx, (ratios, function, source, c_victim, c_downstream, c_node)
+        return tx, (ratios, function, source, c_victim, c_downstream, c_node, ladder)
 
     start = source_of(victim_function(held, template.node, template.cc).time_constant)["tr_s"]
     return reduce.settle(start, step)
@@ -319,7 +325,7 @@ def _solve(template, holding_ohm, source_of):
 def net_closed_form(template, holding_ohm, source_of):
     """Peak, time of peak and width at the victim receiver for a 1 V aggressor edge, with the victim held by
     a fixed resistance. source_of(victim time constant) gives rth_ohm, tr_s and offset_s of the aggressor."""
-    tx, (ratios, function, source, c_victim, c_downstream, c_node), iterations = _solve(template, holding_ohm, source_of)
+    tx, (ratios, function, source, c_victim, c_downstream, c_node, _), iterations = _solve(template, holding_ohm, source_of)
     found = glitch(Rational(*expressions.noise(*function.receiver, tx)))
     return NetPrediction(peak=found.peak, peak_time=found.peak_time, width=found.width, tx=tx, time_constant=function.time_constant,
                          source=source, quiet_ratios=ratios, c_victim=c_victim, c_downstream=c_downstream, c_node=c_node,
@@ -327,11 +333,43 @@ def net_closed_form(template, holding_ohm, source_of):
 
 
 def driver_rise(template, holding_ohm, source_of, swing, samples):
-    """The closed form's rise at the victim driver up to its peak, in volts: (times, values)."""
-    tx, (_, function, *_), _ = _solve(template, holding_ohm, source_of)
-    response = Rational(*expressions.noise(*function.driver, tx))
-    end = peak_time(response)
-    return numpy.linspace(0.0, end, samples), swing * response.values_to(end, samples)
+    """The rise at the victim driver up to its peak, in volts: (times, values).
+
+    The victim's own sections are driven through cc by the area-matched exponential and solved in state
+    space. The two-pole function fits the receiver, and at the driver its first two moments can start the
+    rise below zero, which no RC network does.
+    """
+    tx, (*_, ladder), _ = _solve(template, holding_ohm, source_of)
+    conductance, capacitance = _matrices(ladder)
+    capacitance[template.node, template.node] += template.cc
+    size = len(conductance)
+
+    # Drive the coupling node's current from the exponential's slope, held as one more state
+    system = numpy.zeros((size + 1, size + 1))
+    system[:size, :size] = -numpy.linalg.solve(capacitance, conductance)
+    unit = numpy.zeros(size)
+    unit[template.node] = template.cc / tx
+    system[:size, size] = numpy.linalg.solve(capacitance, unit)
+    system[size, size] = -1 / tx
+    start = numpy.zeros(size + 1)
+    start[size] = 1.0
+
+    def driver(end, count):
+        step = scipy.linalg.expm(system * end / (count - 1))
+        state, found = start.copy(), numpy.zeros(count)
+        for index in range(count):
+            found[index] = state[0]
+            state = step @ state
+        return found
+
+    # Find the peak on a coarse grid over the slowest time constant, then sample up to it
+    horizon = RISE_HORIZON * max(tx, *(1 / abs(pole) for pole in numpy.linalg.eigvals(system[:size, :size]) if pole != 0))
+    coarse = driver(horizon, RISE_GRID)
+    peak = int(numpy.argmax(coarse))
+    if peak in (0, RISE_GRID - 1) or not coarse[peak] > 0:
+        raise NetReductionError("the victim driver's rise has no peak inside its horizon")
+    end = horizon * peak / (RISE_GRID - 1)
+    return numpy.linspace(0.0, end, samples), swing * driver(end, samples)
 
 
 def charge_limit(template, swing):

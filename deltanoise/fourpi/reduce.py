@@ -206,6 +206,9 @@ def pi_capacitance(moments, tau):
     if moments[2] == 0:
         return float(moments[1])
     c_near, r_pi, c_far = expressions.pi_from_moments(moments[1], moments[2], moments[3])
+    if not (c_near >= 0 and r_pi > 0 and c_far > 0):
+        raise FourPiError(f"the pi of the part beyond the coupling node is not an RC network: {c_near:.4g} F, "
+                          f"{r_pi:.4g} ohm, {c_far:.4g} F")
     numerator, denominator = expressions.far_node(r_pi, c_far, tau)
     far = Rational(numerator, denominator).value(5 * tau)
     return expressions.branch_capacitance(c_near, c_far, expressions.window_level(), far)
