@@ -42,7 +42,7 @@ def main(argv=None):
         point, row = points[index], rows[index]
         for edge in closed_form.EDGES:
             model = closed_form.glitch(point, data, measured, pins, edge, dset.vdd)
-            inputs = closed_form.glitch_inputs(point, data, measured, pins, edge, dset.vdd)
+            inputs = closed_form.glitch_inputs(point, data, measured, pins, edge)
             solved = closed_form.linear_glitch(point, inputs, model["holding_ohm"], model["prediction"].source, dset.vdd)
             for name, unit in closed_form.FIGURES:
                 sampled = closed_form.number(row, f"{name}_{edge}_{unit}", folder / "points.csv")

@@ -94,11 +94,10 @@ def quiet_rail(wire):
 def receiver_pins(net):
     """Each receiver's pin at the levels that its wire holds: both rails where the wire switches."""
     pins = {}
+    wires = {wire.name: wire for wire in net.wires()}
     for name, receiver in sample.points._receivers(net):
-        wire = name.removesuffix("_branch")
-        role = next((item.role for item in net.wires() if item.name == wire), None)
-        levels = ((1,) if quiet_rail(next(item for item in net.wires() if item.name == wire)) == "high" else (0,)) \
-            if role == "quiet" else (0, 1)
+        wire = wires[name.removesuffix("_branch")]
+        levels = (int(quiet_rail(wire) == "high"),) if wire.role == "quiet" else (0, 1)
         pins[name] = [receivers.Pin(receiver.cell, receiver.input, tuple(sorted(dict(receiver.tie).items())), level)
                       for level in levels]
     return pins
@@ -157,7 +156,8 @@ class Inputs:
     victim_f: float
 
 
-def glitch_inputs(point, data, measured, pins, edge, vdd, convention="own"):
+def glitch_inputs(point, data, measured, pins, edge, convention="own"):
+    """The template and lookups of one glitch of a point."""
     net, found = point.net, point.found
     active = sample.decks._active(net)
     victim_hold = data["cells"][net.victim.driver.cell]["hold"][RAILS[edge]]
@@ -191,7 +191,7 @@ def glitch_inputs(point, data, measured, pins, edge, vdd, convention="own"):
 
 def glitch(point, data, measured, pins, edge, vdd, convention="own"):
     """The closed form of one glitch: its figures in volts and ps and what it was reduced with."""
-    inputs = glitch_inputs(point, data, measured, pins, edge, vdd, convention)
+    inputs = glitch_inputs(point, data, measured, pins, edge, convention)
     template, source_of = inputs.template, inputs.source_of
 
     # Hold the victim by the resistance of equal charge along the closed form's own rise
@@ -244,8 +244,7 @@ def linear_glitch(point, inputs, holding_ohm, source, vdd, step_s=0.25e-12):
 
 # A whole sample
 
-def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=None, pending="signoff/pending", convention="own",
-                echo=print):
+def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=None, pending="signoff/pending", convention="own"):
     """One row a point of the closed form beside the sampled figures, and the seconds the closed form took."""
     rows = read_points(points_path)
     drivers = sample.driver_figures(data)

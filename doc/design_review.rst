@@ -756,7 +756,7 @@ sampled point of the nets. The plan was changed for each finding below (section
      - The victim is a chain of its own sections, each quiet line's
        ``Ceq / Cc`` times the coupling at each node is added to that node, and
        the victim function takes its poles and moments from the chain. On the
-       20 points the worst peak error is now +4.2%.
+       20 points the worst peak error is now +4.9%.
      - Row ``noise_closed_form_quiet_shielded`` of bench ``noise``; the fault
        ``quiet_cc``
    * - 16
@@ -1001,3 +1001,102 @@ ramp starts the second transient from a fresh operating point at the rail, that
 the later DC sweeps and operating points are the same with and without the
 swing, that the test split keeps all 871 cases, and that the tt and ss sections
 still key apart.
+
+Review of the closed form on the nets as built
+----------------------------------------------
+
+The closed form on the nets, the receivers' capacitance, the windows from the
+switching wires, the glitch-only samples and the bench ``noise`` were reviewed
+at commit 10b153b by one fresh reviewer with the specification and the plan's
+sections on driver models, the closed form and its nets, and sign-off. The
+reviewer ran the closed form on copies of the stored samples and sets, at RC
+corner min and on nets of its own with the aggressor near the victim's
+receiver, ran three points of ``quiet_shielded`` in ngspice, and read the
+modules, tests and rows of the change. The reviewer did not read the report's
+tests, the wire and network modules or the documents, and did not time a CI
+run. Rows 7 and 8 were found while the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The admittance beyond the aggressor's coupling node kept the wire's
+       inductance, and its pi then held a negative capacitance. On
+       ``quiet_shielded`` at 1300 um and RC corner min every point was refused
+       (an equivalent capacitance of 6e125 fF), and at ``nom`` the pi held
+       -48.6 fF beside +62.3 fF and gave the right total by chance.
+     - High
+     - The admittance is taken without inductance, as the template's own
+       downstream reduction takes it, and a pi with a negative element is
+       refused.
+     - ``tests/test_closed_form.py`` (``quiet_shielded`` at RC corner min; a
+       plain wire against the template's reduction; a pi that is not an RC
+       network refused)
+   * - 2
+     - With the aggressor near the victim's receiver, the two-pole function at
+       the driver started the rise 1.2 mV to 2.6 mV below zero, and the
+       holding search refused every point.
+     - Medium
+     - The rise at the driver is solved in state space on the victim's own
+       held sections.
+     - ``tests/test_closed_form.py`` (``aggressor_receiver_end`` at three
+       lengths; the rise against the linear solver within 0.1%)
+   * - 3
+     - The receiver test read ``build/extracted``, which the cell tests run
+       before.
+     - Medium
+     - The test extracts its two cells itself (commit 69121a7).
+     - ``.ci/run``
+   * - 4
+     - A quiet line was entered at its node beside the aggressor's coupling
+       point, which on ``quiet_receiver_end`` lies 12 nodes from its coupling
+       to the victim.
+     - Low
+     - A quiet line is entered at the centre of its coupling to the victim.
+       The peak errors moved from -0.3% and 0.0% to +1.3% and +2.1% on
+       ``quiet_receiver_end``, and to +4.9% at worst on ``quiet_shielded``.
+       The quiet driver keeps its capacitance at the rail (the 10 mV step),
+       because it stays within millivolts of its rail, while the victim's
+       driver takes it over its swing.
+     - ``tests/test_closed_form.py`` (the entry node of both partial nets)
+   * - 5
+     - A spread shifted by one section passed every test.
+     - Low
+     - The capacitance added at each victim node is held to the ratio times
+       the layout's own coupling at that node.
+     - ``tests/test_closed_form.py``
+   * - 6
+     - The receivers' second measurement was checked at tt only, in a test.
+     - Low
+     - Every pin whose two measurements differ by more than 1% is refused, at
+       every corner.
+     - ``tests/test_receivers.py`` (agreement just inside and past the window)
+   * - 7
+     - A deck with a relative include was keyed on the file's content read
+       from the project's folder, while ngspice looked for it in the worker's
+       folder, so its failure was kept under the content's key and returned
+       after the path was mended.
+     - Medium
+     - ``spice.run_many`` refuses a relative include before it keys a deck.
+     - ``tests/test_spice.py``
+   * - 8
+     - Fitting the three driver sets one after another before sign-off took
+       1234 s on two cores (``.ci/run`` at 69121a7), because one set leaves
+       a core idle behind its longest deck.
+     - Medium
+     - ``make test`` fits the three corners side by side.
+     - ``.ci/run``'s step times (``doc/results.rst``)
+
+The reviewer found sound the fault ``quiet_cc`` (the clean run +2.8% to +4.2%,
+the fault -20.7% to -30.7% on the 20 points of ``quiet_shielded``), that no
+measuring module imports the net reduction, the windows of ``quiet_shielded``
+(back within 0.22% to 0.40% of their peak at three ss points), the edges, rails
+and slews of the lookups, the sign of the AC current, the victim function's
+moments, the area formula, and two runs of the closed form on one sample giving
+the same bytes.

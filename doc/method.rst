@@ -901,7 +901,7 @@ Checks of the closed form on nets
      - 0.99 to 1.01
 
 The quiet-line checks run in ``tests/test_closed_form.py``. With
-``pytest -s tests/test_closed_form.py`` at commit 10b153b the sectioned
+``pytest -s tests/test_closed_form.py`` at commit f95d1fd the sectioned
 function is within ratios of 0.42 to 0.73 of its bound on both nets and both
 holders, and the reversed spread misses at ratios of 3.79 and 5.56. The linear
 network read the closed form 4.5% to 6.7% away from its own peak on two points
@@ -913,5 +913,7 @@ by 15%, so a swapped rail fails the window, and so does a factor of 2.
 
 The planted fault ``quiet_cc`` loads every quiet line with its full coupling
 capacitance in the net reduction. On ``quiet_shielded``, whose quiet line
-mostly floats, the closed form then reads the peaks 24% and 31% low, and the row
-``noise_closed_form_quiet_shielded`` fails.
+mostly floats, the closed form then reads the peaks up to 24.0% (rising) and
+30.6% (falling) low on the 20 points of the bench, at commit f95d1fd with the
+quiet lines' ratio set to one, and the row ``noise_closed_form_quiet_shielded``
+fails.

@@ -388,10 +388,13 @@ The closed form on the nets
 ---------------------------
 
 The bench ``noise`` puts the closed form beside transistor-level runs of the
-nets at each corner. The table gives its worst and median errors in percent of
-the ngspice figure, per edge, from ``signoff sim signoff/deltanoise.toml noise
---corner C`` at commit 10b153b for tt, ss and ff. The bound of 10% holds the
-peak only, and width and peak time are stretch rows.
+nets at each corner. The table gives its median and worst errors in percent of
+the ngspice figure, per edge. The samples were run by ``signoff sim
+signoff/deltanoise.toml noise --corner C`` at commit 10b153b for tt, ss and ff,
+and the closed form was put beside them again by ``deltanoise predict --net NET
+--corner C`` with the sample's ``--n``, ``--seed`` and ``--runs`` at commit
+f95d1fd, whose sampler is the same. The bound of 10% holds the peak only, and
+width and peak time are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -409,29 +412,29 @@ peak only, and width and peak time are stretch rows.
      - -5.31 / -9.76
    * -
      - fall
-     - +0.88 / +4.19
-     - +6.66 / +12.27
+     - +0.89 / +4.20
+     - +6.67 / +12.26
      - +4.24 / +7.69
    * - ``quiet_shielded``, tt, 20
      - rise
-     - +3.42 / +4.19
-     - +1.74 / +2.93
-     - +3.66 / +4.52
+     - +4.23 / +4.90
+     - +1.12 / +2.24
+     - +3.31 / +4.13
    * -
      - fall
-     - +3.36 / +3.90
-     - +6.00 / +7.10
-     - +8.36 / +9.12
+     - +4.38 / +4.87
+     - +5.32 / +6.43
+     - +8.11 / +8.86
    * - ``quiet_receiver_end``, tt, 1
      - rise
-     - -0.35
-     - +4.23
-     - +0.87
+     - +1.27
+     - +2.84
+     - +0.26
    * -
      - fall
-     - +0.00
-     - +8.58
-     - +5.12
+     - +2.14
+     - +6.79
+     - +4.60
    * - ``victim_2agg``, ss, 5
      - rise
      - -2.10 / -3.88
@@ -439,8 +442,8 @@ peak only, and width and peak time are stretch rows.
      - -14.82 / -17.25
    * -
      - fall
-     - +0.43 / +4.50
-     - +9.98 / +14.82
+     - +0.43 / +4.51
+     - +9.96 / +14.88
      - +4.09 / +4.96
    * - ``victim_2agg``, ff, 5
      - rise
@@ -450,12 +453,12 @@ peak only, and width and peak time are stretch rows.
    * -
      - fall
      - +0.29 / +4.29
-     - +8.53 / +12.57
-     - +4.53 / +7.44
+     - +8.51 / +12.54
+     - +4.53 / +7.43
 
 No point was refused and none uses a driver model of the pending list. The
-widths and peak times miss 10% at some points of every corner but
-``quiet_shielded``, with the rising glitches short and early and the falling
+widths and peak times of ``victim_2agg`` miss 10% at some points of every
+corner, with the rising glitches short and early and the falling
 ones wide and late. The sources are fitted to the peak on a one-pole check
 victim, so the shape of the coupling-node edge after its area match is not
 theirs to hold.
@@ -485,9 +488,9 @@ node, the two kept poles and the area-matched edge).
      - -3.62%
    * -
      - fall
-     - +0.54%
+     - +0.55%
      - +2.15%
-     - -1.61%
+     - -1.60%
    * - ``victim_2agg``, unseen point 1
      - rise
      - +2.13%
@@ -500,37 +503,37 @@ node, the two kept poles and the area-matched edge).
      - -0.47%
    * - ``quiet_shielded``, point 0
      - rise
-     - +3.31%
-     - +2.63%
-     - +0.68%
+     - +4.10%
+     - +2.66%
+     - +1.44%
    * -
      - fall
-     - +3.28%
-     - -0.06%
-     - +3.35%
+     - +4.30%
+     - +0.05%
+     - +4.24%
    * - ``quiet_shielded``, point 1
      - rise
-     - +3.82%
-     - +2.91%
-     - +0.91%
+     - +4.57%
+     - +2.94%
+     - +1.63%
    * -
      - fall
-     - +3.49%
-     - -0.18%
-     - +3.67%
+     - +4.45%
+     - -0.08%
+     - +4.52%
 
 The rows come from ``python3 benchmarks/closed_form_split.py --net victim_2agg
 --n 30 --seed 1031`` and ``--net quiet_shielded --n 20 --runs glitch``, with
-``--points 0,1``, at commit 69121a7 on the samples of the runs above. On
+``--points 0,1``, at commit f95d1fd on the samples of the runs above. On
 ``victim_2agg`` the driver models read the rising peak 4.9% to 5.7% high, which
 is the ``buf_8`` rise source, and the reduction takes 3.6 points of it back. On
-``quiet_shielded`` the driver models are within 3% and the reduction adds 0.7 to
-3.7 points.
+``quiet_shielded`` the driver models are within 3% and the reduction adds 1.4 to
+4.5 points.
 
 The source tables are looked up at the aggressor's own capacitance, the
 convention on which they were fitted. The same 30 unseen points with the
 coupling to the victim added to the lookup load (``closed_form.predictions``
-with ``convention="with_coupling"``, at commit 69121a7) read the rising peaks
-+0.89% in the median and +1.60% at worst, against +1.49% and +2.13% on the
-fitted convention, and the falling peaks +0.92% and +4.25% against +0.88% and
-+4.19%. Both conventions stay well inside the bound, and the fitted one is kept.
+with ``convention="with_coupling"``, at commit f95d1fd) read the rising peaks
++0.89% in the median and +1.61% at worst, against +1.49% and +2.13% on the
+fitted convention, and the falling peaks +0.92% and +4.25% against +0.89% and
++4.20%. Both conventions stay well inside the bound, and the fitted one is kept.

@@ -208,7 +208,7 @@ def test_driver_rise_of_an_aggressor_near_the_receiver(length):
     data = synthetic_set()
     point = point_of("aggressor_receiver_end", {"victim.length_um": length, "stimulus.aggressor_slew_ps": 30.0}, data)
     pins, measured = measured_pins(point.net)
-    inputs = closed_form.glitch_inputs(point, data, measured, pins, "rise", VDD)
+    inputs = closed_form.glitch_inputs(point, data, measured, pins, "rise")
     times, values = nets.driver_rise(inputs.template, HOLDERS["low"], inputs.source_of, VDD, 401)
     print(f"aggressor_receiver_end at {length:g} um: driver rise to {values[-1] * 1e3:.2f} mV in {times[-1] * 1e12:.1f} ps, "
           f"least {values.min() * 1e3:.3g} mV")
@@ -297,7 +297,7 @@ def test_closed_form_against_the_linear_network(values):
     found = {}
     for edge in ("rise", "fall"):
         point, data, pins, measured, model = reduced("one_aggressor", values, edge)
-        inputs = closed_form.glitch_inputs(point, data, measured, pins, edge, VDD)
+        inputs = closed_form.glitch_inputs(point, data, measured, pins, edge)
         solved = closed_form.linear_glitch(point, inputs, model["holding_ohm"], model["prediction"].source, VDD)
         error = 100 * (model["peak_v"] / solved["peak_v"] - 1)
         print(f"one_aggressor {edge}: closed form {model['peak_v'] * 1e3:.3f} mV, linear network {solved['peak_v'] * 1e3:.3f} mV, "
