@@ -122,17 +122,26 @@ _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(?:\s+(\S+))?\s*$", re.I 
 
 @functools.cache
 def _own_digest(path, stamp):
-    """SHA-256 of one file's text and the targets that it includes."""
+    """SHA-256 of one file's text and the targets that it includes.
+
+    Each include's path is left out of the text, and the tree's digest takes the target's content in its
+    place, so that a copy of the project, whose wrappers name the copied netlists, keys its decks as the
+    project does.
+    """
     path = Path(path)
     text = path.read_text(errors="replace")
     targets = []
-    for match in _INCLUDE.finditer(text):
+
+    def unnamed(match):
         if match[1].lower() == "lib" and match[3] is None:
-            continue
+            return match[0]
         target = (path.parent / match[2].strip("\"'")).resolve()
         if target != path.resolve():
             targets.append(str(target))
-    return hashlib.sha256(text.encode()).hexdigest(), tuple(targets)
+        return f".{match[1].lower()} <>" + (f" {match[3]}" if match[3] else "")
+
+    own = _INCLUDE.sub(unnamed, text)
+    return hashlib.sha256(own.encode()).hexdigest(), tuple(targets)
 
 
 def _stamp(path):

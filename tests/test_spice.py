@@ -210,6 +210,19 @@ def test_changed_module_is_parsed_again(place):
     assert spice._parsed(path, "measure_k")[0] != before[0]
 
 
+def test_wrappers_of_equal_files_in_two_copies_key_alike(place):
+    """A netlist wrapper that includes copied files by their own paths, as sign-off writes one for a fault's
+    copy of the project, digests as the original does."""
+    for copy in ("project", "copy"):
+        (place / copy).mkdir()
+        (place / copy / "cell.spice").write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
+        (place / copy / "cells.spice").write_text(f"* wrapper\n.include \"{place / copy / 'cell.spice'}\"\n")
+    first, second = (spice.circuit_digest(f"* t\n.include {place / copy / 'cells.spice'}\n") for copy in ("project", "copy"))
+    assert first == second
+    (place / "copy" / "cell.spice").write_text(".subckt cell a b\nR1 a b 2k\n.ends\n")
+    assert spice.circuit_digest(f"* t\n.include {place / 'copy' / 'cells.spice'}\n") != first
+
+
 def test_relative_include_is_refused_before_the_cache(place, monkeypatch):
     measure = load_module(place / "measure_r.py", "SCALE = 1\n" + MEASURE).measure
     monkeypatch.chdir(place)
