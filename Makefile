@@ -49,16 +49,12 @@ pending: install
 # Run one step of the tests and print its time, keeping its exit status
 timed = (start=$$(date +%s); $(2); status=$$?; echo "=== step $(1): $$(( $$(date +%s) - start )) s"; exit $$status)
 
-# Fit the three corners' driver models side by side, because one set alone leaves cores idle behind its
-# longest deck
-fit_sets = pids=""; for corner in tt ss ff; do deltanoise thevenin --corner $$corner --jobs $(JOBS) & pids="$$pids $$!"; done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; test $$failed = 0
-
 test: install
 	@$(call timed,unit tests,$(PYTHON) -m pytest -v -m "not cells" tests)
 	@$(call timed,cell tests,$(PYTHON) -m pytest -v -m cells tests)
 	@$(call timed,extraction,deltanoise extract --jobs $(JOBS))
-	@$(call timed,driver models,$(fit_sets))
+	@$(call timed,driver models,deltanoise thevenin --corner tt --jobs $(JOBS) && deltanoise thevenin --corner ss --jobs $(JOBS) \
+		&& deltanoise thevenin --corner ff --jobs $(JOBS))
 	@$(call timed,sample,deltanoise sample --net tests/cases/victim_2agg.yaml --corner tt --n 120 --seed 7 --jobs $(JOBS))
 	@status=0; \
 	$(call timed,signoff,signoff run signoff/deltanoise.toml) || status=1; \

@@ -1014,7 +1014,7 @@ corner min and on nets of its own with the aggressor near the victim's
 receiver, ran three points of ``quiet_shielded`` in ngspice, and read the
 modules, tests and rows of the change. The reviewer did not read the report's
 tests, the wire and network modules or the documents, and did not time a CI
-run. Rows 7 and 8 were found while the change was built.
+run. Rows 7 to 9 were found while the change was built.
 
 .. list-table::
    :header-rows: 1
@@ -1086,12 +1086,28 @@ run. Rows 7 and 8 were found while the change was built.
      - ``spice.run_many`` refuses a relative include before it keys a deck.
      - ``tests/test_spice.py``
    * - 8
-     - Fitting the three driver sets one after another before sign-off took
-       1234 s on two cores (``.ci/run`` at 69121a7), because one set leaves
-       a core idle behind its longest deck.
+     - Fitting the three driver sets before sign-off took 1234 s on two cores
+       one after another (``.ci/run`` at 69121a7), twice the 9 minutes that
+       the budget gives them. One set alone takes 337 s on two idle cores
+       (ss, ``deltanoise thevenin --corner ss --jobs 2`` at f95d1fd) and keeps
+       them 79% busy.
      - Medium
-     - ``make test`` fits the three corners side by side.
+     - The three sets side by side took 1100 s and 1187 s (``.ci/run`` at
+       f95d1fd and ec7712b), because their holding decks ran four times slower
+       three at a time, so ``make test`` fits them one after another. The
+       step stays over its budget and is priced in ``doc/results.rst``.
      - ``.ci/run``'s step times (``doc/results.rst``)
+   * - 9
+     - The fault ``quiet_cc`` took 206 s in its copy of the project
+       (``.ci/run`` at 69121a7) against 10 s for ``mutual_sign``. Sign-off's
+       netlist wrapper names the copied netlists by their paths, and an
+       included file's digest held the paths of its own includes, so every
+       deck that included sign-off's netlist missed the cache in the copy.
+     - Medium
+     - An included file is digested with the paths of its own includes left
+       out, and the digests of their content follow in their place.
+     - ``tests/test_spice.py`` (wrappers of equal files in two copies key
+       alike); the faults group of ``.ci/run`` (``doc/results.rst``)
 
 The reviewer found sound the fault ``quiet_cc`` (the clean run +2.8% to +4.2%,
 the fault -20.7% to -30.7% on the 20 points of ``quiet_shielded``), that no

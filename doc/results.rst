@@ -145,10 +145,10 @@ CI steps against the budget
 
 ``.ci/run`` prints the time of each step of ``make test`` and, from sign-off's
 own report and log folders, the time of each sign-off group and of each fault
-entry. The table gives ``.ci/run`` on a fresh clone of commit fc980cc with an
-empty ``HOME``, on two cores (``taskset -c 0,1``), beside the architecture's
-budget (Sign-off and CI). For its first ten minutes the benchmark above ran on
-two other cores. It ended with exit 0 in 27 minutes.
+entry. The table gives ``.ci/run`` on a fresh clone of commit ec7712b with an
+empty ``HOME``, on two cores (``taskset -c 4,5``), beside the architecture's
+budget (Sign-off and CI). Another CI run used two other cores for its first 17
+minutes. It ended with exit 0 in 37 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -159,43 +159,55 @@ two other cores. It ended with exit 0 in 27 minutes.
      - Budget
      - Over
    * - Python packages
-     - 67 s
+     - 68 s
      - 1 min
-     - 12%
-   * - Unit tests (``pytest -m "not cells"``, 839 cases)
-     - 47 s
+     - 13%
+   * - Unit tests (``pytest -m "not cells"``, 1007 cases)
+     - 70 s
      - 2 min
      -
-   * - Cell tests (``pytest -m cells``, 36 cases)
-     - 170 s
+   * - Cell tests (``pytest -m cells``, 43 cases)
+     - 179 s
      - none
      -
    * - Extraction of the six cells
      - 6 s
      - 1 min
      -
-   * - Sample of 120 points of ``victim_2agg`` at tt, with the holding parts
-       of its three drivers (86 s)
-     - 641 s
+   * - Driver models at tt, ss and ff, the three side by side
+     - 1187 s
      - 9 min
-     - 19%
-   * - Sign-off group ``spec`` (benches thevenin at tt, ss and ff, example,
-       steps and wires)
-     - 662 s
+     - 120%
+   * - Sample of 120 points of ``victim_2agg`` at tt
+     - 408 s
      - 9 min
-     - 23%
+     -
+   * - Sign-off group ``spec`` (benches thevenin, which reads the stored sets,
+       example, steps, wires, and noise at tt, ss and ff)
+     - 238 s
+     - 5 min (noise rows)
+     -
    * - Sign-off group ``faults``
-     - 12 s
+     - 39 s
      - 5 min
      -
    * - ``make test``
-     - 1539 s
+     - 2130 s
      -
      -
 
-No step is more than half over its budget. The cell tests are a step that the
-budget does not price. They were part of the unit tests until this change, and
-they sit beside the 9 minutes that the budget holds back for the sample.
+The driver models are the one step more than half over its budget. Before this
+change sign-off fitted them inside its ``spec`` group, two corners at a time,
+and the group took 607 s to 755 s with the example, steps and wires benches
+(``.ci/run`` at 66ca9e8 and e310970). Fitted in ``make test`` one after another
+they took 1234 s (``.ci/run`` at 69121a7, with another CI run on two other
+cores), and side by side 1100 s and 1187 s (at f95d1fd and ec7712b). One set
+alone took 337 s on two idle cores and kept them 79% busy (``deltanoise thevenin
+--corner ss --jobs 2`` at f95d1fd, 530 s of user time), so the three need about
+17 minutes on two cores, and the budget's 9 minutes do not hold them. Three sets
+at a time ran their holding decks about four times slower than one, so ``make
+test`` now fits them one after another. The whole run stays at 37 to 46
+minutes of the 60.
 
 .. list-table::
    :header-rows: 1
@@ -205,21 +217,19 @@ they sit beside the 9 minutes that the budget holds back for the sample.
        to its last file
      - Time
    * - ``mutual_sign`` (patch applied, row ``example_peak`` run)
-     - 9.3 s
+     - 6.2 s
    * - ``long_holder`` (netlist copied, comparison run)
-     - 1.6 s
+     - 0.9 s
+   * - ``quiet_cc`` (patch applied, row ``noise_closed_form_quiet_shielded`` run
+       at tt, every transistor-level deck read from the cache)
+     - 33.3 s
    * - Run without a fault (``clean-c940398e``)
-     - 1.1 s
+     - 0.8 s
 
-The spans overlap, so they do not add up to the group's 12 s. The holding
-parts of a set took 164 s to 173 s at each corner on two cores after the case at
-150 ps was added, against 132 s to 142 s before it
-(``thevenin.characterise(CORNER, parts=("hold",), jobs=2)``, three corners side
-by side on cores 2 to 7, at commit afe6129 without the case and on the code of
-commit fc980cc with it).
-
-The sample in that run wrote the same ``points.csv`` as both runs of the
-benchmark (SHA-256 06188ba10b15).
+The spans overlap, so they do not add up to the group's 39 s. Before sign-off's
+netlist wrapper was digested without its own include paths, ``quiet_cc`` took
+206 s, because its copy of the project ran every deck again (``.ci/run`` at
+69121a7).
 
 Warm runs
 ---------
@@ -537,3 +547,14 @@ with ``convention="with_coupling"``, at commit f95d1fd) read the rising peaks
 +0.89% in the median and +1.61% at worst, against +1.49% and +2.13% on the
 fitted convention, and the falling peaks +0.92% and +4.25% against +0.89% and
 +4.20%. Both conventions stay well inside the bound, and the fitted one is kept.
+
+The bench prints the closed form's time a point and the sample's wall time a
+point beside each other. In the run of the table above (``.ci/run`` at ec7712b,
+two workers on two cores), the 30 unseen points of ``victim_2agg`` took 3.34 s
+of wall time a point for their six transistor-level runs, 6.7 core seconds,
+and the closed form 0.40 s a point on one core for both glitches, 17 times less.
+Against the two glitch runs alone the closed form saves less: 0.64 s against
+1.96 core seconds a point on ``quiet_shielded`` (3 times) and 0.70 s against
+3.81 core seconds on the one point of ``quiet_receiver_end``. Most of the closed
+form's time goes into the holding search, which solves the point again at each
+resistance that it tries.
