@@ -687,13 +687,17 @@ branch), each taken alone, with its driver replaced by its holding resistance
 capacitance, its receivers by their pin capacitance, and its coupling to every
 other wire put to ground. A quiet line does not set the window. Its own slow
 mode, a weak holder behind a long resistive wire, made the windows of
-``quiet_shielded`` 8.5 times longer than its victim needs (1723 ps to 2032 ps
-against 197 ps to 248 ps on its 20 points at seed 7), while at the window's end
-its glitches are back within 0.23% to 0.41% of their peak. On ``victim_2agg`` the
-windows are 3% to 6% shorter than with the whole network. The largest step is a
-twentieth of the faster of the two input edges of the point (its 20% to 80%
-slew). With ``--runs glitch`` only the two glitch runs of each point run, in one
-pass.
+``quiet_shielded`` 8.5 times longer than its victim needs. On its 20 points at
+seed 7 the time constant was 1723 ps to 2032 ps with the whole network (at
+commit 66ca9e8) and is 196 ps to 248 ps now (``settle_ps`` of the bench
+``noise``'s sample at commit 10b153b). At the window's end the glitches of two
+of those points are back within 0.24% to 0.41% of their peak (``pytest -s -m
+cells -k shielded_glitch_returns tests/test_sample.py`` at commit a06a035). On
+the 120 points of ``victim_2agg`` the windows are 3% to 6% shorter than with the
+whole network (``settle_ps`` of the CI sample at 66ca9e8 and at ec7712b). The
+largest step is a twentieth of the faster of the two input edges of the point
+(its 20% to 80% slew). With ``--runs glitch`` only the two glitch runs of each
+point run, in one pass.
 
 The first pass runs the glitch and quiet-delay runs. It also measures the
 aggressor's delay from its input to its coupling node in each glitch run and the
@@ -824,15 +828,17 @@ victim's held sections driven through ``Cc`` by the area-matched exponential,
 solved in state space and sampled 401 times up to its peak. The two-pole
 function is fitted at the receiver, and its first two moments at the driver of
 a victim coupled near its receiver start the rise below zero (by 1.2 mV to
-2.6 mV before a peak of 24 mV to 30 mV on a 300 um to 1200 um victim), which no
-RC network does.
+2.6 mV before a peak of 24 mV to 30 mV on a 300 um to 1200 um victim, in the
+review of commit 10b153b in ``doc/design_review.rst``), which no RC network
+does.
 
 The part beyond the aggressor's coupling node is reduced without its
 inductance, because the pi of step 3 is matched to an RC network. With the
 inductance kept, the third moment of a short wire beyond the node turns
 negative once its ``L`` exceeds ``R^2 C``, and the pi then holds a negative
 capacitance. On ``quiet_shielded`` at RC corner min that refused every point,
-while at ``nom`` the equivalent capacitance came out right by chance. A pi with
+while at ``nom`` the equivalent capacitance came out right by chance (the same
+review). A pi with
 a negative element is refused. The predicted peak time
 is the source's offset after the input's 50% point plus the closed form's peak
 time, which is what the sampler measures.
@@ -906,14 +912,15 @@ function is within ratios of 0.42 to 0.73 of its bound on both nets and both
 holders, and the reversed spread misses at ratios of 3.79 and 5.56. The linear
 network read the closed form 4.5% to 6.7% away from its own peak on two points
 whose rising and falling glitches differ by a factor of 3.4 to 3.6. The
-receiver checks run in ``tests/test_receivers.py``. At tt the AC run gives the
-input A of ``inv_2`` 4.334 fF at 0 V and 3.690 fF at 1.8 V, and of ``nand3_2``
-4.354 fF and 3.710 fF, and the step agrees within 0.2%. The two rails differ
+receiver checks run in ``tests/test_receivers.py``. With ``pytest -s -m cells
+tests/test_receivers.py`` at commit a06a035, at tt, the AC run gives the input A
+of ``inv_2`` 4.334 fF at 0 V and 3.690 fF at 1.8 V, and of ``nand3_2`` 4.354 fF
+and 3.710 fF, and the step agrees within 0.2%. The two rails differ
 by 15%, so a swapped rail fails the window, and so does a factor of 2.
 
 The planted fault ``quiet_cc`` loads every quiet line with its full coupling
 capacitance in the net reduction. On ``quiet_shielded``, whose quiet line
 mostly floats, the closed form then reads the peaks up to 24.0% (rising) and
-30.6% (falling) low on the 20 points of the bench, at commit f95d1fd with the
-quiet lines' ratio set to one, and the row ``noise_closed_form_quiet_shielded``
-fails.
+30.6% (falling) low on the 20 points of the bench, and the row
+``noise_closed_form_quiet_shielded`` fails (sign-off's run of the fault in
+``.ci/run`` at commit ec7712b).
