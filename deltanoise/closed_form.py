@@ -85,21 +85,14 @@ def sampled_points(net_path, rows, dset, drivers, path):
 
 # Receivers, quiet lines and the pending list
 
-def quiet_rail(wire):
-    level = kit.evaluate(kit.function("tt", wire.driver.cell, wire.driver.output),
-                         dict(wire.driver.tie) | {wire.driver.input: sample.decks.QUIET_INPUT})
-    return "high" if level else "low"
-
-
 def receiver_pins(net):
     """Each receiver's pin at the levels that its wire holds: both rails where the wire switches."""
     pins = {}
     wires = {wire.name: wire for wire in net.wires()}
     for name, receiver in sample.points._receivers(net):
         wire = wires[name.removesuffix("_branch")]
-        levels = (int(quiet_rail(wire) == "high"),) if wire.role == "quiet" else (0, 1)
-        pins[name] = [receivers.Pin(receiver.cell, receiver.input, tuple(sorted(dict(receiver.tie).items())), level)
-                      for level in levels]
+        levels = (int(sample.decks.quiet_rail(wire) == "high"),) if wire.role == "quiet" else (0, 1)
+        pins[name] = [receivers.Pin.of(receiver, level) for level in levels]
     return pins
 
 
@@ -165,7 +158,7 @@ def glitch_inputs(point, data, measured, pins, edge, convention="own"):
     quiet = {}
     for wire in net.aggressors:
         if wire.role == "quiet":
-            hold = data["cells"][wire.driver.cell]["hold"][quiet_rail(wire)]
+            hold = data["cells"][wire.driver.cell]["hold"][sample.decks.quiet_rail(wire)]
             quiet[wire.name] = (hold["rd_ohm"], hold["step_ff"] * 1e-15)
     victim_f = victim_hold["output_ff"] * 1e-15
     template = nets.net_template(found, active.name, loads, victim_f, quiet)
@@ -259,7 +252,7 @@ def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=Non
     for row, point in zip(rows, points):
         entry = {"point": point.index, "status": row["status"], "reason": row.get("reason", "")}
         uses = [(active.driver.cell, edge) for edge in EDGES] + [(net.victim.driver.cell, rail) for rail in RAILS.values()]
-        uses += [(wire.driver.cell, quiet_rail(wire)) for wire in net.aggressors if wire.role == "quiet"]
+        uses += [(wire.driver.cell, sample.decks.quiet_rail(wire)) for wire in net.aggressors if wire.role == "quiet"]
         if row["status"] == "ok":
             start = time.perf_counter()
             try:

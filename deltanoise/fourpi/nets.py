@@ -311,8 +311,7 @@ def _solve(template, holding_ohm, source_of):
         ladder = held.spread(extra)
         function = victim_function(ladder, template.node, template.cc)
         source = source_of(function.time_constant)
-        moments = ladder_admittance(ladder, template.node)
-        c_victim = reduce.held_capacitance(moments, sum(ladder.inductance[:template.node]), template.cc, tau)
+        c_victim = reduce.held_capacitance(function.admittance, sum(ladder.inductance[:template.node]), template.cc, tau)
         c_downstream = reduce.pi_capacitance(numpy.array(template.downstream), tau)
         c_node = upstream.c_up / 2 + c_downstream + c_victim
         tx = expressions.area_time_constant(source["tr_s"], source["rth_ohm"], upstream.r1, upstream.l1, upstream.c1, c_node)

@@ -17,7 +17,7 @@ from ..fourpi import nets
 from ..files import write_atomically
 from .decks import (EDGE_START_S, FIRST_PASS, GLITCH_RUNS, QUIET_INPUT, RUN_SETS, RUNS, SECOND_PASS, SETTLE_COUNT, StandIn, _active,
                     _cell_pins, _parameter, _scaled, _stimulus, _tie_nodes, cell_lines, deck, edges_of, element_lines, input_level,
-                    probe_nodes, run_names, stand_in_lines)
+                    probe_nodes, quiet_rail, run_names, stand_in_lines)
 from .measurement import PROBES, RETURN_SHARE, _data_name, _measure, delay_figures, glitch_figures, run_plan
 from .points import (STEP_SHARE, Layout, Point, SampleError, _checked_name, _length, _overlap, _overlap_span, _receiver_loads,
                      _receivers, _spacing, _span, check_passive, layout, prepare, settle_time, track_positions)
@@ -68,9 +68,7 @@ def quiet_ratios(point, record, drivers):
     for wire in point.net.aggressors:
         if wire.role != "quiet":
             continue
-        rail = "high" if kit.evaluate(kit.function("tt", wire.driver.cell, wire.driver.output),
-                                      dict(wire.driver.tie) | {wire.driver.input: QUIET_INPUT}) else "low"
-        held = drivers[wire.driver.cell]["rails"][rail]
+        held = drivers[wire.driver.cell]["rails"][quiet_rail(wire)]
         load = (_receiver_loads(point.net, point.found)[point.found.ends[wire.name]] + held["output_ff"]) * 1e-15
 
         # Split the quiet line at its node nearest the victim's coupling node

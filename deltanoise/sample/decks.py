@@ -47,6 +47,13 @@ def run_names(runs):
     return RUN_SETS[runs]
 
 
+def quiet_rail(wire):
+    """The rail that a quiet wire's driver holds with its input at QUIET_INPUT."""
+    level = kit.evaluate(kit.function("tt", wire.driver.cell, wire.driver.output),
+                         dict(wire.driver.tie) | {wire.driver.input: QUIET_INPUT})
+    return "high" if level else "low"
+
+
 def _active(net):
     return next(wire for wire in net.aggressors if wire.role == "active")
 
