@@ -341,19 +341,29 @@ SEED_OPTIONS = ("seed",)
 SWITCH = re.compile(r"^mc_\w*switch$")
 
 
-def _joined(text):
-    """Statements of a SPICE text, continuation lines joined, without comments or blank lines."""
+# A ; starts a comment anywhere on a line, a $ after a blank
+_INLINE_COMMENT = re.compile(r";.*$|\s\$.*$")
+
+
+def _physical(text):
+    """Statements of a SPICE text, each as its physical lines, without comments or blank lines. Comments are
+    cut from each physical line before continuation lines are joined, because a joined line would lose the
+    parameters that follow a ; comment."""
     statements = []
     for line in text.split("\n"):
-        stripped = line.strip()
+        stripped = _INLINE_COMMENT.sub("", line.strip()).strip()
         if not stripped or stripped.startswith("*"):
             continue
-        stripped = re.sub(r"\s\$.*$", "", stripped)
         if stripped.startswith("+") and statements:
-            statements[-1] += " " + stripped[1:].strip()
+            statements[-1].append(stripped)
         else:
-            statements.append(stripped)
-    return tuple(statements)
+            statements.append([stripped])
+    return statements
+
+
+def _joined(text):
+    """Statements of a SPICE text, continuation lines joined, without comments or blank lines."""
+    return tuple(" ".join([lines[0], *(line[1:].strip() for line in lines[1:])]).strip() for lines in _physical(text))
 
 
 def _prepared(statements):
@@ -364,6 +374,12 @@ def _prepared(statements):
 @functools.cache
 def _statements(path, stamp):
     return _prepared(_joined(Path(path).read_text(errors="replace"))), _content_digest(path, stamp)
+
+
+@functools.cache
+def _lines(path, stamp):
+    """Physical lines of each statement of a file, in the order of _statements."""
+    return tuple(tuple(lines) for lines in _physical(Path(path).read_text(errors="replace")))
 
 
 @functools.cache
@@ -383,16 +399,22 @@ def _file_statements(path, visited=None):
     return statements
 
 
-def _section(path, name, visited=None):
-    """Statements of one .lib section of a library file."""
-    statements = _file_statements(path, visited)
+def _section_bounds(statements, name, path):
+    """First and last index past the .lib line and before the .endl of one section."""
     for start, (words, _) in enumerate(statements):
         if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == name.lower():
             for end in range(start + 1, len(statements)):
                 if statements[end][0][0].lower() == ".endl":
-                    return statements[start + 1:end]
+                    return start + 1, end
             raise SpiceError(f"section {name} of {path} has no .endl")
     raise SpiceError(f"{path} has no section {name}")
+
+
+def _section(path, name, visited=None):
+    """Statements of one .lib section of a library file."""
+    statements = _file_statements(path, visited)
+    start, end = _section_bounds(statements, name, path)
+    return statements[start:end]
 
 
 def _option_value(text):
@@ -479,9 +501,10 @@ _resolutions = {}
 
 @functools.cache
 def _resolver_digest():
-    source = "".join(inspect.getsource(function) for function in (_joined, _prepared, _statements, _walk, _section, _file_statements,
-                                                                   _option_value, resolved_header, section_digest))
-    source += repr((SEED_OPTIONS, SWITCH.pattern))
+    source = "".join(inspect.getsource(function) for function in (_physical, _joined, _prepared, _statements, _walk, _section_bounds,
+                                                                   _section, _file_statements, _option_value, resolved_header,
+                                                                   section_digest))
+    source += repr((SEED_OPTIONS, SWITCH.pattern, _INLINE_COMMENT.pattern))
     return hashlib.sha256(source.encode()).hexdigest()
 
 
@@ -504,7 +527,7 @@ def _same_files(files):
     return True
 
 
-def _kept(kind, name, resolve):
+def _kept(kind, name, resolve, whole=None):
     """resolve() -> (value, {include as written: [target, content hash]}), kept in this process by the stamps
     of its files and under the cache folder by their targets and content, and run again when one of those
     or the resolver's source changes. Reading the model files of one section takes most of a second, which
@@ -512,12 +535,12 @@ def _kept(kind, name, resolve):
     name = [kind, _resolver_digest(), *name]
     text = json.dumps(name)
     known = _resolutions.get(text)
-    if known is not None and _same_stamps(known[1]):
+    if known is not None and _same_stamps(known[1]) and (whole is None or whole(known[0])):
         return known[0]
     path = cache_dir() / "resolved" / f"{kind}-{hashlib.sha256(text.encode()).hexdigest()}.json"
     try:
         data = json.loads(path.read_text())
-        if data["name"] == name and _same_files(data["files"]):
+        if data["name"] == name and _same_files(data["files"]) and (whole is None or whole(data["value"])):
             _resolutions[text] = (data["value"], {resolved: _stamp(resolved) for resolved, _ in data["files"].values()})
             return data["value"]
     except (OSError, ValueError, KeyError, TypeError, AttributeError):
@@ -530,6 +553,282 @@ def _kept(kind, name, resolve):
 
 def header_key(text, folder="."):
     return hashlib.sha256(json.dumps(resolved_header(text, folder), sort_keys=True).encode()).hexdigest()
+
+
+# Pruned model libraries
+
+PRUNED_RECORD = re.compile(r"^\* deltanoise models: section (\S+) of (\S+), digest ([0-9a-f]{64})$")
+_PRUNER_VERSION = "1"
+
+
+def _loaded(path, section=None, visited=None, stack=()):
+    """What a file, or one .lib section of it, loads: (kind, name, lines) for each .subckt block, each .model
+    card and each other statement ("plain"), in order, with every include read in."""
+    path = Path(path)
+    statements = _file_statements(path, visited)
+    resolved = str(path.resolve())
+    if resolved in stack:
+        raise SpiceError(f"{resolved} includes itself")
+    pairs = list(zip(statements, _lines(resolved, _stamp(resolved))))
+    if section is not None:
+        start, end = _section_bounds(statements, section, path)
+        pairs = pairs[start:end]
+    items, block, depth, skipping = [], None, 0, False
+    for (words, normal), body in pairs:
+        command = words[0].lower()
+        if skipping:
+            skipping = command != ".endl"
+            continue
+
+        # Keep a subcircuit whole, with the model cards inside it
+        if block is not None:
+            block[2].extend(body)
+            if command == ".subckt":
+                depth += 1
+            elif command == ".ends":
+                depth -= 1
+                if depth == 0:
+                    items.append((block[0], block[1], tuple(block[2])))
+                    block = None
+            elif command in (".include", ".inc", ".lib"):
+                raise SpiceError(f"cannot prune {path}: subcircuit {block[1]} holds {' '.join(words)!r}")
+            continue
+        if command == ".subckt" and len(words) > 1:
+            block, depth = ["block", words[1].lower(), list(body)], 1
+        elif command == ".model" and len(words) > 1:
+            items.append(("model", words[1].lower(), body))
+        elif command in (".include", ".inc") or (command == ".lib" and len(words) == 3):
+            if len(words) < 2:
+                raise SpiceError(f"cannot read {' '.join(words)!r} in {path}")
+            written = Path(words[1].strip("\"'"))
+            written = written if written.is_absolute() else Path(resolved).parent / written
+            items += _loaded(written, words[2] if command == ".lib" else None, visited, (*stack, resolved))
+        elif command == ".lib" and len(words) == 2:
+            skipping = True
+        elif command in (".lib", ".endl", ".control", ".endc", ".end"):
+            raise SpiceError(f"cannot prune {path}: it holds {' '.join(words)!r}")
+        else:
+            items.append(("plain", normal, body))
+    if block is not None:
+        raise SpiceError(f"subcircuit {block[1]} of {path} has no .ends")
+    return items
+
+
+def _holds_models(items):
+    return any(kind == "model" or (kind == "block" and any(line.lower().startswith(".model") for line in lines))
+               for kind, _, lines in items)
+
+
+def _called(lines):
+    """Names that an instance statement can call: every bare word after the element's name."""
+    words = " ".join(line.lstrip("+") for line in lines).split()
+    if not words or not words[0][:1].isalpha():
+        return set()
+    return {word.lower() for word in words[1:] if not any(mark in word for mark in "={}()'\"")}
+
+
+def _subcircuit_called(lines):
+    """The subcircuit that an X statement calls: its last word before the parameters."""
+    words = " ".join(line.lstrip("+") for line in lines).split()
+    bare = [word for word in words[1:] if "=" not in word] if words[0][:1].lower() == "x" else []
+    named = []
+    for word in bare:
+        if any(mark in word for mark in "{}()") or word.endswith(":"):
+            break
+        named.append(word)
+    return named[-1].lower() if named else None
+
+
+def _block_statements(lines):
+    """The statements of a block's lines, continuation lines joined back to their statement."""
+    statements = []
+    for line in lines:
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    return statements
+
+
+def _kept_items(items, called):
+    """Indices of the items that a deck needs: every plain statement, and the blocks and model cards that its
+    netlists call, with the calls of each kept block followed and binned cards taken by their base name."""
+    blocks = {name: index for index, (kind, name, _) in enumerate(items) if kind == "block"}
+    cards = {}
+    for index, (kind, name, _) in enumerate(items):
+        if kind == "model":
+            cards.setdefault(re.sub(r"\.\d+$", "", name), []).append(index)
+            cards.setdefault(name, []).append(index)
+    kept = {index for index, (kind, _, _) in enumerate(items) if kind == "plain"}
+    waiting = sorted(called)
+    seen = set()
+    for _ in range(len(items) + len(called) + 1):
+        if not waiting:
+            break
+        name = waiting.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        kept.update(cards.get(name, ()))
+        if name in blocks:
+            kept.add(blocks[name])
+            for statement in _block_statements(items[blocks[name]][2])[1:]:
+                if not statement[0].startswith("."):
+                    waiting += sorted(_called(statement) - seen)
+    return kept
+
+
+def _kit_section(items, visited):
+    """(section name, first, last) of the kit library section whose items stand in items as one run."""
+    library = kit.model_library()
+    statements = _file_statements(library, visited)
+    names = [words[1] for words, _ in statements if len(words) == 2 and words[0].lower() == ".lib"]
+    for name in names:
+        wanted = _loaded(library, name, visited)
+        for start in range(len(items) - len(wanted) + 1):
+            if items[start] == wanted[0] and items[start:start + len(wanted)] == wanted:
+                return name, start, start + len(wanted)
+    return None
+
+
+def _library_text(library, section, digest, items, kept):
+    lines = [f"* deltanoise models: section {section} of {library}, digest {digest}"]
+    for index in sorted(kept):
+        lines += items[index][2]
+    return "\n".join(lines) + "\n"
+
+
+def _model_statements(text):
+    """(line index, kind, target, section) of each .lib and .include line of a deck outside its control block."""
+    found, control = [], False
+    for index, line in enumerate(text.split("\n")[1:], start=1):
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif not control:
+            match = _INCLUDE.fullmatch(line)
+            if match:
+                found.append((index, match[1].lower(), match[2].strip("\"'"), match[3]))
+    return found
+
+
+def _user_statements(text):
+    """Statements of a deck outside its title and control block, each as its physical lines."""
+    statements, control = [], False
+    for lines in _physical("\n".join(text.split("\n")[1:])):
+        word = lines[0].lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif not control:
+            statements.append(lines)
+    return statements
+
+
+def _models_of(written, command, section):
+    """Library, section, span and names of a model-loading statement, or None for an include that loads no
+    models. A file that neither includes another nor holds a model card, such as a cell netlist, is read here
+    and kept nowhere."""
+    if command != "lib" and not any(words[0].lower() in (".include", ".inc", ".lib", ".model") for words, _ in _file_statements(written)):
+        return None
+
+    def resolve():
+        visited = {}
+        items = _loaded(written, section if command == "lib" else None, visited)
+        if command == "lib" and section:
+            library, name, first, last = str(Path(written).resolve()), section, 0, len(items)
+        elif not _holds_models(items):
+            return None, visited
+        else:
+            found = _kit_section(items, visited)
+            if found is None:
+                raise SpiceError(f"{written} loads models but holds no section of the kit's library {kit.model_library()}")
+            name, first, last = found
+            outside = [item for item in items[:first] + items[last:] if item[0] != "plain"]
+            if outside:
+                raise SpiceError(f"{written} loads {outside[0][0]} {outside[0][1]} outside section {name} of the kit's library")
+            library = str(kit.model_library())
+        names = sorted({re.sub(r"\.\d+$", "", item_name) if kind == "model" else item_name
+                        for kind, item_name, _ in items[first:last] if kind != "plain"})
+        return {"library": library, "section": name, "first": first, "last": last, "names": names}, visited
+
+    return _kept("loads", [_PRUNER_VERSION, str(Path(written).resolve()), command, section], resolve)
+
+
+def _library(written, command, section, called):
+    """The lines that stand for one model-loading statement, and the subcircuits that its library keeps."""
+
+    def resolve():
+        visited = {}
+        models = _models_of(written, command, section)
+        library, name, first, last = models["library"], models["section"], models["first"], models["last"]
+        _file_statements(library, visited)
+        items = _loaded(written, section if command == "lib" else None, visited)
+        inner = items[first:last]
+        kept = _kept_items(inner, called)
+        body = _library_text(library, name, section_digest(library, name), inner, kept)
+        path = cache_dir() / "models" / f"{name}-{hashlib.sha256(body.encode()).hexdigest()[:16]}.spice"
+        if not path.is_file() or path.read_text() != body:
+            write_atomically(path, body)
+        lines = [line for _, _, body_lines in items[:first] for line in body_lines]
+        lines += [f".include {path.resolve()}"] + [line for _, _, body_lines in items[last:] for line in body_lines]
+        defined = sorted(inner[index][1] for index in kept if inner[index][0] == "block")
+        return {"lines": lines, "path": str(path.resolve()), "defined": defined,
+                "calls": sorted({name for index in kept if inner[index][0] == "block"
+                                 for statement in _block_statements(inner[index][2])[1:] if not statement[0].startswith(".")
+                                 for name in [_subcircuit_called(statement)] if name})}, visited
+
+    def whole(value):
+        path = Path(value["path"])
+        return path.is_file() and hashlib.sha256(path.read_bytes()).hexdigest()[:16] == path.stem.rpartition("-")[2]
+
+    return _kept("pruned", [_PRUNER_VERSION, str(Path(written).resolve()), command, section, sorted(called)], resolve, whole)
+
+
+def pruned(text, folder="."):
+    """A deck with each model-loading statement (a .lib line, or an include that loads a section of the kit's
+    library written out) replaced by one include of a library that holds only the section's parameters and
+    options and the subcircuits and models that the deck calls. The other statements of an included header
+    stay in the deck in their order."""
+    statements = _model_statements(text)
+    loads, netlist_items = [], []
+    for index, command, target, section in statements:
+        written = Path(target) if Path(target).is_absolute() else Path(folder) / target
+        models = _models_of(written, command, section)
+        if models is None:
+            netlist_items += _loaded(written)
+        else:
+            loads.append((index, written, command, section, set(models["names"])))
+    if not loads:
+        return text
+
+    # Collect what the deck and its netlists call
+    calls = _user_statements(text) + [list(lines) for kind, _, lines in netlist_items if kind == "plain"]
+    defined = set()
+    for kind, name, lines in netlist_items:
+        if kind == "block":
+            defined.add(name)
+            calls += _block_statements(lines)[1:]
+    called = set()
+    for statement in calls:
+        if not statement[0].startswith("."):
+            called |= _called(statement)
+
+    # Replace each statement and check that every subcircuit called is defined
+    lines = text.split("\n")
+    wanted = {_subcircuit_called(statement) for statement in calls} - {None}
+    for index, written, command, section, names in sorted(loads, key=lambda load: load[0], reverse=True):
+        found = _library(written, command, section, called & names)
+        lines[index:index + 1] = found["lines"]
+        defined |= set(found["defined"])
+        wanted |= set(found["calls"])
+    missing = sorted(wanted - defined)
+    if missing:
+        raise SpiceError(f"the deck calls subcircuit {missing[0]}, which neither its netlists nor its model library define")
+    return "\n".join(lines)
 
 
 # Running
@@ -574,6 +873,7 @@ def simulate(text, folder):
 
 def run(text, measure, parameters=None, folder=None):
     """Simulate a deck unless its result is cached, and measure it with measure(folder, log, parameters)."""
+    text = pruned(text)
     key = cache_key(text, measure, parameters)
     found = _load(key)
     if found:
@@ -633,7 +933,7 @@ def cores():
 def run_many(jobs, workers=None, done=None):
     """Run (deck text, measure, parameters) jobs on a pool with one run folder a worker; done(index, result)
     is called as each job ends, and the results come back in the order of the jobs."""
-    jobs = list(jobs)
+    jobs = [(pruned(text), measure, parameters) for text, measure, parameters in jobs]
     results = [None] * len(jobs)
 
     # Refuse a relative include, which ngspice would look for in the worker's folder while the key reads
@@ -687,28 +987,60 @@ _SETTING_LINES = {
 }
 
 
+def _record_of(path):
+    """Process section of a pruned library from its first line, or None for any other file; a record that the
+    library's content does not bear out fails."""
+    path = Path(path)
+    with path.open(errors="replace") as stream:
+        match = PRUNED_RECORD.match(stream.readline().rstrip("\n"))
+    if not match:
+        return None
+    return _checked_record(str(path.resolve()), _content_digest(str(path.resolve()), _stamp(path)), *match.groups())
+
+
+@functools.cache
+def _checked_record(path, content, section, library, digest):
+    if not Path(library).is_file() or section_digest(library, section) != digest:
+        raise SpiceError(f"{path} records section {section} of {library} at digest {digest[:16]}, which that section no longer has")
+    names = {(kind, name) for kind, name, _ in _loaded(path) if kind != "plain"}
+    items = _loaded(library, section)
+    kept = {index for index, (kind, name, _) in enumerate(items) if kind == "plain" or (kind, name) in names}
+    if _library_text(library, section, digest, items, kept) != Path(path).read_text(errors="replace"):
+        raise SpiceError(f"{path} records section {section} of {library}, but its content is not that section's")
+    return section
+
+
 def settings_of(text):
-    """Process section, temperature, supply and options as a deck's own text gives them."""
+    """Process section, temperature, supply and options as a deck's own text gives them. The process comes
+    from a .lib line or from the record of a pruned library that the deck includes."""
     found = {}
-    for name, pattern in _SETTING_LINES.items():
-        matches = pattern.findall(text)
+    for name in ("temp", "vdd"):
+        matches = _SETTING_LINES[name].findall(text)
         if len(matches) != 1:
             raise SpiceError(f"the deck holds {len(matches)} {name} lines, not one")
         found[name] = matches[0]
+    processes = [section for _, section in _SETTING_LINES["library"].findall(text)]
+    for match in _INCLUDE.finditer(text):
+        if match[1].lower() != "lib" and Path(match[2].strip("\"'")).is_file():
+            record = _record_of(match[2].strip("\"'"))
+            if record:
+                processes.append(record)
+    if len(processes) != 1:
+        raise SpiceError(f"the deck loads {len(processes)} process sections by library line or pruned record, not one")
     try:
         temp, vdd = float(found["temp"]), float(found["vdd"])
     except ValueError as error:
         raise SpiceError(f"cannot read the deck's temperature or supply: {error}") from error
-    return {"process": found["library"][1], "temp": temp, "vdd": vdd, "options": options_of(text)}
+    return {"process": processes[0], "temp": temp, "vdd": vdd, "options": options_of(text)}
 
 
 def options_of(text):
-    """The options of the one .options line of a deck's own text."""
+    """The options of a deck's own .options lines, a later line taking a name over from an earlier one."""
     matches = _SETTING_LINES["options"].findall(text)
-    if len(matches) != 1:
-        raise SpiceError(f"the deck holds {len(matches)} options lines, not one")
+    if not matches:
+        raise SpiceError("the deck holds no options line")
     options = {}
-    for word in matches[0].split():
+    for word in " ".join(matches).split():
         key, equals, value = word.partition("=")
         if not equals or not key or not value:
             raise SpiceError(f"cannot read the option {word!r} of the deck")

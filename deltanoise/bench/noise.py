@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import closed_form, kit, report, sample, spice, thevenin
+from .. import closed_form, report, sample, spice, thevenin
 from .thevenin import signoff_corner
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
@@ -59,11 +59,9 @@ def run(item, corner_name, text, netlist, data, jobs):
     """Simulate one sample, put the closed form beside it, draw it, and return its figures."""
     net_path = CASES / f"{item.net}.yaml"
     dset = thevenin.driver_set(corner_name)
-    corner = kit.corner(corner_name)
     started = time.monotonic()
     path, rows, failed = sample.sample(net_path, corner_name, count=item.count, seed=item.seed, jobs=jobs, netlist_for=lambda cell: netlist,
-                                       header=text, runs=item.runs, echo=lambda line: print(line, file=sys.stderr),
-                                       models_of={"process": corner.process, "vdd": corner.vdd, "temp": corner.temp})
+                                       header=text, runs=item.runs, echo=lambda line: print(line, file=sys.stderr))
     simulated = time.monotonic() - started
     if failed:
         raise SystemExit(f"noise bench: {len(failed)} points of {item.net} failed at transistor level, "

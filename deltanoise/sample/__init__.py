@@ -106,7 +106,7 @@ def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, p
             progress(stage, counted["first"], total)
 
     results = spice.run_many(decks, jobs, first_done)
-    texts = [text for text, _, _ in decks]
+    texts = [spice.pruned(text) for text, _, _ in decks]
     for group, result in zip(groups, results):
         for point in group:
             records[point.index] = {"point": point.index, "failed": f"deck failed: {result.failed}"} if result.failed else None
@@ -177,11 +177,9 @@ COUNTS = [f"crossings_{kind}_{edge}" for edge in EDGES for kind in ("quiet", "sw
 
 
 def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, options=None, jobs=None, out="build/runs",
-           sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK, runs="all",
-           models_of=None):
+           sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK, runs="all"):
     """Sample a net at one set and RC corner, all six runs or the glitch runs only, write points.csv, and
-    return its path and the rows. A header that includes its models from a file of its own, as sign-off's
-    does, comes with models_of, its process, supply and temperature."""
+    return its path and the rows."""
     net = netfile.load(net_path)
     if not any(wire.role == "active" for wire in net.aggressors):
         raise SampleError(f"{net.name} has no active aggressor, so it has no glitch or switching run to sample")
@@ -221,7 +219,7 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
 
     records, texts = run_points(points, header, netlists, dset.vdd, f"{net.name} at {dset.name}, rc {rc}", jobs, progress=progress,
                                 per_deck=per_deck, runs=runs)
-    settings = spice.settings_of(texts[0]) if models_of is None else models_of | {"options": spice.options_of(texts[0])}
+    settings = spice.settings_of(texts[0])
     path = folder / "points.csv"
     net_hash = hashlib.sha256(Path(net_path).read_bytes()).hexdigest()[:16]
     rows = table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash, runs)
