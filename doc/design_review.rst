@@ -1116,3 +1116,79 @@ measuring module imports the net reduction, the windows of ``quiet_shielded``
 and slews of the lookups, the sign of the AC current, the victim function's
 moments, the area formula, and two runs of the closed form on one sample giving
 the same bytes.
+
+Review at the fourth turn
+-------------------------
+
+The landed code at commit e6bfa9a was measured on fresh points of every net
+file, a fresh draw of the driver models, the model load times of ngspice and a
+trial as a new user would make it, and one reviewer with the specification and
+the changed plan worked cases through the change. The rows below keep the
+numbers of that review. Rows 24, 27, 28 and 30 belong to the closed form on
+every net file and to the command line, and are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Loading the ``tt`` section of the kit's combined library took 6.5 s of
+       one core, and a tt driver set runs about 41 decks in about 360
+       core-seconds, so model loading was about three quarters of the set.
+     - High
+     - Every deck that ``spice.run`` and ``spice.run_many`` simulate loads a
+       pruned copy of its section, written once under ``build/cache/models``,
+       which holds every parameter and option statement and only the
+       subcircuits and model cards that the deck calls.
+     - ``tests/test_pruning.py`` (toy libraries, the kit's sections, missing
+       devices, truncated files, records); ``tests/test_pruned_decks.py``
+       (one deck of each kind at tt, ss and ff with both libraries)
+   * - 26
+     - ``buf_8`` holding low at ff moved 1.1% to 3.0% when the free copies'
+       step went from 0.5 ps to 0.1 ps, and the averaged-slope ratio sat at
+       0.981 against its window edge of 0.98 with the aggressor deck's 20 ps
+       largest step.
+     - Medium
+     - Each deck kind takes the step at which a run at a quarter of it moves
+       no figure by more than 0.2%.
+     - The step cell test at tt, and the step study of
+       ``benchmarks/step_study.py``
+   * - 29
+     - The steps built at e6bfa9a took up to 46 minutes of the 60 on two
+       cores, and the budget with the steps still to come came to 61 to 64
+       minutes.
+     - High
+     - The pruned libraries remove the model loads, and the budget is priced
+       again from ``.ci/run`` on two cores before and after.
+     - ``.ci/run``'s step times (``doc/results.rst``)
+   * - 31
+     - ``spice.settings_of`` read the process from exactly one ``.lib`` line,
+       which a pruned include removes, and sign-off's tt header writes its
+       section as 5 ``.param`` and 13 ``.include`` lines with no ``.lib``
+       line, so pruning at the ``.lib`` line did nothing for it.
+     - Medium
+     - An include that loads models is matched against the sections of the
+       kit's library by content and pruned like a ``.lib`` line, and the other
+       statements of sign-off's header stay in the deck in their order. The
+       library's first line records its section and the section's digest,
+       and ``spice.settings_of`` reads the process from it and checks the
+       content against the section. Set keys are taken from the header as
+       written, before pruning.
+     - ``tests/test_pruning.py`` (both tt headers give one library and one
+       key; a record that disagrees with the content fails); ``noise`` bench,
+       whose samples read their settings from the pruned decks
+   * - 32
+     - The resolver joined continuation lines and stripped only ``$``
+       comments, and ``models_global.spice`` holds a ``.param`` block with 23
+       ``;`` comments, so a library written from joined statements lost the
+       parameters that follow them.
+     - Low
+     - ``;`` and ``$`` comments are cut from each physical line before lines
+       are joined, and the pruned library is written from the physical lines.
+     - ``tests/test_pruning.py`` (a parameter after a ``;`` comment);
+       ``tests/test_pruned_decks.py``

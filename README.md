@@ -167,6 +167,8 @@ A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`,
 
 Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes) and every `.lib FILE SECTION` line by the hash of that section's statements as ngspice reads them, with the files that it includes read in (so a deck at tt does not miss when a file of another section changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder. The cache is read before the pool starts, and only the decks that miss are sent to it.
 
+Every deck loads a pruned copy of its model library. Loading the kit's combined `tt` section takes about 7 s of one core, while the extracted cells call two of its devices (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`). Before a deck is keyed, each of its model-loading statements (a `.lib` line, or an include that writes a section out as `.param` and `.include` lines, as sign-off's header does) is replaced by one include of `build/cache/models/SECTION-HASH.spice`. That file keeps every parameter and option statement of the section in order and only the subcircuits and model cards that the deck calls, following each kept subcircuit into its own calls and binned cards by their base name. Its first line records the section and the section's digest, and `spice.settings_of` reads the process from it and checks the file against the section. An include is matched to a section of the kit's library by its content, and its other statements (sign-off's `.temp`, `.param vdd` and `.option seed`) stay in the deck in their order. A deck that calls a subcircuit that neither its netlists nor the library define is refused with the subcircuit's name before it runs. `doc/results.rst` gives the load times with both libraries.
+
 Each kit Liberty is parsed once and kept in `build/liberty/` under the SHA-256 of the file and a hash of the parser's source. The stored file holds the library's own attributes and an index on its first line, and each cell as JSON after it, so that a command reads back only the cells that it asks for. Each command still hashes the kit files that it reads, because they all carry one modification time and a stamp cannot tell an edit. A stored file that cannot be read, or that gives another cell than the one asked for, fails with its path; remove it to parse the Liberty again. The resolved model header of a driver set and each library section of a deck are kept in `build/cache/resolved/` with the target and content hash of every file that they read, and are resolved again when an include reaches another file or a file's content changes. Within one command, the parses of the package's sources and of the model files are kept and read again when a file's size or modification time changes. `doc/results.rst` gives the times.
 
 ## Sign-off
