@@ -23,6 +23,12 @@ def main(argv=None):
     module = __import__(COMMANDS[name], fromlist=["main"])
     try:
         return module.main(rest) or 0
+    except KeyboardInterrupt:
+        from . import spice
+
+        print(f"\ndeltanoise {name}: stopped; {spice.finished} decks finished before the stop are kept in {spice.cache_dir()}, "
+              "and the same command resumes from them", file=sys.stderr)
+        return 130
     except Exception as error:
         if type(error).__name__.endswith("Error"):
             print(f"deltanoise {name}: {error}", file=sys.stderr)

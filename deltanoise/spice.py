@@ -1,6 +1,7 @@
 """ngspice runner and result cache."""
 
 import ast
+import fcntl
 import functools
 import hashlib
 import inspect
@@ -9,7 +10,9 @@ import multiprocessing
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -841,16 +844,34 @@ def work_dir():
     return Path(os.environ.get("DELTANOISE_WORK", "build/work"))
 
 
+def _entry(key):
+    return cache_dir() / key[:2] / f"{key}.json"
+
+
 def _load(key):
-    path = cache_dir() / key[:2] / f"{key}.json"
+    """A cached result, or None. An entry that cannot be read is moved aside with a line that says so, and its
+    deck runs again."""
+    path = _entry(key)
     if not path.is_file():
         return None
-    data = json.loads(path.read_text())
-    return Result(key, data["values"], data["failed"], cached=True)
+    try:
+        data = json.loads(path.read_text())
+        if not isinstance(data, dict) or not isinstance(data["values"], dict) or not isinstance(data["failed"], str):
+            raise ValueError("it does not hold figures and a reason")
+        return Result(key, data["values"], data["failed"], cached=True)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        aside = path.with_name(f"{path.name}.damaged")
+        try:
+            os.replace(path, aside)
+        except FileNotFoundError:
+            return None
+        print(f"deltanoise: cache entry {path} cannot be read ({error}); moved to {aside.name}, and its deck runs again",
+              file=sys.stderr)
+        return None
 
 
 def _store(result):
-    path = cache_dir() / result.key[:2] / f"{result.key}.json"
+    path = _entry(result.key)
     write_atomically(path, json.dumps({"values": result.values, "failed": result.failed}))
 
 
@@ -882,6 +903,23 @@ def run(text, measure, parameters=None, folder=None):
 
 
 def _simulated(key, text, measure, parameters=None, folder=None):
+    """Simulate and measure one deck under a lock of its key, so that a second command that reaches the same
+    deck meanwhile waits for the first one's entry."""
+    lock = cache_dir() / "locks" / f"{key}.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            print(f"deltanoise: deck {key[:16]} is running in another command; waiting for its result", file=sys.stderr)
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            return _load(key) or _simulated_here(key, text, measure, parameters, folder)
+        finally:
+            lock.unlink(missing_ok=True)
+
+
+def _simulated_here(key, text, measure, parameters=None, folder=None):
     folder = Path(folder or _worker_folder())
     if folder.exists():
         shutil.rmtree(folder)
@@ -912,9 +950,16 @@ def _simulated(key, text, measure, parameters=None, folder=None):
 _slot = None
 
 
+# Decks simulated and stored by this command, for the line that an interrupted command prints
+finished = 0
+
+
 def _start_worker(slots, owner):
     global _slot
     _slot = f"{owner}-{slots.get()}"
+
+    # End on SIGTERM through SystemExit, so that subprocess.run kills the worker's ngspice on the way out
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
 
 
 def _worker_folder():
@@ -954,12 +999,13 @@ def run_many(jobs, workers=None, done=None):
             done(index, results[index])
     if not missed:
         return results
+    global finished, _slot
     workers = max(1, min(workers or cores(), len(missed)))
     if workers == 1:
-        global _slot
         _slot = f"{os.getpid()}-0"
         for index, job in missed:
             results[index] = _run_job(job)
+            finished += 1
             if done:
                 done(index, results[index])
         return results
@@ -967,14 +1013,35 @@ def run_many(jobs, workers=None, done=None):
     slots = manager.Queue()
     for index in range(workers):
         slots.put(index)
-    with ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(slots, os.getpid())) as pool:
+    pool = ProcessPoolExecutor(workers, initializer=_start_worker, initargs=(slots, os.getpid()))
+    try:
         futures = {pool.submit(_run_job, job): index for index, job in missed}
         for future in as_completed(futures):
             index = futures[future]
             results[index] = future.result()
+            finished += 1
             if done:
                 done(index, results[index])
+    except BaseException:
+        _stop(pool)
+        raise
+    else:
+        pool.shutdown()
+    finally:
+        manager.shutdown()
     return results
+
+
+def _stop(pool):
+    """End a pool at once: drop the decks that have not started and end the workers, each of which ends its
+    own ngspice. A worker that caught the interrupt itself would otherwise go on with the next deck."""
+    processes = list(getattr(pool, "_processes", {}).values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for process in processes:
+        if process.is_alive():
+            process.terminate()
+    for process in processes:
+        process.join()
 
 
 # Settings of a written deck

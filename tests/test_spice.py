@@ -1,11 +1,19 @@
 """ngspice runner and its cache."""
 
+import fcntl
 import importlib.util
+import io
 import json
+import os
+import stat
+import sys
+import threading
+import types
 
 import pytest
 
 from deltanoise import spice
+from deltanoise.files import write_atomically
 
 DECK = """* cache test
 .include {include}
@@ -369,3 +377,103 @@ def test_changed_seed_rule_misses_the_kept_header(kept, monkeypatch):
     finally:
         monkeypatch.undo()
         spice._resolver_digest.cache_clear()
+
+
+# Damaged entries, interrupts, shared decks and file modes
+
+@pytest.mark.parametrize("damage", ["cut", "shape"])
+def test_damaged_cache_entry_is_moved_aside_and_run_again(place, capsys, damage):
+    measure = load_module(place / f"measure_damaged_{damage}.py", "SCALE = 1\n" + MEASURE).measure
+    texts = [DECK.format(include=place / "one.inc", resistance=value) for value in ("7k", "8k")]
+    first = [spice.run(text, measure) for text in texts]
+    entry = spice._entry(first[0].key)
+    whole = entry.read_text()
+    entry.write_text(whole[:len(whole) // 2] if damage == "cut" else json.dumps(["no", "figures"]))
+    print(f"damaged {entry.name} by a {damage}")
+
+    again = spice.run(texts[0], measure)
+    said = capsys.readouterr().err
+    assert not again.cached and again.values == first[0].values
+    assert str(entry) in said and "runs again" in said
+    assert entry.with_name(entry.name + ".damaged").is_file() and json.loads(entry.read_text())["values"] == first[0].values
+    assert spice.run(texts[1], measure).cached
+
+
+def test_interrupted_run_keeps_the_finished_decks_only(place, monkeypatch):
+    measure = load_module(place / "measure_interrupted.py", "SCALE = 1\n" + MEASURE).measure
+    jobs = [(DECK.format(include=place / "one.inc", resistance=f"{ohms}k"), measure, None) for ohms in (11, 12, 13)]
+    real, calls = spice._run_job, []
+
+    def stop_at_second(job):
+        calls.append(job[0])
+        if len(calls) == 2:
+            raise KeyboardInterrupt
+        return real(job)
+
+    monkeypatch.setattr(spice, "_run_job", stop_at_second)
+    before = spice.finished
+    with pytest.raises(KeyboardInterrupt):
+        spice.run_many(jobs, 1)
+    assert spice.finished == before + 1 and len(calls) == 2
+    assert spice._load(calls[0]) is not None and spice._load(calls[1]) is None
+
+
+def _interrupted_measure(folder, log, parameters):
+    raise KeyboardInterrupt
+
+
+def test_interrupted_pool_ends_its_workers(place):
+    jobs = [(DECK.format(include=place / "one.inc", resistance=f"{ohms}k"), _interrupted_measure, None) for ohms in range(21, 27)]
+    with pytest.raises(KeyboardInterrupt):
+        spice.run_many(jobs, 2)
+    assert not [child for child in spice.multiprocessing.active_children() if "Process" in type(child).__name__ and child.is_alive()]
+    assert not list((place / "cache").glob("*/*.json"))
+
+
+def test_command_stopped_by_the_user_exits_130(monkeypatch, capsys):
+    from deltanoise import cli
+
+    module = types.ModuleType("stopping")
+    module.main = lambda argv: (_ for _ in ()).throw(KeyboardInterrupt())
+    monkeypatch.setitem(sys.modules, "stopping", module)
+    monkeypatch.setitem(cli.COMMANDS, "stopping", "stopping")
+    assert cli.main(["stopping"]) == 130
+    said = capsys.readouterr().err.strip().split("\n")
+    assert len(said) == 1 and "resumes" in said[0] and str(spice.cache_dir()) in said[0]
+
+
+def test_deck_held_by_another_command_is_waited_for(place, monkeypatch):
+    measure = load_module(place / "measure_held.py", "SCALE = 1\n" + MEASURE).measure
+    text = spice.pruned(DECK.format(include=place / "one.inc", resistance="9k"))
+    key = spice.cache_key(text, measure)
+    lock = spice.cache_dir() / "locks" / f"{key}.lock"
+    lock.parent.mkdir(parents=True)
+    monkeypatch.setattr(spice, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(AssertionError("ngspice ran twice")))
+    waiting = threading.Event()
+
+    class Said(io.StringIO):
+        def write(self, text):
+            if "another command" in text:
+                waiting.set()
+            return super().write(text)
+
+    monkeypatch.setattr(spice.sys, "stderr", Said())
+    found = {}
+    with open(lock, "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        thread = threading.Thread(target=lambda: found.update(result=spice.run(text, measure)))
+        thread.start()
+        assert waiting.wait(60), "the second run did not wait for the lock"
+        spice._store(spice.Result(key, {"volts": 0.5}))
+    thread.join(60)
+    assert found["result"].cached and found["result"].values == {"volts": 0.5}
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)])
+def test_written_files_follow_the_umask(tmp_path, mask, mode):
+    previous = os.umask(mask)
+    try:
+        write_atomically(tmp_path / "figures.json", "{}")
+    finally:
+        os.umask(previous)
+    assert stat.S_IMODE((tmp_path / "figures.json").stat().st_mode) == mode
