@@ -561,7 +561,7 @@ def header_key(text, folder="."):
 # Pruned model libraries
 
 PRUNED_RECORD = re.compile(r"^\* deltanoise models: section (\S+) of (\S+), digest ([0-9a-f]{64})$")
-_PRUNER_VERSION = "1"
+_PRUNER_VERSION = "2"
 
 
 def _loaded(path, section=None, visited=None, stack=()):
@@ -622,9 +622,14 @@ def _holds_models(items):
                for kind, _, lines in items)
 
 
+def _words(lines):
+    """Words of a statement's physical lines, each name=value one word, as ngspice reads area = {x} too."""
+    return re.sub(r"\s*=\s*", "=", " ".join(line.lstrip("+") for line in lines)).split()
+
+
 def _called(lines):
     """Names that an instance statement can call: every bare word after the element's name."""
-    words = " ".join(line.lstrip("+") for line in lines).split()
+    words = _words(lines)
     if not words or not words[0][:1].isalpha():
         return set()
     return {word.lower() for word in words[1:] if not any(mark in word for mark in "={}()'\"")}
@@ -632,7 +637,7 @@ def _called(lines):
 
 def _subcircuit_called(lines):
     """The subcircuit that an X statement calls: its last word before the parameters."""
-    words = " ".join(line.lstrip("+") for line in lines).split()
+    words = _words(lines)
     bare = [word for word in words[1:] if "=" not in word] if words[0][:1].lower() == "x" else []
     named = []
     for word in bare:

@@ -230,10 +230,6 @@ def test_signoff_header_prunes_to_the_bench_library(cells, tmp_path):
 
 # Kit subcircuits that call others
 
-@pytest.mark.xfail(strict=True, raises=spice.SpiceError,
-                   reason="listed miss: the kit's sky130_fd_pr__diode_pw2nd_05v5_esd calls its diode with 'area = {area*1.54}', whose "
-                          "parameter name spice.pruned takes for the subcircuit called, so it refuses a deck that the full tt library "
-                          "runs (i(v1) = -9.469165285e-09 A at 0.5 V)")
 def test_subcircuit_called_with_spaced_parameters_is_kept(tmp_path, monkeypatch):
     monkeypatch.setenv("DELTANOISE_CACHE", str(tmp_path / "cache"))
     deck = f"* esd diode\n{spice.header('tt')}V1 a 0 0.5\nX1 a 0 sky130_fd_pr__diode_pw2nd_05v5_esd\n.control\nop\nprint i(v1)\n.endc\n.end\n"
