@@ -19,6 +19,9 @@ FREQUENCY_HZ = 1e8
 # Ratio of the AC figure to the step figure
 AGREEMENT_WINDOW = (0.99, 1.01)
 
+# Largest step of the input step
+RECEIVER_STEP_PS = 0.1
+
 
 class ReceiverError(spice.SpiceError):
     pass
@@ -95,8 +98,8 @@ def receiver_deck(cell_pins, header, netlist, vdd):
         waves.append(f"v({node}) i(v{node})")
     return spice.template("receiver.sp").substitute(
         header=header, includes=grid.includes([netlist]), instances="\n".join(instances), frequency=f"{FREQUENCY_HZ:g}",
-        prints="\n".join(prints), step=f"{grid.STEP_MAX_PS / 10:g}p", stop=f"{grid.STEP_WINDOW_S:g}",
-        max_step=f"{grid.STEP_MAX_PS:g}p", waves=" ".join(waves))
+        prints="\n".join(prints), step=f"{RECEIVER_STEP_PS / 10:g}p", stop=f"{grid.STEP_WINDOW_S:g}",
+        max_step=f"{RECEIVER_STEP_PS:g}p", waves=" ".join(waves))
 
 
 # Measurement

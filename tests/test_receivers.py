@@ -254,7 +254,7 @@ def test_known_capacitor_in_ngspice(tmp_path, monkeypatch, level):
     start, end = grid.STEP_START_S, grid.STEP_START_S + grid.STEP_RAMP_S
     deck = (f"* known input\nVr0_a r0_a 0 dc {rail:g} ac 1 pwl(0 {rail:g} {start:g} {rail:g} {end:g} {away:g})\nRseries r0_a inner 2k\n"
             f"Cinput inner 0 5f\n.control\nac lin 1 1e8 1e8\necho receiver 0\nprint imag(i(vr0_a))\n"
-            f"tran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p\nwrdata step.dat v(r0_a) i(vr0_a)\n.endc\n.end\n")
+            f"tran {receivers.RECEIVER_STEP_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {receivers.RECEIVER_STEP_PS:g}p\nwrdata step.dat v(r0_a) i(vr0_a)\n.endc\n.end\n")
     found = spice.run(deck, receivers.receiver_figures, {"vdd": VDD, "frequency": 1e8, "inputs": [("r0_a", level)]}).need("known input")
     figures = found["receivers"][0]
     print(f"level {level}: {figures['ac_f'] * 1e15:.5f} fF by AC and {figures['step_f'] * 1e15:.5f} fF by the step against 5 fF")

@@ -95,7 +95,7 @@ def test_step_reads_a_known_capacitance_in_ngspice(tmp_path, monkeypatch, rail):
     away = rail - grid.STEP_V if rail else rail + grid.STEP_V
     deck = (f"* step of a known output\nVforce out 0 dc {rail:g} pwl(0 {rail:g} {grid.STEP_START_S:g} {rail:g} "
             f"{grid.STEP_START_S + grid.STEP_RAMP_S:g} {away:g})\nRhold out hold 6k\nVrail hold 0 {rail:g}\nCout out 0 5f\n"
-            f".control\ntran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p\n"
+            f".control\ntran {grid.RAIL_STEP_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.RAIL_STEP_PS:g}p\n"
             f"wrdata step.dat v(out) i(vforce)\n.endc\n.end\n")
     found = spice.run(deck, step_figures).need("step")
     print(f"rail {rail:g} V: {found['farad'] * 1e15:.4f} fF and {1 / found['siemens']:.1f} ohm against 5 fF and 6 kohm")
@@ -124,7 +124,7 @@ def test_swing_reads_a_known_capacitance_in_ngspice(tmp_path, monkeypatch, rail)
     deck = (f"* swing of a known output\nVforce out 0 dc {rail:g} pwl(0 {rail:g} 1 {rail:g})\nRhold out hold 6k\nVrail hold 0 {rail:g}\n"
             f"Dbend {anode} {cathode} dbend\n.model dbend d(is=1e-12 n=2)\nCout out 0 5f\n"
             f".control\nalter @vforce[pwl] = [ 0 {rail:g} {start:g} {rail:g} {end:g} {level:g} ]\n"
-            f"tran {grid.STEP_MAX_PS / 10:g}p {end + 5e-12:g} 0 {grid.STEP_MAX_PS:g}p\nwrdata swing.dat v(out) i(vforce)\n"
+            f"tran {grid.RAIL_STEP_PS / 10:g}p {end + 5e-12:g} 0 {grid.RAIL_STEP_PS:g}p\nwrdata swing.dat v(out) i(vforce)\n"
             f"dc vforce {rail:g} {other:g} {-1e-3 if rail else 1e-3:g}\nwrdata sweep.dat i(vforce)\n.endc\n.end\n")
     found = spice.run(deck, swing_figures, {"vdd": 1.8}).need("swing")
     print(f"rail {rail:g} V: {found['farad'] * 1e15:.4f} fF over the swing against 5 fF")

@@ -85,6 +85,18 @@ def batches(points, size=POINTS_PER_DECK):
     return [points[start:start + size] for start in range(0, len(points), size)]
 
 
+def alignments(points, records):
+    """{point: {run: crossing times}} that align the switching runs of each point from its first-pass record."""
+    aligns = {}
+    for point in points:
+        runs = records[point.index]["runs"]
+        aligns[point.index] = {
+            "switching_rise": {"victim_ps": runs["quiet_rise"]["victim_node_ps"], "aggressor_ps": runs["glitch_fall"]["aggressor_node_ps"]},
+            "switching_fall": {"victim_ps": runs["quiet_fall"]["victim_node_ps"], "aggressor_ps": runs["glitch_rise"]["aggressor_node_ps"]},
+        }
+    return aligns
+
+
 def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, progress=None, per_deck=POINTS_PER_DECK, runs="all"):
     """Passes over prepared points, two for all six runs and one for the glitch runs only; returns a record
     per point, failed or with its runs."""
@@ -118,13 +130,7 @@ def run_points(points, header, netlists, vdd, title, jobs=None, stand_in=None, p
 
     # Align the switching runs from the first pass
     ready = [point for point in points if "failed" not in records[point.index]]
-    aligns = {}
-    for point in ready:
-        runs = records[point.index]["runs"]
-        aligns[point.index] = {
-            "switching_rise": {"victim_ps": runs["quiet_rise"]["victim_node_ps"], "aggressor_ps": runs["glitch_fall"]["aggressor_node_ps"]},
-            "switching_fall": {"victim_ps": runs["quiet_fall"]["victim_node_ps"], "aggressor_ps": runs["glitch_rise"]["aggressor_node_ps"]},
-        }
+    aligns = alignments(ready, records)
     groups = batches(ready, per_deck)
     decks = [(deck(group, SECOND_PASS, header, netlists, f"{title}, second pass, points {group[0].index} to {group[-1].index}", vdd,
                    aligns, stand_in), _measure, {"vdd": vdd, "points": [point.index for point in group], "runs": list(SECOND_PASS)})

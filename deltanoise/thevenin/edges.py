@@ -81,6 +81,19 @@ def edge_checks(data, cell, runs):
 
 # The edge part of each cell
 
+def circuit_models(data, cell):
+    """(Rth, tr, load) of each source that is simulated again as a circuit: both edges at 100 ps, the lightest
+    and heaviest load and every victim time constant."""
+    loads = data["cells"][cell]["loads_ff"]
+    models = []
+    for edge in ("rise", "fall"):
+        for load in (loads[0], loads[-1]):
+            for tau in grid.TAUS_PS:
+                found = sources.source(data, cell, edge, grid.TABLE_SLEW_PS, load, tau)
+                models.append((found["rth_ohm"], found["tr_ps"], load + grid.COUPLE_FF))
+    return models
+
+
 def _fit_edge_arguments(arguments):
     return sources.fit_edge(*arguments)
 
@@ -139,13 +152,7 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
     views = {cell: {"set": name, "vdd": vdd, "liberty": liberty, "grid": grid.axes(), "cells": {cell: parts[cell]}} for cell in cells}
     models, decks = {}, []
     for cell in cells:
-        loads = parts[cell]["loads_ff"]
-        models[cell] = []
-        for edge in ("rise", "fall"):
-            for load in (loads[0], loads[-1]):
-                for tau in grid.TAUS_PS:
-                    found = sources.source(views[cell], cell, edge, grid.TABLE_SLEW_PS, load, tau)
-                    models[cell].append((found["rth_ohm"], found["tr_ps"], load + grid.COUPLE_FF))
+        models[cell] = circuit_models(views[cell], cell)
         decks += [(cell, [models[cell][index] for index in group]) for group in sources.linear_groups(models[cell])]
     progress(f"thevenin {name}: {len(decks)} decks of {sum(len(found) for found in models.values())} fitted sources")
     results = spice.run_many([(sources.linear_deck(group), sources.linear_figures, {"count": len(group)}) for _, group in decks], jobs)

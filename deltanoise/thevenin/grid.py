@@ -55,20 +55,23 @@ STEP_V = 0.01
 STEP_START_S = 10e-12
 STEP_RAMP_S = 1e-12
 STEP_WINDOW_S = 2e-9
-STEP_MAX_PS = 0.1
 STEP_SETTLE_SHARE = 5e-3
 
 # Transients. The options of every deck set chgtol low enough that the step control also follows the
-# small charges of the check victims; the largest step is then 20 ps.
+# small charges of the check victims.
 EDGE_START_S = 0.1e-9
-MAX_STEP_PS = 20.0
 PROBE_SLEW_PS = 100.0
 PROBE_WINDOW_NS = 8.0
 VICTIM_SETTLE_SHARE = 0.5
 HOLD_START_S = 0.1e-9
 
-# The free copies of the held cells need a largest step of 0.5 ps: at 2 ps the glitch of buf_8 holding
-# low at ff read 6% apart between a deck of its own and a deck of every cell
+# Largest step of each deck kind, the largest at which a run at a quarter of it moves no figure by more
+# than 0.2% at tt, ss and ff (benchmarks/step_study.py). At 20 ps the probes' fall resistance of buf_8
+# moved 0.48% at ss. The aggressor and held decks miss at these steps, and halving the step did not
+# bring them within the limit, so they keep the steps that they had.
+PROBE_STEP_PS = 5.0
+AGGRESSOR_STEP_PS = 20.0
+RAIL_STEP_PS = 0.1
 HOLD_STEP_PS = 0.5
 
 # The table check at 100 ps input slew; the printed source at a victim of 75 ps
@@ -94,6 +97,10 @@ MIN_SOURCE_SHARE = 0.05
 # The fitted sources simulated as circuits
 LINEAR_START_PS = 10.0
 LINEAR_LIMIT_PS = 0.5
+# Halve the step of the first rule, min(5 ps, sqrt(0.4 T) / 4) for a fastest time scale T in ps, because the
+# crossing times of buf_8's fastest sources at ff moved 0.38% at a quarter of it
+LINEAR_STEP_PS = 2.5
+LINEAR_STEP_DIVISOR = 8.0
 
 
 class TheveninError(Exception):

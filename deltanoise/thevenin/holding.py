@@ -38,13 +38,13 @@ def holding_deck(holds, header, netlists, vdd):
 
     # Step each output 10 mV away from its rail, then swing it to half the supply
     forced = ' '.join(f'v(h{index}_out) i(vforce{index})' for index in range(len(holds)))
-    runs += [f"tran {grid.STEP_MAX_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.STEP_MAX_PS:g}p", f"wrdata step.dat {forced}"]
+    runs += [f"tran {grid.RAIL_STEP_PS / 10:g}p {grid.STEP_WINDOW_S:g} 0 {grid.RAIL_STEP_PS:g}p", f"wrdata step.dat {forced}"]
     swing_end = start + grid.SWING_RAMP_PS * 1e-12
     for index, (_, rail, *_) in enumerate(holds):
         rail_v = vdd if rail == "high" else 0.0
         level = rail_v - grid.SWING_SHARE * vdd if rail == "high" else rail_v + grid.SWING_SHARE * vdd
         runs.append(f"alter @vforce{index}[pwl] = [ 0 {rail_v:g} {start:g} {rail_v:g} {swing_end:g} {level:.6g} ]")
-    runs += [f"tran {grid.STEP_MAX_PS / 10:g}p {swing_end + 5e-12:g} 0 {grid.STEP_MAX_PS:g}p", f"wrdata swing.dat {forced}"]
+    runs += [f"tran {grid.RAIL_STEP_PS / 10:g}p {swing_end + 5e-12:g} 0 {grid.RAIL_STEP_PS:g}p", f"wrdata swing.dat {forced}"]
     for index, (cell, rail, *_) in enumerate(holds):
         rail_v, other = (vdd, 0.0) if rail == "high" else (0.0, vdd)
         step = -grid.SWEEP_STEP_V if rail == "high" else grid.SWEEP_STEP_V

@@ -56,7 +56,7 @@ def probe_deck(probes, header, netlists):
     t2 = grid.EDGE_START_S + grid.PROBE_SLEW_PS * 1e-12 / 0.6 + grid.PROBE_WINDOW_NS * 1e-9
     return spice.template("probe.sp").substitute(
         header=header, includes=includes(netlists), slew=f"{grid.PROBE_SLEW_PS:g}p", t1=f"{grid.EDGE_START_S:.6g}", t2=f"{t2:.6g}",
-        stop=f"{t2 + grid.PROBE_SLEW_PS * 1e-12 / 0.6 + grid.PROBE_WINDOW_NS * 1e-9:.6g}", step=f"{grid.MAX_STEP_PS:g}p",
+        stop=f"{t2 + grid.PROBE_SLEW_PS * 1e-12 / 0.6 + grid.PROBE_WINDOW_NS * 1e-9:.6g}", step=f"{grid.PROBE_STEP_PS:g}p",
         instances="\n".join(instances), outputs=" ".join(outputs))
 
 

@@ -218,10 +218,16 @@ def linear_deck(models):
                      f"Cload{index} o{index} 0 {load * 1e-15:.6g}"]
         outputs.append(f"v(o{index})")
         scales.append(resistance * load * 1e-3 + rise_time)
-    step_ps = min(5.0, math.sqrt(0.4 * min(scales)) / 4)
+    step_ps = linear_step_ps(models)
     return spice.template("linear.sp").substitute(elements="\n".join(elements), outputs=" ".join(outputs),
                                                   step=f"{step_ps / 5:.4g}p", largest=f"{step_ps:.4g}p",
                                                   stop=f"{(20 * max(scales) + grid.LINEAR_START_PS) * 1e-12:.6g}")
+
+
+def linear_step_ps(models):
+    """Largest step of a deck of fitted sources, from its fastest model."""
+    fastest = min(resistance * load * 1e-3 + rise_time for resistance, rise_time, load in models)
+    return min(grid.LINEAR_STEP_PS, math.sqrt(0.4 * fastest) / grid.LINEAR_STEP_DIVISOR)
 
 
 def linear_groups(models):
