@@ -15,14 +15,16 @@ export OPENBLAS_NUM_THREADS := 1
 
 install: $(VENV)/installed
 
-# Ask the registry for the project's own dependencies only, and link the package in place with the
-# venv's own setuptools, because an editable pip install fetches its build tools from the registry
-$(VENV)/installed: pyproject.toml
+# Ask the registry for the project's own dependencies only
+# Link the work tree with a .pth file and a script, which needs neither setuptools (gone from venvs of 3.12 on) nor the registry
+$(VENV)/installed: pyproject.toml Makefile
 	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -c "import tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
 		print('\n'.join(project['dependencies'] + project['optional-dependencies']['test']))" > $(VENV)/requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
-	$(PYTHON) -W ignore -c "import setuptools; setuptools.setup()" --quiet develop --no-deps
+	$(PYTHON) -c "import pathlib, sysconfig; pathlib.Path(sysconfig.get_path('purelib'), 'deltanoise.pth').write_text('$(CURDIR)\n')"
+	printf '#!%s\nimport sys\nfrom deltanoise.cli import main\nsys.exit(main())\n' "$(abspath $(PYTHON))" > $(VENV)/bin/deltanoise
+	chmod +x $(VENV)/bin/deltanoise
 	touch $@
 
 extract: install
