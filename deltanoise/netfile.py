@@ -231,10 +231,42 @@ class _Reader:
             if name not in required and name not in optional:
                 known = ", ".join((*required, *optional))
                 self.fail(_join(key, name), f"unknown key (known: {known})")
-        for name in required:
-            if name not in value:
-                self.fail(_join(key, name), "missing key")
+        self.fail_missing([_join(key, name) for name in required if name not in value])
         return value
+
+    def fail_missing(self, keys):
+        if len(keys) == 1:
+            self.fail(keys[0], "missing key")
+        if keys:
+            self.fail(f"{', '.join(keys[:-1])} and {keys[-1]}", "missing keys")
+
+    def missing_keys(self, data):
+        """Every required key that the file lacks, in the order of its layout, so that a cut file is refused
+        with all of them at once. A mapping that holds an unknown key is left to the reader, which names the
+        unknown key first, because a misspelt key is the likelier fault."""
+        found = []
+
+        def need(value, key, required, optional=()):
+            if not isinstance(value, dict):
+                return {}
+            if all(name in required or name in optional for name in value):
+                found.extend(_join(key, name) for name in required if name not in value)
+            return value
+
+        top = need(data, "", TOP_KEYS, ("purpose",))
+        victim = need(top.get("victim"), "victim", VICTIM_KEYS)
+        need(victim.get("driver"), "victim.driver", DRIVER_KEYS, ("tie",))
+        need(victim.get("receiver"), "victim.receiver", RECEIVER_KEYS, ("tie",))
+        aggressors = top.get("aggressors")
+        for index, value in enumerate(aggressors if isinstance(aggressors, list) else []):
+            key = f"aggressors[{index}]"
+            wire = need(value, key, AGGRESSOR_KEYS, ("length_um", "branch"))
+            need(wire.get("driver"), f"{key}.driver", DRIVER_KEYS, ("tie",))
+            need(wire.get("receiver"), f"{key}.receiver", RECEIVER_KEYS, ("tie",))
+            branch = need(wire.get("branch"), f"{key}.branch", BRANCH_KEYS)
+            need(branch.get("receiver"), f"{key}.branch.receiver", RECEIVER_KEYS, ("tie",))
+        need(top.get("stimulus"), "stimulus", STIMULUS_KEYS)
+        return sorted(found, key=lambda key: TOP_KEYS.index(re.split(r"[.\[]", key)[0]))
 
     def text(self, value, key):
         if not isinstance(value, str) or not value:
@@ -344,6 +376,7 @@ class _Reader:
                 "offset_ps": self.fixed(value["offset_ps"], "stimulus.offset_ps")}
 
     def net(self, data):
+        self.fail_missing(self.missing_keys(data))
         self.mapping(data, "", TOP_KEYS, ("purpose",))
         name = self.text(data["name"], "name")
         if not NAME.fullmatch(name):

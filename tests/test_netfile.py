@@ -205,6 +205,19 @@ def test_missing_key_fails(tmp_path, old, new, key):
     refused(tmp_path, edit(BASE, (old, new)), key, "missing key")
 
 
+def test_every_missing_key_is_named_at_once(tmp_path):
+    text = edit(BASE, ("layer: met1\n", ""), (", output: Y,", ","), ("  offset_ps: 0\n", ""))
+    message = refused(tmp_path, text, "layer, victim.driver.output and stimulus.offset_ps", "missing keys")
+    assert message.endswith(": missing keys")
+
+
+def test_file_cut_in_half_names_every_missing_key(tmp_path):
+    lines = (CASES / "victim_2agg.yaml").read_text().splitlines(keepends=True)
+    text = "".join(lines[:len(lines) // 2])
+    keys = ["aggressors[0].driver", "aggressors[0].receiver", "aggressors[0].spacing_um", "aggressors[0].coupled", "stimulus"]
+    refused(tmp_path, text, f"{', '.join(keys[:-1])} and {keys[-1]}", "missing keys")
+
+
 # Types
 
 @pytest.mark.parametrize("old, new, key, reason", [
