@@ -58,8 +58,9 @@ def holding_deck(holds, header, netlists, vdd):
 
 
 def held_deck(holds, header, netlists):
-    """Free copies of each held cell, each reached through 20 fF and 50 fF by an ideal 100 ps ramp that
-    moves away from the held rail, in one transient."""
+    """Free copies of each held cell in one transient, one for each case of grid.HOLD_CASES and
+    grid.HELD_OUT_CASES, each reached through its case's coupling by an ideal ramp of its case's time that
+    moves away from the held rail."""
     instances, outputs = [], []
     for index, (cell, rail, state, input_high, _) in enumerate(holds):
         nodes, sources = _held_inputs(index, cell, state, input_high)
@@ -201,7 +202,7 @@ def held_figures(folder, log, parameters):
             glitch = measure.glitch(held["time"], held[f"f{index}_{number}"], rail_v, settle_share=grid.VICTIM_SETTLE_SHARE,
                                     name=f"held output {index} at {couple:g} fF")
             if (glitch["peak"] > 0) != (rail == "low"):
-                raise spice.SpiceError(f"held output {index} at {couple:g} fF moves away from its aggressor's edge")
+                raise spice.SpiceError(f"held output {index} at {couple:g} fF moves against its aggressor's edge")
             peaks.append(abs(glitch["peak"]))
         found.append(peaks)
     return {"peaks_v": found}
@@ -430,7 +431,9 @@ def holding_parts(cells, header, netlist_for, vdd, jobs=None, progress=print, na
     depend on which other cells were fitted beside it."""
     states = probes.probe_cells(cells, header, netlist_for, vdd, jobs, progress, name)
 
-    # Hold each rail, sweep away from it, and reach free copies with a ramp
+    # Hold each rail, sweep away from it, and reach free copies with a ramp. The functions are read at tt at
+    # every corner, because a cell's function is the same in each corner's Liberty and a set such as
+    # ss_1v80_25C has no Liberty of its own.
     holds = {}
     for cell in cells:
         devices = devices_of(netlist_text(netlist_for(cell)), cell)

@@ -110,6 +110,8 @@ def probe_states(plan, records):
 
 def probe_cells(cells, header, netlist_for, vdd, jobs=None, progress=print, name=""):
     """{cell: {edge: state, delay and resistance}} from one deck of probes a cell, every side state on one ramp."""
+
+    # Take the side states from the functions at tt, which every corner's Liberty shares
     plans = {cell: [(cell, state, loads_ff(cell)[grid.LOAD_COUNT // 2]) for state, _ in sensitising_states("tt", cell)] for cell in cells}
     progress(f"thevenin {name}: {len(cells)} decks of side-state probes")
     results = spice.run_many([(probe_deck(plans[cell], header, [netlist_for(cell)]), probe_figures, {"vdd": vdd, "count": len(plans[cell])})
