@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import arguments, kit
 from .files import write_atomically
 
 OUT_DIR = "build/extracted"
@@ -459,15 +459,15 @@ def extract(cells, out_dir=OUT_DIR, jobs=None, work_dir=WORK_DIR, compare_dir=CO
         raise ExtractError("no cell to extract")
     if jobs is not None and jobs < 1:
         raise ExtractError(f"jobs must be at least 1, not {jobs}")
-    unknown = []
+    named, unknown = [], []
     for cell in cells:
         try:
-            kit.check_cell(cell)
-        except kit.KitError:
-            unknown.append(cell)
+            named.append(arguments.cell_name(cell))
+        except kit.KitError as error:
+            unknown.append(str(error))
     if unknown:
-        raise kit.KitError(f"unknown cell(s) {', '.join(unknown)}: not in {kit.LIBRARY}; nothing was extracted")
-    cells = list(dict.fromkeys(cells))
+        raise kit.KitError(f"{'; '.join(unknown)}; nothing was extracted")
+    cells = list(dict.fromkeys(named))
     tool("magic")
     tool("netgen")
     magic_rcfile()
@@ -506,9 +506,10 @@ def describe(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deltanoise extract", description="Extract the kit's cells with Magic and compare them with the kit's schematic.")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help=f"cells to extract (default: the {len(kit.CELLS)} cells of the bench)")
+    parser.add_argument("cells", nargs="*", metavar="CELL",
+                        help=f"cells to extract, by full name or by name within {kit.LIBRARY} (default: the {len(kit.CELLS)} cells of the bench)")
     parser.add_argument("--out", default=OUT_DIR, help=f"folder for CELL.spice (default {OUT_DIR})")
-    parser.add_argument("--jobs", type=int, help="cells extracted at once (default: one for each processor)")
+    parser.add_argument("--jobs", type=arguments.at_least(1), help="cells extracted at once (default: one for each processor)")
     parser.add_argument("--compare", metavar="CELL", help="only compare an extracted netlist of CELL with the kit's schematic")
     parser.add_argument("--netlist", metavar="PATH", help="the netlist to compare (default OUT/CELL.spice)")
     args = parser.parse_args(argv)
@@ -516,7 +517,11 @@ def main(argv=None):
     if args.compare:
         if args.cells or args.jobs is not None:
             parser.error("--compare takes one cell and neither other cells nor --jobs")
-        cell = args.compare
+        try:
+            cell = arguments.cell_name(args.compare)
+        except kit.KitError as problem:
+            print(f"cannot compare {args.compare}: {problem}", flush=True)
+            return 1
         netlist = args.netlist or str(Path(args.out) / f"{cell}.spice")
         try:
             report = compare(cell, netlist)

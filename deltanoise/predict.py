@@ -2,19 +2,15 @@
 
 import argparse
 import dataclasses
-import re
 import sys
 from pathlib import Path
 
 import yaml
 
-from . import netfile
+from . import arguments, kit, netfile, wires
 from .fourpi.evaluate import FourPiError
 from .fourpi.reduce import EXAMPLE, FourPi, Line, Quiet, Section, closed_form
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-            "a": 1e-18}
-NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?(ohm|[shfv])?\s*$", re.I)
 CASES = Path("tests/cases")
 LINE_KEYS = [item.name for item in dataclasses.fields(Line)]
 
@@ -32,11 +28,10 @@ def value_of(text, key):
         raise PredictError(f"{key}: {text!r} is not a number")
     if isinstance(text, (int, float)):
         return float(text)
-    match = NUMBER.match(str(text))
-    if not match:
+    value = arguments.spice_number(text)
+    if value is None:
         raise PredictError(f"{key}: {text!r} is not a number")
-    scale = SUFFIXES[match[2].lower()] if match[2] else 1.0
-    return float(match[1]) * scale
+    return value
 
 
 def _line(data, key):
@@ -142,13 +137,15 @@ def predict_net(options):
     path = net_file(options.net)
     net = netfile.load(path)
     dset = thevenin.driver_set(options.corner, options.models)
-    settings = dict(text.split("=", 1) for text in options.option if "=" in text)
-    if len(settings) != len(options.option):
-        raise PredictError(f"an option is not NAME=VALUE: {', '.join(options.option)}")
+    settings = arguments.parse_options(options.option)
     folder = sample.run_folder(options.out, net.name, dset.name, options.rc, options.n, options.seed, settings, options.runs)
     if not (folder / "points.csv").is_file():
         raise PredictError(f"{folder / 'points.csv'} is missing; run deltanoise sample with the same settings first")
-    data = thevenin.need_set(dset, jobs=options.jobs)
+
+    # Fit the edges of the active aggressors' drivers only, because the closed form looks up no other source
+    drivers = sorted({wire.driver.cell for wire in net.wires()})
+    active = sorted({wire.driver.cell for wire in net.aggressors if wire.role == "active"})
+    data = thevenin.need_edges(dset, drivers, active, jobs=options.jobs)
     rows, seconds = closed_form.predictions(path, folder / "points.csv", dset, data, thevenin.set_header(dset, settings),
                                             lambda cell: Path("build/extracted") / f"{cell}.spice", options.jobs)
     closed_form.write(rows, folder / "closed_form.csv")
@@ -169,14 +166,14 @@ def main(argv=None):
     parser.add_argument("--swing", type=float, default=1.0, help="aggressor swing in volts")
     sampled = parser.add_argument_group("a sampled net")
     sampled.add_argument("--net", help="net file, or the name of one in tests/cases")
-    sampled.add_argument("--corner", default="tt")
-    sampled.add_argument("--models", help="process section only, keeping the supply and temperature of --corner")
-    sampled.add_argument("--rc", default="nom")
-    sampled.add_argument("--n", type=int, default=120, help="points of the sample")
-    sampled.add_argument("--seed", type=int, default=7)
+    sampled.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    sampled.add_argument("--models", choices=kit.PROCESSES, help="process section only, keeping the supply and temperature of --corner")
+    sampled.add_argument("--rc", default="nom", choices=wires.RC_CORNERS)
+    sampled.add_argument("--n", type=arguments.at_least(1), default=120, help="points of the sample")
+    sampled.add_argument("--seed", type=arguments.at_least(0), default=7)
     sampled.add_argument("--runs", default="all", choices=("all", "glitch"))
-    sampled.add_argument("--option", action="append", default=[], metavar="NAME=VALUE")
-    sampled.add_argument("--jobs", type=int)
+    arguments.add_option_argument(sampled)
+    sampled.add_argument("--jobs", type=arguments.at_least(1))
     sampled.add_argument("--out", default="build/runs", help="runs folder of the sample")
     options = parser.parse_args(argv)
     if options.net:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from deltanoise import extract, netfile, sample, spice, wires
+from deltanoise import arguments, extract, netfile, sample, spice, wires
 from deltanoise.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
@@ -516,10 +516,10 @@ def unsimulated(tmp_path, monkeypatch):
     monkeypatch.setattr(sample.spice, "version", lambda: "none")
     monkeypatch.setattr(sample, "run_points", run_points)
 
-    def run(seed=7, options=None, net=CASES / "victim_2agg.yaml", runs="all"):
+    def run(seed=7, options=None, net=CASES / "victim_2agg.yaml", runs="all", count=3, jobs=None, netlist_for=lambda cell: netlist):
         header = BARE_HEADER + spice.options_line(options) + "\n"
-        return sample.sample(net, count=3, seed=seed, options=options, out=tmp_path / "runs",
-                             sets=tmp_path / "sets", netlist_for=lambda cell: netlist, header=header, runs=runs)
+        return sample.sample(net, count=count, seed=seed, options=options, jobs=jobs, out=tmp_path / "runs",
+                             sets=tmp_path / "sets", netlist_for=netlist_for, header=header, runs=runs)
 
     run.calls = calls
     return run
@@ -617,8 +617,45 @@ def test_sample_of_unknown_runs_is_refused(unsimulated):
 @pytest.mark.parametrize("options", [{"method": "gear/2"}, {"rel tol": "1e-5"}, {"reltol": ""}, {"temp": "27;"}],
                          ids=["slash", "space", "empty", "semicolon"])
 def test_option_of_other_characters_is_refused(unsimulated, options):
-    with pytest.raises(sample.SampleError, match="may hold only"):
+    name = next(iter(options))
+    with pytest.raises(arguments.OptionError, match=f"option {name}") as caught:
         unsimulated(options=options)
+    print(f"refused: {caught.value}")
+    assert unsimulated.calls == []
+
+
+@pytest.mark.parametrize("setting, bad, good", [("count", 0, 1), ("jobs", 0, 1), ("jobs", -1, 1)], ids=["count", "jobs", "jobs-negative"])
+def test_sample_setting_just_past_its_limit_is_refused_before_a_fit(unsimulated, setting, bad, good):
+    with pytest.raises(sample.SampleError, match=f"at least one .*, not {bad}") as caught:
+        unsimulated(**{setting: bad})
+    print(f"refused: {caught.value}")
+    assert unsimulated.calls == []
+    unsimulated(**{setting: good})
+    assert unsimulated.calls == ["driver models", f"{good if setting == 'count' else 3} points"]
+
+
+@pytest.mark.parametrize("options, name", [({"bogus": "1"}, "bogus"), ({"reltol": "abc"}, "reltol"), ({"itl4": "0"}, "itl4")],
+                         ids=["unknown", "garbled", "zero"])
+def test_sample_option_is_refused_before_a_fit(unsimulated, options, name):
+    with pytest.raises(arguments.OptionError, match=f"option {name}") as caught:
+        unsimulated(options=options)
+    print(f"refused: {caught.value}")
+    assert unsimulated.calls == []
+
+
+def test_missing_receiver_netlist_is_refused_before_a_fit(unsimulated, tmp_path):
+    with pytest.raises(sample.SampleError, match="run deltanoise extract first"):
+        unsimulated(netlist_for=lambda cell: tmp_path / "absent" / f"{cell}.spice")
+    assert unsimulated.calls == []
+
+
+@pytest.mark.parametrize("text, reason", [(None, "cannot read it"), ("name: [victim_2agg\n", "garbled YAML")], ids=["missing", "garbled"])
+def test_missing_or_garbled_net_file_is_refused_before_a_fit(unsimulated, tmp_path, text, reason):
+    path = tmp_path / "net.yaml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(netfile.NetFileError, match=reason):
+        unsimulated(net=path)
     assert unsimulated.calls == []
 
 

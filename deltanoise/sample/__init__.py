@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 from scipy.stats import qmc
 
-from .. import kit, netfile, spice, thevenin, wires
+from .. import arguments, kit, netfile, spice, thevenin, wires
 from ..fourpi import nets
 from ..files import write_atomically
 from .decks import (EDGE_START_S, FIRST_PASS, GLITCH_RUNS, QUIET_INPUT, RUN_SETS, RUNS, SECOND_PASS, SETTLE_COUNT, StandIn, _active,
@@ -180,6 +180,14 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
            sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK, runs="all"):
     """Sample a net at one set and RC corner, all six runs or the glitch runs only, write points.csv, and
     return its path and the rows."""
+    # Check every input before anything is simulated
+    options = arguments.checked_options(options)
+    if count < 1:
+        raise SampleError(f"a sample needs at least one point, not {count}")
+    if jobs is not None and jobs < 1:
+        raise SampleError(f"a sample needs at least one worker, not {jobs}")
+    if per_deck < 1:
+        raise SampleError(f"a deck needs at least one point, not {per_deck}")
     net = netfile.load(net_path)
     if not any(wire.role == "active" for wire in net.aggressors):
         raise SampleError(f"{net.name} has no active aggressor, so it has no glitch or switching run to sample")
@@ -188,14 +196,6 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
     run_names(runs)
     dset = thevenin.driver_set(corner, models)
     folder = run_folder(out, net.name, dset.name, rc, count, seed, options, runs)
-
-    # Size the windows from the holding part of the drivers' models, which is all that the sampler reads
-    data = thevenin.need_holding(dset, sets, cells=sorted({wire.driver.cell for wire in net.wires()}), netlist_for=netlist_for,
-                                 jobs=jobs, progress=echo)
-    for line in thevenin.misses(data):
-        echo(f"driver model outside its bound or window: {line}")
-    drivers = driver_figures(data)
-    header = header or thevenin.set_header(dset, options)
     named = netlist_for or (lambda cell: Path("build/extracted") / f"{cell}.spice")
     cells = sorted({wire.driver.cell for wire in net.wires()} | {receiver.cell for _, receiver in _receivers(net)})
     netlists = []
@@ -204,6 +204,14 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
         if not path.is_file():
             raise SampleError(f"extracted netlist {path} is missing; run deltanoise extract first")
         netlists.append(str(path))
+
+    # Size the windows from the holding part of the drivers' models, which is all that the sampler reads
+    data = thevenin.need_holding(dset, sets, cells=sorted({wire.driver.cell for wire in net.wires()}), netlist_for=netlist_for,
+                                 jobs=jobs, progress=echo)
+    for line in thevenin.misses(data):
+        echo(f"driver model outside its bound or window: {line}")
+    drivers = driver_figures(data)
+    header = header or thevenin.set_header(dset, options)
 
     # Draw the points and size each one's window and step
     values = latin_hypercube(net, count, seed)
@@ -318,25 +326,17 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--models", choices=kit.PROCESSES, help="process section, keeping the corner's supply and temperature")
     parser.add_argument("--rc", default="nom", choices=wires.RC_CORNERS)
-    parser.add_argument("--n", type=int, default=120, help="number of points")
-    parser.add_argument("--seed", type=int, default=7)
-    parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE",
-                        help="ngspice option; one that differs from the default is named in the sample's folder")
-    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--n", type=arguments.at_least(1), default=120, help="number of points")
+    parser.add_argument("--seed", type=arguments.at_least(0), default=7)
+    arguments.add_option_argument(parser)
+    parser.add_argument("--jobs", type=arguments.at_least(1))
     parser.add_argument("--out", default="build/runs",
                         help="runs folder; the sample goes to OUT/NET/SET/rcRC_nN_seedS[_glitch][_NAME-VALUE...]/points.csv")
-    parser.add_argument("--per-deck", type=int, default=POINTS_PER_DECK, help="points of one deck")
+    parser.add_argument("--per-deck", type=arguments.at_least(1), default=POINTS_PER_DECK, help="points of one deck")
     parser.add_argument("--runs", default="all", choices=sorted(RUN_SETS),
                         help="all six runs of each point, or the two glitch runs only in one pass")
     args = parser.parse_args(argv)
-    if args.per_deck < 1:
-        raise SampleError("a deck needs at least one point")
-    options = {}
-    for text in args.option:
-        key, equals, value = text.partition("=")
-        if not equals or not key or not value:
-            raise SampleError(f"option {text!r} is not NAME=VALUE")
-        options[key] = value
+    options = arguments.parse_options(args.option)
     start = time.monotonic()
     path, rows, failed = sample(args.net, args.corner, args.models, args.rc, args.n, args.seed, options, args.jobs, args.out,
                                 per_deck=args.per_deck, runs=args.runs)

@@ -164,9 +164,11 @@ SETS = "build/thevenin"
 PARTS = ("hold", "edges")
 
 
-def characterise(dset, cells=None, header=None, netlist_for=None, jobs=None, progress=print, folder=SETS, parts=PARTS, refit=False):
+def characterise(dset, cells=None, header=None, netlist_for=None, jobs=None, progress=print, folder=SETS, parts=PARTS, refit=False,
+                 edge_cells=None):
     """Driver models of the cells in one set of process, supply and temperature. Each cell's parts are read
-    from their files where their keys match and fitted otherwise; parts=("hold",) stops after the holding part."""
+    from their files where their keys match and fitted otherwise; parts=("hold",) stops after the holding part,
+    and edge_cells, where given, limits the edge parts to those of the cells that it names."""
     if isinstance(dset, str):
         dset = driver_set(dset)
     cells = list(cells or kit.CELLS)
@@ -188,8 +190,10 @@ def characterise(dset, cells=None, header=None, netlist_for=None, jobs=None, pro
                    progress, dset.name)
     found = None
     if "edges" in parts:
-        _, keys = part_keys(dset, header, netlist_for, cells, holds)
-        found = _parts("edges", cells, keys, folder, refit,
+        edged = [cell for cell in cells if edge_cells is None or cell in edge_cells]
+        _, edge_keys = part_keys(dset, header, netlist_for, edged, {cell: holds[cell] for cell in edged})
+        keys |= edge_keys
+        found = _parts("edges", edged, keys, folder, refit,
                        lambda missing: edges.edge_parts(missing, holds, header, netlist_for, dset.vdd, dset.liberty, jobs, progress, dset.name),
                        progress, dset.name)
     return assemble(dset, models, keys, holds, found)
@@ -203,12 +207,12 @@ def assemble(dset, models, keys, holds, found=None):
         entry = {"input": hold["input"], "output": hold["output"], "states": hold["states"], "hold": hold["hold"]}
         data["parts"][cell] = {"hold": keys[cell]["hold"]}
         data["checks"] |= hold["checks"]
-        if found is not None:
+        if found is not None and cell in found:
             entry |= {"loads_ff": found[cell]["loads_ff"], "edges": found[cell]["edges"]}
             data["parts"][cell]["edges"] = keys[cell]["edges"]
             data["checks"] |= found[cell]["checks"]
         data["cells"][cell] = entry
-    if found is not None:
+    if found:
         data["linear_model_error_ps"] = max(part["linear_model_error_ps"] for part in found.values())
         data["linear_limit_ps"] = grid.LINEAR_LIMIT_PS
     return data
@@ -230,6 +234,13 @@ def need_set(dset, folder=SETS, **options):
 def need_holding(dset, folder=SETS, **options):
     """A set with the holding part only, which sizes the transient windows; no file is written."""
     data = characterise(dset, folder=folder, parts=("hold",), **options)
+    return data | {"hash": content_hash(data)}
+
+
+def need_edges(dset, cells, edge_cells, folder=SETS, **options):
+    """A set with the holding parts of cells and the edge parts of edge_cells only, as the closed form of a net
+    reads them; no file is written, because a set file holds every cell."""
+    data = characterise(dset, cells, folder=folder, edge_cells=edge_cells, **options)
     return data | {"hash": content_hash(data)}
 
 
