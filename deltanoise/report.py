@@ -13,6 +13,7 @@ from pathlib import Path
 import matplotlib.style
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from matplotlib.ticker import MaxNLocator
 
 EDGES = ("rise", "fall")
 STATUSES = ("ok", "failed", "refused")
@@ -109,47 +110,52 @@ def _span(values, bound=0.0):
 
 
 def figure(table, bound_pct=10.0):
-    """A figure of the peak errors against the bound, and of the width and peak-time errors below them."""
+    """A figure of the peak errors against the bound, and of the width and peak-time errors below them. Each
+    row shares one x range over both edges, and the statistics and legends stand beside the panels, clear of
+    the bars and the bound lines."""
     chart = Figure(figsize=SIZE_INCHES, dpi=DPI)
     FigureCanvasAgg(chart)
     axes = chart.subplots(2, len(EDGES), squeeze=False)
     chart.suptitle(f"Closed-form error, net {table.net}, set {table.set}, sample {table.sample}")
     chart.text(0.5, 0.93, f"{table.counts['ok']} ok, {table.counts['failed']} failed, "
                f"{table.counts['refused']} refused", ha="center")
+    peak_span = _span([value for edge in EDGES for value in table.errors[f"peak_error_{edge}_pct"]], bound_pct)
+    lower_span = _span([value for edge in EDGES for measure in MEASURES[1:] for value in table.errors[f"{measure}_{edge}_pct"]])
 
     for column, edge in enumerate(EDGES):
         # Draw the peak error and its bound
         values = table.errors[f"peak_error_{edge}_pct"]
-        span = _span(values, bound_pct)
         panel = axes[0][column]
-        panel.hist(values, bins=BINS, range=(-span, span), color="tab:blue")
+        panel.hist(values, bins=BINS, range=(-peak_span, peak_span), color="tab:blue")
         for side in (-bound_pct, bound_pct):
             panel.axvline(side, color="tab:red", linestyle="--")
-        panel.set_xlim(-span, span)
+        panel.set_xlim(-peak_span, peak_span)
         panel.set_title(f"peak error, {edge} (bound {bound_pct:g}%)")
         panel.set_xlabel("error of the ngspice peak (%)")
-        panel.set_ylabel("points")
-        panel.text(0.02, 0.97, summary(values), transform=panel.transAxes, va="top", family="monospace",
-                   bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+        _beside(panel, summary(values))
 
         # Draw width and peak time without a bound
         width = table.errors[f"width_error_{edge}_pct"]
         peak_time = table.errors[f"peak_time_error_{edge}_pct"]
-        span = _span(width + peak_time)
         panel = axes[1][column]
-        panel.hist(width, bins=BINS, range=(-span, span), histtype="step", color="tab:green", label="width")
-        panel.hist(peak_time, bins=BINS, range=(-span, span), histtype="step", color="tab:purple", label="peak time")
-        panel.set_xlim(-span, span)
-        panel.set_title(f"width and peak-time error, {edge} (as reported, no bound)")
+        panel.hist(width, bins=BINS, range=(-lower_span, lower_span), histtype="step", color="tab:green", label="width")
+        panel.hist(peak_time, bins=BINS, range=(-lower_span, lower_span), histtype="step", color="tab:purple", label="peak time")
+        panel.set_xlim(-lower_span, lower_span)
+        panel.set_title(f"width and peak-time error, {edge} (no bound)")
         panel.set_xlabel("error of the ngspice value (%)")
-        panel.set_ylabel("points")
-        panel.legend(loc="upper right")
-        panel.text(0.02, 0.97, summary(width, "width ") + "\n" + summary(peak_time, "time  "),
-                   transform=panel.transAxes, va="top", family="monospace", fontsize="small",
-                   bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+        panel.legend(loc="lower left", bbox_to_anchor=(1.02, 0.0), borderaxespad=0.0, fontsize="small")
+        _beside(panel, summary(width, "width ") + "\n" + summary(peak_time, "time  "))
 
+    # Count whole points
+    for panel in chart.axes:
+        panel.set_ylabel("points")
+        panel.yaxis.set_major_locator(MaxNLocator(integer=True))
     chart.tight_layout(rect=(0, 0, 1, 0.92))
     return chart
+
+
+def _beside(panel, text):
+    panel.text(1.02, 1.0, text, transform=panel.transAxes, va="top", ha="left", family="monospace", fontsize="small")
 
 
 def _output(table, out_folder):

@@ -173,6 +173,26 @@ def test_figure_names_counts_and_reported_errors(tmp_path):
         assert "no bound" in panel.get_title()
 
 
+def test_panels_share_a_range_per_row_and_keep_text_clear_of_the_plot(tmp_path):
+    table = report.read(write(tmp_path / "sample", standard_rows()))
+    chart = report.figure(table, 10.0)
+    chart.canvas.draw()
+    peak, lower = chart.axes[:2], chart.axes[2:]
+    print(f"x ranges {[panel.get_xlim() for panel in chart.axes]}")
+    assert peak[0].get_xlim() == peak[1].get_xlim() and lower[0].get_xlim() == lower[1].get_xlim()
+
+    # Tick whole counts only, and set each text and legend beside its panel
+    for panel in chart.axes:
+        ticks = [tick for tick in panel.get_yticks() if panel.get_ylim()[0] <= tick <= panel.get_ylim()[1]]
+        assert ticks and all(tick == round(tick) for tick in ticks), ticks
+        frame = panel.get_window_extent()
+        for text in panel.texts:
+            assert text.get_window_extent().x0 > frame.x1
+        legend = panel.get_legend()
+        if legend is not None:
+            assert legend.get_window_extent().x0 > frame.x1
+
+
 def test_no_ok_point_is_written_as_such(tmp_path):
     table = report.read(write(tmp_path / "sample", [row(0, "failed"), row(1, "refused")]))
     panels, figure_texts = panel_texts(table)
