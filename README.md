@@ -19,7 +19,7 @@ The tests come in two steps. The unit tests (`pytest -m "not cells"`) check the 
 
 ## Tools
 
-The bench runs on the tools of this machine and installs only Python packages. `make install` asks the registry for the project's own dependencies (numpy, scipy, sympy, scikit-learn, matplotlib, PyYAML, joblib and pytest, listed in `pyproject.toml`) and nothing else: it does not upgrade pip, and it links the package into `build/venv` with the setuptools that the virtual environment already holds, because an editable install through pip would fetch its build tools from the registry.
+The bench runs on the tools of this machine and installs only Python packages. `make install` asks the registry for the project's own dependencies (numpy, scipy, sympy, scikit-learn, matplotlib, PyYAML, joblib and pytest, listed in `pyproject.toml`) and nothing else. It does not upgrade pip, and it links the work tree into `build/venv` with a `.pth` file and a small `deltanoise` script instead of an install, because a virtual environment of Python 3.12 or later holds no setuptools and an editable install through pip would fetch its build tools from the registry. `make install` has been run from a fresh clone with an empty HOME with Python 3.11.7 and with Debian's Python 3.13.5 (`/usr/bin/python3`) first on PATH.
 
 | tool | use |
 |---|---|
@@ -32,7 +32,7 @@ The bench runs on the tools of this machine and installs only Python packages. `
 
 ## Extraction
 
-`deltanoise extract CELL...` runs Magic on the kit's layout of each cell and writes `build/extracted/CELL.spice`, with the ports in the order of the kit's subcircuit. netgen then compares the netlist with the kit's schematic (devices, w, l and connectivity), and a mismatch fails the command with the cell's name. Magic writes the parasitic capacitors in an order that changes from run to run, so the netlist is written in a fixed order: devices first, then capacitors (each with its two nodes sorted), each group sorted by its text and numbered in that order. Two extractions of the same layout give the same bytes. With no cell named, the six cells of the bench are extracted: `inv_2`, `nand3_2`, `a21oi_1`, `mux2_1`, `ebufn_2` and `buf_8` of `sky130_fd_sc_hd`.
+`deltanoise extract CELL...` runs Magic on the kit's layout of each cell and writes `build/extracted/CELL.spice`, with the ports in the order of the kit's subcircuit. netgen then compares the netlist with the kit's schematic (devices, w, l and connectivity), and a mismatch fails the command with the cell's name. Magic writes the parasitic capacitors in an order that changes from run to run, so the netlist is written in a fixed order: devices first, then capacitors (each with its two nodes sorted), each group sorted by its text and numbered in that order. Two extractions of the same layout give the same bytes. With no cell named, the six cells of the bench are extracted: `inv_2`, `nand3_2`, `a21oi_1`, `mux2_1`, `ebufn_2` and `buf_8` of `sky130_fd_sc_hd`. A cell can be named by its full name or by its name within the library (`inv_2` for `sky130_fd_sc_hd__inv_2`), and a name that matches no cell is refused with the full names that it could mean. `deltanoise thevenin --cells` takes the same names.
 
 ## Driver models
 
@@ -82,7 +82,7 @@ The thevenin bench holds every cell and edge to its aggressor peak within 5% on 
 
 ## Net files
 
-A net file (YAML, in `tests/cases/`) describes one victim, its aggressors and at most one branch on an aggressor. Every wire is a distributed RLC line of `sections` equal sections on its own track, and all wires of a net lie on one layer at its table width. A value is either fixed or `{range: [low, high]}`, which the sampler draws from. `deltanoise.netfile.load` refuses a file that breaks a rule, with the file, the key and the reason, before anything is simulated.
+A net file (YAML, in `tests/cases/`) describes one victim, its aggressors and at most one branch on an aggressor. Every wire is a distributed RLC line of `sections` equal sections on its own track, and all wires of a net lie on one layer at its table width. A value is either fixed or `{range: [low, high]}`, which the sampler draws from. `deltanoise.netfile.load` refuses a file that breaks a rule, with the file, the key and the reason, before anything is simulated. A file that lacks several keys (one cut short, say) is refused with every missing key named at once.
 
 | key | meaning |
 |---|---|
@@ -112,6 +112,22 @@ The bench `wires` extracts a drawn met1 pair (`tests/cases/met1_pair.mag`, 0.14 
 ## Sampling
 
 `deltanoise sample --net FILE --corner C --n N --seed S` draws N points of the net's ranges as a Latin hypercube with seed S, runs six transients a point and writes `build/runs/NET/SET/rcRC_nN_seedS/points.csv`. `--runs glitch` runs the two glitch runs only, in one pass, into a folder whose name ends in `_glitch`, and leaves the delay columns empty. `--rc` selects the RC corner, `--models` the process section, `--option NAME=VALUE` an ngspice option, and `--jobs` the workers. Each option that differs from the default is added to the folder's name (for example `rcnom_n120_seed7_method-gear`), so a sample of other settings never overwrites another. As a second guard, the command refuses to write over a `points.csv` whose settings columns (net file hash, process, supply, temperature, RC corner, seed, options, sections, ngspice version and count of points) differ from its own, after a changed default option or an edited net file of the same name, say, and names each difference. The holding part of the drivers' models is fitted first if it is missing, because each point's window is sized from it.
+
+Every argument is checked before anything is fitted or simulated. `--n`, `--jobs` and `--per-deck` must be at least 1 and `--seed` at least 0, the corners and the process are chosen from their tables, and the net file and every extracted netlist that the net uses must be readable. `predict`, `thevenin` and `extract` check their own arguments the same way. An ngspice option must be one of the table below, after the simulator variables of the ngspice manual, and its value must parse as its type. Numbers take SPICE suffixes (`10u`). A flag is given bare (`--option noopiter`) or as `NAME=1` or `NAME=0`. The deck writes it as `NAME=1`, which ngspice-45 reads as the bare flag, or as `NAME=0`, which clears it. An option outside the table, or of a value of the wrong type, is refused with the option named, so nothing is simulated or cached for it.
+
+| option | value |
+|---|---|
+| `reltol`, `abstol`, `vntol`, `chgtol`, `trtol`, `pivtol` | number above 0 |
+| `pivrel` | number above 0, at most 1 |
+| `gmin`, `gshunt` | number, at least 0 |
+| `xmu` | number from 0 to 0.5 |
+| `method` | `trap` or `gear` |
+| `maxord` | whole number from 1 to 6 |
+| `itl1` to `itl4` | whole number, at least 1 |
+| `itl5`, `itl6`, `srcsteps`, `gminsteps` | whole number, at least 0 (0 skips the test or the stepping) |
+| `temp`, `tnom` | number in C above -273.15 |
+| `seed` | whole number, at least 1 |
+| `noopiter`, `keepopinfo`, `noopac`, `klu`, `sparse` | flag |
 
 | run | victim driver | active aggressor | figures at the victim receiver input |
 |---|---|---|---|
@@ -151,7 +167,7 @@ deltanoise predict point.yaml victim.driver=3k tr=40p --swing 1.8
 
 A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`, `c_up`, `r2`, `l2`, `c_down` and `load`), `cc`, `tr` and optionally `m1`, `m2`, `quiet` and `branch`. Values take SPICE suffixes (`150f`, `100n`). The expressions are derived again with sympy by `python3 -m deltanoise.fourpi.derive`, which writes `deltanoise/fourpi/expressions.py`. `doc/method.rst` explains each reduction, lists where the derivation differs from the typeset equations, and gives the measured errors of each step.
 
-`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
+`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command fits or reads the holding parts of every driver of the net and the edge parts of the active aggressors' drivers only, because the closed form looks up no other source, and it writes no set file. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
 
 | column of `closed_form.csv` | definition |
 |---|---|
@@ -161,7 +177,7 @@ A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`,
 | `holding_EDGE_ohm`, `time_constant_EDGE_ps`, `rth_EDGE_ohm`, `tr_EDGE_ps`, `offset_EDGE_ps`, `tx_EDGE_ps`, `load_EDGE_ff`, `quiet_ratio_EDGE` | what the glitch was reduced with |
 | `pending` | the rows of `signoff/pending` that name a driver model the point uses |
 
-`deltanoise report` draws a histogram of the peak, width and peak-time errors of every `closed_form.csv` under `build/runs` into `build/reports/`, with the 10% bound on the peak, from the stored files and without simulating. `python3 benchmarks/closed_form_split.py --net NET --n N --seed S --points 0,1` splits the error of a few points of a stored sample into the driver models' part and the reduction's, by solving each point's whole linear network with the closed form's own driver models. `doc/method.rst` describes the reduction of a point and its checks, and `doc/results.rst` gives the errors.
+`deltanoise report` draws a histogram of the peak, width and peak-time errors of every `closed_form.csv` under `build/runs` into `build/reports/`, with the 10% bound on the peak, from the stored files and without simulating. The rise and fall panels of each row share one x range, the counts are whole, and the statistics and legends stand beside the panels. `python3 benchmarks/closed_form_split.py --net NET --n N --seed S --points 0,1` splits the error of a few points of a stored sample into the driver models' part and the reduction's, by solving each point's whole linear network with the closed form's own driver models. `doc/method.rst` describes the reduction of a point and its checks, and `doc/results.rst` gives the errors.
 
 ## Cache and runs
 
