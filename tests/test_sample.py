@@ -624,9 +624,10 @@ def test_option_of_other_characters_is_refused(unsimulated, options):
     assert unsimulated.calls == []
 
 
-@pytest.mark.parametrize("setting, bad, good", [("count", 0, 1), ("jobs", 0, 1), ("jobs", -1, 1)], ids=["count", "jobs", "jobs-negative"])
+@pytest.mark.parametrize("setting, bad, good", [("count", 0, 1), ("jobs", 0, 1), ("jobs", -1, 1), ("seed", -1, 0)],
+                         ids=["count", "jobs", "jobs-negative", "seed"])
 def test_sample_setting_just_past_its_limit_is_refused_before_a_fit(unsimulated, setting, bad, good):
-    with pytest.raises(sample.SampleError, match=f"at least one .*, not {bad}") as caught:
+    with pytest.raises(sample.SampleError, match=f"at least .*, not {bad}") as caught:
         unsimulated(**{setting: bad})
     print(f"refused: {caught.value}")
     assert unsimulated.calls == []

@@ -188,6 +188,8 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
         raise SampleError(f"a sample needs at least one worker, not {jobs}")
     if per_deck < 1:
         raise SampleError(f"a deck needs at least one point, not {per_deck}")
+    if seed < 0:
+        raise SampleError(f"a seed is at least 0, not {seed}")
     net = netfile.load(net_path)
     if not any(wire.role == "active" for wire in net.aggressors):
         raise SampleError(f"{net.name} has no active aggressor, so it has no glitch or switching run to sample")
