@@ -212,7 +212,9 @@ def test_driver_rise_of_an_aggressor_near_the_receiver(length):
     times, values = nets.driver_rise(inputs.template, HOLDERS["low"], inputs.source_of, VDD, 401)
     print(f"aggressor_receiver_end at {length:g} um: driver rise to {values[-1] * 1e3:.2f} mV in {times[-1] * 1e12:.1f} ps, "
           f"least {values.min() * 1e3:.3g} mV")
-    assert values[0] == 0 and values.min() >= 0 and values[-1] == values.max() > 0
+    # Allow round-off of the matrix exponential, which leaves about 1e-35 V before the rise starts with the
+    # numpy and scipy of Python 3.13; the dip that this test guards against was 1.2 mV to 2.6 mV
+    assert values[0] == 0 and values.min() >= -1e-15 and values[-1] == values.max() > 0
     for edge in ("rise", "fall"):
         assert closed_form.glitch(point, data, measured, pins, edge, VDD)["peak_v"] > 0
 
