@@ -63,8 +63,17 @@ def area_delay(time, values, low, high, rising, reference):
     return area - (reference - time[0])
 
 
+# ngspice at most doubles its step from one point to the next, so a larger ratio marks a step cut at a
+# breakpoint or a rejected point, where the slope can jump and a parabola overshoots the samples
+EVEN_STEP_RATIO = 2.0
+
+
 def vertex(times, values):
-    """Time and value at the top of the parabola through three samples."""
+    """Time and value at the top of the parabola through three samples, or the middle sample where the two
+    steps differ by more than EVEN_STEP_RATIO."""
+    before, after = times[1] - times[0], times[2] - times[1]
+    if not before > 0 or not after > 0 or max(before, after) > EVEN_STEP_RATIO * min(before, after):
+        return times[1], values[1]
     coefficients = numpy.polyfit(numpy.asarray(times, float) - times[1], numpy.asarray(values, float), 2)
     if coefficients[0] >= 0:
         return times[1], values[1]

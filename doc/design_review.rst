@@ -1124,8 +1124,8 @@ The landed code at commit e6bfa9a was measured on fresh points of every net
 file, a fresh draw of the driver models, the model load times of ngspice and a
 trial as a new user would make it, and one reviewer with the specification and
 the changed plan worked cases through the change. The rows below keep the
-numbers of that review. Rows 24, 27, 28 and 30 belong to the closed form on
-every net file and to the command line, and are entered with those parts.
+numbers of that review. Rows 24 and 30 belong to the closed form on every net
+file and are entered with that part.
 
 .. list-table::
    :header-rows: 1
@@ -1158,6 +1158,35 @@ every net file and to the command line, and are entered with those parts.
        no figure by more than 0.2%.
      - The step cell test at tt, and the step study of
        ``benchmarks/step_study.py``
+   * - 27
+     - With Debian's ``python3`` 3.13 first on ``PATH``, ``make install``
+       installed every dependency and then failed on ``import setuptools``,
+       because a virtual environment of Python 3.12 or later holds no
+       setuptools.
+     - Medium
+     - The package is linked into the virtual environment by a ``.pth`` file
+       and a small ``deltanoise`` script, which need nothing from the
+       registry. ``make install`` ran with Python 3.11.7 and 3.13.5.
+     - Fresh clones with an empty ``HOME`` on both versions (README)
+   * - 28
+     - A cache file cut in half blocked every later sample with a JSON error
+       that named no file. ``--option bogus=1`` ran and recorded the option,
+       and ``--option reltol=abc`` cached an all-failed sample. Ctrl-C took
+       29 s and printed a traceback. Two identical samples ran every deck
+       twice, and results were written with mode 0600. ``--n 0`` fitted
+       holding parts for 38 s before it was refused.
+     - Medium
+     - A damaged entry is named, moved aside and simulated again. Options are
+       checked against a table of ngspice's options and their types before
+       any run, and so are every count and name of the command line. Ctrl-C
+       ends the pool's workers and their ngspice runs, prints one line and
+       exits with 130. Each deck is simulated under a lock of its key, so a
+       second command waits for the first one's entry. Files take the
+       user's umask.
+     - ``tests/test_spice.py`` (a cut and a garbled entry, an interrupted run
+       and pool, a held deck, the umask); ``tests/test_command_line.py`` and
+       ``tests/test_sample.py`` (counts, options and names just past each
+       limit)
    * - 29
      - The steps built at e6bfa9a took up to 46 minutes of the 60 on two
        cores, and the budget with the steps still to come came to 61 to 64

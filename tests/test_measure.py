@@ -175,6 +175,24 @@ def test_vertex_outside_the_samples_or_of_a_valley_is_the_middle_sample():
 
 # Integrate the settled area
 
+@pytest.mark.parametrize("ratio, refined", [(1.99, True), (2.01, False), (1 / 2.01, False)])
+def test_vertex_is_taken_only_between_steps_of_like_size(ratio, refined):
+    times = [-1.0, 0.0, ratio]
+    values = [5.0 - (t - 0.3) ** 2 for t in times]
+    found = measure.vertex(times, values)
+    assert found == (pytest.approx((0.3, 5.0)) if refined else (0.0, values[1]))
+
+
+def test_peak_at_a_ramp_corner_is_its_sample():
+    """A held output under a 30 ps ramp, as ngspice samples it at 0.5 ps up to the ramp's end and then cuts
+    its step: the parabola through the corner would read 1.4% high."""
+    times = [129.29368e-12, 129.79368e-12, 130.0e-12, 130.01437e-12, 130.04312e-12, 130.10062e-12, 160e-12, 400e-12]
+    values = [0.112128, 0.112177, 0.112197, 0.111715, 0.110801, 0.109179, 0.03, 0.0]
+    times, values = [0.0, 100e-12] + times, [0.0, 0.0] + values
+    found = measure.glitch(times, values, 0.0)
+    assert found["peak"] == 0.112197 and found["peak_time"] == 130.0e-12
+
+
 def test_settled_area_of_an_rc_rise_is_its_time_constant():
     tau = 80e-12
     time = numpy.linspace(0.0, 12 * tau, 12001)
