@@ -200,20 +200,28 @@ def glitch(point, data, measured, pins, edge, vdd, convention="own"):
             "quiet_ratio": ";".join(f"{ratio:.4g}" for ratio in prediction.quiet_ratios), "prediction": prediction}
 
 
-def linear_glitch(point, inputs, holding_ohm, source, vdd, step_s=0.25e-12):
-    """The same glitch from the point's whole linear network, with the closed form's driver models in place of
-    the cells: the aggressor's source behind Rth, the victim held by holding_ohm, each quiet line by its Rd, and
-    every receiver and held driver as its capacitance. Figures in volts and ps, as glitch gives them."""
+def linear_network(point, inputs, holding_ohm, source, vdd, forced=None):
+    """The point's whole linear network with the closed form's driver models in place of the cells: the
+    aggressor's source behind Rth, the victim held by holding_ohm, each quiet line by its Rd, and every
+    receiver and held driver as its capacitance. forced maps a wire's driver node to a waveform that
+    replaces that wire's driver model."""
     found = point.found
+    forced = forced or {}
     active = sample.decks._active(point.net).name
     circuit = network.Network(f"{point.net.name} point {point.index}, linear")
-    circuit.add(network.VoltageSource("aggressor", "source", network.Exponential(0.0, vdd, source["tr_s"], LINEAR_DELAY_S)))
-    circuit.add(network.Resistor("rth", "source", f"{active}_0", source["rth_ohm"]))
-    circuit.add(network.Resistor("hold", "victim_0", "0", holding_ohm))
-    circuit.add(network.Capacitor("out", "victim_0", "0", inputs.victim_f))
+    drivers = {f"{active}_0": [network.VoltageSource("aggressor", "source", network.Exponential(0.0, vdd, source["tr_s"], LINEAR_DELAY_S)),
+                               network.Resistor("rth", "source", f"{active}_0", source["rth_ohm"])],
+               "victim_0": [network.Resistor("hold", "victim_0", "0", holding_ohm),
+                            network.Capacitor("out", "victim_0", "0", inputs.victim_f)]}
     for name, (resistance, output_f) in inputs.quiet.items():
-        circuit.add(network.Resistor(f"hold_{name}", f"{name}_0", "0", resistance))
-        circuit.add(network.Capacitor(f"out_{name}", f"{name}_0", "0", output_f))
+        drivers[f"{name}_0"] = [network.Resistor(f"hold_{name}", f"{name}_0", "0", resistance),
+                                network.Capacitor(f"out_{name}", f"{name}_0", "0", output_f)]
+    for node, elements in drivers.items():
+        if node in forced:
+            circuit.add(network.VoltageSource(f"forced_{node}", node, forced[node]))
+            continue
+        for element in elements:
+            circuit.add(element)
     for node, farads in inputs.loads.items():
         circuit.add(network.Capacitor(f"receiver_{node}", node, "0", farads))
 
@@ -226,8 +234,14 @@ def linear_glitch(point, inputs, holding_ohm, source, vdd, step_s=0.25e-12):
             circuit.add(network.Capacitor(name[1:], nodes[0], nodes[1], value))
     for (first, second), mutual in found.mutuals.items():
         circuit.add(network.Mutual(f"{first[1:]}_{second[1:]}", first[1:], second[1:], mutual))
+    return circuit
 
-    end = found.ends["victim"]
+
+def linear_glitch(point, inputs, holding_ohm, source, vdd, step_s=0.25e-12):
+    """The same glitch from the point's whole linear network (linear_network). Figures in volts and ps, as
+    glitch gives them."""
+    circuit = linear_network(point, inputs, holding_ohm, source, vdd)
+    end = point.found.ends["victim"]
     stop = LINEAR_DELAY_S + sample.decks.SETTLE_COUNT * (source["tr_s"] + point.settle_s)
     wave = linear.solve(circuit, stop, step_s, [end])
     found_glitch = measure.glitch(wave["time"], wave[end], 0.0, name="linear victim receiver")
