@@ -406,6 +406,20 @@ def test_charge_resistance_of_a_garbled_trajectory_fails(case):
         thevenin.charge_resistance(SQUARE, *garbled_trajectories()[case])
 
 
+def test_rise_that_starts_in_round_off_below_the_rail():
+    # A short victim of aggressor_receiver_end drew a state-space rise whose first samples read about
+    # -1e-17 V, and the holding search refused it as no usable trajectory
+    times, wave = numpy.linspace(0, 1e-10, 401), numpy.linspace(-0.02, 0.9, 401).clip(0.0) ** 2
+    noisy = wave.copy()
+    noisy[1:5] = -1.8e-17
+    clean = thevenin.charge_resistance(SQUARE, times, wave)
+    found = thevenin.charge_resistance(SQUARE, times, noisy)
+    print(f"charge resistance {clean:.6f} ohm from a clean rise, {found:.6f} ohm from one with round-off below the rail")
+    assert found == pytest.approx(clean, rel=1e-12)
+    with pytest.raises(thevenin.TheveninError, match="beyond its rail"):
+        thevenin.charge_resistance(SQUARE, times, wave - 1.01 * STEP_V)
+
+
 @pytest.mark.parametrize("change", ["nan", "backward"])
 def test_charge_resistance_of_garbled_times_fails(change):
     times, wave = numpy.linspace(0, 1e-10, 11), numpy.linspace(0, 0.9, 11)

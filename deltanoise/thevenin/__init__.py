@@ -12,7 +12,7 @@ from .grid import (ARCS, AVERAGED_SLOPE_WINDOW, COUPLE_FF, FIT_TOLERANCE, HELD_O
                    LOAD_COUNT, MIN_SOURCE_SHARE, RD_WINDOW, SEARCH_LIMIT, SLEWS_PS, SLOPE_WINDOW, SWEEP_STEP_V, TABLE_TAU_PS,
                    TheveninError, check_points, hold_ohm, includes, loads_ff)
 from .holding import (chord_resistance, charge_resistance, curve_arrays, device_resistance, devices_of, holding_peak,
-                      path_resistance, ramp_trajectory)
+                      path_resistance, ramp_trajectory, swing_resistance)
 from .probes import sensitising_states, slowest_states
 from .sets import (DriverSet, characterise, content_hash, driver_set, need_holding, need_set, read_set, set_header, set_path,
                    write_set)

@@ -299,6 +299,16 @@ def chord_resistance(curve, level):
     return level / current
 
 
+def swing_resistance(curve, share=0.1):
+    """The resistance whose RC takes a load from the far rail to share of the swing from the held one in the
+    time that the curve takes: the integral of dv / I(v) over that span, over ln(1 / share)."""
+    levels, drawn = curve_arrays(curve)
+    inside = levels >= share * levels[-1]
+    if not numpy.all(drawn[inside] > 0):
+        raise TheveninError("the holding curve has no current somewhere on its swing")
+    return float(numpy.trapezoid(1 / drawn[inside], levels[inside]) / math.log(1 / share))
+
+
 def ramp_trajectory(resistance, couple_f, victim_f, swing, ramp_s, samples=grid.HOLD_SAMPLES):
     """Rise of a victim of resistance R to its rail and cc + cv to ground, reached by an ideal ramp through
     cc, up to its peak at the end of the ramp: (times, values)."""
@@ -315,13 +325,18 @@ def charge_resistance(curve, times, values):
     """
     times = numpy.asarray(times, float)
     values = numpy.asarray(values, float)
-    if (times.size < 3 or times.size != values.size or not numpy.all(numpy.isfinite(values)) or numpy.any(values < 0)
+    if (times.size < 3 or times.size != values.size or not numpy.all(numpy.isfinite(values))
             or not numpy.all(numpy.isfinite(times)) or not numpy.all(numpy.diff(times) > 0)):
         raise TheveninError("the glitch's rise is not a usable trajectory")
     levels, current = curve_arrays(curve)
     if values.max() > levels[-1] * (1 + 1e-9):
         raise TheveninError(f"a glitch of {values.max():.4g} V passes the end of the holding curve at {levels[-1]:.4g} V")
-    drawn = numpy.trapezoid(numpy.interp(values, levels, current), times)
+
+    # Read a rise that starts in round-off below the rail on the curve's first step, mirrored. A state-space
+    # rise from rest holds values near -1e-17 V there, and the curve is stored on the rail's side only.
+    if values.min() < -levels[1]:
+        raise TheveninError(f"the glitch's rise falls {-values.min():.4g} V beyond its rail, past the holding curve's first step")
+    drawn = numpy.trapezoid(numpy.where(values < 0, values * current[1] / levels[1], numpy.interp(values, levels, current)), times)
     if drawn <= 0:
         raise TheveninError("the glitch draws no current from the held rail")
     return float(numpy.trapezoid(values, times) / drawn)
