@@ -269,7 +269,7 @@ def test_settle_time_of_a_single_section_by_hand():
     rd, resistance = 2000.0, found.elements["Rvictim_0"][2]
     near = found.ground[("victim_0",)] + 3e-15
     far = found.ground[("victim_1",)] + 5e-15
-    settle = sample.settle_time(net, found, {net.victim.driver.cell: {"rd_ohm": rd, "output_ff": 3.0}}, {"victim_1": 5.0})
+    settle = sample.settle_time(net, found, {net.victim.driver.cell: {"settle_ohm": rd, "output_ff": 3.0}}, {"victim_1": 5.0})
     a = numpy.array([[1 / rd + 1 / resistance, -1 / resistance], [-1 / resistance, 1 / resistance]])
     by_hand = max(numpy.linalg.eigvals(numpy.linalg.solve(a, numpy.diag([near, far]))).real)
     # Check the two-node ladder against its Elmore sum, which bounds the slowest time constant from above
@@ -292,8 +292,8 @@ def slowest_mode(conductance, capacitance):
 def test_settle_time_of_two_coupled_wires_by_hand(victim_ohm, aggressor_ohm, slower):
     net = two_wires()
     found = sample.layout(net)
-    drivers = {net.victim.driver.cell: {"rd_ohm": victim_ohm, "output_ff": 3.0},
-               "sky130_fd_sc_hd__buf_8": {"rd_ohm": aggressor_ohm, "output_ff": 12.0}}
+    drivers = {net.victim.driver.cell: {"settle_ohm": victim_ohm, "output_ff": 3.0},
+               "sky130_fd_sc_hd__buf_8": {"settle_ohm": aggressor_ohm, "output_ff": 12.0}}
     receivers = {"victim_1": 2.0, "agg_1": 5.0, "agg_branch_1": 4.0}
     settle = sample.settle_time(net, found, drivers, receivers)
 
@@ -322,7 +322,7 @@ def test_quiet_line_leaves_the_settle_time_alone():
     settle = sample.settle_time(net, found, DRIVERS, receivers)
 
     # Hold the quiet line a thousand times more weakly behind a heavier receiver
-    weak = DRIVERS | {"sky130_fd_sc_hd__inv_2": {"rd_ohm": 2.1e6, "output_ff": 340.0}}
+    weak = DRIVERS | {"sky130_fd_sc_hd__inv_2": {"settle_ohm": 2.1e6, "output_ff": 340.0}}
     heavy = receivers | {found.ends["quiet"]: 500.0}
     print(f"settle time {settle * 1e12:.3f} ps with the quiet line held or floating")
     assert sample.settle_time(net, found, weak, heavy) == settle
@@ -332,7 +332,7 @@ def test_network_without_a_positive_time_constant_is_refused():
     net = replace(standard(**{"victim.length_um": 100.0}), sections=1, aggressors=())
     found = sample.layout(net)
     with pytest.raises(sample.SampleError, match="no positive time constant"):
-        sample.settle_time(net, found, {net.victim.driver.cell: {"rd_ohm": 2000.0, "output_ff": -1e6}}, {"victim_1": -1e6})
+        sample.settle_time(net, found, {net.victim.driver.cell: {"settle_ohm": 2000.0, "output_ff": -1e6}}, {"victim_1": -1e6})
 
 
 @pytest.mark.parametrize("victim_ps, aggressor_ps", [(300.0, 100.0), (100.0, 300.0)], ids=["aggressor-later", "aggressor-earlier"])
@@ -355,7 +355,7 @@ STAND_IN_HEADER = ".temp 25\n.param vdd=1.8\n" + spice.options_line() + "\n"
 def stand_in_point(values):
     """A point whose windows are sized with 2 kOhm on every driver."""
     net = netfile.load(CASES / "victim_2agg.yaml")
-    drivers = {wire.driver.cell: {"rd_ohm": 2000.0, "output_ff": 0.0} for wire in net.wires()}
+    drivers = {wire.driver.cell: {"settle_ohm": 2000.0, "output_ff": 0.0} for wire in net.wires()}
     return sample.prepare(net, 0, values, "nom", drivers)
 
 
@@ -421,9 +421,9 @@ def cells(tmp_path_factory):
     return folder, [str((folder / "extracted" / f"{name}.spice").resolve()) for name in names]
 
 
-# Holding resistances of the tt driver models, rounded; they only size the windows
-DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "output_ff": 3.9}, "sky130_fd_sc_hd__buf_8": {"rd_ohm": 520.0, "output_ff": 11.7},
-           "sky130_fd_sc_hd__inv_2": {"rd_ohm": 2100.0, "output_ff": 3.4}}
+# Swing resistances of the tt driver models, rounded; they only size the windows
+DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"settle_ohm": 14400.0, "output_ff": 3.9}, "sky130_fd_sc_hd__buf_8": {"settle_ohm": 900.0, "output_ff": 11.7},
+           "sky130_fd_sc_hd__inv_2": {"settle_ohm": 3620.0, "output_ff": 3.4}}
 
 
 def victim_point(index, sections):
@@ -499,7 +499,8 @@ def unsimulated(tmp_path, monkeypatch):
     """sample.sample on victim_2agg with stand-in driver models and runs; run.calls counts what was simulated."""
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* stand-in netlist\n")
-    holds = {"low": {"rd_ohm": 2000.0, "output_ff": 3.0}, "high": {"rd_ohm": 1800.0, "output_ff": 3.0}}
+    holds = {rail: {"rd_ohm": ohm, "output_ff": 3.0, "curve": {"step_v": 1e-3, "current_a": [step * 1e-3 / ohm for step in range(1801)]}}
+             for rail, ohm in (("low", 2000.0), ("high", 1800.0))}
     net = netfile.load(CASES / "victim_2agg.yaml")
     data = {"cells": {wire.driver.cell: {"hold": holds} for wire in net.wires()}, "checks": {}}
     calls = []
@@ -728,3 +729,28 @@ def test_shielded_glitch_returns_within_its_window(cells, monkeypatch):
                   f"{point.settle_s * 1e12:.1f} ps past the edge), peak {figures['peak_v'] * 1e3:.2f} mV, "
                   f"{figures['end_share']:.2%} of it left at the end")
             assert figures["end_share"] <= sample.RETURN_SHARE
+
+
+@pytest.mark.parametrize("settle_ohm, fails", [(722.0, True), (1600.0, False)], ids=["rd", "swing"])
+def test_window_of_a_far_coupled_point_at_ss(cells, monkeypatch, settle_ohm, fails):
+    # Point 5 of aggressor_receiver_end, seed 2501 of 10, at ss. buf_8 holds high with Rd 722 ohm and a
+    # swing resistance of 1601 ohm there, and a window sized from Rd ended with 11.8% of the rising peak left.
+    folder, netlists = cells
+    monkeypatch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
+    monkeypatch.setenv("DELTANOISE_WORK", str(folder / f"far-{settle_ohm:.0f}"))
+    net = netfile.load(CASES / "aggressor_receiver_end.yaml")
+    values = sample.latin_hypercube(net, 10, 2501)[5]
+    drivers = {"sky130_fd_sc_hd__buf_8": {"settle_ohm": settle_ohm, "output_ff": 13.2}}
+    point = sample.prepare(net, 5, values, "nom", drivers)
+    dset = sample.thevenin.driver_set("ss")
+    records, _ = sample.run_points([point], sample.thevenin.set_header(dset), netlists, dset.vdd, "aggressor_receiver_end at ss, point 5",
+                                   jobs=1, runs="glitch")
+    record = records[0]
+    ends = [f"{run} ends at {figures['end_share']:.2%} of its peak" for run, figures in record.get("runs", {}).items()]
+    print(f"{values['victim.length_um']:.0f} um at ss, settle time {point.settle_s * 1e12:.1f} ps from {settle_ohm:.0f} ohm: "
+          f"{record.get('failed') or ', '.join(ends)}")
+    if fails:
+        assert "does not return within 10% of its peak" in record.get("failed", "")
+    else:
+        assert "failed" not in record, record.get("failed")
+        assert all(figures["end_share"] <= sample.RETURN_SHARE for figures in record["runs"].values())

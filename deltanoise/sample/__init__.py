@@ -49,11 +49,12 @@ def latin_hypercube(net, count, seed):
 
 
 def driver_figures(data):
-    """Holding resistance and output capacitance of each cell of a set, per rail and the larger of the two."""
+    """Per cell of a set, the resistance that sizes a window (the larger swing resistance of the two rails'
+    curves) with the larger output capacitance, and each rail's holding resistance and output capacitance."""
     found = {}
     for cell, entry in data["cells"].items():
         holds = entry["hold"]
-        found[cell] = {"rd_ohm": max(hold["rd_ohm"] for hold in holds.values()),
+        found[cell] = {"settle_ohm": max(thevenin.swing_resistance(hold["curve"]) for hold in holds.values()),
                        "output_ff": max(hold["output_ff"] for hold in holds.values()),
                        "rails": {rail: {"rd_ohm": hold["rd_ohm"], "output_ff": hold["output_ff"]} for rail, hold in holds.items()}}
     return found

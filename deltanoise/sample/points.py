@@ -209,7 +209,12 @@ def check_passive(found, title):
 
 def settle_time(net, found, drivers, receivers_ff):
     """Slowest time constant of the victim and the active aggressor, each wire alone with its driver as its
-    holding resistance at the rail and its coupling capacitance to every other wire put to ground."""
+    swing resistance and its coupling capacitance to every other wire put to ground.
+
+    Rd at the rail sized windows that ended before a glitch of aggressor_receiver_end at ss returned
+    (buf_8 holding high, Rd 722 ohm against 1601 ohm over its swing), because a switching output crosses
+    most of its curve far from the rail.
+    """
     slowest = 0.0
     for wire in net.wires():
         if wire.role in ("victim", "active"):
@@ -267,7 +272,7 @@ def _wire_settle_time(net, wire, found, drivers, receivers_ff):
         elif kind == "C" and (node_a in nodes or node_b in nodes):
             stamp(capacitance, node_a, node_b, value)
     figures = drivers[wire.driver.cell]
-    stamp(conductance, driver_node, "0", 1 / figures["rd_ohm"])
+    stamp(conductance, driver_node, "0", 1 / figures["settle_ohm"])
     stamp(capacitance, driver_node, "0", figures["output_ff"] * 1e-15)
     for end, farads in receivers_ff.items():
         if end in nodes:
