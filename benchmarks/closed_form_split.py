@@ -79,7 +79,7 @@ def ladder_network(ladder, node, cc, waveform):
 
 def edge(prediction):
     """The closed form's coupling-node edge for a 1 V swing."""
-    return network.Exponential(0.0, 1.0, prediction.tx, closed_form.LINEAR_DELAY_S)
+    return network.Exponential(0.0, 1.0, prediction.edge_time_constant, closed_form.LINEAR_DELAY_S + prediction.edge_delay)
 
 
 def split(point, row, data, measured, pins, edge_name, vdd, waves, path):

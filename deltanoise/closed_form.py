@@ -17,8 +17,8 @@ from .fourpi.evaluate import FourPiError
 EDGES = ("rise", "fall")
 RAILS = {"rise": "low", "fall": "high"}
 FIGURES = (("peak", "v"), ("peak_time", "ps"), ("width", "ps"))
-REDUCED = (("holding", "ohm"), ("time_constant", "ps"), ("rth", "ohm"), ("tr", "ps"), ("offset", "ps"), ("tx", "ps"), ("load", "ff"),
-           ("quiet_ratio", ""))
+REDUCED = (("holding", "ohm"), ("time_constant", "ps"), ("rth", "ohm"), ("tr", "ps"), ("offset", "ps"), ("tx", "ps"), ("edge", "ps"),
+           ("edge_delay", "ps"), ("load", "ff"), ("quiet_ratio", ""))
 NEEDED = ("point", "status", "net", "net_hash", "set", "rc", "seed", "sections")
 
 # Start of the source edge in the linear network, kept off zero as in the example bench
@@ -196,7 +196,8 @@ def glitch(point, data, measured, pins, edge, vdd, convention="own"):
     return {"peak_v": vdd * prediction.peak, "peak_time_ps": (prediction.source["offset_s"] + prediction.peak_time) * 1e12,
             "width_ps": prediction.width * 1e12, "holding_ohm": held["resistance"], "time_constant_ps": prediction.time_constant * 1e12,
             "rth_ohm": prediction.source["rth_ohm"], "tr_ps": prediction.source["tr_s"] * 1e12,
-            "offset_ps": prediction.source["offset_s"] * 1e12, "tx_ps": prediction.tx * 1e12, "load_ff": inputs.load_ff,
+            "offset_ps": prediction.source["offset_s"] * 1e12, "tx_ps": prediction.tx * 1e12,
+            "edge_ps": prediction.edge_time_constant * 1e12, "edge_delay_ps": prediction.edge_delay * 1e12, "load_ff": inputs.load_ff,
             "quiet_ratio": ";".join(f"{ratio:.4g}" for ratio in prediction.quiet_ratios), "prediction": prediction}
 
 

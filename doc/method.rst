@@ -682,10 +682,18 @@ with zero where it does not apply.
 
 The window of a run ends six time constants after its last input ramp. The time
 constant is the slowest mode of the victim and of the active aggressor (with its
-branch), each taken alone, with its driver replaced by its holding resistance
-``Rd`` (the larger of its two rails, from the set's driver models) and its output
+branch), each taken alone, with its driver replaced by its swing resistance (the
+larger of its two rails, from the set's driver models) and its output
 capacitance, its receivers by their pin capacitance, and its coupling to every
-other wire put to ground. A quiet line does not set the window. Its own slow
+other wire put to ground. The swing resistance is the integral of ``dv / I(v)``
+along the held rail's curve from the far rail to a tenth of the supply from the
+held one, over ``ln 10``, so that an RC of it takes as long as the curve to cover
+that span. It equals ``Rd`` for a linear holder. Windows were first sized from
+``Rd`` at the rail, and two of ten points of ``aggressor_receiver_end`` at ss
+(victims of 384 um and 414 um) ended with 11.8% of the rising peak left, because
+a switching output crosses most of its curve far from the rail. ``buf_8``
+holding high at ss has ``Rd`` 722 ohm and a swing resistance of 1601 ohm, and at
+tt 521 ohm and 904 ohm. A quiet line does not set the window. Its own slow
 mode, a weak holder behind a long resistive wire, made the windows of
 ``quiet_shielded`` 8.5 times longer than its victim needs. On its 20 points at
 seed 7 the time constant was 1723 ps to 2032 ps with the whole network (at
@@ -820,12 +828,39 @@ constant. The victim's equivalent capacitance behind ``Cc`` comes from its
 admittance series with the upstream inductance, as in step 2. The iteration
 starts at the source's ``tr`` for the victim without quiet lines.
 
+The edge at the aggressor's coupling node is a delayed exponential, matched to
+the mean and the variance of the edge's slope rather than to its area alone. The
+source's exponential of ``tr`` behind ``Rth`` on the coupling node's load is
+taken as the driver's output edge, an exponential of ``tr + Rth (C1a + C)``, as
+the tables were fitted. The aggressor's own sections from its driver to the
+coupling node, with its branch, its receivers and the victim's equivalent
+capacitance at the node, add their first two moments ``h1`` and ``h2`` (solves
+with the tree's conductance matrix, without inductance). The edge's mean is the
+driver's time constant less ``h1``, its variance is the square of that time
+constant plus ``2 h2 - h1^2``, and the exponential takes the square root of the
+variance as its time constant and the rest of the mean as its delay. The delay
+moves the peak time only. On the check victims, where the coupling node is the
+driver's output, the edge is the area-matched exponential of before, so the
+tables keep their fit.
+
+The area-matched exponential read ``aggressor_receiver_end`` 9.6% to 15.3% low
+at tt. Replacing one part at a time (``doc/results.rst``) put 9.4 to 14.3 points
+of it on the edge at the coupling node, against the cells' own waveform there,
+and less than 2 points on each other part. That coupling node lies behind most of
+the aggressor's wire, whose spread delays the edge more than it slows it, and an
+exponential of the whole area has the slope of the slowest edge of that area.
+
 The victim is held by the resistance that draws the same charge as its driver's
 held rail along the closed form's own rise at the driver node, found by Brent's
 method between ``Rd`` and the chord at the level that the victim's ground
 capacitance alone would reach by charge sharing. The rise is that of the
-victim's held sections driven through ``Cc`` by the area-matched exponential,
-solved in state space and sampled 401 times up to its peak. The two-pole
+victim's held sections driven through ``Cc`` by the coupling node's edge without
+its delay, solved in state space and sampled 401 times up to the zero of its
+slope. A rise from rest reads about ``-1e-17 V`` in its first samples, which the
+search once refused as no usable trajectory (one point of ten of
+``aggressor_receiver_end`` at tt and ff, victims below 375 um). A value below
+the rail is read on the curve's first step, mirrored, and a rise that falls past
+that step is refused. The two-pole
 function is fitted at the receiver, and its first two moments at the driver of
 a victim coupled near its receiver start the rise below zero (by 1.2 mV to
 2.6 mV before a peak of 24 mV to 30 mV on a 300 um to 1200 um victim, in the
@@ -893,9 +928,10 @@ Checks of the closed form on nets
      - The linear solver on the same held sections, driven through ``Cc`` by
        the same exponential
      - 0.1% of its peak
-   * - Peak and ``tx`` of one point's reduced circuit
-     - ``Cc (Rh + R1v)``, the area formula and a partial-fraction sum on a fine
-       grid, by hand in the test
+   * - Peak, ``tx`` and the edge of one point's reduced circuit
+     - ``Cc (Rh + R1v)``, the area formula, the edge's moments by sums over the
+       aggressor tree's common paths and a partial-fraction sum on a fine grid,
+       by hand in the test
      - 0.01%
    * - Peak of one point with driver models whose edges and rails differ
        widely

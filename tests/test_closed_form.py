@@ -223,7 +223,8 @@ def test_driver_rise_against_the_state_space_solve():
     template = nets.net_template(found, "agg", {found.ends["victim"]: 4e-15}, 5e-15, {})
     source = {"rth_ohm": 200.0, "tr_s": 20e-12, "offset_s": 0.0}
     times, values = nets.driver_rise(template, 150.0, lambda tau: source, 1.0, 401)
-    tx, *_ = nets._solve(template, 150.0, lambda tau: source)
+    _, (_, _, _, c_victim, _, c_node, _), _ = nets._solve(template, 150.0, lambda tau: source)
+    _, tx = nets.coupling_edge(template, source, c_victim, c_node)
     circuit = Network("held sections")
     circuit.add(VoltageSource("aggressor", "a", Exponential(0.0, 1.0, tx, 1e-12)))
     circuit.add(Capacitor("cc", "a", found.coupling_nodes["victim"], template.cc))
@@ -279,15 +280,44 @@ def test_reduced_circuit_by_hand():
     tx = tr_ps * 1e-12 + rth * (c_up / 2 + prediction.c_node) + r1 * prediction.c_node
     assert prediction.tx == pytest.approx(tx, rel=1e-9)
 
-    # Peak of (n0 + n1 s) / ((1 + d1 s + d2 s^2)(1 + tx s)) by partial fractions on a fine grid
-    poles = list(numpy.roots([d2, d1, 1.0])) + [-1 / tx]
-    residues = [(n0 + n1 * pole) / (d2 * tx * numpy.prod([pole - other for other in poles if other is not pole])) for pole in poles]
-    times = numpy.linspace(0.0, 20 * max(tx, *(abs(1 / pole) for pole in poles)), 400001)
+    # Walk the aggressor's tree from its driver, with the victim's equivalent at the coupling node
+    parent, ohms = {}, {}
+    for name, (kind, nodes, value) in found.elements.items():
+        if kind == "R" and name.startswith("Ragg"):
+            far = found.elements[f"L{name[1:]}"][1][1]
+            parent[far], ohms[far] = nodes[0], value
+    caps = {node: found.ground[(node,)] for node in parent} | {"agg_0": found.ground[("agg_0",)]}
+    for node, farads in closed_form.receiver_loads(point.net, found, pins, measured, "rise").items():
+        if node in caps:
+            caps[node] += farads
+    coupling = found.coupling_nodes["agg"]
+    caps[coupling] += prediction.c_victim
+
+    def path(node):
+        return [node] + (path(parent[node]) if node in parent else [])
+
+    def common(first, second):
+        shared = next(node for node in path(first) if node in path(second))
+        return sum(ohms[node] for node in path(shared) if node in ohms)
+
+    # Delayed exponential of the edge from the two moments of its spread, by the common-path sums
+    delays = {node: sum(common(node, other) * farads for other, farads in caps.items()) for node in caps}
+    second = sum(common(coupling, other) * farads * delays[other] for other, farads in caps.items())
+    at_driver = tr_ps * 1e-12 + rth * (c_up / 2 + prediction.c_node)
+    edge = math.sqrt(at_driver ** 2 + 2 * second - delays[coupling] ** 2)
+    assert prediction.edge_time_constant == pytest.approx(edge, rel=1e-9)
+    assert prediction.edge_delay == pytest.approx(at_driver + delays[coupling] - edge, rel=1e-9)
+
+    # Peak of (n0 + n1 s) / ((1 + d1 s + d2 s^2)(1 + edge s)) by partial fractions on a fine grid
+    poles = list(numpy.roots([d2, d1, 1.0])) + [-1 / edge]
+    residues = [(n0 + n1 * pole) / (d2 * edge * numpy.prod([pole - other for other in poles if other is not pole])) for pole in poles]
+    times = numpy.linspace(0.0, 20 * max(edge, *(abs(1 / pole) for pole in poles)), 400001)
     response = numpy.real(sum(residue * numpy.exp(pole * times) for residue, pole in zip(residues, poles)))
     peak = VDD * response.max()
-    print(f"one_aggressor rise: peak {model['peak_v'] * 1e3:.4f} mV, by hand {peak * 1e3:.4f} mV; tx {prediction.tx * 1e12:.3f} ps")
+    print(f"one_aggressor rise: peak {model['peak_v'] * 1e3:.4f} mV, by hand {peak * 1e3:.4f} mV; tx {prediction.tx * 1e12:.3f} ps, "
+          f"edge {edge * 1e12:.3f} ps after {prediction.edge_delay * 1e12:.3f} ps")
     assert model["peak_v"] == pytest.approx(peak, rel=1e-4)
-    assert model["peak_time_ps"] == pytest.approx(offset_ps + times[response.argmax()] * 1e12, abs=0.01)
+    assert model["peak_time_ps"] == pytest.approx(offset_ps + (prediction.edge_delay + times[response.argmax()]) * 1e12, abs=0.01)
 
 
 @pytest.mark.parametrize("values", [ONE, TWO], ids=["one", "two"])

@@ -61,3 +61,13 @@ def dominant_numerator(f0, f1, e1, d1, d2):
 def noise(n0, n1, p1, p2, tx):
     """Ascending numerator and denominator of the receiver noise."""
     return [n0, n1], [1, p1 + tx, p1*tx + p2, p2*tx]
+
+
+def edge_moments(tx0, h1, h2):
+    """Mean and variance of the coupling-node edge's slope, the driver's exponential through the wire."""
+    return -h1 + tx0, -h1**2 + 2*h2 + tx0**2
+
+
+def delayed_exponential(mean, variance):
+    """Delay and time constant of the exponential edge with that mean and variance of its slope."""
+    return mean - math.sqrt(variance), math.sqrt(variance)

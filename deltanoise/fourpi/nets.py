@@ -4,6 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy
 import scipy.linalg
+import scipy.optimize
 
 from . import expressions, reduce
 from .evaluate import Rational, glitch
@@ -138,6 +139,63 @@ def tree_admittance(found, name, node, receivers_f, skip_f=0.0):
     return admittance(node, 0) - reduce._term(0.0, skip_f)
 
 
+# The aggressor's edge through its wire
+
+@dataclass(frozen=True)
+class Tree:
+    """The aggressor and its branch without inductance, from its driver's output: the conductance among its
+    other nodes, their capacitance to ground with the receivers, and the index of the coupling node."""
+
+    conductance: tuple
+    capacitance: tuple
+    node: int
+
+    def moments(self, extra_f):
+        """h1 and h2 of the coupling node over the driver's output, with extra_f at the coupling node."""
+        conductance = numpy.array(self.conductance)
+        capacitance = numpy.array(self.capacitance)
+        capacitance[self.node] += extra_f
+        first = numpy.linalg.solve(conductance, -capacitance)
+        second = numpy.linalg.solve(conductance, -capacitance * first)
+        return float(first[self.node]), float(second[self.node])
+
+
+def aggressor_tree(found, name, node, receivers_f):
+    """The tree of a driven wire and its branch from the layout, as the edge's spread sees it."""
+    wires = (name, f"{name}_branch")
+    merged = {nodes[0]: nodes[1] for element, (kind, nodes, _) in found.elements.items()
+              if kind == "L" and element[1:].rpartition("_")[0] in wires}
+
+    def root(here):
+        while here in merged:
+            here = merged[here]
+        return here
+
+    # Short each inductor, so that a section is its resistance between two section nodes
+    resistors = [(root(nodes[0]), root(nodes[1]), value) for element, (kind, nodes, value) in found.elements.items()
+                 if kind == "R" and element[1:].rpartition("_")[0] in wires]
+    driver = f"{name}_0"
+    names = sorted({here for first, second, _ in resistors for here in (first, second)} - {driver})
+    if root(node) not in names:
+        raise NetReductionError(f"{node} is not a node of wire {name} beyond its driver")
+    index = {here: position for position, here in enumerate(names)}
+    conductance = numpy.zeros((len(names), len(names)))
+    for first, second, value in resistors:
+        for here, other in ((first, second), (second, first)):
+            if here in index:
+                conductance[index[here], index[here]] += 1 / value
+                if other in index:
+                    conductance[index[here], index[other]] -= 1 / value
+    capacitance = numpy.zeros(len(names))
+    for (here,), value in found.ground.items():
+        if root(here) in index:
+            capacitance[index[root(here)]] += value
+    for here, value in receivers_f.items():
+        if root(here) in index:
+            capacitance[index[root(here)]] += value
+    return Tree(conductance=tuple(map(tuple, conductance)), capacitance=tuple(capacitance), node=index[root(node)])
+
+
 # The victim function from the sections
 
 # The driver's rise is searched for its peak over this many slowest time constants, on this grid
@@ -244,6 +302,7 @@ class NetTemplate:
     node: int
     cc: float
     quiet: tuple
+    tree: Tree
 
 
 def net_template(found, aggressor, receivers_f, victim_f, quiet_lines):
@@ -276,18 +335,22 @@ def net_template(found, aggressor, receivers_f, victim_f, quiet_lines):
             raise NetReductionError(f"{name} is not coupled to the victim")
         centre = round(sum(index * value for index, value in enumerate(coupling_at(found, name, "victim"))) / total)
         quiet.append(QuietShare(line=line, node=centre, cc=total, at_nodes=tuple(coupling_at(found, "victim", name))))
-    return NetTemplate(upstream=upstream, downstream=tuple(downstream), victim=victim, node=node, cc=cc, quiet=tuple(quiet))
+    tree = aggressor_tree(found, aggressor, coupling, receivers_f)
+    return NetTemplate(upstream=upstream, downstream=tuple(downstream), victim=victim, node=node, cc=cc, quiet=tuple(quiet), tree=tree)
 
 
 @dataclass
 class NetPrediction:
     """The closed form of one glitch of a point: peak for a 1 V edge, its time from the source's start,
-    width, and the values it was reduced with."""
+    width, and the values it was reduced with. tx is the area-matched time constant of the coupling node,
+    and edge_delay and edge_time_constant the delayed exponential that stands for its edge."""
 
     peak: float
     peak_time: float
     width: float
     tx: float
+    edge_delay: float
+    edge_time_constant: float
     time_constant: float
     source: dict
     quiet_ratios: list
@@ -321,24 +384,39 @@ def _solve(template, holding_ohm, source_of):
     return reduce.settle(start, step)
 
 
+def coupling_edge(template, source, c_victim, c_node):
+    """Delay and time constant of the coupling node's edge: the source's exponential at the driver's output,
+    as the tables were fitted, spread by the aggressor's sections up to the coupling node."""
+    at_driver = expressions.area_time_constant(source["tr_s"], source["rth_ohm"], 0.0, 0.0, template.upstream.c1, c_node)
+    mean, variance = expressions.edge_moments(at_driver, *template.tree.moments(c_victim))
+    if not variance > 0:
+        raise NetReductionError(f"the coupling node's edge has a variance of {variance:.4g} s^2")
+    delay, time_constant = expressions.delayed_exponential(mean, variance)
+    if delay < -1e-9 * time_constant:
+        raise NetReductionError(f"the coupling node's edge spreads more than an exponential of its area ({delay * 1e12:.4g} ps)")
+    return max(delay, 0.0), time_constant
+
+
 def net_closed_form(template, holding_ohm, source_of):
     """Peak, time of peak and width at the victim receiver for a 1 V aggressor edge, with the victim held by
     a fixed resistance. source_of(victim time constant) gives rth_ohm, tr_s and offset_s of the aggressor."""
     tx, (ratios, function, source, c_victim, c_downstream, c_node, _), iterations = _solve(template, holding_ohm, source_of)
-    found = glitch(Rational(*expressions.noise(*function.receiver, tx)))
-    return NetPrediction(peak=found.peak, peak_time=found.peak_time, width=found.width, tx=tx, time_constant=function.time_constant,
-                         source=source, quiet_ratios=ratios, c_victim=c_victim, c_downstream=c_downstream, c_node=c_node,
-                         iterations=iterations, function=function)
+    delay, edge = coupling_edge(template, source, c_victim, c_node)
+    found = glitch(Rational(*expressions.noise(*function.receiver, edge)))
+    return NetPrediction(peak=found.peak, peak_time=delay + found.peak_time, width=found.width, tx=tx, edge_delay=delay,
+                         edge_time_constant=edge, time_constant=function.time_constant, source=source, quiet_ratios=ratios,
+                         c_victim=c_victim, c_downstream=c_downstream, c_node=c_node, iterations=iterations, function=function)
 
 
 def driver_rise(template, holding_ohm, source_of, swing, samples):
     """The rise at the victim driver up to its peak, in volts: (times, values).
 
-    The victim's own sections are driven through cc by the area-matched exponential and solved in state
-    space. The two-pole function fits the receiver, and at the driver its first two moments can start the
-    rise below zero, which no RC network does.
+    The victim's own sections are driven through cc by the coupling node's edge, without its delay, and solved
+    in state space. The two-pole function fits the receiver, and at the driver its first two moments can start
+    the rise below zero, which no RC network does.
     """
-    tx, (*_, ladder), _ = _solve(template, holding_ohm, source_of)
+    _, (_, _, source, c_victim, _, c_node, ladder), _ = _solve(template, holding_ohm, source_of)
+    _, tx = coupling_edge(template, source, c_victim, c_node)
     conductance, capacitance = _matrices(ladder)
     capacitance[template.node, template.node] += template.cc
     size = len(conductance)
@@ -367,7 +445,13 @@ def driver_rise(template, holding_ohm, source_of, swing, samples):
     peak = int(numpy.argmax(coarse))
     if peak in (0, RISE_GRID - 1) or not coarse[peak] > 0:
         raise NetReductionError("the victim driver's rise has no peak inside its horizon")
-    end = horizon * peak / (RISE_GRID - 1)
+
+    # End the rise where its slope turns, between the coarse grid's neighbours of the peak
+    def slope(time):
+        return float((system @ scipy.linalg.expm(system * time) @ start)[0])
+
+    low, high = horizon * (peak - 1) / (RISE_GRID - 1), horizon * (peak + 1) / (RISE_GRID - 1)
+    end = scipy.optimize.brentq(slope, low, high, xtol=1e-6 * (high - low)) if slope(low) > 0 > slope(high) else horizon * peak / (RISE_GRID - 1)
     return numpy.linspace(0.0, end, samples), swing * driver(end, samples)
 
 

@@ -134,7 +134,7 @@ Quiet aggressors hold the output that an input at 0 gives in every run. The firs
 | `pushout_EDGE_ps` | switching delay less quiet delay |
 | `crossings_quiet_EDGE`, `crossings_switching_EDGE` | 50% crossings at the receiver input |
 | `ceq_over_cc_NAME_EDGE` | equivalent over coupling capacitance of quiet aggressor NAME, by the closed form's reduction at the measured `aggressor_tau_EDGE_ps`, with the line held by the `Rd` of its rail |
-| `step_ps`, `settle_ps` | largest step (a twentieth of the faster input edge) and the slowest time constant of the victim and of the active aggressor, each alone with its driver at its holding resistance and its coupling to the other wires put to ground; each window ends six of these after the last input ramp |
+| `step_ps`, `settle_ps` | largest step (a twentieth of the faster input edge) and the slowest time constant of the victim and of the active aggressor, each alone with its driver at its swing resistance (the held rail's curve taken from the far rail to a tenth of the supply) and its coupling to the other wires put to ground; each window ends six of these after the last input ramp |
 | `process`, `vdd`, `temp`, `options` | read back from the deck text |
 | `net_hash`, `ngspice` | the first 16 hex digits of the net file's SHA-256, and the ngspice version |
 
@@ -151,17 +151,17 @@ deltanoise predict point.yaml victim.driver=3k tr=40p --swing 1.8
 
 A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`, `c_up`, `r2`, `l2`, `c_down` and `load`), `cc`, `tr` and optionally `m1`, `m2`, `quiet` and `branch`. Values take SPICE suffixes (`150f`, `100n`). The expressions are derived again with sympy by `python3 -m deltanoise.fourpi.derive`, which writes `deltanoise/fourpi/expressions.py`. `doc/method.rst` explains each reduction, lists where the derivation differs from the typeset equations, and gives the measured errors of each step.
 
-`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
+`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the edge at its coupling node is a delayed exponential with the mean and variance of the source's exponential spread by the aggressor's sections. The victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
 
 | column of `closed_form.csv` | definition |
 |---|---|
 | `status`, `reason` | `ok`, `failed` at transistor level, or `refused` by the closed form, with the reason |
 | `sampled_FIGURE_EDGE_UNIT`, `FIGURE_EDGE_UNIT` | the ngspice figure and the closed form's, for peak, peak time and width |
 | `FIGURE_error_EDGE_pct` | closed form over ngspice less one, in percent |
-| `holding_EDGE_ohm`, `time_constant_EDGE_ps`, `rth_EDGE_ohm`, `tr_EDGE_ps`, `offset_EDGE_ps`, `tx_EDGE_ps`, `load_EDGE_ff`, `quiet_ratio_EDGE` | what the glitch was reduced with |
+| `holding_EDGE_ohm`, `time_constant_EDGE_ps`, `rth_EDGE_ohm`, `tr_EDGE_ps`, `offset_EDGE_ps`, `tx_EDGE_ps`, `edge_EDGE_ps`, `edge_delay_EDGE_ps`, `load_EDGE_ff`, `quiet_ratio_EDGE` | what the glitch was reduced with (`tx` is the coupling node's area-matched time constant, `edge` and `edge_delay` the delayed exponential of its edge) |
 | `pending` | the rows of `signoff/pending` that name a driver model the point uses |
 
-`deltanoise report` draws a histogram of the peak, width and peak-time errors of every `closed_form.csv` under `build/runs` into `build/reports/`, with the 10% bound on the peak, from the stored files and without simulating. `python3 benchmarks/closed_form_split.py --net NET --n N --seed S --points 0,1` splits the error of a few points of a stored sample into the driver models' part and the reduction's, by solving each point's whole linear network with the closed form's own driver models. `doc/method.rst` describes the reduction of a point and its checks, and `doc/results.rst` gives the errors.
+`deltanoise report` draws a histogram of the peak, width and peak-time errors of every `closed_form.csv` under `build/runs` into `build/reports/`, with the 10% bound on the peak, from the stored files and without simulating. `python3 benchmarks/closed_form_split.py --net NET --n N --seed S --points 0,1` splits the peak error of a few points of a stored sample part by part: it runs each point's cells again with every driver output probed, and replaces the branch, the two kept poles, the edge at the coupling node, the coupling at one node, the holders and the receivers one at a time with their exact counterparts. It also prints the older split into the driver models' part and the reduction's, from the point's whole linear network with the closed form's own driver models. `doc/method.rst` describes the reduction of a point and its checks, and `doc/results.rst` gives the errors.
 
 ## Cache and runs
 
