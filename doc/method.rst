@@ -682,18 +682,23 @@ with zero where it does not apply.
 
 The window of a run ends six time constants after its last input ramp. The time
 constant is the slowest mode of the victim and of the active aggressor (with its
-branch), each taken alone, with its driver replaced by its swing resistance (the
-larger of its two rails, from the set's driver models) and its output
-capacitance, its receivers by their pin capacitance, and its coupling to every
-other wire put to ground. The swing resistance is the integral of ``dv / I(v)``
-along the held rail's curve from the far rail to a tenth of the supply from the
-held one, over ``ln 10``, so that an RC of it takes as long as the curve to cover
-that span. It equals ``Rd`` for a linear holder. Windows were first sized from
-``Rd`` at the rail, and two of ten points of ``aggressor_receiver_end`` at ss
-(victims of 384 um and 414 um) ended with 11.8% of the rising peak left, because
-a switching output crosses most of its curve far from the rail. ``buf_8``
-holding high at ss has ``Rd`` 722 ohm and a swing resistance of 1601 ohm, and at
-tt 521 ohm and 904 ohm. A quiet line does not set the window. Its own slow
+branch), each taken alone, with its driver replaced by a resistance and its
+output capacitance, its receivers by their pin capacitance, and its coupling to
+every other wire put to ground. A wire that switches in the run is driven by its
+swing resistance and a wire that holds by ``Rd`` at its rail, each the larger of
+its two rails in the set's driver models. The glitch runs therefore hold the
+victim at ``Rd`` and swing the aggressor, and the delay runs swing both
+(``settle_ps`` and ``delay_settle_ps``). The swing resistance is the integral of
+``dv / I(v)`` along the held rail's curve from the far rail to a tenth of the
+supply from the held one, over ``ln 10``, so that an RC of it takes as long as
+the curve to cover that span. It equals ``Rd`` for a linear holder. Windows were
+first sized from ``Rd`` for every wire, and two of ten points of
+``aggressor_receiver_end`` at ss (victims of 384 um and 414 um) ended with 11.8%
+of the rising peak left, because a switching output crosses most of its curve
+far from the rail. ``buf_8`` holding high at ss has ``Rd`` 722 ohm and a swing
+resistance of 1601 ohm, and at tt 521 ohm and 904 ohm. The glitch windows of
+that net are 1.3 to 1.7 times longer than before, and those of the nets whose
+victim sets the window are unchanged. A quiet line does not set the window. Its own slow
 mode, a weak holder behind a long resistive wire, made the windows of
 ``quiet_shielded`` 8.5 times longer than its victim needs. On its 20 points at
 seed 7 the time constant was 1723 ps to 2032 ps with the whole network (at

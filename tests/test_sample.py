@@ -315,6 +315,21 @@ def test_settle_time_of_two_coupled_wires_by_hand(victim_ohm, aggressor_ohm, slo
     assert settle == pytest.approx(by_hand[slower], rel=1e-9)
 
 
+def test_glitch_window_holds_the_victim_at_rd_and_swings_the_aggressor():
+    net = two_wires()
+    found = sample.layout(net)
+    receivers = {"victim_1": 2.0, "agg_1": 5.0, "agg_branch_1": 4.0}
+    drivers = {net.victim.driver.cell: {"rd_ohm": 200.0, "settle_ohm": 8000.0, "output_ff": 3.0},
+               "sky130_fd_sc_hd__buf_8": {"rd_ohm": 100.0, "settle_ohm": 400.0, "output_ff": 12.0}}
+    glitch = sample.settle_time(net, found, drivers, receivers, switching=("active",))
+    chosen = {net.victim.driver.cell: {"settle_ohm": 200.0, "output_ff": 3.0},
+              "sky130_fd_sc_hd__buf_8": {"settle_ohm": 400.0, "output_ff": 12.0}}
+    delay = sample.settle_time(net, found, drivers, receivers)
+    print(f"glitch runs {glitch * 1e12:.3f} ps, delay runs {delay * 1e12:.3f} ps")
+    assert glitch == pytest.approx(sample.settle_time(net, found, chosen, receivers), rel=1e-12)
+    assert delay > 4 * glitch
+
+
 def test_quiet_line_leaves_the_settle_time_alone():
     net = standard()
     found = sample.layout(net)
@@ -338,7 +353,7 @@ def test_network_without_a_positive_time_constant_is_refused():
 @pytest.mark.parametrize("victim_ps, aggressor_ps", [(300.0, 100.0), (100.0, 300.0)], ids=["aggressor-later", "aggressor-earlier"])
 def test_switching_edge_is_aligned_at_the_coupling_node(victim_ps, aggressor_ps):
     net = standard(**{"stimulus.aggressor_slew_ps": 60.0, "stimulus.victim_slew_ps": 120.0})
-    point = sample.Point(0, {}, net, None, 100e-12, 3e-12, {"victim": 120.0, "aggressor": 60.0})
+    point = sample.Point(0, {}, net, None, 100e-12, 3e-12, {"victim": 120.0, "aggressor": 60.0}, 100e-12)
     starts, ramps, _ = sample.edges_of(point, "switching_rise", {"victim_ps": victim_ps, "aggressor_ps": aggressor_ps})
     victim_at_node = starts["victim"] + ramps["victim"] / 2 + victim_ps * 1e-12
     aggressor_at_node = starts["aggressor"] + ramps["aggressor"] / 2 + aggressor_ps * 1e-12
@@ -355,7 +370,7 @@ STAND_IN_HEADER = ".temp 25\n.param vdd=1.8\n" + spice.options_line() + "\n"
 def stand_in_point(values):
     """A point whose windows are sized with 2 kOhm on every driver."""
     net = netfile.load(CASES / "victim_2agg.yaml")
-    drivers = {wire.driver.cell: {"settle_ohm": 2000.0, "output_ff": 0.0} for wire in net.wires()}
+    drivers = {wire.driver.cell: {"rd_ohm": 2000.0, "settle_ohm": 2000.0, "output_ff": 0.0} for wire in net.wires()}
     return sample.prepare(net, 0, values, "nom", drivers)
 
 
@@ -421,9 +436,10 @@ def cells(tmp_path_factory):
     return folder, [str((folder / "extracted" / f"{name}.spice").resolve()) for name in names]
 
 
-# Swing resistances of the tt driver models, rounded; they only size the windows
-DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"settle_ohm": 14400.0, "output_ff": 3.9}, "sky130_fd_sc_hd__buf_8": {"settle_ohm": 900.0, "output_ff": 11.7},
-           "sky130_fd_sc_hd__inv_2": {"settle_ohm": 3620.0, "output_ff": 3.4}}
+# Rd and swing resistances of the tt driver models, rounded; they only size the windows
+DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "settle_ohm": 14400.0, "output_ff": 3.9},
+           "sky130_fd_sc_hd__buf_8": {"rd_ohm": 520.0, "settle_ohm": 900.0, "output_ff": 11.7},
+           "sky130_fd_sc_hd__inv_2": {"rd_ohm": 2100.0, "settle_ohm": 3620.0, "output_ff": 3.4}}
 
 
 def victim_point(index, sections):
@@ -734,13 +750,14 @@ def test_shielded_glitch_returns_within_its_window(cells, monkeypatch):
 @pytest.mark.parametrize("settle_ohm, fails", [(722.0, True), (1600.0, False)], ids=["rd", "swing"])
 def test_window_of_a_far_coupled_point_at_ss(cells, monkeypatch, settle_ohm, fails):
     # Point 5 of aggressor_receiver_end, seed 2501 of 10, at ss. buf_8 holds high with Rd 722 ohm and a
-    # swing resistance of 1601 ohm there, and a window sized from Rd ended with 11.8% of the rising peak left.
+    # swing resistance of 1601 ohm there, and a window sized from Rd for the switching aggressor ended with
+    # 11.8% of the rising peak left.
     folder, netlists = cells
     monkeypatch.setenv("DELTANOISE_CACHE", str(folder / "cache"))
     monkeypatch.setenv("DELTANOISE_WORK", str(folder / f"far-{settle_ohm:.0f}"))
     net = netfile.load(CASES / "aggressor_receiver_end.yaml")
     values = sample.latin_hypercube(net, 10, 2501)[5]
-    drivers = {"sky130_fd_sc_hd__buf_8": {"settle_ohm": settle_ohm, "output_ff": 13.2}}
+    drivers = {"sky130_fd_sc_hd__buf_8": {"rd_ohm": 722.0, "settle_ohm": settle_ohm, "output_ff": 13.2}}
     point = sample.prepare(net, 5, values, "nom", drivers)
     dset = sample.thevenin.driver_set("ss")
     records, _ = sample.run_points([point], sample.thevenin.set_header(dset), netlists, dset.vdd, "aggressor_receiver_end at ss, point 5",

@@ -49,12 +49,13 @@ def latin_hypercube(net, count, seed):
 
 
 def driver_figures(data):
-    """Per cell of a set, the resistance that sizes a window (the larger swing resistance of the two rails'
-    curves) with the larger output capacitance, and each rail's holding resistance and output capacitance."""
+    """Per cell of a set, the resistances that size the windows (the larger Rd and the larger swing resistance
+    of the two rails' curves) with the larger output capacitance, and each rail's Rd and output capacitance."""
     found = {}
     for cell, entry in data["cells"].items():
         holds = entry["hold"]
-        found[cell] = {"settle_ohm": max(thevenin.swing_resistance(hold["curve"]) for hold in holds.values()),
+        found[cell] = {"rd_ohm": max(hold["rd_ohm"] for hold in holds.values()),
+                       "settle_ohm": max(thevenin.swing_resistance(hold["curve"]) for hold in holds.values()),
                        "output_ff": max(hold["output_ff"] for hold in holds.values()),
                        "rails": {rail: {"rd_ohm": hold["rd_ohm"], "output_ff": hold["output_ff"]} for rail, hold in holds.items()}}
     return found
@@ -275,7 +276,7 @@ def table_rows(net, points, records, settings, dset, rc, seed, drivers, net_hash
         row |= {name: found.get(name, "") for name in FIGURES + COUNTS}
         ratios = quiet_ratios(point, record, drivers)
         row |= {name: ratios.get(name, "") for name in quiet}
-        row |= {"step_ps": point.step_s * 1e12, "settle_ps": point.settle_s * 1e12, "net": net.name, "net_hash": net_hash, "set": dset.name,
+        row |= {"step_ps": point.step_s * 1e12, "settle_ps": point.settle_s * 1e12, "delay_settle_ps": point.delay_settle_s * 1e12, "net": net.name, "net_hash": net_hash, "set": dset.name,
                 "process": settings["process"], "vdd": settings["vdd"], "temp": settings["temp"], "rc": rc,
                 "sections": len([name for name in point.found.inductors if name.startswith("Lvictim_")]), "seed": seed,
                 "options": " ".join(f"{key}={value}" for key, value in settings["options"].items()), "ngspice": spice.version()}

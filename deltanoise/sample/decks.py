@@ -71,7 +71,8 @@ def edges_of(point, run, align=None):
         starts = {"victim": EDGE_START_S + lead, "aggressor": aggressor_start + lead}
     plan = run_plan(run)
     moving = [name for name, (before, after) in (("victim", plan[:2]), ("aggressor", plan[2:])) if before != after]
-    stop = max(starts[name] + ramps[name] for name in moving) + SETTLE_COUNT * point.settle_s
+    settle = point.settle_s if run in GLITCH_RUNS else point.delay_settle_s
+    stop = max(starts[name] + ramps[name] for name in moving) + SETTLE_COUNT * settle
     return starts, ramps, stop
 
 

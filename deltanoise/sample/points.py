@@ -207,18 +207,20 @@ def check_passive(found, title):
 
 # Settle time of the switching wires
 
-def settle_time(net, found, drivers, receivers_ff):
-    """Slowest time constant of the victim and the active aggressor, each wire alone with its driver as its
-    swing resistance and its coupling capacitance to every other wire put to ground.
+def settle_time(net, found, drivers, receivers_ff, switching=("victim", "active")):
+    """Slowest time constant of the victim and the active aggressor, each wire alone with its coupling
+    capacitance to every other wire put to ground. A wire whose role is in switching is driven by its swing
+    resistance, and one that holds by Rd at its rail.
 
-    Rd at the rail sized windows that ended before a glitch of aggressor_receiver_end at ss returned
-    (buf_8 holding high, Rd 722 ohm against 1601 ohm over its swing), because a switching output crosses
-    most of its curve far from the rail.
+    Rd at the rail sized the windows of switching wires too, and they ended before a glitch of
+    aggressor_receiver_end at ss returned (buf_8 holding high, Rd 722 ohm against 1601 ohm over its swing),
+    because a switching output crosses most of its curve far from the rail.
     """
     slowest = 0.0
     for wire in net.wires():
         if wire.role in ("victim", "active"):
-            slowest = max(slowest, _wire_settle_time(net, wire, found, drivers, receivers_ff))
+            resistance = drivers[wire.driver.cell]["settle_ohm" if wire.role in switching else "rd_ohm"]
+            slowest = max(slowest, _wire_settle_time(net, wire, found, drivers, receivers_ff, resistance))
     return slowest
 
 
@@ -238,7 +240,7 @@ def _wire_nodes(found, start):
     return reached
 
 
-def _wire_settle_time(net, wire, found, drivers, receivers_ff):
+def _wire_settle_time(net, wire, found, drivers, receivers_ff, resistance):
     driver_node = f"{wire.name}_0"
     nodes = _wire_nodes(found, driver_node)
 
@@ -272,7 +274,7 @@ def _wire_settle_time(net, wire, found, drivers, receivers_ff):
         elif kind == "C" and (node_a in nodes or node_b in nodes):
             stamp(capacitance, node_a, node_b, value)
     figures = drivers[wire.driver.cell]
-    stamp(conductance, driver_node, "0", 1 / figures["settle_ohm"])
+    stamp(conductance, driver_node, "0", 1 / resistance)
     stamp(capacitance, driver_node, "0", figures["output_ff"] * 1e-15)
     for end, farads in receivers_ff.items():
         if end in nodes:
@@ -287,7 +289,8 @@ def _wire_settle_time(net, wire, found, drivers, receivers_ff):
 
 @dataclass
 class Point:
-    """One sampled point: its values, resolved net, layout and timing."""
+    """One sampled point: its values, resolved net, layout and timing. settle_s sizes the glitch runs, in
+    which the victim holds, and delay_settle_s the runs in which it switches."""
 
     index: int
     values: dict
@@ -296,16 +299,18 @@ class Point:
     settle_s: float
     step_s: float
     slews_ps: dict
+    delay_settle_s: float
 
 
 def prepare(net, index, values, rc, drivers, sections=None):
     resolved = net.resolve(values)
     found = layout(resolved, rc, sections)
     receivers = _receiver_loads(resolved, found)
-    settle = settle_time(resolved, found, drivers, receivers)
+    settle = settle_time(resolved, found, drivers, receivers, switching=("active",))
+    delay_settle = settle_time(resolved, found, drivers, receivers)
     slews = {"victim": resolved.stimulus["victim_slew_ps"], "aggressor": resolved.stimulus["aggressor_slew_ps"]}
     step = min(slews.values()) * 1e-12 / STEP_SHARE
-    return Point(index, dict(values), resolved, found, settle, step, slews)
+    return Point(index, dict(values), resolved, found, settle, step, slews, delay_settle)
 
 
 def _receivers(net):
