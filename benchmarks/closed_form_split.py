@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -47,6 +48,7 @@ def recorded_waves(point, header, netlists, vdd, folder):
         wave = spice.read_wrdata(Path(folder) / sample.measurement._data_name(point.index, run), probes)
         rail, sense = (0.0, 1.0) if edge == "rise" else (vdd, -1.0)
         found[edge] = {"time": wave["time"]} | {name: sense * (wave[name] - rail) for name in probes}
+    shutil.rmtree(folder, ignore_errors=True)
     return found
 
 
