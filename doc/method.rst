@@ -854,6 +854,9 @@ of it on the edge at the coupling node, against the cells' own waveform there,
 and less than 2 points on each other part. That coupling node lies behind most of
 the aggressor's wire, whose spread delays the edge more than it slows it, and an
 exponential of the whole area has the slope of the slowest edge of that area.
+With the delayed exponential the same net reads +0.5% to +8.5% at tt, ss and ff (50 points),
+and the nets whose coupling node lies near the aggressor's driver read 2 to 4
+points higher than before, up to +9.1% on ``quiet_shielded``.
 
 The victim is held by the resistance that draws the same charge as its driver's
 held rail along the closed form's own rise at the driver node, found by Brent's

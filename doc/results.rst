@@ -540,6 +540,466 @@ is the ``buf_8`` rise source, and the reduction takes 3.6 points of it back. On
 ``quiet_shielded`` the driver models are within 3% and the reduction adds 1.4 to
 4.5 points.
 
+Every net file with an active aggressor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``aggressor_receiver_end`` couples its ``buf_8`` aggressor over the far 40% of a
+300 um to 1300 um victim, with a branch at 0.9 of the aggressor. With the
+area-matched exponential at the coupling node (commit aadd0bf) its ten points of
+seed 2501 at tt read the rising peaks -13.53% in the median and -15.30% at
+worst, and the falling peaks -14.45% and -15.04%. A probe at commit e6bfa9a read
+-15.5% at ff, with one point of ten refused at tt and at ff and one failed at ss.
+
+The split below replaces one part of the closed form at a time with its exact
+counterpart, in the order of the columns, and gives each part in points of the
+sampled peak, so that the parts add up to the peak error. The branch takes the
+whole capacitance beyond the aggressor's coupling node, which is its exact first
+moment. The victim function is the victim's own sections in state space, driven
+through ``Cc`` by the closed form's edge. The source drives the same sections
+with the cells' own coupling-node waveform from a run of the point's deck with
+every driver output probed. The split position drives the point's whole linear
+network from the cells' own aggressor output, so that the coupling lies along
+its window with the mutuals. The holding forces every holder's output to its
+cell's own waveform, and the receivers are what is left against the sample. The
+last two columns give the older split into driver models and reduction, from the
+whole linear network with the closed form's own driver models.
+
+Before the change, from ``python3 benchmarks/closed_form_split.py --net
+aggressor_receiver_end --n 10 --seed 2501 --runs glitch --points 0,3,5,7`` at
+commit fec2a4d, at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 9 9 9 9 9 9 9 9
+
+   * - Point
+     - Edge
+     - Peak error
+     - Branch
+     - Victim function
+     - Source
+     - Split position
+     - Holding
+     - Receivers
+     - Driver models
+     - Reduction
+   * - 0
+     - rise
+     - -14.82%
+     - +0.00
+     - -0.07
+     - -13.96
+     - -1.67
+     - -0.01
+     - +0.89
+     - -6.72
+     - -8.10
+   * - 
+     - fall
+     - -14.77%
+     - +0.01
+     - -0.12
+     - -13.53
+     - -1.62
+     - +0.14
+     - +0.36
+     - -6.58
+     - -8.19
+   * - 3
+     - rise
+     - -11.82%
+     - +0.01
+     - -0.06
+     - -11.43
+     - -0.73
+     - -0.02
+     - +0.42
+     - -5.24
+     - -6.58
+   * - 
+     - fall
+     - -14.14%
+     - +0.01
+     - -0.11
+     - -13.65
+     - -1.35
+     - +0.43
+     - +0.53
+     - -8.35
+     - -5.80
+   * - 5
+     - rise
+     - -9.62%
+     - +0.01
+     - -0.06
+     - -9.40
+     - -0.48
+     - +0.01
+     - +0.30
+     - -6.21
+     - -3.41
+   * - 
+     - fall
+     - -11.77%
+     - +0.02
+     - -0.08
+     - -11.86
+     - -1.21
+     - +0.76
+     - +0.59
+     - -6.88
+     - -4.90
+   * - 7
+     - rise
+     - -15.30%
+     - +0.00
+     - -0.07
+     - -14.27
+     - -1.99
+     - -0.01
+     - +1.03
+     - -6.61
+     - -8.70
+   * - 
+     - fall
+     - -14.16%
+     - +0.00
+     - -0.13
+     - -12.76
+     - -1.71
+     - +0.10
+     - +0.34
+     - -5.27
+     - -8.89
+
+Nearly all of the error lies on the edge at the coupling node, and the driver
+models read with the linear network hide that, because the fitted source is an
+equivalent of the cell for the closed form's own edge and not for a linear
+network. After the change (``doc/method.rst``), from the same command at commit
+c1b4e86 on the same points, sampled again with the windows of that commit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 9 9 9 9 9 9 9 9
+
+   * - Point
+     - Edge
+     - Peak error
+     - Branch
+     - Victim function
+     - Source
+     - Split position
+     - Holding
+     - Receivers
+     - Driver models
+     - Reduction
+   * - 0
+     - rise
+     - +7.76%
+     - +0.00
+     - -0.13
+     - +8.65
+     - -1.68
+     - +0.02
+     - +0.89
+     - -6.69
+     - +14.45
+   * - 
+     - fall
+     - +3.18%
+     - +0.00
+     - -0.23
+     - +4.44
+     - -1.63
+     - +0.23
+     - +0.36
+     - -6.48
+     - +9.66
+   * - 3
+     - rise
+     - +4.64%
+     - +0.01
+     - -0.09
+     - +5.02
+     - -0.74
+     - +0.02
+     - +0.42
+     - -5.19
+     - +9.84
+   * - 
+     - fall
+     - +4.33%
+     - +0.01
+     - -0.20
+     - +4.72
+     - -1.36
+     - +0.64
+     - +0.53
+     - -8.12
+     - +12.46
+   * - 5
+     - rise
+     - +2.98%
+     - +0.01
+     - -0.07
+     - +3.18
+     - -0.48
+     - +0.05
+     - +0.30
+     - -6.16
+     - +9.13
+   * - 
+     - fall
+     - +4.67%
+     - +0.01
+     - -0.12
+     - +4.38
+     - -1.21
+     - +1.02
+     - +0.59
+     - -6.63
+     - +11.30
+   * - 7
+     - rise
+     - +8.12%
+     - +0.00
+     - -0.14
+     - +9.21
+     - -1.99
+     - +0.02
+     - +1.03
+     - -6.58
+     - +14.70
+   * - 
+     - fall
+     - +2.76%
+     - +0.00
+     - -0.23
+     - +4.20
+     - -1.72
+     - +0.17
+     - +0.34
+     - -5.19
+     - +7.95
+
+The edge now reads the peak 3.2 to 9.2 points high, most on the rising glitches,
+whose source holds the larger ``Rth``, and the other parts stand where they
+stood. On ``quiet_shielded`` the same split at seed 2502 puts +1.9 to +4.2
+points on the edge and about +2 points each on the victim function and the split
+position.
+
+The nets below were sampled by ``deltanoise sample --net NET --corner C --runs
+glitch`` and reduced by ``deltanoise predict --net NET --corner C --runs glitch``
+at commit c1b4e86, with ``--n 10 --seed 2511`` at tt and ``--n 5 --seed 2512``
+at ss and ff, RC corner nom. Ten points of ``aggressor_receiver_end`` at seed
+2501 read +7.20% / +8.12% (rise) and +3.78% / +4.67% (fall) at tt, +4.43% /
++5.11% and +2.52% / +3.03% at ss, where two of them had failed on their window
+before, and +8.19% / +8.54% and +2.41% / +4.82% at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 27 27
+
+   * - Net, corner
+     - Points
+     - Edge
+     - Peak, median / worst
+     - Refused or failed
+   * - ``aggressor_receiver_end``, tt
+     - 10
+     - rise
+     - +6.93 / +8.17
+     - none
+   * -
+     -
+     - fall
+     - +3.92 / +5.30
+     -
+   * - ``victim_2agg``, tt
+     - 10
+     - rise
+     - +3.67 / +3.76
+     - none
+   * -
+     -
+     - fall
+     - +2.18 / +5.30
+     -
+   * - ``quiet_shielded``, tt
+     - 10
+     - rise
+     - +8.58 / +9.09
+     - none
+   * -
+     -
+     - fall
+     - +8.39 / +8.59
+     -
+   * - ``quiet_receiver_end``, tt
+     - 10
+     - rise
+     - +5.58 / +5.59
+     - none
+   * -
+     -
+     - fall
+     - +6.26 / +6.27
+     -
+   * - ``quiet_driver_end``, tt
+     - 10
+     - rise
+     - +7.06 / +7.06
+     - none
+   * -
+     -
+     - fall
+     - +5.99 / +6.00
+     -
+   * - ``one_aggressor``, tt
+     - 10
+     - rise
+     - +2.32 / +2.94
+     - none
+   * -
+     -
+     - fall
+     - +6.01 / +7.88
+     -
+   * - ``aggressor_receiver_end``, ss
+     - 5
+     - rise
+     - +4.46 / +5.08
+     - none
+   * -
+     -
+     - fall
+     - +2.52 / +2.81
+     -
+   * - ``victim_2agg``, ss
+     - 5
+     - rise
+     - -1.35 / -3.34
+     - none
+   * -
+     -
+     - fall
+     - +2.30 / +5.39
+     -
+   * - ``quiet_shielded``, ss
+     - 5
+     - rise
+     - +6.78 / +7.10
+     - none
+   * -
+     -
+     - fall
+     - +8.22 / +8.29
+     -
+   * - ``quiet_receiver_end``, ss
+     - 5
+     - rise
+     - +5.04 / +5.04
+     - none
+   * -
+     -
+     - fall
+     - +5.73 / +5.73
+     -
+   * - ``quiet_driver_end``, ss
+     - 5
+     - rise
+     - +5.62 / +5.62
+     - none
+   * -
+     -
+     - fall
+     - +5.10 / +5.10
+     -
+   * - ``one_aggressor``, ss
+     - 5
+     - rise
+     - -3.76 / -4.69
+     - none
+   * -
+     -
+     - fall
+     - +5.81 / +8.12
+     -
+   * - ``aggressor_receiver_end``, ff
+     - 5
+     - rise
+     - +8.21 / +8.38
+     - none
+   * -
+     -
+     - fall
+     - +2.40 / +4.17
+     -
+   * - ``victim_2agg``, ff
+     - 5
+     - rise
+     - +3.85 / +4.52
+     - none
+   * -
+     -
+     - fall
+     - +2.33 / +5.60
+     -
+   * - ``quiet_shielded``, ff
+     - 5
+     - rise
+     - +8.34 / +9.04
+     - none
+   * -
+     -
+     - fall
+     - +8.86 / +8.95
+     -
+   * - ``quiet_receiver_end``, ff
+     - 5
+     - rise
+     - +5.78 / +5.80
+     - none
+   * -
+     -
+     - fall
+     - +7.41 / +7.42
+     -
+   * - ``quiet_driver_end``, ff
+     - 5
+     - rise
+     - +7.63 / +7.65
+     - none
+   * -
+     -
+     - fall
+     - +7.06 / +7.07
+     -
+   * - ``one_aggressor``, ff
+     - 5
+     - rise
+     - +1.59 / +2.69
+     - none
+   * -
+     -
+     - fall
+     - +5.89 / +8.31
+     -
+
+Every net meets the bound of 10% on both edges at each corner, and no point was
+refused or failed. The change moves the nets whose coupling node lies near the
+aggressor's driver up by 2 to 4 points. On the ten points of seed 2502 at tt of
+each, the area-matched exponential put back in place of the edge reads the
+rising peaks of ``quiet_shielded`` +4.28% in the median against +8.44%, of
+``quiet_driver_end`` +2.59% against +7.06%, of ``quiet_receiver_end`` +1.40%
+against +5.58%, of ``victim_2agg`` +1.55% against +3.66% and of
+``one_aggressor`` -0.01% against +2.41%, so ``quiet_shielded`` is the net
+nearest the bound, at +9.09%. The
+holding search refused no glitch of 200 points of ``aggressor_receiver_end``
+(seeds 1 to 20 of ten points) at tt, ss or ff, where it had refused 22 glitches
+of 19 points at tt before (``closed_form.glitch`` on the drawn points, without a
+sample).
+
 The source tables are looked up at the aggressor's own capacitance, the
 convention on which they were fitted. The same 30 unseen points with the
 coupling to the victim added to the lookup load (``closed_form.predictions``
