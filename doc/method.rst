@@ -684,14 +684,15 @@ The window of a run ends six time constants after its last input ramp. The time
 constant is the slowest mode of the victim and of the active aggressor (with its
 branch), each taken alone, with its driver replaced by a resistance and its
 output capacitance, its receivers by their pin capacitance, and its coupling to
-every other wire put to ground. A wire that switches in the run is driven by its
-swing resistance and a wire that holds by ``Rd`` at its rail, each the larger of
-its two rails in the set's driver models. The glitch runs therefore hold the
-victim at ``Rd`` and swing the aggressor, and the delay runs swing both
-(``settle_ps`` and ``delay_settle_ps``). The swing resistance is the integral of
-``dv / I(v)`` along the held rail's curve from the far rail to a tenth of the
-supply from the held one, over ``ln 10``, so that an RC of it takes as long as
-the curve to cover that span. It equals ``Rd`` for a linear holder. Windows were
+every other wire put to ground. In the glitch runs the aggressor is driven by
+its swing resistance and the victim by ``Rd`` at its rail, each the larger of its
+two rails in the set's driver models (``settle_ps``). The delay runs keep ``Rd``
+for both wires (``delay_settle_ps``), because their check ends at a tenth of the
+supply from the rail and never failed, while the swing resistances would make
+the windows of ``victim_2agg`` 1.5 times (tt) to 2.1 times (ss) longer. The
+swing resistance is the integral of ``dv / I(v)`` along the held rail's curve
+from the far rail to a tenth of the supply from the held one, over ``ln 10``, so
+that an RC of it takes as long as the curve to cover that span. It equals ``Rd`` for a linear holder. Windows were
 first sized from ``Rd`` for every wire, and two of ten points of
 ``aggressor_receiver_end`` at ss (victims of 384 um and 414 um) ended with 11.8%
 of the rising peak left, because a switching output crosses most of its curve

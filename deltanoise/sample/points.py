@@ -307,7 +307,10 @@ def prepare(net, index, values, rc, drivers, sections=None):
     found = layout(resolved, rc, sections)
     receivers = _receiver_loads(resolved, found)
     settle = settle_time(resolved, found, drivers, receivers, switching=("active",))
-    delay_settle = settle_time(resolved, found, drivers, receivers)
+
+    # Keep the delay runs at Rd, because their check ends at a tenth of the supply and never failed there,
+    # while their swing resistances would make the windows of victim_2agg 1.5 (tt) to 2.1 (ss) times longer
+    delay_settle = settle_time(resolved, found, drivers, receivers, switching=())
     slews = {"victim": resolved.stimulus["victim_slew_ps"], "aggressor": resolved.stimulus["aggressor_slew_ps"]}
     step = min(slews.values()) * 1e-12 / STEP_SHARE
     return Point(index, dict(values), resolved, found, settle, step, slews, delay_settle)

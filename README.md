@@ -134,7 +134,7 @@ Quiet aggressors hold the output that an input at 0 gives in every run. The firs
 | `pushout_EDGE_ps` | switching delay less quiet delay |
 | `crossings_quiet_EDGE`, `crossings_switching_EDGE` | 50% crossings at the receiver input |
 | `ceq_over_cc_NAME_EDGE` | equivalent over coupling capacitance of quiet aggressor NAME, by the closed form's reduction at the measured `aggressor_tau_EDGE_ps`, with the line held by the `Rd` of its rail |
-| `step_ps`, `settle_ps`, `delay_settle_ps` | largest step (a twentieth of the faster input edge), and the slowest time constant of the victim and of the active aggressor of the glitch runs and of the delay runs, each wire alone with its coupling to the other wires put to ground and its driver at its swing resistance (the held rail's curve taken from the far rail to a tenth of the supply) where it switches, or at `Rd` where it holds; each window ends six of these after the last input ramp |
+| `step_ps`, `settle_ps`, `delay_settle_ps` | largest step (a twentieth of the faster input edge), and the slowest time constant of the victim and of the active aggressor of the glitch runs and of the delay runs, each wire alone with its coupling to the other wires put to ground; in the glitch runs the aggressor's driver is at its swing resistance (the held rail's curve taken from the far rail to a tenth of the supply) and the victim's at `Rd`, and in the delay runs both are at `Rd`; each window ends six of these after the last input ramp |
 | `process`, `vdd`, `temp`, `options` | read back from the deck text |
 | `net_hash`, `ngspice` | the first 16 hex digits of the net file's SHA-256, and the ngspice version |
 
