@@ -1,6 +1,8 @@
 """Figures of the example and steps benches."""
 
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +11,8 @@ from deltanoise.fourpi.reduce import Prediction
 from deltanoise.spice import SpiceError
 
 PICO = 1e-12
+CASES = Path(__file__).parent / "cases"
+SIGNOFF = Path(__file__).parent.parent / "signoff" / "deltanoise.toml"
 LIMIT = len(steps.QUIET_CASES)
 
 
@@ -201,9 +205,40 @@ def test_noise_worst_over_both_edges_in_either_order(rise, fall, worst):
 
 
 def test_noise_samples_of_each_corner():
-    assert [item.label for item in noise.samples("tt")] == ["unseen", "quiet_shielded", "quiet_receiver_end"]
-    assert [(item.count, item.runs) for item in noise.samples("ss")] == [(5, "glitch")]
+    assert [item.label for item in noise.samples("tt")][:2] == ["unseen", "quiet_shielded"]
+    assert {(item.count, item.runs) for item in noise.samples("tt")[2:]} == {(10, "glitch")}
+    assert {(item.count, item.runs) for item in noise.samples("ss")} == {(5, "glitch")}
     assert noise.samples("tt")[0].seed != noise.samples("ss")[0].seed and noise.samples("tt")[0].runs == "all"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_noise_samples_every_net_with_an_active_aggressor(corner):
+    wanted = {path.stem for path in CASES.glob("*.yaml")} - {"ring_coupled"}
+    found = [item.net for item in noise.samples(corner)]
+    print(f"{corner}: {', '.join(found)}")
+    assert sorted(found) == sorted(wanted) and len(set(found)) == len(found)
+
+
+def test_net_without_an_active_aggressor_is_left_out(tmp_path):
+    for name in ("victim_2agg", "ring_coupled"):
+        (tmp_path / f"{name}.yaml").write_text((CASES / f"{name}.yaml").read_text())
+    assert noise.active_nets(tmp_path) == ["victim_2agg"]
+    assert [item.net for item in noise.samples("ff", tmp_path)] == ["victim_2agg"]
+
+
+def test_garbled_net_file_stops_the_noise_list(tmp_path):
+    (tmp_path / "broken.yaml").write_text((CASES / "victim_2agg.yaml").read_text()[:300])
+    with pytest.raises(Exception, match="broken"):
+        noise.active_nets(tmp_path)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_every_noise_sample_has_a_gated_peak_row(corner):
+    configuration = tomllib.loads(SIGNOFF.read_text())
+    gated = {row["figure"] for row in configuration["spec"]
+             if not row.get("stretch") and corner in row.get("corners", [corner]) and (row.get("min"), row.get("max")) == (-10, 10)}
+    for item in noise.samples(corner):
+        assert f"noise.closed_form_peak_error_pct_{item.label}" in gated, item.label
 
 
 def test_noise_figures_of_no_point_fail():

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import closed_form, report, sample, spice, thevenin
+from .. import closed_form, netfile, report, sample, spice, thevenin
 from .thevenin import signoff_corner
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
@@ -19,7 +19,11 @@ UNSEEN_COUNT = 30
 SHIELDED_SEED = 7
 SHIELDED_COUNT = 20
 
-# A few points at each extreme corner, glitch runs only
+# Every other net file with an active aggressor at tt, glitch runs only
+NET_SEED = 1035
+NET_COUNT = 10
+
+# A few points of every such net file at each extreme corner, glitch runs only
 CORNER_SEED = 1033
 CORNER_COUNT = 5
 
@@ -33,12 +37,20 @@ class Sample:
     runs: str
 
 
-def samples(corner_name):
+def active_nets(folder=CASES):
+    """Names of the net files that have an active aggressor; ring segments have none and are left out."""
+    return sorted(path.stem for path in Path(folder).glob("*.yaml")
+                  if any(wire.role == "active" for wire in netfile.load(path).aggressors))
+
+
+def samples(corner_name, folder=CASES):
+    nets = active_nets(folder)
     if corner_name == "tt":
-        return [Sample("unseen", "victim_2agg", UNSEEN_COUNT, UNSEEN_SEED, "all"),
-                Sample("quiet_shielded", "quiet_shielded", SHIELDED_COUNT, SHIELDED_SEED, "glitch"),
-                Sample("quiet_receiver_end", "quiet_receiver_end", 1, SHIELDED_SEED, "glitch")]
-    return [Sample("corner", "victim_2agg", CORNER_COUNT, CORNER_SEED, "glitch")]
+        found = [Sample("unseen", "victim_2agg", UNSEEN_COUNT, UNSEEN_SEED, "all"),
+                 Sample("quiet_shielded", "quiet_shielded", SHIELDED_COUNT, SHIELDED_SEED, "glitch")]
+        held = {item.net for item in found}
+        return found + [Sample(net, net, NET_COUNT, NET_SEED, "glitch") for net in nets if net not in held]
+    return [Sample("corner" if net == "victim_2agg" else f"corner_{net}", net, CORNER_COUNT, CORNER_SEED, "glitch") for net in nets]
 
 
 def figures(label, rows):

@@ -195,7 +195,7 @@ The bench `wires` simulates no corner either, because it compares a Magic extrac
 
 The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger, and prints the whole closed form on six linear templates without a bound, because its area-matched coupling-node exponential changes the edge's shape.
 
-The bench `noise` samples `victim_2agg` at each corner with sign-off's models and netlists, puts the closed form beside every point and prints the worst peak, width and peak-time errors in percent of the ngspice figure. At tt it runs 30 unseen points (seed 1031, all six runs), 20 points of `quiet_shielded` and one point of `quiet_receiver_end`, and at ss and ff five points (seed 1033), the last three with the glitch runs only. `[[spec]]` rows hold each worst peak error to 10%, and the width and peak time stand beside them as stretch rows at 10%. The samples and their histograms are written to `build/runs` and `build/reports` as `deltanoise sample` and `deltanoise report` write them. `make test` fits the three driver sets one after another before sign-off, so the benches read every part and none is fitted twice.
+The bench `noise` samples every net file of `tests/cases` that has an active aggressor at each corner with sign-off's models and netlists, puts the closed form beside every point and prints the worst peak, width and peak-time errors in percent of the ngspice figure for each net. At tt it runs 30 unseen points of `victim_2agg` (seed 1031, all six runs), 20 points of `quiet_shielded` (seed 7) and 10 points of every other such net (seed 1035), and at ss and ff five points of every such net (seed 1033), all but the unseen points with the glitch runs only. Ring segments have no active aggressor and are left out. `[[spec]]` rows hold each worst peak error to 10%, and the width and peak time stand beside them as stretch rows at 10%. The samples and their histograms are written to `build/runs` and `build/reports` as `deltanoise sample` and `deltanoise report` write them. `make test` fits the three driver sets one after another before sign-off, so the benches read every part and none is fitted twice.
 
 The planted fault `mutual_sign` flips the sign of every mutual inductance in the deck writer (`tests/faults/mutual_sign.patch`), and the row `example_peak` must fail. The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`). The planted fault `quiet_cc` loads every quiet line with its full coupling capacitance in the net reduction (`tests/faults/quiet_cc.patch`), and the row `noise_closed_form_quiet_shielded` must fail.
 
