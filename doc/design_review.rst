@@ -1124,8 +1124,7 @@ The landed code at commit e6bfa9a was measured on fresh points of every net
 file, a fresh draw of the driver models, the model load times of ngspice and a
 trial as a new user would make it, and one reviewer with the specification and
 the changed plan worked cases through the change. The rows below keep the
-numbers of that review. Rows 24 and 30 belong to the closed form on every net
-file and are entered with that part.
+numbers of that review.
 
 .. list-table::
    :header-rows: 1
@@ -1136,6 +1135,26 @@ file and are entered with that part.
      - Severity
      - Fix
      - Covered by
+   * - 24
+     - ``aggressor_receiver_end`` (a ``buf_8`` victim whose aggressor couples
+       over its far 40%, with a branch near the aggressor's end) read -15.3%
+       at tt and -15.5% at ff in peak on ten fresh points each, with one
+       point refused at each corner and one failed window at ss. The bench
+       held only ``victim_2agg``, ``quiet_shielded`` and one point of
+       ``quiet_receiver_end``.
+     - High
+     - A split that replaces one part at a time with its exact counterpart
+       put 9.4 to 14.3 points of the error on the edge at the aggressor's
+       coupling node, which the area-matched exponential gave the slope of
+       a much slower edge. That edge is now a delayed exponential with the
+       mean and variance of the source's exponential spread by the
+       aggressor's sections. A rise that starts in round-off below the rail
+       is read as starting on it, and the glitch runs size the switching
+       aggressor's window from its resistance over the swing. Every net file
+       with an active aggressor now reads within 10% at tt, ss and ff.
+     - The noise bench's rows of every net file at tt, ss and ff;
+       ``tests/test_thevenin_units.py`` (a rise in round-off below the
+       rail); ``tests/test_sample.py`` (the window of the failing ss point)
    * - 25
      - Loading the ``tt`` section of the kit's combined library took 6.5 s of
        one core, and a tt driver set runs about 41 decks in about 360
@@ -1195,6 +1214,15 @@ file and are entered with that part.
      - The pruned libraries remove the model loads, and the budget is priced
        again from ``.ci/run`` on two cores before and after.
      - ``.ci/run``'s step times (``doc/results.rst``)
+   * - 30
+     - ``ring_coupled.yaml`` has no active aggressor, so a noise bench that
+       ran every net file would stop on it, and every row would fail.
+     - High
+     - The bench runs every net file with an active aggressor, and ring
+       segments are left out by that rule.
+     - ``tests/test_benches.py`` (the bench's list of nets against the net
+       files with an active aggressor, at each corner; a folder with a ring
+       segment)
    * - 31
      - ``spice.settings_of`` read the process from exactly one ``.lib`` line,
        which a pruned include removes, and sign-off's tt header writes its
