@@ -61,8 +61,8 @@ SOURCES = [(1280.0, 1.0, 21.0), (580.0, 2.5, 21.0), (580.0, 21.6, 21.0)]
 
 # The fastest point of victim_2agg, and holding resistances of the tt driver models, rounded, which only size its window
 SAMPLE_VALUES = {"victim.length_um": 50.0, "agg.spacing_um": 0.14, "stimulus.aggressor_slew_ps": 20.0, "stimulus.victim_slew_ps": 20.0}
-DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "output_ff": 3.9}, BUF: {"rd_ohm": 520.0, "output_ff": 11.7},
-           INV: {"rd_ohm": 2100.0, "output_ff": 3.4}}
+DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "settle_ohm": 14400.0, "output_ff": 3.9},
+           BUF: {"rd_ohm": 520.0, "settle_ohm": 900.0, "output_ff": 11.7}, INV: {"rd_ohm": 2100.0, "settle_ohm": 3600.0, "output_ff": 3.4}}
 
 
 def first_round(header, netlist_for, vdd):

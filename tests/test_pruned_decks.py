@@ -20,9 +20,12 @@ CELLS = (INV, "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_s
 
 # Holding figures of the sample's drivers at each corner, rounded; they only size the windows
 DRIVERS = {
-    "tt": {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "output_ff": 3.2}, "sky130_fd_sc_hd__buf_8": {"rd_ohm": 520.0, "output_ff": 12.6}},
-    "ss": {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 11600.0, "output_ff": 3.2}, "sky130_fd_sc_hd__buf_8": {"rd_ohm": 720.0, "output_ff": 13.2}},
-    "ff": {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 7100.0, "output_ff": 3.1}, "sky130_fd_sc_hd__buf_8": {"rd_ohm": 450.0, "output_ff": 13.3}},
+    "tt": {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "settle_ohm": 14400.0, "output_ff": 3.2},
+           "sky130_fd_sc_hd__buf_8": {"rd_ohm": 520.0, "settle_ohm": 900.0, "output_ff": 12.6}},
+    "ss": {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 11600.0, "settle_ohm": 27300.0, "output_ff": 3.2},
+           "sky130_fd_sc_hd__buf_8": {"rd_ohm": 720.0, "settle_ohm": 1600.0, "output_ff": 13.2}},
+    "ff": {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 7100.0, "settle_ohm": 12000.0, "output_ff": 3.1},
+           "sky130_fd_sc_hd__buf_8": {"rd_ohm": 450.0, "settle_ohm": 810.0, "output_ff": 13.3}},
 }
 
 # A short victim and slow edges keep the sample's transients to a second or two
