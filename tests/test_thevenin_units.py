@@ -651,15 +651,94 @@ def test_load_grid_of_a_cell_without_arc_fails():
         thevenin.loads_ff("sky130_fd_sc_hd__inv_1")
 
 
-def test_check_points_are_corners_and_centre(monkeypatch):
+def test_check_points_are_corners_centre_and_interior(monkeypatch):
     monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 0.2, "ff": 0.25}))
     loads = thevenin.loads_ff(INV)
     slews = thevenin.SLEWS_PS
     points = thevenin.check_points(INV)
     assert points[:4] == [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
     slew, load = points[4]
+    assert (slew, load) == thevenin.centre_point(INV)
     assert slew == pytest.approx(math.sqrt(20.0 * 400.0)) and load == pytest.approx(math.sqrt(180.0))
     assert slew not in slews and load not in loads
+    assert points[5:] == thevenin.interior_points(INV)
+    assert len(set(points)) == len(points)
+
+
+def test_interior_points_by_hand(monkeypatch):
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 0.2, "ff": 0.25}))
+    loads = thevenin.loads_ff(INV)
+    slew, load = thevenin.centre_point(INV)
+    points = thevenin.interior_points(INV)
+    print(f"interior points of a grid to {loads[-1]:g} fF: " + ", ".join(f"{one:.1f} ps {other:.3g} fF" for one, other in points))
+
+    # Four slew midpoints at the centre load
+    expected = [(math.sqrt(20.0 * 50.0), load), (math.sqrt(50.0 * 100.0), load), (math.sqrt(100.0 * 200.0), load),
+                (math.sqrt(200.0 * 400.0), load)]
+    assert points[:4] == [pytest.approx(point, rel=1e-12) for point in expected]
+
+    # Five load intervals at the centre slew, less the middle one, whose midpoint is the centre
+    middles = [math.sqrt(low * high) for low, high in zip(loads, loads[1:])]
+    assert middles[2] == pytest.approx(load, rel=1e-12)
+    assert points[4:] == [pytest.approx((slew, value), rel=1e-12) for value in middles[:2] + middles[3:]]
+    for one, other in points:
+        assert one not in thevenin.SLEWS_PS and other not in loads
+        assert thevenin.SLEWS_PS[0] < one < thevenin.SLEWS_PS[-1] and loads[0] < other < loads[-1]
+
+
+def test_two_point_grid_has_no_interior_point(monkeypatch):
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 0.2, "ff": 0.25}))
+    monkeypatch.setattr(thevenin.grid, "SLEWS_PS", (20.0, 400.0))
+    monkeypatch.setattr(thevenin.grid, "LOAD_COUNT", 2)
+    assert thevenin.interior_points(INV) == []
+    assert len(thevenin.check_points(INV)) == 5
+
+
+def grid_data(monkeypatch):
+    """A source table of inv_2 on the bench's own grid whose every node differs, and the cell's checks on it
+    where each check victim's peak is the closed form's own."""
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 0.2, "ff": 0.25}))
+    loads = thevenin.loads_ff(INV)
+    slews, taus = thevenin.SLEWS_PS, thevenin.grid.TAUS_PS
+
+    def node(slew, load, tau):
+        log = math.log(tau)
+        return {"rth_ohm": 1500 + 2 * slew + 5 * load + 100 * log, "tr_ps": 10 + 0.3 * slew + 0.5 * load + 3 * log,
+                "offset_ps": 5 + 0.2 * slew + 0.4 * load}
+
+    edge = {key: [[[node(slew, load, tau)[key] for tau in taus] for load in loads] for slew in slews] for key in ("rth_ohm", "tr_ps", "offset_ps")}
+    edge["slope_ohm"] = [2000.0 + slew for slew in slews]
+    data = {"set": "tt", "vdd": 1.8, "liberty": None, "grid": {"slews_ps": list(slews), "taus_ps": list(taus)},
+            "cells": {INV: {"loads_ff": loads, "edges": {"rise": edge, "fall": edge}}}}
+    runs = {}
+    for name in ("rise", "fall"):
+        for slew, load in thevenin.check_points(INV):
+            peaks = []
+            for tau in thevenin.grid.CHECK_TAUS_PS:
+                model = thevenin.source(data, INV, name, slew, load, tau)
+                peaks.append(thevenin.closed_form_peak(model["rth_ohm"], model["tr_ps"], load, tau, 1.8))
+            runs.setdefault(name, {"check": {}})["check"][(slew, load)] = {
+                "peaks_v": peaks, "averaged_slope_ratio": [1.0] * len(peaks), "times_ps": [10.0, 20.0, 30.0]}
+    return data, runs
+
+
+@pytest.mark.parametrize("index, interior", [(6, True), (9, True), (2, False)])
+def test_aggressor_check_judges_interior_points(monkeypatch, index, interior):
+    # Put a cell peak 6% below the closed form at one check point of the rising edge
+    data, runs = grid_data(monkeypatch)
+    point = thevenin.check_points(INV)[index]
+    runs["rise"]["check"][point]["peaks_v"][1] /= 1.06
+    found = thevenin.edges.edge_checks(data, INV, runs)
+    rise, fall = found["aggressor_inv_2_rise"], found["aggressor_inv_2_fall"]
+    print(f"miss at {point[0]:.1f} ps {point[1]:.3g} fF: worst {rise['worst']['error_pct']:+.2f}%, interior {rise['interior']['error_pct']:+.3f}%")
+    assert len(rise["points"]) == len(thevenin.check_points(INV)) * len(thevenin.grid.CHECK_TAUS_PS)
+    assert rise["worst"]["error_pct"] == pytest.approx(6.0, rel=1e-9)
+    assert (rise["worst"]["slew_ps"], rise["worst"]["load_ff"], rise["worst"]["tau_ps"]) == (*point, thevenin.grid.CHECK_TAUS_PS[1])
+    assert (rise["interior"]["error_pct"] == rise["worst"]["error_pct"]) == interior
+    assert abs(fall["worst"]["error_pct"]) < 1e-9 and abs(fall["interior"]["error_pct"]) < 1e-9
+    assert (rise["interior"]["slew_ps"], rise["interior"]["load_ff"]) in thevenin.interior_points(INV)
+    assert "aggressor_inv_2_rise" in thevenin.failed_checks({"checks": found})
+    assert "aggressor_inv_2_fall" not in thevenin.failed_checks({"checks": found})
 
 
 # Linear model decks

@@ -22,7 +22,7 @@ def figures(data):
     averaged, delays = [], []
     for cell, entry in data["cells"].items():
         short = cell.removeprefix(f"{kit.LIBRARY}__")
-        slew, load = thevenin.check_points(cell)[-1]
+        slew, load = thevenin.centre_point(cell)
         for edge in ("rise", "fall"):
             model = thevenin.source(data, cell, edge, slew, load, thevenin.TABLE_TAU_PS)
             lines[f"rth_{edge}_{short}"] = model["rth_ohm"]

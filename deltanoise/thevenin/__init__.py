@@ -10,7 +10,7 @@ from .checks import agreement, failed_checks, misses, within, worst_magnitude, w
 from .edges import delay_check, table_check, table_slope
 from .grid import (ARCS, AVERAGED_SLOPE_WINDOW, COUPLE_FF, FIT_TOLERANCE, HELD_OUT_CASES, HOLD_CASES, HOLD_SAMPLES, LINEAR_LIMIT_PS,
                    LOAD_COUNT, MIN_SOURCE_SHARE, RD_WINDOW, SEARCH_LIMIT, SLEWS_PS, SLOPE_WINDOW, SWEEP_STEP_V, TABLE_TAU_PS,
-                   TheveninError, check_points, hold_ohm, includes, loads_ff)
+                   TheveninError, centre_point, check_points, hold_ohm, includes, interior_points, loads_ff)
 from .holding import (chord_resistance, charge_resistance, curve_arrays, device_resistance, devices_of, holding_peak,
                       path_resistance, ramp_trajectory, swing_resistance)
 from .probes import sensitising_states, slowest_states
@@ -26,16 +26,16 @@ def table_text(data):
     """Per cell and edge the source at the centre of the grid and its worst peak error; per cell and rail
     Rd, the chord at 10%, 20% and 30% of the supply and the worst holding peak error."""
     middle = grid.TAUS_PS[len(grid.TAUS_PS) // 2]
-    rows = [("cell", "edge", "Rth", "tr", "offset", "worst peak", "at slew/load/tau", "slope ratio")]
+    rows = [("cell", "edge", "Rth", "tr", "offset", "worst peak", "at slew/load/tau", "interior", "at slew/load/tau", "slope ratio")]
     for cell, entry in data["cells"].items():
         short = cell.removeprefix(f"{kit.LIBRARY}__")
-        slew, load = check_points(cell)[-1]
+        slew, load = centre_point(cell)
         for edge in ("rise", "fall"):
             model = source(data, cell, edge, slew, load, middle)
-            worst = data["checks"][f"aggressor_{short}_{edge}"]["worst"]
+            check = data["checks"][f"aggressor_{short}_{edge}"]
             slope = data["checks"][f"slope_{short}_{edge}"]
             rows.append((short, edge, f"{model['rth_ohm']:.0f}", f"{model['tr_ps']:.1f}", f"{model['offset_ps']:.1f}",
-                         f"{worst['error_pct']:+.1f}%", f"{worst['slew_ps']:.0f}/{worst['load_ff']:.3g}/{worst['tau_ps']:g}",
+                         *_peak_columns(check["worst"]), *_peak_columns(check.get("interior")),
                          "not run" if slope["status"] == "not run" else f"{slope['ratio']:.3f}"))
     first = "\n".join(_columns(rows))
     rows = [("cell", "rail", "Rd", "chord 10%", "chord 20%", "chord 30%", "worst holding peak", "at Cc and ramp", "at Rd")]
@@ -50,10 +50,17 @@ def table_text(data):
     second = "\n".join(_columns(rows))
     heading = (f"set {data['set']} ({data['process']}, {data['vdd']:g} V, {data['temp']:g} C), hash {data.get('hash', '')[:12]}\n"
                f"aggressor sources at the centre of the grid ({math.sqrt(grid.SLEWS_PS[0] * grid.SLEWS_PS[-1]):.0f} ps, geometric centre of the loads) "
-               f"and a {middle:g} ps victim; worst closed-form peak error against the cell over the check victims; ohm and ps")
+               f"and a {middle:g} ps victim; worst closed-form peak error against the cell over the check victims, at every "
+               f"check point and at the interior points only; ohm and ps")
     holding = (f"holding resistance in ohm; worst peak error of the holding model, held by the resistance of equal charge, against the cell, "
                f"{cases_text(grid.HOLD_CASES)}; 'at Rd' is the same model held by Rd")
     return f"{heading}\n{first}\n\n{holding}\n{second}"
+
+
+def _peak_columns(worst):
+    if worst is None:
+        return "none", ""
+    return f"{worst['error_pct']:+.2f}%", f"{worst['slew_ps']:.0f}/{worst['load_ff']:.3g}/{worst['tau_ps']:g}"
 
 
 def cases_text(cases):

@@ -9,7 +9,7 @@ import numpy
 from .. import kit, measure, spice, tables
 from . import aggressor, grid, sources
 from .checks import agreement, worst_point
-from .grid import TheveninError, check_points, loads_ff
+from .grid import TheveninError, centre_point, check_points, interior_points, loads_ff
 
 
 # Second calculations
@@ -42,7 +42,7 @@ def table_check(data, cell, edge):
 
 def delay_check(data, cell, edge, measured_ps):
     """The interpolated source's 50% time at the centre of the grid against the cell's, over 5% or 2 ps."""
-    slew, load = check_points(cell)[-1]
+    slew, load = centre_point(cell)
     model = sources.source(data, cell, edge, slew, load, grid.CHECK_TAUS_PS[len(grid.CHECK_TAUS_PS) // 2])
     delay = model["offset_ps"] + sources.model_times(model["rth_ohm"], model["tr_ps"], 0.0, grid.COUPLE_FF, load, levels=(0.5,))[0]
     return {"source_ps": delay, "cell_ps": measured_ps, "ratio": measure.allowance_ratio(delay, measured_ps, grid.DELAY_LIMIT_PCT, grid.DELAY_FLOOR_PS)}
@@ -51,8 +51,9 @@ def delay_check(data, cell, edge, measured_ps):
 # Aggressor checks
 
 def edge_checks(data, cell, runs):
-    """Aggressor peaks of the closed form with the fitted sources on the check victims, the averaged slope,
-    and the table and delay checks of both edges of one cell."""
+    """Aggressor peaks of the closed form with the fitted sources on the check victims, with the worst of the
+    interior points beside the worst of all, the averaged slope, and the table and delay checks of both edges
+    of one cell."""
     vdd = data["vdd"]
     short = cell.removeprefix(f"{kit.LIBRARY}__")
     found = {}
@@ -65,8 +66,13 @@ def edge_checks(data, cell, runs):
                 errors.append({"slew_ps": slew, "load_ff": load, "tau_ps": tau, "cell_v": peak, "model_v": predicted,
                                "error_pct": 100 * (predicted / peak - 1)})
                 ratios.append(ratio)
-        found[f"aggressor_{short}_{edge}"] = {"worst": worst_point(errors), "points": errors}
-        centre = runs[edge]["check"][check_points(cell)[-1]]
+
+        # Keep the interior's worst apart; a grid of two slews and two loads has no interior point
+        inside = set(interior_points(cell))
+        interior = [point for point in errors if (point["slew_ps"], point["load_ff"]) in inside]
+        found[f"aggressor_{short}_{edge}"] = {"worst": worst_point(errors), "points": errors,
+                                              "interior": worst_point(interior) if interior else None}
+        centre = runs[edge]["check"][centre_point(cell)]
         middle = len(grid.CHECK_TAUS_PS) // 2
         found[f"averaged_slope_{short}_{edge}"] = {
             "ratio": centre["averaged_slope_ratio"][middle], "tau_ps": grid.CHECK_TAUS_PS[middle],
@@ -74,7 +80,7 @@ def edge_checks(data, cell, runs):
             "least": min(ratios), "greatest": max(ratios)}
 
         found[f"slope_{short}_{edge}"] = table_check(data, cell, edge)
-        slew, load = check_points(cell)[-1]
+        slew, load = centre_point(cell)
         found[f"delay_{short}_{edge}"] = delay_check(data, cell, edge, runs[edge]["check"][(slew, load)]["times_ps"][1])
     return found
 

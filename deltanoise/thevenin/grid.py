@@ -128,11 +128,34 @@ def loads_ff(cell):
     return [float(value) for value in numpy.geomspace(LIGHTEST_LOAD_FF, heaviest, LOAD_COUNT)]
 
 
-def check_points(cell):
-    """The four corners of the slew and load grid and its centre, geometric in both axes."""
+def centre_point(cell):
+    """The geometric centre of the slew and load grid."""
     loads = loads_ff(cell)
-    centre = (math.sqrt(SLEWS_PS[0] * SLEWS_PS[-1]), math.sqrt(loads[0] * loads[-1]))
-    return [(SLEWS_PS[0], loads[0]), (SLEWS_PS[0], loads[-1]), (SLEWS_PS[-1], loads[0]), (SLEWS_PS[-1], loads[-1]), centre]
+    return math.sqrt(SLEWS_PS[0] * SLEWS_PS[-1]), math.sqrt(loads[0] * loads[-1])
+
+
+def interior_points(cell):
+    """The geometric midpoint of every slew interval at the centre load, and of every load interval at the
+    centre slew, without the centre itself."""
+    loads = loads_ff(cell)
+    slew, load = centre_point(cell)
+    found = [(math.sqrt(low * high), load) for low, high in zip(SLEWS_PS, SLEWS_PS[1:])]
+    found += [(slew, math.sqrt(low * high)) for low, high in zip(loads, loads[1:])]
+
+    # Drop a midpoint that lands on the centre, as the middle interval of the geometric load axis does, because
+    # a point a rounding away from another would run twice under two keys
+    kept = [(slew, load)]
+    for point in found:
+        if not any(all(math.isclose(one, other, rel_tol=1e-9) for one, other in zip(point, earlier)) for earlier in kept):
+            kept.append(point)
+    return kept[1:]
+
+
+def check_points(cell):
+    """The four corners of the slew and load grid, its geometric centre and its interior points, in that order."""
+    loads = loads_ff(cell)
+    corners = [(SLEWS_PS[0], loads[0]), (SLEWS_PS[0], loads[-1]), (SLEWS_PS[-1], loads[0]), (SLEWS_PS[-1], loads[-1])]
+    return corners + [centre_point(cell)] + interior_points(cell)
 
 
 def hold_ohm(tau_ps):
