@@ -419,6 +419,15 @@ refuses a point outside the grid with the cell, the edge and the value. The
 closed form on a net looks the source up at its own dominant victim time
 constant.
 
+Each of the three values is interpolated on its own, so between nodes whose
+``Rth`` was lowered by different amounts the interpolated source is one that
+no fit produced. The aggressor check therefore also runs eight interior points
+of every cell and edge: the geometric midpoint of every slew interval at the
+centre load, and of every load interval at the centre slew. The midpoint of the
+middle load interval is the centre itself, because the loads are spaced evenly
+in log. The interior points run in the same coupled decks as the grid and are
+held to the same 5%.
+
 The transistor-level victims carry glitches of a few millivolts on 20 fF, a
 charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
 did not follow them and the 5 ps victims read up to 5% high with a largest step
@@ -441,7 +450,9 @@ bench, the four corners and the geometric centre of the slew and load grid,
 with victims of 5, 20, 80, 320 and 1000 ps. The centre point and the victims of
 20, 80 and 320 ps lie between the table's points, while the four corners with
 the 5 ps and 1 ns victims are circuits of the fit itself, so 8 of the 25 cases
-of an edge can show only the fit's tolerance.
+of an edge can show only the fit's tolerance. The figures in the table below
+were taken on those five points, before the check gained its interior points
+(``doc/results.rst``, Aggressor check off the grid).
 
 .. list-table::
    :header-rows: 1

@@ -11,9 +11,9 @@ The thevenin bench fits and checks one set at each of the corners tt, ss and
 ff. Each deck holds one cell. The holding part of a cell takes one deck of
 side-state probes, one DC deck with both rails forced and one deck of the free
 copies of its held rails. The edge part takes one coupled deck for each side
-state (30 grid points and 5 check points, each a transient with eight copies of
+state (30 grid points and 13 check points, each a transient with eight copies of
 the cell) and two to four decks of the fitted sources as circuits. A set of six
-cells is 210 to 245 transients with eight cells each, 12 DC sweeps of 1.6 V to
+cells is 258 to 301 transients with eight cells each, 12 DC sweeps of 1.6 V to
 1.95 V in 1 mV steps, and six transients of free copies. The budget of the
 architecture (Sign-off and CI) allows 9 minutes on two cores for about 2,100
 short transients at three corners. The tables below were measured when the set
@@ -393,6 +393,118 @@ at a largest step of 1.1 ps to 1.9 ps. The same run gives the quiet line's
 44 ps to 47 ps at the coupling node) and 0.406 to 0.413 at the falling one (27 ps
 to 28 ps). The quiet line of ``victim_2agg``, held by ``inv_2``, has 0.934 to
 0.996 over the CI sample at commit 7651c72.
+
+Aggressor check off the grid
+----------------------------
+
+The aggressor check holds the closed form with the interpolated source to the
+cell's glitch peak at eight interior points of each cell and edge, beside the
+four grid corners and the centre (``doc/method.rst``, Aggressor tables). The
+table gives the worst error over the interior points and the five check victims,
+with its input slew in ps, load in fF and victim time constant in ps. Each set
+was fitted with an empty part store by ``taskset -c 6,7 deltanoise thevenin
+--corner C --jobs 2`` on the code of commit 9733976, which reads the same parts
+back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 25 25 24
+
+   * - Cell
+     - Edge
+     - tt
+     - ss
+     - ff
+   * - ``inv_2``
+     - rise
+     - -1.68% (283, 12.0, 5)
+     - +1.77% (89, 87.7, 320)
+     - -1.96% (283, 12.0, 5)
+
+   * - ``inv_2``
+     - fall
+     - -3.15% (141, 12.0, 5)
+     - -3.35% (283, 12.0, 5)
+     - -1.99% (89, 4.44, 5)
+
+   * - ``nand3_2``
+     - rise
+     - -1.47% (283, 11.1, 5)
+     - +1.39% (89, 76.4, 320)
+     - -1.91% (283, 11.1, 5)
+
+   * - ``nand3_2``
+     - fall
+     - -3.18% (283, 11.1, 5)
+     - -1.50% (283, 11.1, 320)
+     - -2.09% (141, 11.1, 5)
+
+   * - ``a21oi_1``
+     - rise
+     - -1.26% (89, 1.40, 320)
+     - +1.80% (32, 5.45, 20)
+     - -1.43% (89, 1.40, 320)
+
+   * - ``a21oi_1``
+     - fall
+     - -2.10% (283, 5.45, 80)
+     - -2.52% (283, 5.45, 5)
+     - +3.68% (141, 5.45, 5)
+
+   * - ``mux2_1``
+     - rise
+     - -1.09% (89, 3.64, 320)
+     - +1.17% (89, 48.2, 320)
+     - -1.04% (89, 3.64, 320)
+
+   * - ``mux2_1``
+     - fall
+     - -1.19% (89, 48.2, 320)
+     - -1.49% (89, 20.4, 320)
+     - -1.16% (89, 48.2, 320)
+
+   * - ``ebufn_2``
+     - rise
+     - -1.12% (89, 3.21, 320)
+     - +1.05% (89, 33.0, 320)
+     - -0.98% (71, 6.97, 320)
+
+   * - ``ebufn_2``
+     - fall
+     - +0.80% (89, 3.21, 20)
+     - -1.02% (89, 33.0, 320)
+     - -0.69% (283, 6.97, 80)
+
+   * - ``buf_8``
+     - rise
+     - +3.85% (89, 1940, 1000)
+     - +3.99% (89, 1940, 1000)
+     - +4.10% (89, 1940, 1000)
+
+   * - ``buf_8``
+     - fall
+     - +4.77% (89, 1940, 320)
+     - +5.28% (89, 1940, 320)
+     - -4.59% (283, 67.1, 80)
+
+Every interior point meets the 5% bound except ``buf_8`` falling at ss, which
+reads +5.28% at the midpoint of its last load interval (837 fF to 4.5 pF) and
+stands on ``signoff/pending``. In 30 of the 36 cases the worst interior point
+is also the worst of the whole check. In the other six the worst lies on a grid
+corner, less than 0.2 points beyond the interior's worst. Two other interpolations were put beside the stored peaks of the
+interior points without a new fit. Interpolating the fitted coupling-node time
+constant and taking ``tr`` from the closed form's fixed point at the looked-up
+load read ``buf_8`` falling at -6.62% at ss and -5.83% at tt. Interpolating in
+the logarithm of the load read -7.86% and -7.90%. Both are worse than the
+present interpolation of ``Rth``, ``tr`` and the offset apart, so the fit is
+kept.
+
+The interior points add 48 coupled transients to a set of six decks (258 in
+place of 210). At tt on cores 6 and 7, the edge parts took 136 s before and
+186 s after, and the whole set 211 s and 243 s. The heaviest interior point of
+``buf_8`` (1940 fF) lies in its longest deck, so the time grows by more than
+the count of transients. At ss and ff the sets took 320 s and 241 s (edge parts
+249 s and 190 s).
 
 The closed form on the nets
 ---------------------------

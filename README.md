@@ -72,13 +72,14 @@ Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), loa
 |---|---|
 | `Rth`, `tr`, offset | the source at the geometric centre of the slew and load grid and a 75 ps victim |
 | worst peak | worst closed-form peak error against the cell over the check points and victims |
+| interior | the same over the interior points only |
 | slope ratio | delay-against-load slope of the fitted sources over the kit table's chord |
 | `Rd` | slope of the held rail's curve at the rail |
 | chord 10%, 20%, 30% | level over current at that share of the supply away from the rail |
 | worst holding peak | worst peak error of the holding model against the cell, 100 ps ramp through 20 fF and 50 fF and 30 ps ramp through 10 fF, each into 5 fF |
 | at `Rd` | the same model held by `Rd`, the measured nonlinearity of the holder |
 
-The thevenin bench holds every cell and edge to its aggressor peak within 5% on victims of 5 ps to 1 ns at the four corners and the centre of the slew and load grid, and every cell and held rail to its holding peak within 5%. `doc/method.rst` gives the second calculations and their windows.
+The thevenin bench holds every cell and edge to its aggressor peak within 5% on victims of 5 ps to 1 ns at the four corners and the centre of the slew and load grid and at its interior points, and every cell and held rail to its holding peak within 5%. The interior points are the geometric midpoint of every slew interval at the centre load and of every load interval at the centre slew (eight points, because the middle load interval's midpoint is the centre), where the interpolated source was never fitted. `doc/method.rst` gives the second calculations and their windows.
 
 ## Net files
 
