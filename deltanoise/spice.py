@@ -793,7 +793,8 @@ def _library(written, command, section, called):
         path = Path(value["path"])
         return path.is_file() and hashlib.sha256(path.read_bytes()).hexdigest()[:16] == path.stem.rpartition("-")[2]
 
-    return _kept("pruned", [_PRUNER_VERSION, str(Path(written).resolve()), command, section, sorted(called)], resolve, whole)
+    return _kept("pruned", [_PRUNER_VERSION, str(cache_dir().resolve()), str(Path(written).resolve()), command, section, sorted(called)],
+                 resolve, whole)
 
 
 def pruned(text, folder="."):

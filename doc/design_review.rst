@@ -1249,3 +1249,80 @@ numbers of that review.
        are joined, and the pruned library is written from the physical lines.
      - ``tests/test_pruning.py`` (a parameter after a ``;`` comment);
        ``tests/test_pruned_decks.py``
+
+Review of the closed form on every net file
+-------------------------------------------
+
+The delayed exponential at the aggressor's coupling node, the rise read on the
+rail from round-off, the windows of switching aggressors from their swing
+resistance and the noise bench on every net file with an active aggressor were
+reviewed at commit 96a30ac by one fresh reviewer with the specification and the
+plan's sections on driver models, the closed form and its nets, and sign-off.
+The reviewer read the change's diffs and the method, and ran numpy, scipy and
+sympy probes of the code's own linear network with synthetic sources. The
+reviewer ran no ngspice, no driver fit, no test and no CI, and compared nothing
+with the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The quiet lines and the victim's equivalent capacitance are taken at
+       the area-matched ``tx``, while the victim is driven by the delayed
+       exponential. On point 0 of ``quiet_shielded`` (a synthetic source of
+       150 ohm and 20 ps) ``tx`` is 30.3 ps and the edge 25.9 ps, the quiet
+       ratio 0.538 and 0.511, and at the edge's time constant the peak rises
+       by 0.8% to 2.6% in the linear network.
+     - Medium
+     - None in this change. The quiet line's equivalent capacitance is a
+       match of charge, and the delayed exponential keeps the area above the
+       edge that the area-matched ``tx`` has, so the ratio stays at ``tx``.
+       The cells read ``quiet_shielded`` 8.4% to 9.1% high already, and the
+       probe's direction would move it toward its bound, so no change is made
+       without a split on the cells that shows the gain.
+     - The noise bench's rows of ``quiet_shielded`` at tt, ss and ff
+   * - 2
+     - The refusal of an edge whose spread passes its mean can be reached by
+       a valid net file (an 800 um victim whose ``buf_8`` aggressor couples
+       over its first half, 300 um branch at 0.9, source 100 ohm and 10 ps:
+       delay -1.33 ps), and nothing tested or described it. Just inside the
+       limit both edges read 13% to 26% low against the exact RC tree.
+     - Medium
+     - The refusal is described in ``doc/method.rst`` and tested just inside
+       and just past its limit, and the class stands on the pending list as
+       ``unbuilt:closed_form_spread`` until a net file of it is held.
+     - ``tests/test_closed_form.py`` (an edge just inside and just past the
+       limit)
+   * - 3
+     - Against the exact coupling-node edge in the closed form's own victim
+       function, the delayed exponential reads short victims of
+       ``aggressor_receiver_end`` high: +6.5% at 1300 um, +18.0% at 300 um.
+       The bench's points put one victim below 400 um at tt.
+     - Low
+     - None until the cells show it. The trend is against the linear network,
+       and on the cells the net reads +3% to +8.5% at every corner.
+     - The noise bench's rows of ``aggressor_receiver_end``
+   * - 4
+     - The plan still names the area-matched edge for step 4 on the nets and
+       sizes every window from ``Rd`` at the rail.
+     - Low
+     - This project keeps the plan's text as it was reviewed. The method and
+       this table record the departures: the delayed exponential on the nets
+       (the specification's step 4 stays on the template and the check
+       victims) and the swing resistance for the windows of switching
+       aggressors in glitch runs.
+     - This document and ``doc/method.rst``
+
+The reviewer found sound the edge's moments (on a random 12-node RC tree they
+matched a state-space solve in mean and variance), that the variance cannot
+turn negative on an RC tree, that a coupling node at the aggressor's own driver
+cannot be reached because a window holds at least four sections, that every net
+file gave a prediction at RC corners min, nom and max with sources from 60 ohm
+and 5 ps to 600 ohm and 80 ps, the round-off rule of the holding rise, the
+bench's list of nets with its gated rows, and the windows of the delay runs.

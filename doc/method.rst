@@ -860,6 +860,17 @@ moves the peak time only. On the check victims, where the coupling node is the
 driver's output, the edge is the area-matched exponential of before, so the
 tables keep their fit.
 
+A point whose edge spreads more than an exponential of the same area, so that
+its standard deviation passes its mean, has no delayed exponential, and the
+closed form refuses it with that reason. A long aggressor coupled near its
+driver with a large load beyond the coupling node can do so (an 800 um victim
+whose ``buf_8`` aggressor of the same length couples over its first half with a
+300 um branch at 0.9, with a source of 100 ohm and 10 ps, gives a delay of
+-1.33 ps), and no net file of ``tests/cases`` holds such a point. Just inside the
+limit the closed form reads such a net 13% to 26% low against the exact RC tree
+with the same source, at victim time constants of 80 ps to 5 ps, and the
+area-matched edge does no better, so that class stands on the pending list.
+
 The area-matched exponential read ``aggressor_receiver_end`` 9.6% to 15.3% low
 at tt. Replacing one part at a time (``doc/results.rst``) put 9.4 to 14.3 points
 of it on the edge at the coupling node, against the cells' own waveform there,

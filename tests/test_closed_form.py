@@ -2,6 +2,7 @@
 
 import csv
 import math
+import types
 from pathlib import Path
 
 import numpy
@@ -481,3 +482,23 @@ def test_receiver_pins_follow_the_net():
     pins = closed_form.receiver_pins(net)
     assert [pin.level for pin in pins["victim"]] == [0, 1] and [pin.level for pin in pins["quiet"]] == [1]
     assert pins["agg"][0] == receivers.Pin("sky130_fd_sc_hd__nand3_2", "A", (("B", 1), ("C", 1)), 0)
+
+
+# An edge that spreads more than an exponential of its area
+
+@pytest.mark.parametrize("share, refused", [(1 - 1e-3, False), (1 + 1e-3, True)], ids=["just-inside", "just-past"])
+def test_edge_whose_spread_passes_its_mean_is_refused(share, refused):
+    """A 20 ps source behind no resistance and a wire of 10 ps Elmore delay: the delayed exponential reaches no
+    delay where h2 = h1^2 - tx0 h1 (300 ps^2), and past it no delayed exponential has the edge's mean and
+    variance."""
+    h1, tx0 = -10e-12, 20e-12
+    template = types.SimpleNamespace(upstream=types.SimpleNamespace(c1=0.0),
+                                     tree=types.SimpleNamespace(moments=lambda c_victim: (h1, share * (h1 ** 2 - tx0 * h1))))
+    source = {"tr_s": tx0, "rth_ohm": 0.0}
+    if refused:
+        with pytest.raises(nets.NetReductionError, match="spreads more than an exponential"):
+            nets.coupling_edge(template, source, 0.0, 0.0)
+        return
+    delay, time_constant = nets.coupling_edge(template, source, 0.0, 0.0)
+    print(f"just inside: delay {delay * 1e15:.3f} fs, time constant {time_constant * 1e12:.4f} ps")
+    assert delay == pytest.approx(0.01e-12, rel=1e-2) and time_constant == pytest.approx(30e-12, rel=1e-3)
