@@ -1306,7 +1306,8 @@ with the cells.
        The bench's points put one victim below 400 um at tt.
      - Low
      - None until the cells show it. The trend is against the linear network,
-       and on the cells the net reads +3% to +8.5% at every corner.
+       and on the cells the net reads +0.5% to +8.5% over 50 points at tt, ss
+       and ff (``doc/method.rst``).
      - The noise bench's rows of ``aggressor_receiver_end``
    * - 4
      - The plan still names the area-matched edge for step 4 on the nets and
