@@ -155,9 +155,9 @@ def cells(tmp_path_factory):
     return found
 
 
-# The aggressor and held decks did not converge by their largest step alone: halving it left the largest
-# move at 0.51% to 0.73% (aggressor, 10 ps) and 0.79% to 1.24% (held, 0.25 ps) over tt, ss and ff
-UNCONVERGED = {"aggressor": "averaged-slope ratio moves 0.51% to 0.73% at 10 ps", "held": "holding peaks move 0.79% to 1.24% at 0.25 ps"}
+# The aggressor decks did not converge at 20 ps: the averaged-slope ratio moved 0.30% to 0.55% over tt, ss
+# and ff, and 0.14% to 0.20% at 2.5 ps
+UNCONVERGED = {"aggressor": "averaged-slope ratio moves 0.30% to 0.55% at 20 ps"}
 KINDS = [pytest.param(kind, marks=pytest.mark.xfail(reason=UNCONVERGED[kind], strict=True)) if kind in UNCONVERGED else kind
          for kind in ("probe", "aggressor", "rail", "held", "linear", "receiver", "sample")]
 
