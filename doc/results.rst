@@ -140,6 +140,108 @@ The unit tests took 291 s on two cores against the architecture's 2 minutes,
 more than half over its budget. This is a finding of the issue that made the
 step (Sign-off and CI), and it is written in ``doc/design_review.rst``.
 
+Model loading
+-------------
+
+Every deck loads a pruned copy of its library section (README, Cache and
+runs). The table gives one ngspice run of the kit's ``inv_2`` driven by a 100 ps
+ramp into 10 fF, a 1 ns transient at a largest step of 0.1 ps, with the full
+section and with the pruned one, from ``python3 benchmarks/model_load.py`` at
+commit b496914 on one core. The pruned run's time includes its transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Full section
+     - Pruned
+     - Delay, both libraries
+   * - tt
+     - 6.30 s
+     - 0.47 s
+     - 5.655281e-11 s
+   * - ss
+     - 7.62 s
+     - 0.69 s
+     - 7.458837e-11 s
+   * - ff
+     - 6.87 s
+     - 0.43 s
+     - 3.901123e-11 s
+
+One deck of each kind at tt, ss and ff gives the same measured figures with both
+libraries, to the last digit that ngspice writes, and every waveform file of
+those runs is byte-equal (``tests/test_pruned_decks.py``).
+
+Time steps
+----------
+
+Each deck kind takes the largest step at which a run at a quarter of it moves no
+figure by more than 0.2%, on one point of each kind at tt, ss and ff
+(``python3 benchmarks/step_study.py``, at commit 064ebba for the probe, rail,
+receiver, fitted-source and sample decks, and at commit 3df4a61, after the
+glitch peak was taken at its sample where ngspice cuts its step, for the held
+copies and the aggressor decks). The points are those of ``buf_8``, whose
+figures move most, the fastest fitted sources of ``buf_8``, ``inv_2``'s input
+at both levels, and the fastest point of ``victim_2agg``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 26 14 24
+
+   * - Deck kind
+     - Old step
+     - Largest move at the old step, tt / ss / ff
+     - New step
+     - Largest move at the new step
+   * - Side-state probe
+     - 20 ps
+     - 0.255 / 0.484 / 0.127%
+     - 5 ps
+     - 0.072 / 0.037 / 0.112%
+   * - Fitted source as a circuit
+     - 0.52 ps to 0.68 ps
+     - 0.209 / 0.035 / 0.377%
+     - 0.26 ps to 0.34 ps
+     - 0.112 / 0.028 / 0.047%
+   * - Held rail, step and swing
+     - 0.1 ps
+     - 0.091 / 0.009 / 0.099%
+     - 0.1 ps
+     - the same
+   * - Receiver
+     - 0.1 ps
+     - 0.125 / 0.124 / 0.126%
+     - 0.1 ps
+     - the same
+   * - Sample, both passes
+     - a twentieth of the faster edge
+     - 0.022 / 0.013 / 0.017%
+     - the same
+     - the same
+   * - Held copies
+     - 0.5 ps
+     - 0.016 / 0.060 / 0.004%
+     - 2 ps
+     - 0.032 / 0.033 / 0.035%
+   * - Coupled aggressor decks
+     - 20 ps
+     - 0.554 / 0.290 / 0.302%
+     - 20 ps, not met
+     - 2.5 ps would give 0.165 / 0.143 / 0.200%
+
+The held copies first seemed not to converge: their peaks moved 1.1% to 2.8%
+between 0.5 ps and 0.125 ps. The glitch of a held output under a 30 ps ramp
+peaks at the ramp's end, where ngspice places a point and cuts its next step to
+a small fraction, and the parabola through the three samples there read 1.4%
+above every sample. The peak is now taken at its sample wherever the two steps
+around it differ by more than a factor of two, and the held copies meet the
+limit up to 4 ps (0.076%). The aggressor decks miss at 20 ps, 10 ps and 5 ps
+(0.37% at 5 ps, tt), and the edge parts of the six cells at 2.5 ps took 568 s
+at tt on two cores against 160 s at 20 ps (``taskset -c 4,5`` and ``taskset -c
+2,3`` at commit 96a30ac), so they keep 20 ps and stand on the pending list.
+
 CI steps against the budget
 ---------------------------
 
