@@ -240,7 +240,7 @@ around it differ by more than a factor of two, and the held copies meet the
 limit up to 4 ps (0.076%). The aggressor decks miss at 20 ps, 10 ps and 5 ps
 (0.37% at 5 ps, tt), and the edge parts of the six cells at 2.5 ps took 568 s
 at tt on two cores against 160 s at 20 ps (``taskset -c 4,5`` and ``taskset -c
-2,3`` at commit 96a30ac), so they keep 20 ps and stand on the pending list.
+2,3`` at commit 4c557a0), so they keep 20 ps and stand on the pending list.
 
 CI steps against the budget
 ---------------------------
