@@ -891,11 +891,20 @@ def simulate(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, env=_environment(folder))
-    log = done.stdout + done.stderr
+    global _child
+    with subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                          stdin=subprocess.DEVNULL, env=_environment(folder)) as process:
+        _child = process
+        try:
+            out, err = process.communicate()
+        except BaseException:
+            process.kill()
+            raise
+        finally:
+            _child = None
+    log = out + err
     (folder / "ngspice.log").write_text(log)
-    return log, done.returncode
+    return log, process.returncode
 
 
 def run(text, measure, parameters=None, folder=None):
@@ -926,10 +935,14 @@ def _simulated(key, text, measure, parameters=None, folder=None):
 
 
 def _simulated_here(key, text, measure, parameters=None, folder=None):
+    if _interrupted:
+        raise KeyboardInterrupt
     folder = Path(folder or _worker_folder())
     if folder.exists():
         shutil.rmtree(folder)
     log, status = simulate(text, folder)
+    if _interrupted:
+        raise KeyboardInterrupt
     fatal = fatal_lines(log)
     result = Result(key)
 
@@ -960,12 +973,32 @@ _slot = None
 finished = 0
 
 
+# The ngspice run of this process, and whether a worker has seen Ctrl-C
+_child = None
+_interrupted = False
+
+
+def _note_interrupt(number, frame):
+    global _interrupted
+    _interrupted = True
+
+
+def _end_worker(number, frame):
+    """End a worker at once with its ngspice. An exception would not do, because the pool's worker loop
+    catches it, sends it back and goes on with the next deck."""
+    if _child is not None and _child.poll() is None:
+        _child.kill()
+        _child.wait()
+    os._exit(128 + number)
+
+
 def _start_worker(slots, owner):
     global _slot
     _slot = f"{owner}-{slots.get()}"
 
-    # End on SIGTERM through SystemExit, so that subprocess.run kills the worker's ngspice on the way out
-    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(128 + number))
+    # Leave Ctrl-C to the starting process, which ends the workers, and store no deck run after it
+    signal.signal(signal.SIGINT, _note_interrupt)
+    signal.signal(signal.SIGTERM, _end_worker)
 
 
 def _worker_folder():

@@ -5,10 +5,13 @@ import importlib.util
 import io
 import json
 import os
+import signal
 import stat
+import subprocess
 import sys
 import threading
 import types
+from pathlib import Path
 
 import pytest
 
@@ -477,3 +480,44 @@ def test_written_files_follow_the_umask(tmp_path, mask, mode):
     finally:
         os.umask(previous)
     assert stat.S_IMODE((tmp_path / "figures.json").stat().st_mode) == mode
+
+
+SLOW_POOL = """
+import sys
+from deltanoise import spice
+
+def measure(folder, log, parameters):
+    return {"ran": 1.0}
+
+deck = "* slow\\nV1 a 0 pulse(0 1 0 1n 1n 5n 10n)\\nR1 a b {ohms}\\nC1 b 0 1p\\n.control\\ntran 1f 2u 0 1f\\n.endc\\n.end\\n"
+try:
+    spice.run_many([(deck.format(ohms=f"{number}k"), measure, None) for number in range(1, 7)], 2)
+except KeyboardInterrupt:
+    print(f"interrupted after {spice.finished} decks", flush=True)
+"""
+
+
+def test_ctrl_c_ends_the_workers_and_their_ngspice(tmp_path):
+    """Ctrl-C reaches the whole process group: the pool's workers and their ngspice runs end at once, and no
+    deck that ran is stored."""
+    script = tmp_path / "slow_pool.py"
+    script.write_text(SLOW_POOL)
+    environment = dict(os.environ, DELTANOISE_CACHE=str(tmp_path / "cache"), DELTANOISE_WORK=str(tmp_path / "work"),
+                       PYTHONPATH=str(Path(spice.__file__).parents[1]))
+    process = subprocess.Popen([sys.executable, str(script)], start_new_session=True, stdout=subprocess.PIPE, text=True, env=environment,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+
+    # Wait until both workers run ngspice, by count of looks
+    for _ in range(600):
+        if len(list((tmp_path / "work").glob("*/deck.sp"))) == 2:
+            break
+        threading.Event().wait(0.1)
+    else:
+        os.killpg(process.pid, signal.SIGKILL)
+        pytest.fail("the workers never started ngspice")
+    os.killpg(process.pid, signal.SIGINT)
+    said, _ = process.communicate(timeout=60)
+    print(said.strip())
+    left = subprocess.run(["pgrep", "-s", str(process.pid)], capture_output=True, text=True).stdout.split()
+    assert "interrupted after 0 decks" in said and not left
+    assert not list((tmp_path / "cache").glob("*/*.json"))
