@@ -1174,9 +1174,19 @@ numbers of that review.
        largest step.
      - Medium
      - Each deck kind takes the step at which a run at a quarter of it moves
-       no figure by more than 0.2%.
-     - The step cell test at tt, and the step study of
-       ``benchmarks/step_study.py``
+       no figure by more than 0.2% (probes 5 ps, fitted sources half their
+       old step). The held copies' move was the glitch measurement's, whose
+       parabola through the sample at a ramp's end read up to 1.4% above
+       every sample. The peak is now taken at its sample where ngspice cuts
+       its step, and the copies meet the limit at 2 ps. The aggressor decks
+       meet it only at 2.5 ps, 3.5 times the cost of the edge parts, so they
+       keep 20 ps and stand on the pending list as
+       ``tests:convergence_aggressor``.
+     - ``tests/test_convergence.py`` (a quarter step at one point of each
+       kind at tt, the aggressor kind an expected failure);
+       ``tests/test_measure.py`` (a peak at a ramp's corner, steps just
+       inside and past the ratio); the step study of
+       ``benchmarks/step_study.py`` (``doc/results.rst``)
    * - 27
      - With Debian's ``python3`` 3.13 first on ``PATH``, ``make install``
        installed every dependency and then failed on ``import setuptools``,
