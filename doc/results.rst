@@ -242,6 +242,69 @@ limit up to 4 ps (0.076%). The aggressor decks miss at 20 ps, 10 ps and 5 ps
 at tt on two cores against 160 s at 20 ps (``taskset -c 4,5`` and ``taskset -c
 2,3`` at commit 4c557a0), so they keep 20 ps and stand on the pending list.
 
+CI steps with the pruned libraries
+----------------------------------
+
+The table gives ``.ci/run`` on fresh clones with an empty ``HOME`` on two cores
+(``taskset -c 0,1``) of this eight-core machine, before the pruned libraries at
+commit e6bfa9a and after them at commit 2aeeaaa, beside the architecture's
+budget (Sign-off and CI). Other work ran on the other cores during both runs.
+The run at 2aeeaaa also holds the converged steps, the interior points of the
+aggressor check and the noise bench on every net file, and it ended with exit 0
+in 27 minutes against 40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Step
+     - e6bfa9a
+     - 2aeeaaa
+     - Budget
+   * - Python packages
+     - 46 s
+     - 44 s
+     - 1 min
+   * - Unit tests
+     - 58 s (1007 cases)
+     - 71 s (1130 cases)
+     - 1.5 min
+   * - Cell tests
+     - 132 s (43 cases)
+     - 250 s (68 cases)
+     - 3.5 min
+   * - Extraction of six cells
+     - 6 s
+     - 4 s
+     - 0.5 min
+   * - Driver models, three sets one after another
+     - 1046 s
+     - 551 s
+     - 8 min
+   * - Sample of 120 points of ``victim_2agg`` at tt
+     - 597 s
+     - 291 s
+     - 5 min
+   * - Sign-off group ``spec``
+     - 412 s (79 rows)
+     - 333 s (88 rows)
+     - 7 min
+   * - Sign-off group ``faults``
+     - 82 s
+     - 72 s
+     - 5 min
+   * - ``make test``
+     - 2336 s
+     - 1572 s
+     -
+
+The driver models stay over the issue's expectation of 6 minutes for three
+sets. Their edge parts take 146 s to 158 s a set, of which the interior check
+points add about a third (the tt set's edges took 160 s with them and 136 s
+without, ``doc/results.rst``, driver models off the grid), and the holding parts
+26 s to 32 s. The cell tests are 19% over their budget, because the comparison of
+pruned and full libraries runs 21 decks with the full library.
+
 CI steps against the budget
 ---------------------------
 
