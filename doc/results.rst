@@ -300,9 +300,9 @@ in 27 minutes against 40.
 
 The driver models stay over the issue's expectation of 6 minutes for three
 sets. Their edge parts take 146 s to 158 s a set, of which the interior check
-points add about a third (the tt set's edges took 160 s with them and 136 s
-without, ``doc/results.rst``, driver models off the grid), and the holding parts
-26 s to 32 s. The cell tests are 19% over their budget, because the comparison of
+points add about a third (the tt set's edges took 186 s with them and 136 s
+without in the run of the section on the driver checks off the grid), and the
+holding parts 26 s to 32 s. The cell tests are 19% over their budget, because the comparison of
 pruned and full libraries runs 21 decks with the full library.
 
 CI steps against the budget
@@ -670,6 +670,118 @@ place of 210). At tt on cores 6 and 7, the edge parts took 136 s before and
 ``buf_8`` (1940 fF) lies in its longest deck, so the time grows by more than
 the count of transients. At ss and ff the sets took 320 s and 241 s (edge parts
 249 s and 190 s).
+
+The closed form on every net file
+---------------------------------
+
+The bench ``noise`` holds the closed form on every net file of ``tests/cases``
+with an active aggressor. The table gives the peak error in percent of the
+ngspice figure, median and worst per edge, from the bench's own run in
+``.ci/run`` at commit 2aeeaaa (seeds 1031 for the unseen points of
+``victim_2agg``, 7 for ``quiet_shielded``, 1035 for the other nets at tt and 1033
+at ss and ff, glitch runs only but for the unseen points). No point was refused
+and none failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 20 20
+
+   * - Net
+     - Corner
+     - Points
+     - Rise, median / worst
+     - Fall, median / worst
+   * - ``victim_2agg``
+     - tt
+     - 30 unseen
+     - +3.62 / +3.85
+     - +2.45 / +5.27
+   * - ``victim_2agg``
+     - ss
+     - 5
+     - -0.77 / -3.19
+     - +1.73 / +5.41
+   * - ``victim_2agg``
+     - ff
+     - 5
+     - +4.00 / +4.60
+     - +2.05 / +5.55
+   * - ``quiet_shielded``
+     - tt
+     - 20
+     - +8.47 / +8.98
+     - +8.41 / +8.59
+   * - ``quiet_shielded``
+     - ss
+     - 5
+     - +6.82 / +7.22
+     - +8.09 / +8.33
+   * - ``quiet_shielded``
+     - ff
+     - 5
+     - +8.41 / +8.97
+     - +8.90 / +8.97
+   * - ``quiet_receiver_end``
+     - tt
+     - 10
+     - +5.55 / +5.55
+     - +6.26 / +6.27
+   * - ``quiet_receiver_end``
+     - ss
+     - 5
+     - +5.04 / +5.04
+     - +5.73 / +5.73
+   * - ``quiet_receiver_end``
+     - ff
+     - 5
+     - +5.78 / +5.80
+     - +7.42 / +7.42
+   * - ``quiet_driver_end``
+     - tt
+     - 10
+     - +7.02 / +7.02
+     - +6.00 / +6.00
+   * - ``quiet_driver_end``
+     - ss
+     - 5
+     - +5.62 / +5.62
+     - +5.10 / +5.10
+   * - ``quiet_driver_end``
+     - ff
+     - 5
+     - +7.63 / +7.65
+     - +7.07 / +7.07
+   * - ``aggressor_receiver_end``
+     - tt
+     - 10
+     - +7.11 / +8.05
+     - +3.82 / +5.22
+   * - ``aggressor_receiver_end``
+     - ss
+     - 5
+     - +4.04 / +5.12
+     - +2.56 / +3.03
+   * - ``aggressor_receiver_end``
+     - ff
+     - 5
+     - +7.78 / +8.52
+     - +2.89 / +4.40
+   * - ``one_aggressor``
+     - tt
+     - 10
+     - +2.23 / +2.77
+     - +6.12 / +7.54
+   * - ``one_aggressor``
+     - ss
+     - 5
+     - -3.54 / -4.39
+     - +5.67 / +8.10
+   * - ``one_aggressor``
+     - ff
+     - 5
+     - +1.92 / +2.82
+     - +5.84 / +8.24
+
 
 The closed form on the nets
 ---------------------------
