@@ -985,10 +985,14 @@ def _note_interrupt(number, frame):
 
 def _end_worker(number, frame):
     """End a worker at once with its ngspice. An exception would not do, because the pool's worker loop
-    catches it, sends it back and goes on with the next deck."""
-    if _child is not None and _child.poll() is None:
-        _child.kill()
-        _child.wait()
+    catches it, sends it back and goes on with the next deck. The child is killed and reaped by its process
+    id, because the handler can run while the worker's own wait holds the Popen's lock."""
+    if _child is not None:
+        try:
+            os.kill(_child.pid, signal.SIGKILL)
+            os.waitpid(_child.pid, 0)
+        except (ProcessLookupError, ChildProcessError):
+            pass
     os._exit(128 + number)
 
 

@@ -518,6 +518,8 @@ def test_ctrl_c_ends_the_workers_and_their_ngspice(tmp_path):
     os.killpg(process.pid, signal.SIGINT)
     said, _ = process.communicate(timeout=60)
     print(said.strip())
-    left = subprocess.run(["pgrep", "-s", str(process.pid)], capture_output=True, text=True).stdout.split()
-    assert "interrupted after 0 decks" in said and not left
+    # Count live processes only: a child that ended with its parent waits as a zombie for the init of the machine
+    listed = subprocess.run(["ps", "-o", "stat=,args=", "-s", str(process.pid)], capture_output=True, text=True).stdout.split("\n")
+    left = [line for line in listed if line.strip() and not line.strip().startswith("Z")]
+    assert "interrupted after 0 decks" in said and not left, left
     assert not list((tmp_path / "cache").glob("*/*.json"))
