@@ -8,6 +8,7 @@ COMMANDS = {
     "sample": "deltanoise.sample",
     "predict": "deltanoise.predict",
     "report": "deltanoise.report",
+    "fit": "deltanoise.surrogate",
 }
 
 

@@ -65,15 +65,17 @@ def number(row, name, path):
     return value
 
 
-def sampled_points(net_path, rows, dset, drivers, path):
-    """The points of a sample drawn again from its seed and count, each checked against its row."""
+def sampled_points(net_path, rows, dset, drivers, path, values=None):
+    """The points of a sample drawn again from its seed and count, or given as values, each checked against its row."""
     net = netfile.load(net_path)
     first = rows[0]
     net_hash = hashlib.sha256(Path(net_path).read_bytes()).hexdigest()[:16]
     for name, found, wanted in (("net", first["net"], net.name), ("net_hash", first["net_hash"], net_hash), ("set", first["set"], dset.name)):
         if found != wanted:
             raise ClosedFormError(f"{path}: {name} is {found!r}, and {wanted!r} is asked for")
-    values = sample.latin_hypercube(net, len(rows), int(first["seed"]))
+    values = sample.latin_hypercube(net, len(rows), int(first["seed"])) if values is None else values
+    if len(values) != len(rows):
+        raise ClosedFormError(f"{path}: holds {len(rows)} points, and {len(values)} are asked for")
     points = []
     for row, drawn in zip(rows, values):
         for key, value in drawn.items():
@@ -252,11 +254,12 @@ def linear_glitch(point, inputs, holding_ohm, source, vdd, step_s=0.25e-12):
 
 # A whole sample
 
-def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=None, pending="signoff/pending", convention="own"):
+def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=None, pending="signoff/pending", convention="own",
+                values=None):
     """One row a point of the closed form beside the sampled figures, and the seconds the closed form took."""
     rows = read_points(points_path)
     drivers = sample.driver_figures(data)
-    net, points = sampled_points(net_path, rows, dset, drivers, points_path)
+    net, points = sampled_points(net_path, rows, dset, drivers, points_path, values)
     pins = receiver_pins(net)
     wanted = sorted({pin for wire_pins in pins.values() for pin in wire_pins})
     measured = receivers.input_capacitances(wanted, header, lambda cell: str(Path(netlist_for(cell)).resolve()), dset.vdd, jobs)

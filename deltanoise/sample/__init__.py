@@ -185,11 +185,15 @@ COUNTS = [f"crossings_{kind}_{edge}" for edge in EDGES for kind in ("quiet", "sw
 
 
 def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, options=None, jobs=None, out="build/runs",
-           sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK, runs="all"):
+           sets="build/thevenin", sections=None, netlist_for=None, header=None, echo=print, per_deck=POINTS_PER_DECK, runs="all",
+           values=None, folder=None):
     """Sample a net at one set and RC corner, all six runs or the glitch runs only, write points.csv, and
-    return its path and the rows."""
+    return its path and the rows. values and folder replace the Latin hypercube and the folder that count
+    and seed name, for points that were chosen rather than drawn."""
     # Check every input before anything is simulated
     options = arguments.checked_options(options)
+    if values is not None:
+        count = len(values)
     if count < 1:
         raise SampleError(f"a sample needs at least one point, not {count}")
     if jobs is not None and jobs < 1:
@@ -205,7 +209,7 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
         raise SampleError(f"unknown RC corner {rc!r}; known: {', '.join(wires.RC_CORNERS)}")
     run_names(runs)
     dset = thevenin.driver_set(corner, models)
-    folder = run_folder(out, net.name, dset.name, rc, count, seed, options, runs)
+    folder = Path(folder) if folder else run_folder(out, net.name, dset.name, rc, count, seed, options, runs)
     named = netlist_for or (lambda cell: Path("build/extracted") / f"{cell}.spice")
     cells = sorted({wire.driver.cell for wire in net.wires()} | {receiver.cell for _, receiver in _receivers(net)})
     netlists = []
@@ -224,7 +228,7 @@ def sample(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, opti
     header = header or thevenin.set_header(dset, options)
 
     # Draw the points and size each one's window and step
-    values = latin_hypercube(net, count, seed)
+    values = latin_hypercube(net, count, seed) if values is None else values
     points = [prepare(net, index, point, rc, drivers, sections) for index, point in enumerate(values)]
     only = ", glitch runs only" if runs == "glitch" else ""
     echo(f"sample {net.name} {dset.name} rc {rc}: {count} points, seed {seed}, "

@@ -180,6 +180,19 @@ A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`,
 
 `deltanoise report` draws a histogram of the peak, width and peak-time errors of every `closed_form.csv` under `build/runs` into `build/reports/`, with the 10% bound on the peak, from the stored files and without simulating. The rise and fall panels of each row share one x range, the counts are whole, and the statistics and legends stand beside the panels. `python3 benchmarks/closed_form_split.py --net NET --n N --seed S --points 0,1` splits the peak error of a few points of a stored sample part by part: it runs each point's cells again with every driver output probed, and replaces the branch, the two kept poles, the edge at the coupling node, the coupling at one node, the holders and the receivers one at a time with their exact counterparts. It also prints the older split into the driver models' part and the reduction's, from the point's whole linear network with the closed form's own driver models. `doc/method.rst` describes the reduction of a point and its checks, and `doc/results.rst` gives the errors.
 
+## Surrogate
+
+`deltanoise fit --net NET --corner C` fits one Gaussian process for each of peak, width and push-out per edge on a stored sample (`--rc`, `--models`, `--n`, `--seed` and `--option` find it as the sampler named it), and holds it to a second sample of unseen points (`--unseen-n 30 --unseen-seed 1031` by default). The inputs are the net's sampled values scaled to the unit cube, with lengths and slews on a log scale. The kernel is an anisotropic Matern (nu 2.5) times a constant plus white noise, and its hyperparameters are fitted with three restarts whose `random_state` is the training seed. Where the closed form gives the figure (peak and width), it is tried as an extra input and as the mean of a process fitted to the residual, and it is kept only where it lowers the worst 5-fold cross-validated error of the plain model. The closed form of the training sample is computed and written beside its `points.csv` when it is missing, and the unseen sample is simulated when it is missing.
+
+| figure | bound on every unseen point |
+|---|---|
+| peak | 15 mV |
+| width, push-out | 5% of the ngspice figure or 2 ps, whichever is larger |
+
+Errors are printed as their ratio to the bound. When the cross-validated worst ratio of a kept model is above 0.8, 30 points are added where the models that miss have the largest spread over their bound, chosen one at a time from 1000 candidates (a Latin hypercube of seed 4001), at most twice. They are simulated into `added1` and `added2` beside the training `points.csv`. A model with the closed form as an input takes its spread from its plain model, because the closed form of every candidate would take longer than the fit.
+
+The command prints every variant's cross-validated and unseen worst, and the unseen median, with the kept variant starred. A kept model that misses a bound on the unseen points is not saved, and the command exits non-zero naming the figure, the edge and the worst point. Otherwise the models are written with joblib to `build/models/NET/SET/rcRC_nN_seedS/` beside `manifest.json`, which holds the hashes of every sample file and model file, the settings read back from the points (process, supply, temperature, RC corner, options, sections, ngspice version and the driver set's hash), the seeds, the added candidates, the measured errors and times, and the package versions. `surrogate.load` refuses a manifest of another set, RC corner or option set, and a model file that changed since it was written.
+
 ## Cache and runs
 
 Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes) and every `.lib FILE SECTION` line by the hash of that section's statements as ngspice reads them, with the files that it includes read in (so a deck at tt does not miss when a file of another section changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder. The cache is read before the pool starts, and only the decks that miss are sent to it.
@@ -209,6 +222,7 @@ The planted fault `mutual_sign` flips the sign of every mutual inductance in the
 | `deltanoise/sample/` | the sampler: the point's geometry, its decks, its measurement and the command |
 | `deltanoise/fourpi/` | the closed form: derivation, generated expressions, reduction and evaluation, and the reduction of a sampled point's wires |
 | `deltanoise/closed_form.py`, `deltanoise/receivers.py`, `deltanoise/report.py` | the closed form beside a sample, the receivers' input capacitance, and the histograms |
+| `deltanoise/surrogate.py` | the surrogate fit and its manifest |
 | `deltanoise/decks/` | SPICE deck templates |
 | `deltanoise/tcl/` | Magic and netgen scripts |
 | `deltanoise/bench/` | the commands that sign-off runs |
