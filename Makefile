@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: install demo test extract thevenin sample predict signoff pending benchmark clean
+.PHONY: install demo test extract thevenin sample predict fit signoff pending benchmark clean
 
 install: $(VENV)/installed
 
@@ -40,6 +40,9 @@ predict: sample
 	deltanoise predict --net $(NET) --corner $(CORNER) --n $(POINTS) --seed $(SEED) --jobs $(JOBS)
 	deltanoise report
 
+fit: sample
+	deltanoise fit --net $(NET) --corner $(CORNER) --n $(POINTS) --seed $(SEED) --jobs $(JOBS)
+
 demo: thevenin predict
 
 signoff: extract
@@ -58,6 +61,7 @@ test: install
 	@$(call timed,driver models,deltanoise thevenin --corner tt --jobs $(JOBS) && deltanoise thevenin --corner ss --jobs $(JOBS) \
 		&& deltanoise thevenin --corner ff --jobs $(JOBS))
 	@$(call timed,sample,deltanoise sample --net tests/cases/victim_2agg.yaml --corner tt --n 120 --seed 7 --jobs $(JOBS))
+	@$(call timed,fit,deltanoise fit --net victim_2agg --corner tt --n 120 --seed 7 --jobs $(JOBS))
 	@status=0; \
 	$(call timed,signoff,signoff run signoff/deltanoise.toml) || status=1; \
 	$(PYTHON) -m deltanoise.pending signoff/pending || status=1; \
