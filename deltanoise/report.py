@@ -1,4 +1,4 @@
-"""Closed-form error histograms."""
+"""Error histograms."""
 
 import argparse
 import csv
@@ -11,9 +11,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import matplotlib.style
+import numpy
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
+
+from . import surrogate
 
 EDGES = ("rise", "fall")
 STATUSES = ("ok", "failed", "refused")
@@ -185,12 +188,59 @@ def draw(path, out_folder="build/reports", bound_pct=10.0):
     return _save(table, _output(table, out_folder), bound_pct)
 
 
+def surrogate_figure(errors):
+    """A figure of the surrogate's errors on the unseen points, a row for each of peak, width and push-out
+    and a column for each edge, with the bound drawn."""
+    chart = Figure(figsize=(SIZE_INCHES[0], 10.0), dpi=DPI)
+    FigureCanvasAgg(chart)
+    rows = surrogate.FIGURES
+    axes = chart.subplots(len(rows), len(EDGES), squeeze=False)
+    chart.suptitle(f"Surrogate error on the unseen points, net {errors.net}, set {errors.set}, trained on {errors.sample}")
+    for row, (name, _) in enumerate(rows):
+        bound = surrogate.PEAK_BOUND_MV if name == "peak" else 1.0
+        span = _span([value for edge in EDGES for value in errors.signed(f"{name}_{edge}")], bound)
+        for column, edge in enumerate(EDGES):
+            values = errors.signed(f"{name}_{edge}")
+            panel = axes[row][column]
+            panel.hist(values, bins=BINS, range=(-span, span), color="tab:blue")
+            for side in (-bound, bound):
+                panel.axvline(side, color="tab:red", linestyle="--")
+            panel.set_xlim(-span, span)
+            if name == "peak":
+                panel.set_title(f"peak, {edge} (bound {bound:g} mV)")
+                panel.set_xlabel("surrogate minus ngspice (mV)")
+                unit = " mV"
+            else:
+                panel.set_title(f"{name}, {edge} (bound 1)")
+                panel.set_xlabel(f"error over max({surrogate.SHARE:.0%} of ngspice, {surrogate.FLOOR_PS:g} ps)")
+                unit = ""
+            magnitude = numpy.abs(values)
+            _beside(panel, f"{len(values)} points\nworst {worst(list(values)):+.3g}{unit}\nmedian |e| {numpy.median(magnitude):.3g}{unit}")
+            panel.set_ylabel("points")
+            panel.yaxis.set_major_locator(MaxNLocator(integer=True))
+    chart.tight_layout(rect=(0, 0, 1, 0.95))
+    return chart
+
+
+def draw_surrogate(errors, out_folder="build/reports"):
+    """Draw the errors of one surrogate as out_folder/surrogate_NET_SET_SAMPLE.png and return that path."""
+    for name in (errors.net, errors.set, errors.sample):
+        if not NAME.match(name):
+            raise ReportError(f"{name!r} is not a plain name")
+    out = Path(out_folder) / f"surrogate_{errors.net}_{errors.set}_{errors.sample}.png"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with matplotlib.style.context("default"):
+        surrogate_figure(errors).savefig(out, format="png", dpi=DPI, metadata={"Software": None})
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deltanoise report",
                                      description="Draw every closed_form.csv under the runs folder as histograms.")
     parser.add_argument("--runs", default="build/runs", help="runs folder, searched for NET/SET/SAMPLE/closed_form.csv")
     parser.add_argument("--out", default="build/reports", help="folder of the PNG files")
     parser.add_argument("--bound", type=float, default=10.0, help="peak error bound in percent")
+    parser.add_argument("--models", default=str(surrogate.MODELS), help=f"models folder, searched for NET/SET/SAMPLE/{surrogate.ERRORS_FILE}")
     args = parser.parse_args(argv)
     _check_bound(args.bound)
 
@@ -211,9 +261,17 @@ def main(argv=None):
             raise ReportError(f"{path}: would overwrite {out}, drawn from {outputs[out]}")
         outputs[out] = path
 
+    # Read the surrogates' errors, where a fit has stored them
+    models = Path(args.models)
+    stored = [surrogate.read_errors(path) for path in sorted(models.rglob(surrogate.ERRORS_FILE))] if models.is_dir() else []
+    if not stored:
+        print(f"no {surrogate.ERRORS_FILE} under {models}; no surrogate to draw", file=sys.stderr, flush=True)
+
     # Draw them in path order
     for table, out in zip(tables, outputs):
         print(f"wrote {_save(table, out, args.bound)}", flush=True)
+    for errors in stored:
+        print(f"wrote {draw_surrogate(errors, args.out)}", flush=True)
     return 0
 
 

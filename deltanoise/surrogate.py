@@ -22,7 +22,7 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from sklearn.model_selection import KFold
 
-from . import arguments, closed_form, kit, netfile, sample, spice, thevenin, wires
+from . import arguments, closed_form, kit, netfile, report, sample, spice, thevenin, wires
 from .files import write_atomically
 from .predict import net_file
 
@@ -140,6 +140,28 @@ def expected_options(options):
     return " ".join(f"{key}={value}" for key, value in (spice.DEFAULT_OPTIONS | dict(options)).items())
 
 
+def options_without(text, ignored):
+    """An options column as a dict, without the ignored names."""
+    found = {}
+    for word in str(text).split():
+        key, _, value = word.partition("=")
+        found[key.lower()] = value
+    return {key: value for key, value in found.items() if key not in ignored}
+
+
+def differences(stored, found, ignored=()):
+    """The settings in which a sample differs from the models' training sample, options compared without
+    the ignored names."""
+    changed = []
+    for name in sorted(set(stored) | set(found)):
+        if name == "options":
+            if options_without(stored.get(name), ignored) != options_without(found.get(name), ignored):
+                changed.append(f"options {stored.get(name)!r} in the models against {found.get(name)!r}")
+        elif stored.get(name) != found.get(name):
+            changed.append(f"{name} {stored.get(name)!r} in the models against {found.get(name)!r}")
+    return changed
+
+
 def read_closed_form(path):
     """Rows of a closed_form.csv, refused when missing, empty, without a needed column or misnumbered."""
     try:
@@ -157,9 +179,9 @@ def read_closed_form(path):
     return rows
 
 
-def read_sample(folder, net, net_path, dset, rc, options, values):
-    """A stored sample with its closed form, checked against the asked set, RC corner and options and
-    against the values that its points were drawn with."""
+def read_sample(folder, net, net_path, dset, rc, options, values, ignored=()):
+    """A stored sample with its closed form, checked against the asked set, RC corner and options (without
+    the ignored option names) and against the values that its points were drawn with."""
     points_path, closed_path = Path(folder) / "points.csv", Path(folder) / "closed_form.csv"
     try:
         rows = closed_form.read_points(points_path)
@@ -171,7 +193,11 @@ def read_sample(folder, net, net_path, dset, rc, options, values):
     net_hash = file_hash(net_path)[:16]
     for name, wanted in (("net", net.name), ("net_hash", net_hash), ("set", dset.name), ("rc", rc), ("options", expected_options(options))):
         found = {row.get(name) for row in rows}
-        if found != {wanted}:
+        if name == "options" and len(found) == 1:
+            same = options_without(next(iter(found)), ignored) == options_without(wanted, ignored)
+        else:
+            same = found == {wanted}
+        if not same:
             raise FitError(f"{points_path}: {name} is {', '.join(sorted(map(str, found)))}, and {wanted!r} is asked for")
     for row, drawn in zip(rows, values):
         if row["status"] != "ok":
@@ -369,6 +395,87 @@ def spread_picks(spans, data, models, keys, candidates, taken, count):
     return picks
 
 
+# Errors on the unseen points
+
+ERRORS_FILE = "unseen_errors.csv"
+ERROR_COLUMNS = ("net", "set", "sample", "point", "figure", "edge", "sampled", "predicted")
+
+
+@dataclass
+class Errors:
+    """Sampled and predicted figures of the unseen points by figure and edge, in mV and ps."""
+
+    net: str
+    set: str
+    sample: str
+    sampled: dict
+    predicted: dict
+
+    def signed(self, key):
+        """Each point's error, in mV for the peak and over its allowance otherwise."""
+        name = key.split("_")[0]
+        error = self.predicted[key] - self.sampled[key]
+        return error if name == "peak" else error / allowance(name, self.sampled[key])
+
+
+def predictions(models, spans, data):
+    inputs = unit_inputs(spans, data.values)
+    return {key: numpy.asarray(models[key].predict(inputs, data.closed[key]), dtype=float) for key, *_ in target_keys()}
+
+
+def write_errors(path, errors):
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(ERROR_COLUMNS)
+    for key, name, _, edge in target_keys():
+        for index, (sampled, predicted) in enumerate(zip(errors.sampled[key], errors.predicted[key])):
+            writer.writerow([errors.net, errors.set, errors.sample, index, name, edge, repr(float(sampled)), repr(float(predicted))])
+    write_atomically(Path(path), stream.getvalue())
+    return Path(path)
+
+
+def read_errors(path):
+    """An errors file, refused when missing, empty, short of a figure or edge, or holding a value that is not
+    a number."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from error
+    reader = csv.DictReader(io.StringIO(text))
+    missing = [name for name in ERROR_COLUMNS if name not in (reader.fieldnames or [])]
+    if missing:
+        raise FitError(f"{path}: no column {', '.join(missing)}")
+    found, names = {}, {"net": set(), "set": set(), "sample": set()}
+    for line, row in enumerate(reader, 2):
+        if None in row or None in row.values():
+            raise FitError(f"{path}: line {line}: {len(ERROR_COLUMNS)} fields expected")
+        for name in names:
+            names[name].add(row[name])
+        key = f"{row['figure']}_{row['edge']}"
+        pair = []
+        for column in ("sampled", "predicted"):
+            try:
+                value = float(row[column])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise FitError(f"{path}: line {line}: {column} is {row[column]!r}, not a number")
+            pair.append(value)
+        found.setdefault(key, []).append(pair)
+    keys = [key for key, *_ in target_keys()]
+    if sorted(found) != sorted(keys):
+        raise FitError(f"{path}: holds {', '.join(sorted(found)) or 'no figure'}, not {', '.join(keys)}")
+    if len({len(rows) for rows in found.values()}) != 1:
+        raise FitError(f"{path}: the figures hold different counts of points")
+    for name, values in names.items():
+        if len(values) != 1:
+            raise FitError(f"{path}: rows name more than one {name}")
+    arrays = {key: numpy.array(rows) for key, rows in found.items()}
+    return Errors(names["net"].pop(), names["set"].pop(), names["sample"].pop(),
+                  {key: rows[:, 0] for key, rows in arrays.items()}, {key: rows[:, 1] for key, rows in arrays.items()})
+
+
 # Manifest
 
 def versions():
@@ -378,9 +485,11 @@ def versions():
     return found
 
 
-def save(folder, models, manifest):
+def save(folder, models, manifest, errors=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if errors is not None:
+        write_errors(folder / ERRORS_FILE, errors)
     files = {}
     for key, model in models.items():
         path = folder / f"{key}.joblib"
@@ -471,9 +580,12 @@ def fit(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, options
     unseen = simulator.stored(unseen_folder, unseen_seed, sample.latin_hypercube(net, unseen_count, unseen_seed))
     unseen_inputs = unit_inputs(spans, unseen.values)
     start = time.perf_counter()
-    for key, *_ in target_keys():
-        fitted[key].predict(unseen_inputs, unseen.closed[key])
+    kept = predictions(fitted, spans, unseen)
     predict_seconds = (time.perf_counter() - start) / len(unseen.values)
+
+    # Draw the kept models' errors, a miss as well
+    errors = Errors(net.name, dset.name, folder.name, unseen.targets, kept)
+    echo(f"fit: histogram {report.draw_surrogate(errors)}")
 
     # Report every variant on the unseen points, and hold the kept one to the bound
     echo(f"{'figure':<13} {'variant':<7} {'cv worst':>8} {'worst':>7} {'median':>7} {'error':>9}  worst point")
@@ -504,7 +616,7 @@ def fit(net_path, corner="tt", models=None, rc="nom", count=120, seed=7, options
                 "unseen": {"folder": str(unseen.folder)} | unseen.hashes, "inputs": spans, "candidates": {"count": CANDIDATES, "seed": CANDIDATE_SEED},
                 "added": added, "variants": {key: chosen[key]["kept"] for key, *_ in target_keys()}, "results": results,
                 "fit_s": fit_seconds, "predict_ms_per_point": 1e3 * predict_seconds, "versions": versions()}
-    path = save(Path(store) / net.name / dset.name / folder.name, {key: fitted[key] for key, *_ in target_keys()}, manifest)
+    path = save(Path(store) / net.name / dset.name / folder.name, {key: fitted[key] for key, *_ in target_keys()}, manifest, errors)
     echo(f"wrote {path}")
     return path
 

@@ -3,6 +3,7 @@
 import hashlib
 import re
 
+import numpy
 import pytest
 
 from deltanoise import cli, report
@@ -231,7 +232,7 @@ def test_main_draws_every_file_in_path_order(tmp_path, capsys):
     for dset in ("tt", "ss"):
         rows = [line[:4] + [dset] + line[5:] for line in standard_rows()]
         write(runs / "victim_2agg" / dset / "rcnom_n20_seed7", rows)
-    assert report.main(["--runs", str(runs), "--out", str(tmp_path / "reports")]) == 0
+    assert report.main(["--runs", str(runs), "--models", str(tmp_path / "models"), "--out", str(tmp_path / "reports")]) == 0
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
     assert lines == [f"wrote {tmp_path / 'reports' / f'closed_form_victim_2agg_{dset}_rcnom_n20_seed7.png'}"
@@ -243,7 +244,7 @@ def test_main_refuses_two_files_for_one_png(tmp_path):
     for net in ("victim_2agg", "victim_copy"):
         write(runs / net / "tt" / "rcnom_n20_seed7", standard_rows())
     with pytest.raises(ReportError, match="would overwrite"):
-        report.main(["--runs", str(runs), "--out", str(tmp_path / "reports")])
+        report.main(["--runs", str(runs), "--models", str(tmp_path / "models"), "--out", str(tmp_path / "reports")])
     assert not (tmp_path / "reports").exists()
 
 
@@ -252,7 +253,7 @@ def test_main_draws_nothing_when_one_file_is_refused(tmp_path):
     write(runs / "victim_2agg" / "ss" / "rcnom_n20_seed7", standard_rows())
     write(runs / "victim_2agg" / "tt" / "rcnom_n20_seed7", standard_rows(), HEADER[:-1])
     with pytest.raises(ReportError, match="missing column peak_time_error_fall_pct"):
-        report.main(["--runs", str(runs), "--out", str(tmp_path / "reports")])
+        report.main(["--runs", str(runs), "--models", str(tmp_path / "models"), "--out", str(tmp_path / "reports")])
     assert not (tmp_path / "reports").exists()
 
 
@@ -270,3 +271,31 @@ def test_cli_prints_the_refusal(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert error.startswith("deltanoise report: ") and "no closed_form.csv found" in error
+
+
+# Surrogate errors
+
+def test_surrogate_errors_are_drawn_from_the_stored_file(tmp_path):
+    from deltanoise import surrogate
+
+    keys = [key for key, *_ in surrogate.target_keys()]
+    sampled = {key: numpy.linspace(50.0, 250.0, 30) for key in keys}
+    errors = surrogate.Errors("victim_2agg", "tt", "rcnom_n120_seed7", sampled, {key: sampled[key] * 1.01 for key in keys})
+    models = tmp_path / "models" / "victim_2agg" / "tt" / "rcnom_n120_seed7"
+    models.mkdir(parents=True)
+    surrogate.write_errors(models / surrogate.ERRORS_FILE, errors)
+    write(tmp_path / "runs" / "victim_2agg" / "tt" / "rcnom_n4_seed7", standard_rows())
+    out = tmp_path / "reports"
+    assert report.main(["--runs", str(tmp_path / "runs"), "--models", str(tmp_path / "models"), "--out", str(out)]) == 0
+    assert (out / "surrogate_victim_2agg_tt_rcnom_n120_seed7.png").stat().st_size > 10000
+
+
+def test_garbled_surrogate_errors_stop_the_report(tmp_path):
+    from deltanoise import surrogate
+
+    models = tmp_path / "models" / "victim_2agg" / "tt" / "rcnom_n120_seed7"
+    models.mkdir(parents=True)
+    (models / surrogate.ERRORS_FILE).write_text("net,set\nx,y\n")
+    write(tmp_path / "runs" / "victim_2agg" / "tt" / "rcnom_n4_seed7", standard_rows())
+    with pytest.raises(surrogate.FitError):
+        report.main(["--runs", str(tmp_path / "runs"), "--models", str(tmp_path / "models"), "--out", str(tmp_path / "reports")])

@@ -221,3 +221,76 @@ def test_garbled_manifest_is_refused(tmp_path, text):
 
 def test_versions_name_every_package_of_the_fit():
     assert set(surrogate.VERSIONED) | {"python"} == set(surrogate.versions())
+
+
+# Settings of the bench's points
+
+def test_seed_option_alone_is_left_out_of_the_settings():
+    stored = {"set": "tt", "options": surrogate.expected_options({})}
+    found = {"set": "tt", "options": "seed=1 " + surrogate.expected_options({})}
+    assert surrogate.differences(stored, found, ("seed",)) == []
+    assert surrogate.differences(stored, found) != []
+
+
+@pytest.mark.parametrize("found", [{"set": "tt", "options": "seed=1 " + surrogate.expected_options({"reltol": "1e-3"})},
+                                   {"set": "ss", "options": "seed=1 " + surrogate.expected_options({})}])
+def test_other_settings_beside_the_seed_are_refused(found):
+    stored = {"set": "tt", "options": surrogate.expected_options({})}
+    assert len(surrogate.differences(stored, found, ("seed",))) == 1
+
+
+def test_points_with_a_seed_option_are_read_when_it_is_left_out(tmp_path):
+    values = sample.latin_hypercube(netfile.load(NET), 4, 7)
+    folder = write_sample(tmp_path, values)
+    points = folder / "points.csv"
+    points.write_text(points.read_text().replace(surrogate.expected_options({}), "seed=1 " + surrogate.expected_options({})))
+    with pytest.raises(surrogate.FitError, match="options"):
+        read(folder, values)
+    found = surrogate.read_sample(folder, netfile.load(NET), NET, thevenin.driver_set("tt"), "nom", {}, values, ("seed",))
+    assert found.settings["options"].startswith("seed=1 ")
+
+
+# Errors on the unseen points
+
+def stored_errors(tmp_path, shift=0.0):
+    keys = [key for key, *_ in surrogate.target_keys()]
+    sampled = {key: numpy.array([100.0, 200.0, 40.0]) for key in keys}
+    predicted = {key: sampled[key] + numpy.array([1.0, -3.0, shift]) for key in keys}
+    errors = surrogate.Errors("victim_2agg", "tt", "rcnom_n120_seed7", sampled, predicted)
+    return surrogate.write_errors(tmp_path / surrogate.ERRORS_FILE, errors), errors
+
+
+def test_errors_are_read_back(tmp_path):
+    path, errors = stored_errors(tmp_path, 0.5)
+    found = surrogate.read_errors(path)
+    for key, *_ in surrogate.target_keys():
+        assert numpy.array_equal(found.predicted[key], errors.predicted[key])
+    assert found.signed("peak_rise").tolist() == [1.0, -3.0, 0.5]
+    assert found.signed("width_fall").tolist() == pytest.approx([0.2, -0.3, 0.25])
+
+
+def test_missing_errors_file_is_refused(tmp_path):
+    with pytest.raises(surrogate.FitError, match=surrogate.ERRORS_FILE):
+        surrogate.read_errors(tmp_path / surrogate.ERRORS_FILE)
+
+
+@pytest.mark.parametrize("garble", ["empty", "number", "figure", "cut"])
+def test_garbled_errors_file_is_refused(tmp_path, garble):
+    path, _ = stored_errors(tmp_path)
+    lines = path.read_text().splitlines()
+    if garble == "empty":
+        path.write_text("")
+    elif garble == "number":
+        path.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0] + ",nan"] + lines[3:]) + "\n")
+    elif garble == "figure":
+        path.write_text("\n".join(line for line in lines if ",pushout,fall," not in line) + "\n")
+    else:
+        path.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 2)[0]] + lines[3:]) + "\n")
+    with pytest.raises(surrogate.FitError):
+        surrogate.read_errors(path)
+
+
+def test_models_of_other_driver_models_are_refused():
+    stored = {"set": "tt", "set_hash": "8901191d5d5d", "options": surrogate.expected_options({})}
+    found = stored | {"set_hash": "0123456789ab"}
+    assert surrogate.differences(stored, found, ("seed",)) == ["set_hash '8901191d5d5d' in the models against '0123456789ab'"]
