@@ -4,8 +4,10 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 
+from deltanoise import surrogate, thevenin
 from deltanoise.bench import example, noise, steps
 from deltanoise.fourpi.reduce import Prediction
 from deltanoise.spice import SpiceError
@@ -244,3 +246,66 @@ def test_every_noise_sample_has_a_gated_peak_row(corner):
 def test_noise_figures_of_no_point_fail():
     with pytest.raises(Exception, match="no error"):
         noise.figures("unseen", noise_rows((), ()))
+
+
+# Surrogate figures of the noise bench
+
+def surrogate_sample(peak_errors, ratio_errors):
+    """Three points with every figure at 100, the surrogate off by the given peak errors in mV and width and
+    push-out errors in ps."""
+    keys = [key for key, *_ in surrogate.target_keys()]
+    targets = {key: numpy.full(3, 100.0) for key in keys}
+    predicted = {key: targets[key] + numpy.array(peak_errors if key.startswith("peak") else ratio_errors) for key in keys}
+    data = surrogate.Sample(None, ["point 0", "point 1", "point 2"], [{}] * 3, targets, {}, {}, {})
+    return data, predicted
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_surrogate_worst_is_picked_in_both_orders(order, capsys):
+    data, predicted = surrogate_sample([3.0, -15.1, 14.9][::order], [-5.1, 4.9, 1.0][::order])
+    lines = noise.surrogate_figures(data, predicted)
+    assert lines["surrogate_peak_error_mv_rise"] == pytest.approx(15.1)
+    assert lines["surrogate_width_ratio_fall"] == pytest.approx(1.02)
+    assert lines["surrogate_pushout_ratio_rise"] == pytest.approx(1.02)
+    assert "surrogate peak_rise worst at point 1" in capsys.readouterr().err
+
+
+def test_noise_surrogate_just_inside_its_bounds():
+    data, predicted = surrogate_sample([14.9, -14.9, 0.0], [4.9, -4.9, 0.0])
+    lines = noise.surrogate_figures(data, predicted)
+    assert lines["surrogate_peak_error_mv_fall"] < 15 and lines["surrogate_width_ratio_rise"] < 1
+
+
+def test_noise_surrogate_missing_model_fails_with_its_path(tmp_path):
+    with pytest.raises(surrogate.FitError, match=str(tmp_path / "models" / "manifest.json")):
+        noise.surrogate_errors(tmp_path, thevenin.driver_set("tt"), "8901191d5d5d", tmp_path / "models")
+
+
+def test_noise_surrogate_changed_model_fails(tmp_path):
+    keys = [key for key, *_ in surrogate.target_keys()]
+    settings = {"set": "tt", "rc": "nom", "options": surrogate.expected_options({})}
+    path = surrogate.save(tmp_path, {key: {"model": key} for key in keys}, {"settings": settings})
+    with open(tmp_path / "peak_rise.joblib", "ab") as stream:
+        stream.write(b"\0")
+    with pytest.raises(surrogate.FitError, match="changed"):
+        noise.surrogate_errors(tmp_path, thevenin.driver_set("tt"), "8901191d5d5d", path.parent)
+
+
+def test_noise_points_of_other_values_are_refused(tmp_path):
+    header = "point,status,reason,net,net_hash,set,rc,seed,sections,victim.length_um\n"
+    (tmp_path / "a.csv").write_text(header + "0,ok,,n,h,tt,nom,7,8,100\n1,ok,,n,h,tt,nom,7,8,200\n")
+    (tmp_path / "b.csv").write_text(header + "0,ok,,n,h,tt,nom,7,8,100\n1,ok,,n,h,tt,nom,7,8,201\n")
+    noise.same_points(tmp_path / "a.csv", tmp_path / "a.csv", ["victim.length_um"])
+    with pytest.raises(surrogate.FitError, match="point 1 has victim.length_um"):
+        noise.same_points(tmp_path / "a.csv", tmp_path / "b.csv", ["victim.length_um"])
+    with pytest.raises(surrogate.FitError, match="missing.csv"):
+        noise.same_points(tmp_path / "a.csv", tmp_path / "missing.csv", ["victim.length_um"])
+
+
+def test_noise_second_run_picks_a_point_whose_edges_differ():
+    targets = {f"{name}_{edge}": numpy.array([100.0, 100.0]) for name, _ in surrogate.FIGURES for edge in ("rise", "fall")}
+    targets["peak_fall"] = numpy.array([100.0, 160.0])
+    targets["width_fall"] = numpy.array([150.0, 120.0])
+    targets["pushout_fall"] = numpy.array([200.0, 130.0])
+    assert noise.swap_margin(targets, 0) == 0
+    assert noise.swap_margin(targets, 1) == pytest.approx(4.0)

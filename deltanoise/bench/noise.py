@@ -7,10 +7,17 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import closed_form, netfile, report, sample, spice, thevenin
-from .thevenin import signoff_corner
+import numpy
 
-CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
+from .. import closed_form, netfile, report, sample, spice, surrogate, thevenin
+from .thevenin import environment, signoff_corner
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+
+# Surrogate of victim_2agg as make test fits it, held to the unseen points at tt
+SURROGATE_NET = "victim_2agg"
+SURROGATE = sample.run_folder(ROOT / surrogate.MODELS, SURROGATE_NET, "tt", "nom", 120, 7)
 
 # Unseen points of victim_2agg, which the surrogate is held to as well
 UNSEEN_SEED = 1031
@@ -67,13 +74,21 @@ def figures(label, rows):
     return found
 
 
-def run(item, corner_name, text, netlist, data, jobs):
-    """Simulate one sample, put the closed form beside it, draw it, and return its figures."""
+def header_options(header):
+    """Options of sign-off's header followed by the bench's own, as the decks record them."""
+    return spice.options_of(Path(header).read_text() + "\n" + spice.options_line())
+
+
+def run(item, corner_name, text, netlist, data, jobs, options):
+    """Simulate one sample, put the closed form beside it, draw it, and return its figures and its folder."""
     net_path = CASES / f"{item.net}.yaml"
     dset = thevenin.driver_set(corner_name)
     started = time.monotonic()
+
+    # Name the folder by the header's options as well, so that a sample of the fit's is never written over
+    folder = sample.run_folder(ROOT / "build" / "runs", item.net, dset.name, "nom", item.count, item.seed, options, item.runs)
     path, rows, failed = sample.sample(net_path, corner_name, count=item.count, seed=item.seed, jobs=jobs, netlist_for=lambda cell: netlist,
-                                       header=text, runs=item.runs, echo=lambda line: print(line, file=sys.stderr))
+                                       header=text, runs=item.runs, echo=lambda line: print(line, file=sys.stderr), folder=folder)
     simulated = time.monotonic() - started
     if failed:
         raise SystemExit(f"noise bench: {len(failed)} points of {item.net} failed at transistor level, "
@@ -88,7 +103,98 @@ def run(item, corner_name, text, netlist, data, jobs):
         raise SystemExit(f"noise bench: the closed form refused {len(refused)} points of {item.net}, "
                          f"first point {refused[0]['point']}: {refused[0]['reason']}")
     return figures(item.label, table) | {f"closed_form_ms_per_point_{item.label}": 1e3 * seconds,
-                                         f"sample_seconds_per_point_{item.label}": simulated / item.count}
+                                         f"sample_seconds_per_point_{item.label}": simulated / item.count}, folder
+
+
+# Surrogate
+
+def same_points(first, second, keys):
+    """Refuse two points files whose points differ in any sampled value."""
+    try:
+        rows = [closed_form.read_points(path) for path in (first, second)]
+    except closed_form.ClosedFormError as error:
+        raise surrogate.FitError(str(error)) from error
+    if len(rows[0]) != len(rows[1]):
+        raise surrogate.FitError(f"{first} holds {len(rows[0])} points and {second} {len(rows[1])}")
+    for one, other in zip(*rows):
+        for key in keys:
+            if one.get(key) != other.get(key):
+                raise surrogate.FitError(f"point {one['point']} has {key} {one.get(key)!r} in {first} and {other.get(key)!r} in {second}")
+
+
+def driver_hash(dset, text, netlist, jobs):
+    """Hash of the driver models that the closed form of the surrogate's net reads, as the fit hashed them.
+    The bench's own set holds every cell, so its hash would differ from the fit's with the same parts."""
+    net = netfile.load(CASES / f"{SURROGATE_NET}.yaml")
+    drivers = sorted({wire.driver.cell for wire in net.wires()})
+    active = sorted({wire.driver.cell for wire in net.aggressors if wire.role == "active"})
+    data = thevenin.need_edges(dset, drivers, active, header=text, netlist_for=lambda cell: netlist, jobs=jobs,
+                               progress=lambda line: print(line, file=sys.stderr))
+    return data["hash"][:12]
+
+
+def surrogate_errors(folder, dset, set_hash, store=SURROGATE):
+    """The stored surrogate's figures on the bench's unseen points, with the points read, refused when the
+    model is missing or changed, or its settings, driver models or unseen points are not the bench's."""
+    net_path = CASES / f"{SURROGATE_NET}.yaml"
+    net = netfile.load(net_path)
+    manifest, models = surrogate.load(store, dset.name)
+    keys = [key for key, _ in net.sampled()]
+    if manifest.get("unseen_seed") != UNSEEN_SEED:
+        raise surrogate.FitError(f"{store}: held to unseen points of seed {manifest.get('unseen_seed')}, not {UNSEEN_SEED}")
+    if manifest.get("inputs") != surrogate.input_spans(net):
+        raise surrogate.FitError(f"{store}: fitted on other inputs than those of {net_path}")
+    if sorted(models) != sorted(key for key, *_ in surrogate.target_keys()):
+        raise surrogate.FitError(f"{store}: holds models {', '.join(sorted(models))}")
+
+    # Leave the seed out of the settings, because sign-off's header sets it and no deck draws a random number
+    ignored = spice.SEED_OPTIONS
+    values = sample.latin_hypercube(net, UNSEEN_COUNT, UNSEEN_SEED)
+    data = surrogate.read_sample(folder, net, net_path, dset, "nom", {}, values, ignored)
+    changed = surrogate.differences(manifest["settings"], data.settings | {"set_hash": set_hash}, ignored)
+    if changed:
+        raise surrogate.FitError(f"{store}: {'; '.join(changed)}")
+    same_points(ROOT / manifest["unseen"]["folder"] / "points.csv", folder / "points.csv", keys)
+    return data, surrogate.predictions(models, manifest["inputs"], data)
+
+
+def surrogate_figures(data, predicted):
+    """Worst peak error in mV and worst width and push-out error over their allowance, per edge."""
+    lines = {}
+    for key, name, _, edge in surrogate.target_keys():
+        if name == "peak":
+            found = numpy.abs(predicted[key] - data.targets[key])
+            lines[f"surrogate_peak_error_mv_{edge}"], label = surrogate.worst(found, data.labels)
+        else:
+            found = surrogate.ratios(name, predicted[key], data.targets[key])
+            lines[f"surrogate_{name}_ratio_{edge}"], label = surrogate.worst(found, data.labels)
+        print(f"noise bench: surrogate {key} worst at {label}, median {numpy.median(found):.3g}", file=sys.stderr)
+    return lines
+
+
+def swap_margin(targets, index):
+    """How far apart a point's rise and fall are, over the allowance, at its closest figure."""
+    return min(abs(targets[f"{name}_rise"][index] - targets[f"{name}_fall"][index]) / surrogate.allowance(name, targets[f"{name}_rise"][index])
+               for name, _ in surrogate.FIGURES)
+
+
+def second_run(data, predicted, corner_name, text, netlist, work):
+    """Simulate again, alone in its own deck, the unseen point whose edges differ most, and return the
+    surrogate's worst error there over the allowance, the point and its swap margin."""
+    index = max(range(len(data.values)), key=lambda point: swap_margin(data.targets, point))
+    path, rows, failed = sample.sample(CASES / f"{SURROGATE_NET}.yaml", corner_name, seed=UNSEEN_SEED, values=[data.values[index]],
+                                       folder=Path(work) / "second_point", per_deck=1, header=text, netlist_for=lambda cell: netlist,
+                                       jobs=1, echo=lambda line: print(line, file=sys.stderr))
+    if failed:
+        raise SystemExit(f"noise bench: the second run of unseen point {index} failed: {failed[0]['reason']}")
+    found = []
+    for key, name, unit, edge in surrogate.target_keys():
+        second = surrogate.in_units(unit, closed_form.number(rows[0], f"{name}_{edge}_{unit}", path))
+        ratio = abs(predicted[key][index] - second) / float(surrogate.allowance(name, second))
+        print(f"noise bench: unseen point {index} {key}: surrogate {predicted[key][index]:.4g}, second run {second:.4g}, "
+              f"bench {data.targets[key][index]:.4g}", file=sys.stderr)
+        found.append(ratio)
+    return max(found), index, swap_margin(data.targets, index)
 
 
 def main():
@@ -96,9 +202,22 @@ def main():
     jobs = int(os.environ.get("DELTANOISE_JOBS", "0")) or None
     data = thevenin.need_set(thevenin.driver_set(corner_name), header=text, netlist_for=lambda cell: netlist, jobs=jobs,
                              progress=lambda line: print(line, file=sys.stderr))
-    lines = {}
+    options = header_options(environment("SIGNOFF_HEADER"))
+    lines, folders = {}, {}
     for item in samples(corner_name):
-        lines |= run(item, corner_name, text, netlist, data, jobs)
+        found, folders[item.label] = run(item, corner_name, text, netlist, data, jobs, options)
+        lines |= found
+
+    # Hold the surrogate to the unseen points at tt
+    if corner_name == "tt":
+        try:
+            dset = thevenin.driver_set(corner_name)
+            unseen, predicted = surrogate_errors(folders["unseen"], dset, driver_hash(dset, text, netlist, jobs))
+        except surrogate.FitError as error:
+            raise SystemExit(f"noise bench: surrogate of {SURROGATE_NET}: {error}") from error
+        lines |= surrogate_figures(unseen, predicted)
+        ratio, index, margin = second_run(unseen, predicted, corner_name, text, netlist, environment("DELTANOISE_WORK"))
+        lines |= {"surrogate_second_run_ratio": ratio, "surrogate_second_run_point": index, "surrogate_second_run_swap_margin": margin}
     lines["cores"] = spice.cores()
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")

@@ -193,6 +193,8 @@ Errors are printed as their ratio to the bound. When the cross-validated worst r
 
 The command prints every variant's cross-validated and unseen worst, and the unseen median, with the kept variant starred. A kept model that misses a bound on the unseen points is not saved, and the command exits non-zero naming the figure, the edge and the worst point. Otherwise the models are written with joblib to `build/models/NET/SET/rcRC_nN_seedS/` beside `manifest.json`, which holds the hashes of every sample file and model file, the settings read back from the points (process, supply, temperature, RC corner, options, sections, ngspice version and the driver set's hash), the seeds, the added candidates, the measured errors and times, and the package versions. `surrogate.load` refuses a manifest of another set, RC corner or option set, and a model file that changed since it was written.
 
+The kept models' errors on the unseen points are stored beside the manifest in `unseen_errors.csv` (the ngspice and predicted figure of every point, figure and edge), and drawn as `build/reports/surrogate_NET_SET_rcRC_nN_seedS.png` with a panel for each figure and edge. The peak panels give the error in mV with the 15 mV bound, and the width and push-out panels the error over its allowance with the bound at 1. The histogram is drawn on a miss as well, so that you can see where the model fails. `deltanoise report` draws every `unseen_errors.csv` under `build/models` again without simulating. `make test` runs `deltanoise fit --net victim_2agg --corner tt --n 120 --seed 7` as its step `fit`, right after the step `sample`, and a model that misses its unseen points fails the step.
+
 ## Cache and runs
 
 Decks are SPICE templates in `deltanoise/decks/`, filled with Python's `string.Template`. Each deck loads the models once and runs many points in a `.control` loop. Results are cached in `build/cache/` under a SHA-256 of the deck with every included file replaced by the hash of its content (read again whenever a file in the include tree changes) and every `.lib FILE SECTION` line by the hash of that section's statements as ngspice reads them, with the files that it includes read in (so a deck at tt does not miss when a file of another section changes), ngspice's version text and installed start-up script, and the source of the measuring function's module with every module of the package that it imports, directly or through the others. A change to the measuring code or a helper that it calls misses the cache, while a change to a module that measures nothing (the 4-pi reduction, say) reruns no deck. ngspice runs without the `SPICE_` variables of the caller's environment, so no other start-up file can change a cached result. An entry holds measured figures only, never waveforms, and a failed run is stored as failed with its reason. A run that ngspice ends with a non-zero status and no error line (a killed process, for example) is reported as failed and is not stored. Decks run on a process pool (`--jobs`, default the number of cores) with one run folder a worker under `build/work/`, named by the process that started the pool and the worker's slot, so that two commands run at once in one project never share a folder. The cache is read before the pool starts, and only the decks that miss are sent to it.
@@ -209,7 +211,9 @@ The bench `wires` simulates no corner either, because it compares a Magic extrac
 
 The benches `example` and `steps` simulate no corner, because their circuits are linear and hold no device model. `example` runs the document's example network in ngspice through the bench's deck writer and compares peak, peak time and width with an independent state-space solve (`deltanoise/linear.py`) within 1%. Its closed-form rows are stretch rows, because the example's 100 nH inductances with `M` equal to `L` make it ring, which the closed form cannot follow. `steps` holds each reduction step of the closed form to ngspice on its own circuit, at 5% or 2 ps, whichever is larger, and prints the whole closed form on six linear templates without a bound, because its area-matched coupling-node exponential changes the edge's shape.
 
-The bench `noise` samples every net file of `tests/cases` that has an active aggressor at each corner with sign-off's models and netlists, puts the closed form beside every point and prints the worst peak, width and peak-time errors in percent of the ngspice figure for each net. At tt it runs 30 unseen points of `victim_2agg` (seed 1031, all six runs), 20 points of `quiet_shielded` (seed 7) and 10 points of every other such net (seed 1035), and at ss and ff five points of every such net (seed 1033), all but the unseen points with the glitch runs only. Ring segments have no active aggressor and are left out. `[[spec]]` rows hold each worst peak error to 10%, and the width and peak time stand beside them as stretch rows at 10%. The samples and their histograms are written to `build/runs` and `build/reports` as `deltanoise sample` and `deltanoise report` write them. `make test` fits the three driver sets one after another before sign-off, so the benches read every part and none is fitted twice.
+The bench `noise` samples every net file of `tests/cases` that has an active aggressor at each corner with sign-off's models and netlists, puts the closed form beside every point and prints the worst peak, width and peak-time errors in percent of the ngspice figure for each net. At tt it runs 30 unseen points of `victim_2agg` (seed 1031, all six runs), 20 points of `quiet_shielded` (seed 7) and 10 points of every other such net (seed 1035), and at ss and ff five points of every such net (seed 1033), all but the unseen points with the glitch runs only. Ring segments have no active aggressor and are left out. `[[spec]]` rows hold each worst peak error to 10%, and the width and peak time stand beside them as stretch rows at 10%. The samples and their histograms are written to `build/runs` and `build/reports` as `deltanoise sample` and `deltanoise report` write them, in folders whose names carry the options of sign-off's header (`_seed-1`), so that the bench never writes over a sample of `deltanoise fit`.
+
+At tt the bench also holds the stored surrogate of `victim_2agg` (`build/models/victim_2agg/tt/rcnom_n120_seed7/`, as the step `fit` of `make test` writes it) to its own 30 unseen points. A missing manifest, a changed model file, settings other than those of the bench's points apart from the seed option, and unseen points other than those of the fit (each sampled value is compared with the fit's `points.csv`) fail the bench with the model's path. It prints the worst absolute peak error per edge in mV (`surrogate_peak_error_mv_EDGE`, at most 15) and the worst width and push-out error over max(5% of the ngspice value, 2 ps) per edge (`surrogate_width_ratio_EDGE` and `surrogate_pushout_ratio_EDGE`, at most 1). As a second calculation, the unseen point whose rise and fall differ most is simulated again alone in a deck of its own, and the surrogate's worst error there over the same bounds is printed as `surrogate_second_run_ratio` (at most 1). The point's rise and fall must differ by at least twice the bound in every figure (`surrogate_second_run_swap_margin`), so that a swapped edge or a factor of two fails the row. `make test` fits the three driver sets one after another before sign-off, so the benches read every part and none is fitted twice.
 
 The planted fault `mutual_sign` flips the sign of every mutual inductance in the deck writer (`tests/faults/mutual_sign.patch`), and the row `example_peak` must fail. The planted fault `long_holder` doubles the length of the nfet on B1 that holds the output of `a21oi_1` low, in the extracted netlist. Its catch is the comparison with the kit's schematic (`python3 -m deltanoise.extract --compare sky130_fd_sc_hd__a21oi_1`). The planted fault `quiet_cc` loads every quiet line with its full coupling capacitance in the net reduction (`tests/faults/quiet_cc.patch`), and the row `noise_closed_form_quiet_shielded` must fail.
 
