@@ -284,8 +284,12 @@ arithmetic. The numbers follow the plan's own.
        constants (5 ps to 1 ns). A lookup outside it is refused with the cell,
        the edge and the value. The hash of each set's file is stored in the
        file.
-     - ``tests/test_thevenin_units.py``, ``tests/test_tables.py``. The hash
-       in surrogate manifests and baselines is not built yet (fit, watch)
+     - ``tests/test_thevenin_units.py``, ``tests/test_tables.py``. Every
+       surrogate manifest holds the driver set's hash (``set_hash``) among its
+       settings, and the noise bench refuses a surrogate whose hash differs
+       from that of the net's driver models under sign-off's header
+       (``tests/test_surrogate.py``). The
+       hash in baselines is not built yet (watch)
    * - 13
      - ``--models ss`` keeps 1.80 V and 25 C, but only the ss set at 1.60 V
        and -40 C existed, and no kit Liberty exists for that set.
@@ -294,7 +298,10 @@ arithmetic. The numbers follow the plan's own.
        (``ss_1v80_25C``) and fitted when a command needs a missing set. Such a
        set reports its table check as not run.
      - ``tests/test_thevenin_units.py`` (set names and the not-run status).
-       The use of that set by ``watch --models`` is not built yet (watch)
+       ``deltanoise fit --models`` trains on the set of that name, stores the
+       models under ``build/models/NET/SET/`` and refuses points or a manifest
+       of another set (``tests/test_surrogate.py``). The use of that set by
+       ``watch --models`` is not built yet (watch)
    * - 14
      - The CI budget priced every sampling row at 1.5 s per transient and
        nothing for the model loads, while the step rule gives 2 s to 3.4 s,
