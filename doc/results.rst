@@ -1295,3 +1295,103 @@ Against the two glitch runs alone the closed form saves less: 0.64 s against
 3.81 core seconds on the one point of ``quiet_receiver_end``. Most of the closed
 form's time goes into the holding search, which solves the point again at each
 resistance that it tries.
+
+The surrogate on the unseen points
+----------------------------------
+
+``deltanoise fit --net victim_2agg --corner tt --n 120 --seed 7 --jobs 4`` at
+commit 752a9e0 (``taskset -c 4,5,6,7``) trained the surrogate on the 120 points
+of seed 7 and held it to the 30 unseen points of seed 1031. Cross-validation
+left the push-out of the falling edge with less than 20% margin (0.920 of its
+bound), so one round of 30 points was added, after which its worst was 0.375.
+The table gives the kept model's errors on the unseen points, in mV for the peak
+and in ps otherwise, with the worst error over its bound beside them. The noise
+bench, run with sign-off's tt header and netlist at commit bcace25, read the
+same models and printed the same worst errors on its own simulation of the
+same 30 points (``surrogate_peak_error_mv_rise`` 0.0958,
+``surrogate_peak_error_mv_fall`` 0.136, ``surrogate_width_ratio_rise``
+0.00994, ``surrogate_width_ratio_fall`` 0.0556,
+``surrogate_pushout_ratio_rise`` 0.0528, ``surrogate_pushout_ratio_fall``
+0.169).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 18 18 24
+
+   * - Figure
+     - Edge
+     - Kept model
+     - Worst error
+     - Median error
+     - Worst over the bound
+   * - Peak
+     - rise
+     - closed form as input
+     - 0.096 mV
+     - 0.013 mV
+     - 0.006
+   * - Peak
+     - fall
+     - closed form as input
+     - 0.136 mV
+     - 0.023 mV
+     - 0.009
+   * - Width
+     - rise
+     - closed form as mean
+     - 0.061 ps
+     - 0.017 ps
+     - 0.010
+   * - Width
+     - fall
+     - plain
+     - 0.473 ps
+     - 0.078 ps
+     - 0.056
+   * - Push-out
+     - rise
+     - plain
+     - 0.341 ps
+     - 0.016 ps
+     - 0.053
+   * - Push-out
+     - fall
+     - plain
+     - 0.338 ps
+     - 0.073 ps
+     - 0.169
+
+The bench's second calculation simulated unseen point 9, whose rise and fall
+differ by 13.3 times the bound at their closest figure, alone in a deck of its
+own. The surrogate's worst error there was 0.088 of the bound
+(``surrogate_second_run_ratio``).
+
+The cost was measured side by side in one run of the same command at commit
+bcace25 with an empty cache (``DELTANOISE_CACHE`` in a fresh folder) and the
+stored training sample, so that it simulated the 30 added and the 30 unseen
+points, on three workers (``taskset -c 4,5,6 ... --jobs 3``) while the unit
+tests ran on a fourth core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part
+     - Time
+   * - Fit of every model and variant, both rounds, one core
+     - 191.3 s
+   * - Prediction of the six kept models, a point
+     - 0.124 ms
+   * - Transistor level, six runs a point, three workers (wall time)
+     - 2.58 s
+   * - Closed form of a point, both glitches
+     - 0.51 s
+   * - Whole command
+     - 6 min 29 s
+
+The same command with every deck in the cache took 2 min 31 s, of which 146.8 s
+went to the fit. A prediction is 20,000 times faster than the transistor-level
+runs of the same point. The noise bench simulates the 30 unseen points again
+from sign-off's header and netlist, because its decks differ from the fit's in
+the header's ``.option seed=1`` line and in sign-off's one include of all six
+cells, and the cache key holds both.
