@@ -9,7 +9,7 @@ You need two commands. Both install the Python packages first.
 | command | what it does |
 |---|---|
 | `make demo` | extracts the six cells, fits their driver models at tt, samples `victim_2agg` at tt (120 points, seed 7), prints the sampled figures, puts the closed form beside every point and draws the histograms of its errors |
-| `make test` | runs the unit tests and then the cell tests, extracts the cells, fits the driver models at tt, ss and ff, samples `victim_2agg` at tt as the demo does, runs `signoff run signoff/deltanoise.toml` and prints the pending list, with the time of each step |
+| `make test` | runs the unit tests and then the cell tests, extracts the cells, fits the driver models at tt, ss and ff, samples `victim_2agg` at tt as the demo does, fits its surrogate and holds it to 30 unseen points, runs `signoff run signoff/deltanoise.toml` and prints the pending list, with the time of each step |
 
 `make test` fails when a test fails, when a sampled point fails, when sign-off fails, or when a row of `signoff/pending` names an accuracy check. CI runs `.ci/run`, which checks the tools, calls `make test`, and then prints the time of each sign-off group and of each fault entry. `make demo` takes `NET`, `CORNER`, `POINTS` and `SEED` (for example `make demo POINTS=20`).
 
