@@ -61,7 +61,7 @@ def aggressor_job(found):
     table = [(grid.SLEWS_PS[0], lightest, aggressor.edge_window_ns(grid.SLEWS_PS[0], lightest, estimate), grid.TAUS_PS)]
     check = [(slew, load, aggressor.edge_window_ns(slew, load, estimate), grid.CHECK_TAUS_PS) for slew, load in grid.check_points(BUF)]
     job = (aggressor.aggressor_deck(BUF, found["header"], netlist_for(BUF), states["fall"]["state"], table + check),
-           aggressor.aggressor_figures, {"vdd": found["dset"].vdd, "points": table + check})
+           aggressor.aggressor_figures, {"vdd": found["dset"].vdd, "points": table + check, "couple_ff": grid.COUPLE_FF})
     return job, lambda values: values["points"], grid.AGGRESSOR_STEP_PS
 
 

@@ -88,7 +88,8 @@ def aggressor_job(header, netlist_for, vdd, ohm):
     """buf_8 at 20 ps into its lightest load, coupled to every check victim, its window sized from its probe."""
     lightest = grid.loads_ff(BUF)[0]
     points = [(grid.SLEWS_PS[0], lightest, aggressor.edge_window_ns(grid.SLEWS_PS[0], lightest, ohm), grid.CHECK_TAUS_PS)]
-    return ((aggressor.aggressor_deck(BUF, header, netlist_for(BUF), {}, points), aggressor.aggressor_figures, {"vdd": vdd, "points": points}),
+    return ((aggressor.aggressor_deck(BUF, header, netlist_for(BUF), {}, points), aggressor.aggressor_figures,
+             {"vdd": vdd, "points": points, "couple_ff": grid.COUPLE_FF}),
             lambda values: values["points"])
 
 

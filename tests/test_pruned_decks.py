@@ -9,7 +9,7 @@ import pytest
 
 from deltanoise import extract, kit, netfile, receivers, sample, spice
 from deltanoise.receivers import Pin
-from deltanoise.thevenin import aggressor, holding, probes, sources
+from deltanoise.thevenin import aggressor, grid, holding, probes, sources
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -134,7 +134,8 @@ def aggressor_figures(corner, cells, run):
     slew, load, taus = AGGRESSOR_POINT
     points = [(slew, load, aggressor.edge_window_ns(slew, load, 2000.0), taus)]
     deck = aggressor.aggressor_deck(INV, spice.header(corner), cells[INV], {}, points)
-    return run(both("aggressor", deck, aggressor.aggressor_figures, {"vdd": kit.corner(corner).vdd, "points": points}))
+    return run(both("aggressor", deck, aggressor.aggressor_figures, {"vdd": kit.corner(corner).vdd, "points": points,
+                                                                  "couple_ff": grid.COUPLE_FF}))
 
 
 def receiver_figures(corner, cells, run):

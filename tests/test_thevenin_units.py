@@ -564,6 +564,8 @@ def checks_data(linear_error_ps=0.50001):
     return {"linear_model_error_ps": linear_error_ps, "linear_limit_ps": 0.5, "checks": {
         "aggressor_x_rise": {"worst": {"error_pct": 4.99}},
         "aggressor_x_fall": {"worst": {"error_pct": -5.01}},
+        "light_x_rise": {"worst": {"error_pct": 9.99}, "limit_pct": 10.0},
+        "light_x_fall": {"worst": {"error_pct": -10.01}, "limit_pct": 10.0},
         "holding_x_low": {"worst": {"error_pct": -5.0}},
         "averaged_slope_x_rise": {"least": low + 1e-4, "greatest": high - 1e-4},
         "averaged_slope_x_fall": {"least": low - 1e-4, "greatest": 1.0},
@@ -574,7 +576,7 @@ def checks_data(linear_error_ps=0.50001):
 
 
 def test_failed_checks():
-    assert thevenin.failed_checks(checks_data()) == ["aggressor_x_fall", "averaged_slope_x_fall", "averaged_slope_y_rise",
+    assert thevenin.failed_checks(checks_data()) == ["aggressor_x_fall", "light_x_fall", "averaged_slope_x_fall", "averaged_slope_y_rise",
                                                      "slope_x_fall", "linear_model"]
 
 
@@ -712,13 +714,18 @@ def grid_data(monkeypatch):
             "cells": {INV: {"loads_ff": loads, "edges": {"rise": edge, "fall": edge}}}}
     runs = {}
     for name in ("rise", "fall"):
-        for slew, load in thevenin.check_points(INV):
-            peaks = []
-            for tau in thevenin.grid.CHECK_TAUS_PS:
-                model = thevenin.source(data, INV, name, slew, load, tau)
-                peaks.append(thevenin.closed_form_peak(model["rth_ohm"], model["tr_ps"], load, tau, 1.8))
-            runs.setdefault(name, {"check": {}})["check"][(slew, load)] = {
-                "peaks_v": peaks, "averaged_slope_ratio": [1.0] * len(peaks), "times_ps": [10.0, 20.0, 30.0]}
+        runs[name] = {"check": {}, "light": {couple: {} for couple in thevenin.grid.LIGHT_COUPLES_FF}}
+        for couple in (thevenin.COUPLE_FF, *thevenin.grid.LIGHT_COUPLES_FF):
+            for slew, load in thevenin.check_points(INV):
+                peaks = []
+                for tau in thevenin.grid.CHECK_TAUS_PS:
+                    model = thevenin.source(data, INV, name, slew, load, tau)
+                    peaks.append(thevenin.closed_form_peak(model["rth_ohm"], model["tr_ps"], load, tau, 1.8, couple))
+                record = {"peaks_v": peaks, "averaged_slope_ratio": [1.0] * len(peaks), "times_ps": [10.0, 20.0, 30.0]}
+                if couple == thevenin.COUPLE_FF:
+                    runs[name]["check"][(slew, load)] = record
+                else:
+                    runs[name]["light"][couple][(slew, load)] = record
     return data, runs
 
 
@@ -739,6 +746,30 @@ def test_aggressor_check_judges_interior_points(monkeypatch, index, interior):
     assert (rise["interior"]["slew_ps"], rise["interior"]["load_ff"]) in thevenin.interior_points(INV)
     assert "aggressor_inv_2_rise" in thevenin.failed_checks({"checks": found})
     assert "aggressor_inv_2_fall" not in thevenin.failed_checks({"checks": found})
+    assert not {"light_inv_2_rise", "light_inv_2_fall"} & set(thevenin.failed_checks({"checks": found}))
+
+
+@pytest.mark.parametrize("share, fails", [(1.1001, True), (1.0999, False), (0.8999, True), (0.9001, False)])
+def test_light_coupling_check_against_its_own_bound(monkeypatch, share, fails):
+    # Move one cell peak at 2 fF just past or just inside the bound of 10%, on either side
+    data, runs = grid_data(monkeypatch)
+    point = thevenin.check_points(INV)[6]
+    runs["fall"]["light"][2.0][point]["peaks_v"][2] /= share
+    found = thevenin.edges.edge_checks(data, INV, runs)
+    light = found["light_inv_2_fall"]
+    assert light["limit_pct"] == 10.0
+    assert len(light["points"]) == 2 * len(thevenin.check_points(INV)) * len(thevenin.grid.CHECK_TAUS_PS)
+    assert light["worst"]["error_pct"] == pytest.approx(100 * (share - 1), rel=1e-6)
+    assert (light["worst"]["couple_ff"], light["worst"]["tau_ps"]) == (2.0, thevenin.grid.CHECK_TAUS_PS[2])
+    assert ("light_inv_2_fall" in thevenin.failed_checks({"checks": found})) == fails
+    assert abs(found["light_inv_2_rise"]["worst"]["error_pct"]) < 1e-9
+
+
+def test_light_coupling_check_without_its_runs_fails(monkeypatch):
+    data, runs = grid_data(monkeypatch)
+    del runs["rise"]["light"][5.0]
+    with pytest.raises(KeyError):
+        thevenin.edges.edge_checks(data, INV, runs)
 
 
 # Linear model decks

@@ -28,6 +28,7 @@ def figures(data):
             lines[f"rth_{edge}_{short}"] = model["rth_ohm"]
             lines[f"tr_{edge}_{short}"] = model["tr_ps"]
             lines[f"aggressor_peak_error_pct_{short}_{edge}"] = checks[f"aggressor_{short}_{edge}"]["worst"]["error_pct"]
+            lines[f"light_peak_error_pct_{short}_{edge}"] = checks[f"light_{short}_{edge}"]["worst"]["error_pct"]
             alternatives = entry["edges"][edge]["alternatives"]
             lines[f"crossing_target_error_pct_{short}_{edge}"] = thevenin.worst_magnitude([item["crossing_error_pct"] for item in alternatives])
             lines[f"single_source_error_pct_{short}_{edge}"] = thevenin.worst_magnitude([item["single_error_pct"] for item in alternatives])

@@ -26,7 +26,8 @@ def table_text(data):
     """Per cell and edge the source at the centre of the grid and its worst peak error; per cell and rail
     Rd, the chord at 10%, 20% and 30% of the supply and the worst holding peak error."""
     middle = grid.TAUS_PS[len(grid.TAUS_PS) // 2]
-    rows = [("cell", "edge", "Rth", "tr", "offset", "worst peak", "at slew/load/tau", "interior", "at slew/load/tau", "slope ratio")]
+    rows = [("cell", "edge", "Rth", "tr", "offset", "worst peak", "at slew/load/tau", "interior", "at slew/load/tau", "light coupling",
+             "at slew/load/tau/Cc", "slope ratio")]
     for cell, entry in data["cells"].items():
         short = cell.removeprefix(f"{kit.LIBRARY}__")
         slew, load = centre_point(cell)
@@ -36,6 +37,7 @@ def table_text(data):
             slope = data["checks"][f"slope_{short}_{edge}"]
             rows.append((short, edge, f"{model['rth_ohm']:.0f}", f"{model['tr_ps']:.1f}", f"{model['offset_ps']:.1f}",
                          *_peak_columns(check["worst"]), *_peak_columns(check.get("interior")),
+                         *_peak_columns(data["checks"][f"light_{short}_{edge}"]["worst"]),
                          "not run" if slope["status"] == "not run" else f"{slope['ratio']:.3f}"))
     first = "\n".join(_columns(rows))
     rows = [("cell", "rail", "Rd", "chord 10%", "chord 20%", "chord 30%", "worst holding peak", "at Cc and ramp", "at Rd")]
@@ -51,7 +53,8 @@ def table_text(data):
     heading = (f"set {data['set']} ({data['process']}, {data['vdd']:g} V, {data['temp']:g} C), hash {data.get('hash', '')[:12]}\n"
                f"aggressor sources at the centre of the grid ({math.sqrt(grid.SLEWS_PS[0] * grid.SLEWS_PS[-1]):.0f} ps, geometric centre of the loads) "
                f"and a {middle:g} ps victim; worst closed-form peak error against the cell over the check victims, at every "
-               f"check point and at the interior points only; ohm and ps")
+               f"check point and at the interior points only, coupled by {grid.COUPLE_FF:g} fF, and at every check point coupled by "
+               f"{' and '.join(f'{couple:g}' for couple in grid.LIGHT_COUPLES_FF)} fF; ohm, ps and fF")
     holding = (f"holding resistance in ohm; worst peak error of the holding model, held by the resistance of equal charge, against the cell, "
                f"{cases_text(grid.HOLD_CASES)}; 'at Rd' is the same model held by Rd")
     return f"{heading}\n{first}\n\n{holding}\n{second}"
@@ -60,7 +63,8 @@ def table_text(data):
 def _peak_columns(worst):
     if worst is None:
         return "none", ""
-    return f"{worst['error_pct']:+.2f}%", f"{worst['slew_ps']:.0f}/{worst['load_ff']:.3g}/{worst['tau_ps']:g}"
+    coupling = f"/{worst['couple_ff']:g}" if "couple_ff" in worst else ""
+    return f"{worst['error_pct']:+.2f}%", f"{worst['slew_ps']:.0f}/{worst['load_ff']:.3g}/{worst['tau_ps']:g}{coupling}"
 
 
 def cases_text(cases):

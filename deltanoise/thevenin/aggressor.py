@@ -16,7 +16,7 @@ def edge_window_ns(slew_ps, load_ff, resistance):
     return ramp + 4 * resistance * (load_ff + grid.COUPLE_FF) * 1e-6 + max(max(grid.TAUS_PS), max(grid.CHECK_TAUS_PS)) * 1e-3 + 0.2
 
 
-def _point_runs(points, names, victims=0):
+def _point_runs(points, names, victims=0, couple_ff=grid.COUPLE_FF):
     """alterparam, reset, tran and wrdata lines of each (slew, load, window[, taus]) point; the input pulses up
     and back down. A point with fewer victim time constants than the deck has victims repeats its last."""
     runs = []
@@ -27,14 +27,14 @@ def _point_runs(points, names, victims=0):
         runs += [f"alterparam slew={slew:.6g}p", f"alterparam cload={load:.6g}f", f"alterparam t2={t2:.6g}"]
         if victims:
             taus = list(rest[0]) + [rest[0][-1]] * (victims - len(rest[0]))
-            runs += [f"alterparam rhold{number}={hold_ohm(tau):.6g}" for number, tau in enumerate(taus, start=1)]
+            runs += [f"alterparam rhold{number}={hold_ohm(tau, couple_ff):.6g}" for number, tau in enumerate(taus, start=1)]
         runs += ["reset", f"tran 1p {stop:.6g} 0 {grid.AGGRESSOR_STEP_PS:g}p", f"wrdata point{index}.dat {' '.join(f'v({name})' for name in names)}"]
     return runs
 
 
-def aggressor_deck(cell, header, netlist, state, points):
-    """The cell alone on its load, and on the same load coupled by 20 fF to linear victims whose holding
-    resistances each (slew, load, window, taus) point sets."""
+def aggressor_deck(cell, header, netlist, state, points, couple_ff=grid.COUPLE_FF):
+    """The cell alone on its load and 20 fF, and on the same load coupled by couple_ff to linear victims whose
+    holding resistances each (slew, load, window, taus) point sets."""
     pin, output = grid.ARCS[cell]
     nodes, sources = side_nodes(cell, state, "side")
     count = max(len(point[3]) for point in points)
@@ -42,7 +42,7 @@ def aggressor_deck(cell, header, netlist, state, points):
     for index in range(1, count + 1):
         victims += [f"Xdut{index} {pins(cell, nodes | {pin: 'in', output: f'out{index}'})} {cell}",
                     f"Cload{index} out{index} 0 {{cload}}",
-                    f"Ccouple{index} out{index} victim{index} {grid.COUPLE_FF:g}f",
+                    f"Ccouple{index} out{index} victim{index} {couple_ff:g}f",
                     f"Cvictim{index} victim{index} 0 {grid.VICTIM_FF:g}f",
                     f"Rhold{index} victim{index} 0 {{rhold{index}}}"]
     names = ["in", "out0"] + [f"{kind}{index}" for index in range(1, count + 1) for kind in ("out", "victim")]
@@ -50,7 +50,7 @@ def aggressor_deck(cell, header, netlist, state, points):
         cell=cell, header=header, includes=includes([netlist]), t1=f"{grid.EDGE_START_S:.6g}", t2="1n",
         side_params="", side_sources="\n".join(sources), couple=f"{grid.COUPLE_FF:g}f",
         pins0=pins(cell, nodes | {pin: "in", output: "out0"}), victims="\n".join(victims),
-        runs="\n".join(_point_runs(points, names, count)))
+        runs="\n".join(_point_runs(points, names, count, couple_ff)))
 
 
 # Measurement
@@ -99,6 +99,7 @@ def victim_peak(time, victim, rising, name):
 def aggressor_figures(folder, log, parameters):
     """At each point and edge: the alone cell's crossing times, each victim's glitch peak, and its second calculation."""
     vdd = parameters["vdd"]
+    couple_ff = parameters["couple_ff"]
     count = max(len(point[3]) for point in parameters["points"])
     names = ["in", "out0"] + [f"{kind}{index}" for index in range(1, count + 1) for kind in ("out", "victim")]
     found = []
@@ -114,7 +115,7 @@ def aggressor_figures(folder, log, parameters):
             for number, tau in enumerate(taus, start=1):
                 victim = own_glitch(time, wave[f"victim{number}"][inside], tau * 1e-12)
                 peaks.append(victim_peak(time, victim, rising, f"victim of {tau:g} ps, point {index}"))
-                second = hold_ohm(tau) * grid.COUPLE_FF * 1e-15 * averaged_slope_peak(time, wave[f"out{number}"][inside], tau * 1e-12)
+                second = hold_ohm(tau, couple_ff) * couple_ff * 1e-15 * averaged_slope_peak(time, wave[f"out{number}"][inside], tau * 1e-12)
                 ratios.append(abs(second) / peaks[-1])
             record[name] = {"rising": rising, "times_ps": [(moment - mid) * 1e12 for moment in times],
                             "peaks_v": peaks, "averaged_slope_ratio": ratios}

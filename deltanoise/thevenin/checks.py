@@ -40,12 +40,17 @@ def agreement(fitted, second, window):
 
 # Checks that miss
 
+def peak_limit(check):
+    """Bound of a peak check in percent: its own where it states one, the fit's otherwise."""
+    return check.get("limit_pct", grid.PEAK_LIMIT_PCT)
+
+
 def failed_checks(data):
     """Names of the checks of a set that miss their bound or window."""
     failed = []
     for name, check in data["checks"].items():
         if "worst" in check:
-            if not abs(check["worst"]["error_pct"]) <= grid.PEAK_LIMIT_PCT:
+            if not abs(check["worst"]["error_pct"]) <= peak_limit(check):
                 failed.append(name)
         elif name.startswith("averaged_slope_"):
             if not (within(check["least"], grid.AVERAGED_SLOPE_WINDOW) and within(check["greatest"], grid.AVERAGED_SLOPE_WINDOW)):
@@ -70,7 +75,7 @@ def misses(data):
         check = data["checks"][name]
         if "worst" in check:
             worst = check["worst"]
-            lines.append(f"{name}: {worst['error_pct']:+.2f}%, within {grid.PEAK_LIMIT_PCT:g}%")
+            lines.append(f"{name}: {worst['error_pct']:+.2f}%, within {peak_limit(check):g}%")
         elif name.startswith("averaged_slope_"):
             low, high = grid.AVERAGED_SLOPE_WINDOW
             lines.append(f"{name}: {check['least']:.4f} to {check['greatest']:.4f}, window {low:g} to {high:g}")

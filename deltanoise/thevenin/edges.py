@@ -72,6 +72,18 @@ def edge_checks(data, cell, runs):
         interior = [point for point in errors if (point["slew_ps"], point["load_ff"]) in inside]
         found[f"aggressor_{short}_{edge}"] = {"worst": worst_point(errors), "points": errors,
                                               "interior": worst_point(interior) if interior else None}
+
+        # Check the same points again on victims coupled by the few fF that nets carry
+        light = []
+        for couple in grid.LIGHT_COUPLES_FF:
+            for (slew, load), record in runs[edge]["light"][couple].items():
+                for tau, peak, ratio in zip(grid.CHECK_TAUS_PS, record["peaks_v"], record["averaged_slope_ratio"]):
+                    model = sources.source(data, cell, edge, slew, load, tau)
+                    predicted = sources.closed_form_peak(model["rth_ohm"], model["tr_ps"], load, tau, vdd, couple)
+                    light.append({"slew_ps": slew, "load_ff": load, "tau_ps": tau, "couple_ff": couple, "cell_v": peak,
+                                  "model_v": predicted, "error_pct": 100 * (predicted / peak - 1)})
+                    ratios.append(ratio)
+        found[f"light_{short}_{edge}"] = {"worst": worst_point(light), "points": light, "limit_pct": grid.LIGHT_LIMIT_PCT}
         centre = runs[edge]["check"][centre_point(cell)]
         middle = len(grid.CHECK_TAUS_PS) // 2
         found[f"averaged_slope_{short}_{edge}"] = {
@@ -108,7 +120,8 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
     """{cell: part} with the aggressor tables of both edges, the sources simulated as circuits and the
     aggressor checks, from the side states of each cell's holding part."""
 
-    # Run the grid and the check points of each chosen state in one deck, which sets the victims per point
+    # Run the grid and the check points of each chosen state in one deck, which sets the victims per point, and
+    # the check points again in one deck for each light coupling
     decks = []
     for cell in cells:
         states = {}
@@ -119,16 +132,23 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
             estimate = max(holds[cell]["states"][edge]["ohm"] for edge in edges)
             table = [(slew, load, aggressor.edge_window_ns(slew, load, estimate), grid.TAUS_PS) for slew in grid.SLEWS_PS for load in loads_ff(cell)]
             check = [(slew, load, aggressor.edge_window_ns(slew, load, estimate), grid.CHECK_TAUS_PS) for slew, load in check_points(cell)]
-            decks.append((cell, state, edges, len(table), table + check))
+            decks.append((cell, state, edges, grid.COUPLE_FF, [("grid", len(table)), ("check", len(check))], table + check))
+            decks += [(cell, state, edges, couple, [(("light", couple), len(check))], check) for couple in grid.LIGHT_COUPLES_FF]
     progress(f"thevenin {name}: {len(decks)} coupled decks, {sum(len(points) for *_, points in decks)} transients")
-    results = spice.run_many([(aggressor.aggressor_deck(cell, header, netlist_for(cell), state, points), aggressor.aggressor_figures,
-                               {"vdd": vdd, "points": points}) for cell, state, _, _, points in decks], jobs)
+    results = spice.run_many([(aggressor.aggressor_deck(cell, header, netlist_for(cell), state, points, couple), aggressor.aggressor_figures,
+                               {"vdd": vdd, "points": points, "couple_ff": couple}) for cell, state, _, couple, _, points in decks], jobs)
     runs = {}
-    for (cell, state, edges, split, _), result in zip(decks, results):
-        records = result.need(f"{cell} in side state {state}")["points"]
-        for kind, part in (("grid", records[:split]), ("check", records[split:])):
-            for edge, points in aggressor.by_edge(part, edges).items():
-                runs.setdefault(cell, {}).setdefault(edge, {})[kind] = points
+    for (cell, state, edges, couple, kinds, _), result in zip(decks, results):
+        records = result.need(f"{cell} in side state {state}, coupled by {couple:g} fF")["points"]
+        start = 0
+        for kind, count in kinds:
+            for edge, points in aggressor.by_edge(records[start:start + count], edges).items():
+                found = runs.setdefault(cell, {}).setdefault(edge, {})
+                if isinstance(kind, tuple):
+                    found.setdefault(kind[0], {})[kind[1]] = points
+                else:
+                    found[kind] = points
+            start += count
 
     # Fit the aggressor tables
     progress(f"thevenin {name}: fitting {len(cells) * 2} edges")

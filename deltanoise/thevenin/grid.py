@@ -25,11 +25,15 @@ LOAD_SHARE = 0.9
 LOAD_COUNT = 6
 TAUS_PS = (5.0, 12.0, 30.0, 75.0, 180.0, 420.0, 1000.0)
 
-# The coupled check victims: 20 fF of coupling into 20 fF to ground, held by an ideal resistor
+# The coupled check victims: a coupling capacitance into 20 fF to ground, held by an ideal resistor. The
+# tables are fitted with 20 fF of coupling and checked there against the fit's own bound, and checked again
+# with the few fF of coupling that nets carry against the specification's 10% of the closed form.
 COUPLE_FF = 20.0
 VICTIM_FF = 20.0
 CHECK_TAUS_PS = (5.0, 20.0, 80.0, 320.0, 1000.0)
 PEAK_LIMIT_PCT = 5.0
+LIGHT_COUPLES_FF = (5.0, 2.0)
+LIGHT_LIMIT_PCT = 10.0
 
 # The holding checks: an ideal ramp of 100 ps coupled by 20 fF and 50 fF into 5 fF on the cell's output and
 # a 30 ps ramp through 10 fF into 5 fF. Two cases took no part in choosing the holding rule or the output
@@ -109,7 +113,7 @@ class TheveninError(Exception):
 def axes():
     """The grid and the check circuits, as every set and part key holds them."""
     return {"slews_ps": list(SLEWS_PS), "taus_ps": list(TAUS_PS), "check_taus_ps": list(CHECK_TAUS_PS), "couple_ff": COUPLE_FF,
-            "victim_ff": VICTIM_FF, "loads": [LIGHTEST_LOAD_FF, LOAD_SHARE, LOAD_COUNT],
+            "light_couples_ff": list(LIGHT_COUPLES_FF), "victim_ff": VICTIM_FF, "loads": [LIGHTEST_LOAD_FF, LOAD_SHARE, LOAD_COUNT],
             "hold_cases": [list(case) for case in HOLD_CASES + HELD_OUT_CASES]}
 
 
@@ -157,9 +161,9 @@ def check_points(cell):
     return corners + [centre_point(cell)] + interior_points(cell)
 
 
-def hold_ohm(tau_ps):
-    """Holding resistance of the check victim with time constant tau."""
-    return tau_ps * 1e-12 / ((COUPLE_FF + VICTIM_FF) * 1e-15)
+def hold_ohm(tau_ps, couple_ff=COUPLE_FF):
+    """Holding resistance of the check victim with time constant tau behind a coupling in fF."""
+    return tau_ps * 1e-12 / ((couple_ff + VICTIM_FF) * 1e-15)
 
 
 # Deck pieces

@@ -44,26 +44,27 @@ def delay_slope_resistance(loads, delays_ps):
 
 # The closed form on a check victim
 
-def check_template(rth, tr_ps, load_ff, tau_ps):
+def check_template(rth, tr_ps, load_ff, tau_ps, couple_ff=grid.COUPLE_FF):
     """The 4-pi template of a check circuit: the source behind Rth on its load, coupled to a held victim."""
     aggressor = reduce.Line(driver=rth, r1=0.0, l1=0.0, c_up=0.0, r2=0.0, l2=0.0, c_down=load_ff * 1e-15, load=0.0)
-    victim = reduce.Line(driver=hold_ohm(tau_ps), r1=0.0, l1=0.0, c_up=0.0, r2=0.0, l2=0.0, c_down=grid.VICTIM_FF * 1e-15, load=0.0)
-    return reduce.FourPi(aggressor=aggressor, victim=victim, cc=grid.COUPLE_FF * 1e-15, tr=tr_ps * 1e-12)
+    victim = reduce.Line(driver=hold_ohm(tau_ps, couple_ff), r1=0.0, l1=0.0, c_up=0.0, r2=0.0, l2=0.0, c_down=grid.VICTIM_FF * 1e-15,
+                         load=0.0)
+    return reduce.FourPi(aggressor=aggressor, victim=victim, cc=couple_ff * 1e-15, tr=tr_ps * 1e-12)
 
 
-def closed_form_peak(rth, tr_ps, load_ff, tau_ps, swing):
+def closed_form_peak(rth, tr_ps, load_ff, tau_ps, swing, couple_ff=grid.COUPLE_FF):
     """The closed form's glitch peak in volts on a check victim."""
-    return swing * reduce.closed_form(check_template(rth, tr_ps, load_ff, tau_ps)).peak
+    return swing * reduce.closed_form(check_template(rth, tr_ps, load_ff, tau_ps, couple_ff)).peak
 
 
-def one_pole_closed_form_peak(rth, tr_ps, load_ff, tau_ps, swing):
+def one_pole_closed_form_peak(rth, tr_ps, load_ff, tau_ps, swing, couple_ff=grid.COUPLE_FF):
     """The closed form's peak on a check victim, from its own tx and the exact one-pole victim function.
 
     On the one-pole check victim this equals closed_form_peak at a small part of its cost. The checks of
     the bench run closed_form_peak itself.
     """
-    tx_ps = reduce.coupling_time_constant(check_template(rth, tr_ps, load_ff, tau_ps)) * 1e12
-    return swing * hold_ohm(tau_ps) * grid.COUPLE_FF * 1e-15 * 1e12 * one_pole_peak(tx_ps, tau_ps)
+    tx_ps = reduce.coupling_time_constant(check_template(rth, tr_ps, load_ff, tau_ps, couple_ff)) * 1e12
+    return swing * hold_ohm(tau_ps, couple_ff) * couple_ff * 1e-15 * 1e12 * one_pole_peak(tx_ps, tau_ps)
 
 
 def one_pole_peak(tx_ps, tau_ps):
