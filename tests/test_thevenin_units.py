@@ -302,9 +302,38 @@ def test_victim_moving_with_its_edge_gives_its_peak(peak, rising):
 
 
 @pytest.mark.parametrize("peak, rising", [(0.3, False), (-0.3, True)])
-def test_victim_moving_against_its_edge_fails(peak, rising):
+def test_victim_moving_against_its_edge_only_fails(peak, rising):
     with pytest.raises(SpiceError, match="against"):
         thevenin.victim_peak(GLITCH_TIME, bump(peak), rising, "victim")
+
+
+def kicked(peak, kick):
+    """A glitch of peak after a kick the other way, 200 ps earlier."""
+    return bump(peak) - kick * numpy.exp(-((GLITCH_TIME - 0.3e-9) / 0.05e-9) ** 2)
+
+
+@pytest.mark.parametrize("kick", [0.1, 0.3001, 0.6])
+@pytest.mark.parametrize("rising", [True, False])
+def test_victim_kicked_against_its_edge_gives_the_peak_along_it(kick, rising):
+    sense = 1.0 if rising else -1.0
+    assert thevenin.victim_peak(GLITCH_TIME, sense * kicked(0.3, kick), rising, "victim") == pytest.approx(0.3, rel=1e-6)
+
+
+def test_victim_settles_on_both_sides():
+    late = bump(0.3) - 0.3 * 0.55 * 0.5 * (1 + numpy.tanh((GLITCH_TIME - 1.5e-9) / 0.05e-9))
+    with pytest.raises(SpiceError, match="does not return"):
+        thevenin.victim_peak(GLITCH_TIME, late, True, "victim")
+
+
+@pytest.mark.parametrize("case", ["nan", "short"])
+def test_garbled_victim_fails(case):
+    wave = bump(0.3)
+    if case == "nan":
+        wave[700] = math.nan
+    else:
+        wave = wave[:2]
+    with pytest.raises(SpiceError):
+        thevenin.victim_peak(GLITCH_TIME if case == "nan" else GLITCH_TIME[:2], wave, True, "victim")
 
 
 def test_victim_settle_share():

@@ -89,11 +89,21 @@ def own_glitch(time, victim, tau):
 
 
 def victim_peak(time, victim, rising, name):
-    """Glitch peak of a check victim held at ground, which must move with its aggressor's edge."""
-    found = measure.glitch(time, victim, 0.0, settle_share=grid.VICTIM_SETTLE_SHARE, name=name)
-    if (found["peak"] > 0) != rising:
-        raise spice.SpiceError(f"{name} moves against its aggressor's edge")
-    return abs(found["peak"])
+    """Glitch peak of a check victim held at ground in its aggressor's direction, which it must reach.
+
+    While the input ramps, the cell's output moves a little against its edge through the input's coupling to
+    it, and a check victim of a few fF and a short time constant follows that kick, as far as the glitch
+    itself where the edge is slow. The linear source has no kick, so the kick is cut to zero and the peak in
+    the edge's direction is measured; the victim must still return within its share of that peak.
+    """
+    victim = numpy.asarray(victim, float)
+    along = (1.0 if rising else -1.0) * victim
+    if victim.size and numpy.all(numpy.isfinite(victim)) and not numpy.any(along > 0):
+        raise spice.SpiceError(f"{name} moves against its aggressor's edge only")
+    found = measure.glitch(time, numpy.maximum(along, 0.0), 0.0, settle_share=grid.VICTIM_SETTLE_SHARE, name=name)
+    if abs(victim[-1]) > grid.VICTIM_SETTLE_SHARE * found["peak"]:
+        raise spice.SpiceError(f"{name} does not return within {grid.VICTIM_SETTLE_SHARE:.0%} of its peak by the end of the window")
+    return found["peak"]
 
 
 def aggressor_figures(folder, log, parameters):
