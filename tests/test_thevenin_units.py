@@ -965,3 +965,10 @@ def test_garbled_swing_fails(change):
         sweep_v, sweep_current = sweep_v[:2], sweep_current[:2]
     with pytest.raises(SpiceError):
         thevenin.holding.swing_capacitance(time, forced, current, sweep_v, sweep_current, SWING_VDD)
+
+
+@pytest.mark.parametrize("couple, step", [(20.0, 20.0), (19.99, 5.0), (5.0, 5.0), (2.0, 5.0), (1.0, 5.0)])
+def test_aggressor_step_by_coupling(couple, step):
+    assert thevenin.grid.aggressor_step_ps(couple) == step
+    deck = thevenin.aggressor.aggressor_deck(INV, "* header", "cell.spice", {}, [(100.0, 10.0, 2.0, (5.0, 20.0))], couple)
+    assert f"tran 1p" in deck and f" 0 {step:g}p\n" in deck

@@ -28,7 +28,7 @@ def _point_runs(points, names, victims=0, couple_ff=grid.COUPLE_FF):
         if victims:
             taus = list(rest[0]) + [rest[0][-1]] * (victims - len(rest[0]))
             runs += [f"alterparam rhold{number}={hold_ohm(tau, couple_ff):.6g}" for number, tau in enumerate(taus, start=1)]
-        runs += ["reset", f"tran 1p {stop:.6g} 0 {grid.AGGRESSOR_STEP_PS:g}p", f"wrdata point{index}.dat {' '.join(f'v({name})' for name in names)}"]
+        runs += ["reset", f"tran 1p {stop:.6g} 0 {grid.aggressor_step_ps(couple_ff):g}p", f"wrdata point{index}.dat {' '.join(f'v({name})' for name in names)}"]
     return runs
 
 

@@ -74,6 +74,10 @@ HOLD_START_S = 0.1e-9
 # moved 0.48% at ss. The held copies meet the limit at 4 ps (0.076%) and take 2 ps.
 PROBE_STEP_PS = 5.0
 AGGRESSOR_STEP_PS = 20.0
+# The aggressor decks behind the light couplings take 5 ps: at 20 ps the inv_2 rise at tt from a 400 ps input
+# into 1 fF put the 5 ps victim behind 2 fF 0.86% above its figure at 1 ps, and its averaged slope at 0.9785;
+# at 5 ps the peak moved 0.005% and the averaged slope read 0.9992
+LIGHT_STEP_PS = 5.0
 RAIL_STEP_PS = 0.1
 HOLD_STEP_PS = 2.0
 
@@ -159,6 +163,11 @@ def check_points(cell):
     loads = loads_ff(cell)
     corners = [(SLEWS_PS[0], loads[0]), (SLEWS_PS[0], loads[-1]), (SLEWS_PS[-1], loads[0]), (SLEWS_PS[-1], loads[-1])]
     return corners + [centre_point(cell)] + interior_points(cell)
+
+
+def aggressor_step_ps(couple_ff):
+    """Largest step of an aggressor deck whose victims are coupled by couple_ff."""
+    return AGGRESSOR_STEP_PS if couple_ff >= COUPLE_FF else LIGHT_STEP_PS
 
 
 def hold_ohm(tau_ps, couple_ff=COUPLE_FF):
