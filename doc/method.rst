@@ -377,9 +377,10 @@ Step 4 of the closed form keeps only the area above the coupling-node waveform,
 so the shape of a cell's edge is lost there, and a source that follows its
 cell's crossing times still misses the closed form's peak. The source is
 therefore fitted to the closed form's own peak. Each cell and edge is run at
-every point of a fixed grid, coupled by 20 fF to one check victim of each time
-constant of the grid. A check victim is 20 fF to ground held by an ideal
-resistor, so its time constant is that resistor times 40 fF.
+every point of a fixed grid, coupled to one check victim of each time constant
+of the grid, once by 20 fF and once by 1 fF. A check victim is 20 fF to ground
+held by an ideal resistor, so its time constant is that resistor times the
+coupling and its 20 fF.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +389,7 @@ resistor, so its time constant is that resistor times 40 fF.
      - Points
    * - Input slew (20% to 80%)
      - 20, 50, 100, 200 and 400 ps
-   * - Load to ground, beside the 20 fF of coupling
+   * - Load to ground, beside the coupling
      - Six points spaced evenly in log from 1 fF to 0.9 of the least
        ``max_capacitance`` of the output in the three kit Liberty files
    * - Victim time constant
@@ -396,21 +397,25 @@ resistor, so its time constant is that resistor times 40 fF.
 
 On a one-pole victim the closed form's victim function is exact, so the
 coupling-node time constant ``tx`` that meets the cell's peak follows from the
-peak by a root search. ``Rth`` is the slope of the cell's 50% delay against
-load over ln 2, by least squares over the six loads of the slew. The closed
-form's own fixed point then gives the ``tr`` that lands on that ``tx``. Where
-the closed form needs a faster coupling node than ``Rth`` on the grid load
-allows, ``Rth`` is lowered until ``tr`` is 5% of ``tx``. This happens on slow
-victims, where the peak depends on the tail of the edge, which an exponential
-holds longer than a CMOS edge. The closed form is then run with the fitted
-source, and it must meet the cell's peak within 0.1%. A start offset places the
-source's 50% crossing at the cell's delay.
+peak by a root search, behind each of the two couplings. The closed form's
+fixed point gives the capacitance that ``Rth`` drives at that ``tx``: the load
+and the victim's equivalent capacitance. The source's ``tx`` is ``tr`` plus
+``Rth`` times that capacitance, so ``Rth`` is the slope of ``tx`` between the
+two couplings, and ``tr`` is what is left of ``tx`` behind 20 fF. A cell's
+``tx`` moves with the coupling more steeply than its delay moves with its
+load, so the delay slope cannot stand in for ``Rth``. The closed form is then
+run with the fitted source behind both couplings, and it must meet both peaks
+within 0.1%. A point whose ``tx`` does not grow with the capacitance, or that
+leaves ``tr`` at zero or below, fails the fit. A start offset places the
+source's 50% crossing at the cell's delay behind 20 fF.
 
-The load axis is the capacitance to ground beside the 20 fF of coupling that
-every grid circuit holds. A net must therefore be looked up at its total
-coupling-node capacitance less those 20 fF, so that the closed form's own
-coupling is not counted twice. The grid holds victim time constants from 5 ps
-to 1 ns, and a lookup outside it is refused.
+A net looks its source up at the aggressor's own capacitance to ground: the
+ground capacitance of its wire and branch and its receivers' pins, without its
+coupling to the victim or to the quiet lines, as the load axis holds the ground
+load beside the check victim's coupling. The net's coupling reaches the source
+through the equivalent capacitance that the closed form puts on the coupling
+node, which ``Rth`` drives as it drives the check victim's. The grid holds
+victim time constants from 5 ps to 1 ns, and a lookup outside it is refused.
 
 ``deltanoise.thevenin.source`` returns ``Rth``, ``tr`` and the offset at any
 input slew, load and victim time constant inside the grid. It interpolates
@@ -419,20 +424,22 @@ refuses a point outside the grid with the cell, the edge and the value. The
 closed form on a net looks the source up at its own dominant victim time
 constant.
 
-Each of the three values is interpolated on its own, so between nodes whose
-``Rth`` was lowered by different amounts the interpolated source is one that
-no fit produced. The aggressor check therefore also runs eight interior points
+Each of the three values is interpolated on its own, so between nodes the
+interpolated source is one that no fit produced. The aggressor check therefore also runs eight interior points
 of every cell and edge: the geometric midpoint of every slew interval at the
 centre load, and of every load interval at the centre slew. The midpoint of the
 middle load interval is the centre itself, because the loads are spaced evenly
 in log. The interior points run in the same coupled decks as the grid and are
-held to the same 5%.
+held to the same 5%. Every check point runs again behind 5 fF and 2 fF of
+coupling, the few fF that nets carry, and is held to the specification's 10%
+of the closed form on nets (``light_peak_error_pct_CELL_EDGE``).
 
 The transistor-level victims carry glitches of a few millivolts on 20 fF, a
 charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
 did not follow them and the 5 ps victims read up to 5% high with a largest step
 of 10 ps. The bench's options set ``chgtol=1e-18``, and the largest step is then
-20 ps. Each edge window is the input ramp, four output time constants estimated
+20 ps behind 20 fF and 5 ps behind the couplings of a few fF, whose 5 ps
+victims read up to 0.9% high at 20 ps. Each edge window is the input ramp, four output time constants estimated
 from the side-state probe, and one of the slowest victim. A victim's glitch is
 taken after subtracting the exponential tail of the previous edge's glitch. The
 victim is linear, so this leaves its response to everything the aggressor does
@@ -909,12 +916,7 @@ a negative element is refused. The predicted peak time
 is the source's offset after the input's 50% point plus the closed form's peak
 time, which is what the sampler measures.
 
-The source tables were fitted on a check victim coupled by 20 fF, with the load
-as the capacitance at the driver beside that coupling. A point is looked up on
-the same convention, with the aggressor's own ground capacitance, its branch's
-and its receivers', without its coupling to the victim. With the coupling added
-as well, the rising peaks of ``victim_2agg`` at tt move by about half a point
-(``doc/results.rst``), so the fit's own convention is kept.
+The aggressor's source is looked up on the convention of the aggressor tables.
 
 A receiver pin whose AC figure and step figure differ by more than 1% is
 refused at every corner, so the second measurement stands behind every value

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from deltanoise import closed_form, linear, measure, netfile, receivers, sample
+from deltanoise import closed_form, linear, measure, netfile, receivers, sample, thevenin
 from deltanoise.fourpi import expressions, nets, reduce
 from deltanoise.fourpi.evaluate import FourPiError
 from deltanoise.fourpi.evaluate import Rational, glitch
@@ -39,15 +39,43 @@ def table(value, slews, loads, taus):
     return [[[value] * len(taus) for _ in loads] for _ in slews]
 
 
+def node_times(rth, tr, loads, taus):
+    """The coupling-node time constants of one source behind both couplings of the fit, on every node of a grid
+    of one slew."""
+    def tx(load, tau, couple):
+        return reduce.coupling_time_constant(thevenin.check_template(rth, tr, load, tau, couple)) * 1e12
+    return [[[tx(load, tau, couple) for tau in taus] for load in loads] for couple in thevenin.sources.COUPLES_FF]
+
+
 def synthetic_set(slews=(10.0, 500.0), loads=(0.5, 2000.0), taus=(1.0, 1e4)):
-    """Driver models of three cells with one source per edge and linear holders."""
+    """Driver models of three cells with one source per edge and linear holders. The tables hold the time
+    constants of that source at their nodes; the autouse fixture below reads the source itself."""
     data = {"set": "tt", "hash": "0" * 64, "grid": {"slews_ps": list(slews), "taus_ps": list(taus)}, "cells": {}}
+    times = {edge: node_times(rth, tr, loads, taus) for edge, (rth, tr, _) in SOURCES.items()}
     for cell in (A21OI, BUF, INV):
         edges = {edge: {"rth_ohm": table(rth, slews, loads, taus), "tr_ps": table(tr, slews, loads, taus),
+                        "tx_ps": [times[edge][0]] * len(slews), "light_tx_ps": [times[edge][1]] * len(slews),
                         "offset_ps": table(offset, slews, loads, taus)} for edge, (rth, tr, offset) in SOURCES.items()}
         hold = {rail: {"curve": linear_curve(ohm), "rd_ohm": ohm, "output_ff": 2.0, "step_ff": 1.5} for rail, ohm in HOLDERS.items()}
         data["cells"][cell] = {"loads_ff": list(loads), "edges": edges, "hold": hold}
     return data
+
+
+@pytest.fixture(autouse=True)
+def constant_sources(monkeypatch):
+    """Hand the closed form the synthetic set's one source per edge wherever the lookup accepts the point.
+
+    A source interpolated between the time constants of the grid's nodes is only near the source they came from,
+    and these tests hold the closed form on nets to hand calculations with that source. The lookup itself is
+    tested in tests/test_thevenin_units.py."""
+    looked_up = thevenin.source
+
+    def source(data, cell, edge, slew_ps, load_ff, tau_ps):
+        found = looked_up(data, cell, edge, slew_ps, load_ff, tau_ps)
+        table = data["cells"][cell]["edges"][edge]
+        return found | {"rth_ohm": table["rth_ohm"][0][0][0], "tr_ps": table["tr_ps"][0][0][0], "offset_ps": table["offset_ps"][0][0][0]}
+
+    monkeypatch.setattr(thevenin, "source", source)
 
 
 def measured_pins(net):

@@ -86,21 +86,39 @@ TAUS = [5.0, 30.0, 180.0]
 
 
 def planes(slew, load, tau):
-    """Multilinear in slew, load and log(tau), with cross terms, so every corner differs."""
+    """The coupling-node time constants behind both couplings and the offset, multilinear in slew, load and
+    log(tau), with cross terms, so every corner differs."""
     log = math.log(tau)
-    return {"rth_ohm": 1000 + 3 * slew + 40 * load + 150 * log + 0.5 * slew * load + 2 * slew * log + 7 * load * log,
-            "tr_ps": 10 + 0.2 * slew + 1.5 * load + 6 * log + 0.01 * slew * load + 0.05 * slew * log + 0.3 * load * log,
+    return {"tx_ps": 200 + 0.5 * slew + 30 * load + 40 * log + 0.01 * slew * load + 0.2 * slew * log + 2 * load * log,
+            "light_tx_ps": 150 + 0.3 * slew + 20 * load + 30 * log + 0.004 * slew * load + 0.05 * slew * log + 0.5 * load * log,
             "offset_ps": -5 + 0.4 * slew + 2 * load - 3 * log + 0.02 * slew * load - 0.07 * slew * log + 0.5 * load * log}
 
 
-def table_data(keys=("rth_ohm", "tr_ps", "offset_ps")):
+def table_data(keys=("tx_ps", "light_tx_ps", "offset_ps")):
     edge = {key: [[[planes(slew, load, tau)[key] for tau in TAUS] for load in LOADS] for slew in SLEWS] for key in keys}
     return {"set": "tt", "grid": {"slews_ps": SLEWS, "taus_ps": TAUS},
             "cells": {INV: {"loads_ff": LOADS, "edges": {"rise": edge}}}}
 
 
+def expected_source(slew, load, tau):
+    found = planes(slew, load, tau)
+    rth, rise_time, _ = thevenin.sources.source_of_times(load, tau, (found["tx_ps"], found["light_tx_ps"]))
+    return {"rth_ohm": rth, "tr_ps": rise_time, "offset_ps": found["offset_ps"]}
+
+
+def test_source_by_hand_in_the_last_load_interval():
+    # Halfway between 4 fF and 10 fF at a grid slew and time constant: the time constants are the means of their
+    # nodes', and the source meets both at 7 fF
+    at = {load: planes(50.0, load, 30.0) for load in (4.0, 10.0)}
+    times = [(at[4.0][key] + at[10.0][key]) / 2 for key in ("tx_ps", "light_tx_ps")]
+    found = thevenin.source(table_data(), INV, "rise", 50.0, 7.0, 30.0)
+    nodes = [thevenin.sources.node_capacitance_f(7.0, 30.0, couple, tx) * 1e15 for couple, tx in zip(thevenin.sources.COUPLES_FF, times)]
+    assert found["tr_ps"] + found["rth_ohm"] * nodes[0] * 1e-3 == pytest.approx(times[0], rel=1e-9)
+    assert found["tr_ps"] + found["rth_ohm"] * nodes[1] * 1e-3 == pytest.approx(times[1], rel=1e-9)
+
+
 def test_table_values_all_differ():
-    for key in ("rth_ohm", "tr_ps", "offset_ps"):
+    for key in ("tx_ps", "light_tx_ps", "offset_ps"):
         values = [planes(slew, load, tau)[key] for slew in SLEWS for load in LOADS for tau in TAUS]
         assert len(set(values)) == len(values)
 
@@ -111,17 +129,23 @@ def test_table_values_all_differ():
     (80.0, 7.0, 100.0), (35.0, 2.5, 12.0)])
 def test_source_between_grid_points(point):
     found = thevenin.source(table_data(), INV, "rise", *point)
-    for key, value in planes(*point).items():
-        assert found[key] == pytest.approx(value, rel=1e-12)
+    for key, value in expected_source(*point).items():
+        assert found[key] == pytest.approx(value, rel=1e-9)
 
 
 @pytest.mark.parametrize("point", [(slew, load, tau) for slew in SLEWS for load in LOADS for tau in TAUS])
 def test_source_on_grid_points(point):
-    slew, load, tau = point
-    entry = table_data()["cells"][INV]["edges"]["rise"]
     found = thevenin.source(table_data(), INV, "rise", *point)
-    for key in ("rth_ohm", "tr_ps", "offset_ps"):
-        assert found[key] == pytest.approx(entry[key][SLEWS.index(slew)][LOADS.index(load)][TAUS.index(tau)], rel=1e-12)
+    for key, value in expected_source(*point).items():
+        assert found[key] == pytest.approx(value, rel=1e-9)
+
+
+def test_source_whose_light_coupling_is_slower_fails():
+    data = table_data()
+    entry = data["cells"][INV]["edges"]["rise"]
+    entry["light_tx_ps"] = [[[1000.0 for _ in row] for row in block] for block in entry["light_tx_ps"]]
+    with pytest.raises(thevenin.TheveninError, match="positive Rth"):
+        thevenin.source(data, INV, "rise", 50.0, 7.0, 30.0)
 
 
 OUTSIDE = [
@@ -151,7 +175,7 @@ def test_source_just_past_each_edge_fails(axis, side):
     point[axis] = edge * (1 - 1e-10 if side == 0 else 1 + 1e-10)
     found = thevenin.source(table_data(), INV, "rise", *point)
     point[axis] = edge
-    assert found["rth_ohm"] == pytest.approx(planes(*point)["rth_ohm"], rel=1e-12)
+    assert found["rth_ohm"] == pytest.approx(expected_source(*point)["rth_ohm"], rel=1e-9)
 
 
 def test_source_message_tells_a_value_just_past_the_edge_from_the_edge():
@@ -172,14 +196,16 @@ def test_source_of_unknown_cell_or_edge_fails():
         thevenin.source(table_data(), INV, "fall", 50.0, 4.0, 30.0)
 
 
-def test_source_table_without_rise_time_fails():
-    with pytest.raises(thevenin.TheveninError, match="tr_ps"):
-        thevenin.source(table_data(("rth_ohm", "offset_ps")), INV, "rise", 50.0, 4.0, 30.0)
+@pytest.mark.parametrize("key", ["tx_ps", "light_tx_ps", "offset_ps"])
+def test_source_table_without_a_table_fails(key):
+    with pytest.raises(thevenin.TheveninError, match=key):
+        thevenin.source(table_data(tuple(name for name in ("tx_ps", "light_tx_ps", "offset_ps") if name != key)), INV, "rise", 50.0, 4.0, 30.0)
 
 
-def test_source_table_with_a_missing_row_fails():
+@pytest.mark.parametrize("key", ["tx_ps", "light_tx_ps", "offset_ps"])
+def test_source_table_with_a_missing_row_fails(key):
     data = table_data()
-    del data["cells"][INV]["edges"]["rise"]["tr_ps"][1][2]
+    del data["cells"][INV]["edges"]["rise"][key][1][2]
     with pytest.raises(tables.TableError):
         thevenin.source(data, INV, "rise", 70.0, 7.0, 30.0)
 
@@ -220,27 +246,87 @@ def test_one_pole_peak_where_tx_equals_tau():
 
 # Source fits
 
-def test_fit_source_recovers_its_source():
-    peak = thevenin.closed_form_peak(2000.0, 30.0, 10.0, 80.0, 1.8)
-    rth, rise_time = thevenin.fit_source(2000.0, 10.0, 80.0, peak, 1.8)
-    assert rth == pytest.approx(2000.0, rel=1e-6)
-    assert rise_time == pytest.approx(30.0, rel=1e-6)
+def peaks_of(rth, rise_time, load, tau):
+    return {couple: thevenin.closed_form_peak(rth, rise_time, load, tau, 1.8, couple)
+            for couple in (thevenin.COUPLE_FF, thevenin.LIGHT_COUPLE_FF)}
 
 
-def test_fit_source_lowers_rth_when_the_slope_leaves_no_room():
-    peak = thevenin.closed_form_peak(2000.0, 30.0, 10.0, 80.0, 1.8)
-    rth, rise_time = thevenin.fit_source(1e5, 10.0, 80.0, peak, 1.8)
-    tx = reduce.coupling_time_constant(thevenin.check_template(rth, rise_time, 10.0, 80.0)) * 1e12
-    assert rth < 1e5
-    assert rise_time == pytest.approx(thevenin.MIN_SOURCE_SHARE * tx, rel=1e-6)
-    assert thevenin.closed_form_peak(rth, rise_time, 10.0, 80.0, 1.8) == pytest.approx(peak, rel=thevenin.FIT_TOLERANCE)
+@pytest.mark.parametrize("rth, rise_time, load, tau", [(2000.0, 30.0, 10.0, 80.0), (11400.0, 14.0, 1.5, 5.0), (450.0, 30.0, 900.0, 1000.0)])
+def test_fit_source_recovers_its_source(rth, rise_time, load, tau):
+    found = thevenin.fit_source(load, tau, peaks_of(rth, rise_time, load, tau), 1.8)
+    assert found == pytest.approx((rth, rise_time), rel=1e-6)
+
+
+def test_fit_source_by_hand():
+    # At 1 fF of coupling a 100 ps victim holds: its equivalent capacitance is near the coupling, and tx is
+    # tr + Rth (load + Ceq) at both couplings, so Rth is the slope of tx against the node capacitance
+    rth, rise_time, load, tau = 5000.0, 20.0, 3.0, 100.0
+    peaks = peaks_of(rth, rise_time, load, tau)
+    times = [reduce.coupling_time_constant(thevenin.check_template(rth, rise_time, load, tau, couple)) * 1e12
+             for couple in (thevenin.COUPLE_FF, thevenin.LIGHT_COUPLE_FF)]
+    assert times[1] == pytest.approx(rise_time + rth * (load + 1.0) * 1e-3, rel=0.02)
+    assert times[0] > rise_time + rth * (load + 10.0) * 1e-3
+    nodes = [(tx - rise_time) / rth * 1e3 for tx in times]
+    slope = (times[0] - times[1]) / (nodes[0] - nodes[1]) * 1e3
+    assert thevenin.fit_source(load, tau, peaks, 1.8)[0] == pytest.approx(slope, rel=1e-6)
+
+
+def test_fit_source_meets_both_peaks_and_moves_with_each():
+    rth, rise_time, load, tau = 3000.0, 25.0, 5.0, 30.0
+    peaks = peaks_of(rth, rise_time, load, tau)
+    fitted = thevenin.fit_source(load, tau, peaks, 1.8)
+    for couple, peak in peaks.items():
+        assert thevenin.closed_form_peak(*fitted, load, tau, 1.8, couple) == pytest.approx(peak, rel=thevenin.FIT_TOLERANCE)
+
+    # A lower peak behind the light coupling needs a slower node there: a larger tr and a smaller Rth
+    lower = thevenin.fit_source(load, tau, peaks | {thevenin.LIGHT_COUPLE_FF: 0.9 * peaks[thevenin.LIGHT_COUPLE_FF]}, 1.8)
+    assert lower[0] < fitted[0] and lower[1] > fitted[1]
+
+
+def test_fit_source_whose_node_slows_as_the_coupling_falls_fails():
+    # The light coupling's peak of a node slower than the heavy one's gives no positive Rth
+    rth, rise_time, load, tau = 3000.0, 25.0, 5.0, 30.0
+    peaks = peaks_of(rth, rise_time, load, tau)
+    slow = thevenin.closed_form_peak(rth, rise_time + 200.0, load, tau, 1.8, thevenin.LIGHT_COUPLE_FF)
+    with pytest.raises(thevenin.TheveninError, match="positive Rth"):
+        thevenin.fit_source(load, tau, peaks | {thevenin.LIGHT_COUPLE_FF: slow}, 1.8)
+
+
+def peak_of_tx(tx, tau, couple):
+    return 1.8 * thevenin.hold_ohm(tau, couple) * couple * 1e-15 * 1e12 * thevenin.one_pole_peak(tx, tau)
+
+
+@pytest.mark.parametrize("factor", [4.4, 5.0, 6.0])
+def test_fit_source_without_room_for_tr_holds_it_and_splits_the_error(factor):
+    # A node whose time constant grows faster than its capacitance leaves the intercept below zero: tr is held
+    # at 5% of the light coupling's tx, and the two couplings miss their tx by the same ratio, one each way
+    load, tau, light_tx = 5.0, 30.0, 40.0
+    couples = (thevenin.COUPLE_FF, thevenin.LIGHT_COUPLE_FF)
+    light_node = thevenin.sources.node_capacitance_f(load, tau, couples[1], light_tx)
+    heavy_tx = light_tx * factor
+    heavy_node = thevenin.sources.node_capacitance_f(load, tau, couples[0], heavy_tx)
+    assert heavy_tx / heavy_node > light_tx / light_node
+    peaks = {couples[0]: peak_of_tx(heavy_tx, tau, couples[0]), couples[1]: peak_of_tx(light_tx, tau, couples[1])}
+    rth, rise_time = thevenin.fit_source(load, tau, peaks, 1.8)
+    assert rise_time == pytest.approx(thevenin.MIN_SOURCE_SHARE * light_tx, rel=1e-6)
+    heavy = (rise_time + rth * heavy_node * 1e12) / heavy_tx
+    light = (rise_time + rth * light_node * 1e12) / light_tx
+    assert heavy == pytest.approx(1 / light, rel=1e-6)
+    assert heavy < 1 < light
+
+
+@pytest.mark.parametrize("couples", [(20.0,), (20.0, 2.0), (20.0, 1.0, 2.0), ()])
+def test_fit_source_from_other_couplings_fails(couples):
+    with pytest.raises(thevenin.TheveninError, match="fitted from peaks"):
+        thevenin.fit_source(10.0, 80.0, {couple: 0.1 for couple in couples}, 1.8)
 
 
 @pytest.mark.parametrize("peak", [0.9, 0.9 * (1 + 1e-7), 1.2, 0.0, -0.1, math.nan])
 def test_fit_source_of_a_peak_the_victim_cannot_reach_fails(peak):
     # 20 fF into 20 fF shares half of 1.8 V
+    peaks = peaks_of(2000.0, 30.0, 10.0, 80.0) | {thevenin.COUPLE_FF: peak}
     with pytest.raises(thevenin.TheveninError, match="cannot come from"):
-        thevenin.fit_source(2000.0, 10.0, 80.0, peak, 1.8)
+        thevenin.fit_source(10.0, 80.0, peaks, 1.8)
 
 
 # Averaged slope
@@ -721,6 +807,7 @@ def test_two_point_grid_has_no_interior_point(monkeypatch):
     monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.3, "ss": 0.2, "ff": 0.25}))
     monkeypatch.setattr(thevenin.grid, "SLEWS_PS", (20.0, 400.0))
     monkeypatch.setattr(thevenin.grid, "LOAD_COUNT", 2)
+    monkeypatch.setattr(thevenin.grid, "LOAD_RATIO", 1000.0)
     assert thevenin.interior_points(INV) == []
     assert len(thevenin.check_points(INV)) == 5
 
@@ -734,10 +821,11 @@ def grid_data(monkeypatch):
 
     def node(slew, load, tau):
         log = math.log(tau)
-        return {"rth_ohm": 1500 + 2 * slew + 5 * load + 100 * log, "tr_ps": 10 + 0.3 * slew + 0.5 * load + 3 * log,
+        return {"tx_ps": 60 + 0.3 * slew + 3 * load + 4 * log, "light_tx_ps": 15 + 0.1 * slew + 1.5 * load + log,
                 "offset_ps": 5 + 0.2 * slew + 0.4 * load}
 
-    edge = {key: [[[node(slew, load, tau)[key] for tau in taus] for load in loads] for slew in slews] for key in ("rth_ohm", "tr_ps", "offset_ps")}
+    edge = {key: [[[node(slew, load, tau)[key] for tau in taus] for load in loads] for slew in slews]
+            for key in ("tx_ps", "light_tx_ps", "offset_ps")}
     edge["slope_ohm"] = [2000.0 + slew for slew in slews]
     data = {"set": "tt", "vdd": 1.8, "liberty": None, "grid": {"slews_ps": list(slews), "taus_ps": list(taus)},
             "cells": {INV: {"loads_ff": loads, "edges": {"rise": edge, "fall": edge}}}}

@@ -8,7 +8,7 @@ from . import aggressor, checks, edges, grid, holding, probes, sets, sources
 from .aggressor import averaged_slope_peak, own_glitch, victim_peak
 from .checks import agreement, failed_checks, misses, within, worst_magnitude, worst_point, worst_ratio
 from .edges import delay_check, table_check, table_slope
-from .grid import (ARCS, AVERAGED_SLOPE_WINDOW, COUPLE_FF, FIT_TOLERANCE, HELD_OUT_CASES, HOLD_CASES, HOLD_SAMPLES, LINEAR_LIMIT_PS,
+from .grid import (ARCS, AVERAGED_SLOPE_WINDOW, COUPLE_FF, FIT_TOLERANCE, LIGHT_COUPLE_FF, HELD_OUT_CASES, HOLD_CASES, HOLD_SAMPLES, LINEAR_LIMIT_PS,
                    LOAD_COUNT, MIN_SOURCE_SHARE, RD_WINDOW, SEARCH_LIMIT, SLEWS_PS, SLOPE_WINDOW, SWEEP_STEP_V, TABLE_TAU_PS,
                    TheveninError, centre_point, check_points, hold_ohm, includes, interior_points, loads_ff)
 from .holding import (chord_resistance, charge_resistance, curve_arrays, device_resistance, devices_of, holding_peak,

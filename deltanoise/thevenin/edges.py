@@ -120,8 +120,8 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
     """{cell: part} with the aggressor tables of both edges, the sources simulated as circuits and the
     aggressor checks, from the side states of each cell's holding part."""
 
-    # Run the grid and the check points of each chosen state in one deck, which sets the victims per point, and
-    # the check points again in one deck for each light coupling
+    # Run the grid and the check points of each chosen state in one deck, which sets the victims per point, the
+    # grid again behind the fit's light coupling, and the check points again in one deck for each light coupling
     decks = []
     for cell in cells:
         states = {}
@@ -133,6 +133,7 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
             table = [(slew, load, aggressor.edge_window_ns(slew, load, estimate), grid.TAUS_PS) for slew in grid.SLEWS_PS for load in loads_ff(cell)]
             check = [(slew, load, aggressor.edge_window_ns(slew, load, estimate), grid.CHECK_TAUS_PS) for slew, load in check_points(cell)]
             decks.append((cell, state, edges, grid.COUPLE_FF, [("grid", len(table)), ("check", len(check))], table + check))
+            decks.append((cell, state, edges, grid.LIGHT_COUPLE_FF, [("light_grid", len(table))], table))
             decks += [(cell, state, edges, couple, [(("light", couple), len(check))], check) for couple in grid.LIGHT_COUPLES_FF]
     progress(f"thevenin {name}: {len(decks)} coupled decks, {sum(len(points) for *_, points in decks)} transients")
     results = spice.run_many([(aggressor.aggressor_deck(cell, header, netlist_for(cell), state, points, couple), aggressor.aggressor_figures,
@@ -153,7 +154,8 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
     # Fit the aggressor tables
     progress(f"thevenin {name}: fitting {len(cells) * 2} edges")
     pairs = [(cell, edge) for cell in cells for edge in ("rise", "fall")]
-    arguments = [(grid.SLEWS_PS, loads_ff(cell), grid.TAUS_PS, runs[cell][edge]["grid"], vdd) for cell, edge in pairs]
+    arguments = [(grid.SLEWS_PS, loads_ff(cell), grid.TAUS_PS, runs[cell][edge]["grid"], runs[cell][edge]["light_grid"], vdd)
+                 for cell, edge in pairs]
     workers = max(1, min(jobs or spice.cores(), len(pairs)))
     if workers == 1:
         fitted = [sources.fit_edge(*item) for item in arguments]
@@ -170,6 +172,8 @@ def edge_parts(cells, holds, header, netlist_for, vdd, liberty, jobs=None, progr
             found = fits[(cell, edge)]
             found["side_state"] = holds[cell]["states"][edge]["state"]
             found["cell_peaks_v"] = [[table[(slew, load)]["peaks_v"] for load in loads] for slew in grid.SLEWS_PS]
+            light = runs[cell][edge]["light_grid"]
+            found["cell_light_peaks_v"] = [[light[(slew, load)]["peaks_v"] for load in loads] for slew in grid.SLEWS_PS]
             found["cell_times_ps"] = [[table[(slew, load)]["times_ps"] for load in loads] for slew in grid.SLEWS_PS]
             part["edges"][edge] = found
         parts[cell] = part

@@ -18,17 +18,20 @@ ARCS = {
 }
 
 # The fixed grid of the aggressor tables. Loads run from 1 fF to 0.9 of the least max_capacitance of
-# the cell's output over the kit's three Liberty files, so that one grid serves every set.
+# the cell's output over the kit's three Liberty files, so that one grid serves every set, in six steps
+# even in log, or more where that keeps neighbours within a factor of 3
 SLEWS_PS = (20.0, 50.0, 100.0, 200.0, 400.0)
 LIGHTEST_LOAD_FF = 1.0
 LOAD_SHARE = 0.9
 LOAD_COUNT = 6
+LOAD_RATIO = 3.0
 TAUS_PS = (5.0, 12.0, 30.0, 75.0, 180.0, 420.0, 1000.0)
 
 # The coupled check victims: a coupling capacitance into 20 fF to ground, held by an ideal resistor. The
 # tables are fitted with 20 fF of coupling and checked there against the fit's own bound, and checked again
 # with the few fF of coupling that nets carry against the specification's 10% of the closed form.
 COUPLE_FF = 20.0
+LIGHT_COUPLE_FF = 1.0
 VICTIM_FF = 20.0
 CHECK_TAUS_PS = (5.0, 20.0, 80.0, 320.0, 1000.0)
 PEAK_LIMIT_PCT = 5.0
@@ -95,8 +98,8 @@ DELAY_FLOOR_PS = 2.0
 RD_WINDOW = (0.995, 1.005)
 AVERAGED_SLOPE_WINDOW = (0.98, 1.02)
 
-# Fitting: the closed form with the fitted source must meet the cell's peak this closely, and the source
-# keeps at least this share of the coupling-node time constant
+# Fitting: the closed form with the fitted source must meet the coupling-node time constant that it was fitted
+# to this closely in peak, and the source keeps at least this share of the light coupling's time constant
 FIT_TOLERANCE = 1e-3
 MIN_SOURCE_SHARE = 0.05
 
@@ -117,7 +120,8 @@ class TheveninError(Exception):
 def axes():
     """The grid and the check circuits, as every set and part key holds them."""
     return {"slews_ps": list(SLEWS_PS), "taus_ps": list(TAUS_PS), "check_taus_ps": list(CHECK_TAUS_PS), "couple_ff": COUPLE_FF,
-            "light_couples_ff": list(LIGHT_COUPLES_FF), "victim_ff": VICTIM_FF, "loads": [LIGHTEST_LOAD_FF, LOAD_SHARE, LOAD_COUNT],
+            "light_couple_ff": LIGHT_COUPLE_FF, "light_couples_ff": list(LIGHT_COUPLES_FF), "victim_ff": VICTIM_FF,
+            "loads": [LIGHTEST_LOAD_FF, LOAD_SHARE, LOAD_COUNT, LOAD_RATIO],
             "hold_cases": [list(case) for case in HOLD_CASES + HELD_OUT_CASES]}
 
 
@@ -132,7 +136,8 @@ def loads_ff(cell):
     heaviest = LOAD_SHARE * least
     if heaviest <= LIGHTEST_LOAD_FF:
         raise TheveninError(f"{cell}: max_capacitance {least:g} fF leaves no load grid")
-    return [float(value) for value in numpy.geomspace(LIGHTEST_LOAD_FF, heaviest, LOAD_COUNT)]
+    count = max(LOAD_COUNT, math.ceil(math.log(heaviest / LIGHTEST_LOAD_FF) / math.log(LOAD_RATIO) - 1e-9) + 1)
+    return [float(value) for value in numpy.geomspace(LIGHTEST_LOAD_FF, heaviest, count)]
 
 
 def centre_point(cell):

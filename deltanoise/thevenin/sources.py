@@ -74,31 +74,78 @@ def one_pole_peak(tx_ps, tau_ps):
     return (tau_ps / tx_ps) ** (tau_ps / (tx_ps - tau_ps)) / tx_ps
 
 
-def fit_source(slope_ohm, load_ff, tau_ps, peak, swing):
-    """Rth and tr at which the closed form meets peak on the check victim of tau.
-
-    The check victim is one pole, where the closed form's victim function is exact, so the coupling-node
-    time constant tx follows from the peak by a root search, and the source from the closed form's own
-    fixed point. Rth is the cell's delay-slope resistance where that leaves the source a time constant of
-    at least grid.MIN_SOURCE_SHARE of tx; where the closed form needs a faster coupling node than that, Rth is
-    lowered until it does. The closed form's tx and the one-pole victim function are then run with that
-    source, and they must meet the peak.
-    """
-    scale = hold_ohm(tau_ps) * grid.COUPLE_FF * 1e-15 * swing * 1e12
+def coupling_time_constant_ps(peak, tau_ps, swing, couple_ff):
+    """The coupling-node time constant tx in ps at which the one-pole check victim of tau behind couple_ff
+    peaks at peak, where the closed form's victim function is exact."""
+    scale = hold_ohm(tau_ps, couple_ff) * couple_ff * 1e-15 * swing * 1e12
     if not 0 < peak < scale * one_pole_peak(1e-6 * tau_ps, tau_ps):
-        raise TheveninError(f"a peak of {peak:.4g} V cannot come from the check victim of {tau_ps:g} ps")
-    tx_ps = brentq(lambda tx: scale * one_pole_peak(tx, tau_ps) - peak, 1e-6 * tau_ps, 1e7, xtol=1e-9, rtol=1e-12)
+        raise TheveninError(f"a peak of {peak:.4g} V cannot come from the check victim of {tau_ps:g} ps behind {couple_ff:g} fF")
+    return brentq(lambda tx: scale * one_pole_peak(tx, tau_ps) - peak, 1e-6 * tau_ps, 1e7, xtol=1e-9, rtol=1e-12)
 
-    # Find the capacitance that Rth drives at the fixed point, from the source behind 1 ohm
+
+def node_capacitance_f(load_ff, tau_ps, couple_ff, tx_ps):
+    """The capacitance in F that Rth drives at the closed form's fixed point tx on a check circuit: the load and
+    the held victim's equivalent capacitance, from the source behind 1 ohm."""
+    return (tx_ps - reduce.source_for(check_template(1.0, 1.0, load_ff, tau_ps, couple_ff), tx_ps * 1e-12) * 1e12) * 1e-12
+
+
+COUPLES_FF = (grid.COUPLE_FF, grid.LIGHT_COUPLE_FF)
+
+
+def coupling_times(tau_ps, peaks, swing):
+    """The coupling-node time constants tx in ps behind grid.COUPLE_FF and grid.LIGHT_COUPLE_FF, in that order,
+    from the cell's peaks on the check victim of tau: peaks[couple_ff] = peak."""
+    if sorted(peaks) != sorted(COUPLES_FF):
+        raise TheveninError(f"a source is fitted from peaks at {COUPLES_FF[0]:g} fF and {COUPLES_FF[1]:g} fF of coupling, "
+                            f"and {', '.join(f'{couple:g}' for couple in sorted(peaks)) or 'none'} fF were given")
+    return [coupling_time_constant_ps(peaks[couple], tau_ps, swing, couple) for couple in COUPLES_FF]
+
+
+def source_of_times(load_ff, tau_ps, times):
+    """Rth and tr of the source whose coupling-node time constant meets times[0] behind grid.COUPLE_FF and
+    times[1] behind grid.LIGHT_COUPLE_FF on the check victim of tau, with the capacitance in fF that it drives
+    at each.
+
+    The closed form's fixed point gives the capacitance that the source drives at each tx, and the source's tx is
+    tr + Rth times that capacitance, so Rth is the slope of tx between the two couplings and tr its intercept.
+    Where tx grows faster than in proportion to the capacitance, that intercept falls below
+    grid.MIN_SOURCE_SHARE of the light coupling's tx; tr is then held there, and Rth splits the error of tx
+    evenly in ratio between the two couplings.
+    """
     try:
-        node_f = (tx_ps - reduce.source_for(check_template(1.0, 1.0, load_ff, tau_ps), tx_ps * 1e-12) * 1e12) * 1e-12
-        rth = min(slope_ohm, (1 - grid.MIN_SOURCE_SHARE) * tx_ps * 1e-12 / node_f)
-        tr_ps = reduce.source_for(check_template(rth, 1.0, load_ff, tau_ps), tx_ps * 1e-12) * 1e12
+        nodes = [node_capacitance_f(load_ff, tau_ps, couple, tx) * 1e15 for couple, tx in zip(COUPLES_FF, times)]
     except FourPiError as error:
-        raise TheveninError(f"no source meets a peak of {peak:.4g} V on the check victim of {tau_ps:g} ps: {error}")
-    found = one_pole_closed_form_peak(rth, tr_ps, load_ff, tau_ps, swing)
-    if not abs(found / peak - 1) <= grid.FIT_TOLERANCE:
-        raise TheveninError(f"the closed form with the fitted source gives {found:.5g} V against {peak:.5g} V")
+        raise TheveninError(f"no source meets the check victim of {tau_ps:g} ps: {error}")
+    if not (nodes[0] > nodes[1] and times[0] > times[1]):
+        raise TheveninError(f"the coupling-node time constant of the check victim of {tau_ps:g} ps runs from {times[1]:.4g} ps "
+                            f"at {nodes[1]:.4g} fF to {times[0]:.4g} ps at {nodes[0]:.4g} fF, which no source with a positive Rth gives")
+    rth = (times[0] - times[1]) / (nodes[0] - nodes[1]) * 1e3
+    tr_ps = times[0] - rth * nodes[0] * 1e-3
+    floor = grid.MIN_SOURCE_SHARE * times[1]
+    if tr_ps < floor:
+        # Split the error evenly: (tr + R C0) / tx0 = tx1 / (tr + R C1)
+        tr_ps = floor
+        a, b, c = nodes[0] * nodes[1], tr_ps * (nodes[0] + nodes[1]), tr_ps ** 2 - times[0] * times[1]
+        rth = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a) * 1e3
+    return rth, tr_ps, nodes
+
+
+def fit_source(load_ff, tau_ps, peaks, swing):
+    """Rth and tr at which the closed form meets the cell's peak on the check victim of tau behind each of the
+    two couplings: peaks[couple_ff] = peak, at grid.COUPLE_FF and grid.LIGHT_COUPLE_FF.
+
+    Each peak gives the coupling-node time constant tx by a root search, where the closed form's victim function
+    is exact, and source_of_times gives the source. The closed form is then run with that source at both
+    couplings, and it must meet the tx that the source was fitted to.
+    """
+    rth, tr_ps, nodes = source_of_times(load_ff, tau_ps, coupling_times(tau_ps, peaks, swing))
+    for couple, node in zip(COUPLES_FF, nodes):
+        tx = tr_ps + rth * node * 1e-3
+        wanted = swing * hold_ohm(tau_ps, couple) * couple * 1e-15 * 1e12 * one_pole_peak(tx, tau_ps)
+        found = one_pole_closed_form_peak(rth, tr_ps, load_ff, tau_ps, swing, couple)
+        if not abs(found / wanted - 1) <= grid.FIT_TOLERANCE:
+            raise TheveninError(f"the closed form with the fitted source gives {found:.5g} V against {wanted:.5g} V "
+                                f"behind {couple:g} fF")
     return rth, tr_ps
 
 
@@ -135,17 +182,21 @@ def single_source(slope_ohm, load_ff, taus, peaks, swing):
 # The aggressor tables
 
 def _edge_table(entry):
-    for key in ("rth_ohm", "tr_ps", "offset_ps"):
+    for key in ("tx_ps", "light_tx_ps", "offset_ps"):
         if key not in entry:
             raise TheveninError(f"the edge table has no {key}")
     return entry
 
 
 def source(data, cell, edge, slew_ps, load_ff, tau_ps):
-    """Rth, tr and offset of a cell's edge at any point inside its grid, by interpolation.
+    """Rth, tr and offset of a cell's edge at any point inside its grid.
 
-    Linear in slew and load and in the logarithm of the victim time constant. A point outside the grid is
-    refused with the cell, the edge and the value.
+    The cell's coupling-node time constants behind both couplings and the offset are each linear in slew and load
+    and in the logarithm of the victim time constant, and the source is the one that meets both interpolated time
+    constants at the point (source_of_times), as the fit meets them at the grid's nodes. Rth and tr move with the
+    load and the victim, and interpolating them on their own would put the product of two interpolated values
+    into the coupling-node time constant. A point outside the grid is refused with the cell, the edge and the
+    value.
     """
     if cell not in data.get("cells", {}):
         raise TheveninError(f"the driver models of set {data.get('set')} hold no cell {cell}")
@@ -161,8 +212,11 @@ def source(data, cell, edge, slew_ps, load_ff, tau_ps):
     point = (min(max(slew_ps, slews[0]), slews[-1]), min(max(load_ff, loads[0]), loads[-1]),
              math.log(min(max(tau_ps, taus[0]), taus[-1])))
     axes = (slews, loads, [math.log(tau) for tau in taus])
-    rth = tables.multilinear(axes, table["rth_ohm"], point)
-    tr = tables.multilinear(axes, table["tr_ps"], point)
+    times = [tables.multilinear(axes, table[key], point) for key in ("tx_ps", "light_tx_ps")]
+    try:
+        rth, tr, _ = source_of_times(point[1], math.exp(point[2]), times)
+    except TheveninError as error:
+        raise TheveninError(f"{cell} {edge} at {slew_ps:.6g} ps, {load_ff:.6g} fF and {tau_ps:.6g} ps: {error}") from None
     offset = tables.multilinear(axes, table["offset_ps"], point)
     return {"rth_ohm": rth, "tr_ps": tr, "offset_ps": offset}
 
@@ -173,21 +227,26 @@ def alternative_points(slews, loads):
             (slews[len(slews) // 2], loads[len(loads) // 2])}
 
 
-def fit_edge(slews, loads, taus, points, swing):
-    """The tables of one edge from its grid runs: points[(slew, load)] = {"times_ps", "peaks_v"}."""
-    rth, tr, offset, slopes, alternatives = [], [], [], [], []
+def fit_edge(slews, loads, taus, points, light, swing):
+    """The tables of one edge from its grid runs behind both couplings: points[(slew, load)] = {"times_ps", "peaks_v"}
+    behind grid.COUPLE_FF, and light[(slew, load)] = {"peaks_v"} behind grid.LIGHT_COUPLE_FF."""
+    rth, tr, offset, heavy, lighter, slopes, alternatives = [], [], [], [], [], [], []
     for slew in slews:
         slope = delay_slope_resistance(loads, [points[(slew, load)]["times_ps"][1] for load in loads])
         if slope <= 0:
             raise TheveninError(f"the delay falls as the load grows at {slew:g} ps")
         slopes.append(slope)
-        rows = [[], [], []]
+        rows = [[], [], [], [], []]
         for load in loads:
             record = points[(slew, load)]
-            fitted = [fit_source(slope, load, tau, peak, swing) for tau, peak in zip(taus, record["peaks_v"])]
+            peaks = [{grid.COUPLE_FF: peak, grid.LIGHT_COUPLE_FF: other} for peak, other in zip(record["peaks_v"], light[(slew, load)]["peaks_v"])]
+            fitted = [fit_source(load, tau, found, swing) for tau, found in zip(taus, peaks)]
+            times = [coupling_times(tau, found, swing) for tau, found in zip(taus, peaks)]
             rows[0].append([value for value, _ in fitted])
             rows[1].append([value for _, value in fitted])
             rows[2].append([fit_offset(value, rise, load, record["times_ps"][1]) for value, rise in fitted])
+            rows[3].append([pair[0] for pair in times])
+            rows[4].append([pair[1] for pair in times])
 
             # The targets that were not chosen, for the report, at the corners and the middle of the grid
             if (slew, load) not in alternative_points(slews, loads):
@@ -198,9 +257,10 @@ def fit_edge(slews, loads, taus, points, swing):
             single_error = single_source(slope, load, taus, record["peaks_v"], swing)
             alternatives.append({"slew_ps": slew, "load_ff": load, "crossing_tr_ps": crossing,
                                  "crossing_error_pct": max(crossing_errors, key=abs), "single_error_pct": single_error})
-        for table, row in zip((rth, tr, offset), rows):
+        for table, row in zip((rth, tr, offset, heavy, lighter), rows):
             table.append(row)
-    return {"rth_ohm": rth, "tr_ps": tr, "offset_ps": offset, "slope_ohm": slopes, "alternatives": alternatives}
+    return {"rth_ohm": rth, "tr_ps": tr, "offset_ps": offset, "tx_ps": heavy, "light_tx_ps": lighter, "slope_ohm": slopes,
+            "alternatives": alternatives}
 
 
 # The sources as circuits

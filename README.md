@@ -66,13 +66,14 @@ A check that misses its bound or window is printed with its figure and its bound
 
 The side inputs take the slowest state that lets the arc switch, found by simulation at 100 ps input slew. The input is a linear ramp, and its slew is the 20% to 80% time.
 
-Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), load (1 fF to 0.9 of the least `max_capacitance` of the kit corners) and victim time constant (5 ps to 1 ns). At each point the source is chosen so that the closed form, run with it on a coupled check victim, meets the cell's own glitch peak. `deltanoise.thevenin.source` interpolates the table and refuses a point outside it. Each held rail is stored as its DC curve from rail to rail in 1 mV steps, with the output capacitance from the charge that the output draws beyond that curve's current while it is forced from the rail to half the supply in 30 ps. A glitch of that size sees much less capacitance than the rail does (`ebufn_2` holding high at tt: 3.9 fF over the swing, 5.3 fF from a 10 mV step at the rail), because the output stage saturates and cuts off its inner nodes. The 10 mV step gives the conductance and capacitance at the rail, which are printed beside it. The victim is held by the resistance that draws the same charge as that curve along the glitch's rise, found by Brent's method from `Rd`. `doc/method.rst` gives the reasons and the targets that were tried.
+Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), load (1 fF to 0.9 of the least `max_capacitance` of the kit corners) and victim time constant (5 ps to 1 ns). At each point the source is chosen so that the closed form, run with it on check victims coupled by 20 fF and by 1 fF, meets the cell's own glitch peak behind both couplings. `deltanoise.thevenin.source` interpolates the table and refuses a point outside it. Each held rail is stored as its DC curve from rail to rail in 1 mV steps, with the output capacitance from the charge that the output draws beyond that curve's current while it is forced from the rail to half the supply in 30 ps. A glitch of that size sees much less capacitance than the rail does (`ebufn_2` holding high at tt: 3.9 fF over the swing, 5.3 fF from a 10 mV step at the rail), because the output stage saturates and cuts off its inner nodes. The 10 mV step gives the conductance and capacitance at the rail, which are printed beside it. The victim is held by the resistance that draws the same charge as that curve along the glitch's rise, found by Brent's method from `Rd`. `doc/method.rst` gives the reasons and the targets that were tried.
 
 | printed figure | definition |
 |---|---|
 | `Rth`, `tr`, offset | the source at the geometric centre of the slew and load grid and a 75 ps victim |
-| worst peak | worst closed-form peak error against the cell over the check points and victims |
+| worst peak | worst closed-form peak error against the cell over the check points and victims, coupled by 20 fF |
 | interior | the same over the interior points only |
+| light coupling | the same over the check points and victims coupled by 5 fF and by 2 fF |
 | slope ratio | delay-against-load slope of the fitted sources over the kit table's chord |
 | `Rd` | slope of the held rail's curve at the rail |
 | chord 10%, 20%, 30% | level over current at that share of the supply away from the rail |
