@@ -49,7 +49,7 @@ def buf_holds(found):
 # One deck of each kind: (deck job, figures of its result, step in ps)
 
 def probe_job(found):
-    plan = [(BUF, state, grid.loads_ff(BUF)[grid.LOAD_COUNT // 2]) for state, _ in probes.sensitising_states("tt", BUF)]
+    plan = [(BUF, state, grid.probe_load_ff(BUF)) for state, _ in probes.sensitising_states("tt", BUF)]
     job = (probes.probe_deck(plan, found["header"], [netlist_for(BUF)]), probes.probe_figures, {"vdd": found["dset"].vdd, "count": len(plan)})
     return job, lambda values: probes.probe_states(plan, values["probes"]), grid.PROBE_STEP_PS
 

@@ -533,8 +533,8 @@ through with small numpy and ngspice probes on this machine.
        larger coupling would get a short ``tx``. An aggressor with less than
        21 fF in all lies below the grid.
      - Medium
-     - The method states the convention: a net is looked up at its total
-       coupling-node capacitance less the 20 fF that the grid holds.
+     - A net is looked up at the aggressor's own ground capacitance, without
+       its coupling, as the method states under Aggressor tables.
      - Not built yet (noise)
    * - 5
      - A victim held by ``buf_8`` at tt has ``Rd`` of 175 ohm, so with 20 fF its
@@ -1266,6 +1266,12 @@ numbers of that review.
        are joined, and the pruned library is written from the physical lines.
      - ``tests/test_pruning.py`` (a parameter after a ``;`` comment);
        ``tests/test_pruned_decks.py``
+   * - 33
+     - Sources fitted behind 20 fF alone read peaks behind 2 fF and 5 fF 11%
+       to 47% off.
+     - High
+     - Fit behind 20 fF and 1 fF; look up both couplings' ``tx``.
+     - Rows ``thevenin_light_CELL_EDGE``, ``ebufn_aggressor``
 
 Review of the closed form on every net file
 -------------------------------------------

@@ -390,8 +390,10 @@ coupling and its 20 fF.
    * - Input slew (20% to 80%)
      - 20, 50, 100, 200 and 400 ps
    * - Load to ground, beside the coupling
-     - Six points spaced evenly in log from 1 fF to 0.9 of the least
-       ``max_capacitance`` of the output in the three kit Liberty files
+     - Points spaced evenly in log from 1 fF to 0.9 of the least
+       ``max_capacitance`` of the output in the three kit Liberty files: six,
+       or more where neighbours would lie more than a factor of 3 apart
+       (nine for ``buf_8``)
    * - Victim time constant
      - 5, 12, 30, 75, 180, 420 and 1000 ps
 
@@ -403,11 +405,15 @@ and the victim's equivalent capacitance. The source's ``tx`` is ``tr`` plus
 ``Rth`` times that capacitance, so ``Rth`` is the slope of ``tx`` between the
 two couplings, and ``tr`` is what is left of ``tx`` behind 20 fF. A cell's
 ``tx`` moves with the coupling more steeply than its delay moves with its
-load, so the delay slope cannot stand in for ``Rth``. The closed form is then
-run with the fitted source behind both couplings, and it must meet both peaks
-within 0.1%. A point whose ``tx`` does not grow with the capacitance, or that
-leaves ``tr`` at zero or below, fails the fit. A start offset places the
-source's 50% crossing at the cell's delay behind 20 fF.
+load, so the delay slope cannot stand in for ``Rth``. Where ``tx`` grows faster
+than in proportion to the capacitance, the intercept falls below 5% of the
+light coupling's ``tx``; ``tr`` is then held there, and ``Rth`` splits the
+error evenly, one coupling's ``tx`` as much too short as the other's is too
+long. A point whose ``tx`` does not grow with the capacitance fails the fit.
+The closed form is then run with the fitted source behind both couplings, and
+it must meet the ``tx`` that the source was fitted to within 0.1% in peak. A
+start offset places the source's 50% crossing at the cell's delay behind
+20 fF.
 
 A net looks its source up at the aggressor's own capacitance to ground: the
 ground capacitance of its wire and branch and its receivers' pins, without its
@@ -418,14 +424,16 @@ node, which ``Rth`` drives as it drives the check victim's. The grid holds
 victim time constants from 5 ps to 1 ns, and a lookup outside it is refused.
 
 ``deltanoise.thevenin.source`` returns ``Rth``, ``tr`` and the offset at any
-input slew, load and victim time constant inside the grid. It interpolates
-linearly in slew and load and in the logarithm of the time constant, and it
-refuses a point outside the grid with the cell, the edge and the value. The
-closed form on a net looks the source up at its own dominant victim time
-constant.
+input slew, load and victim time constant inside the grid. It interpolates the
+cell's ``tx`` behind each coupling and the offset linearly in slew and load and
+in the logarithm of the time constant, and fits the source to the two
+interpolated ``tx`` at the point as the fit does at the grid's nodes. ``Rth``
+and ``tr`` move with the load and the victim, and interpolated on their own
+they would put the product of two interpolated values into ``tx``. A point
+outside the grid is refused with the cell, the edge and the value. The closed
+form on a net looks the source up at its own dominant victim time constant.
 
-Each of the three values is interpolated on its own, so between nodes the
-interpolated source is one that no fit produced. The aggressor check therefore also runs eight interior points
+Between nodes the source is one that no grid circuit produced. The aggressor check therefore also runs eight interior points
 of every cell and edge: the geometric midpoint of every slew interval at the
 centre load, and of every load interval at the centre slew. The midpoint of the
 middle load interval is the centre itself, because the loads are spaced evenly
@@ -579,22 +587,23 @@ output capacitance and are printed without a bound
      - +22.6%
      - +25.9%
    * - Resistance of equal charge along the rise (chosen)
-     - +2.7%
-     - -3.8%
+     - +3.0%
+     - -3.7%
      - -4.3%
    * - The cases that took no part in the choice
      - -2.7%
-     - -3.0%
-     - -3.4%
+     - -2.9%
+     - -2.4%
 
 The figures are the worst of ``rd_peak_error_pct_CELL_RAIL``,
 ``chord_peak_error_pct_CELL_RAIL``, ``holding_peak_error_pct_CELL_RAIL`` and
 ``held_out_peak_error_pct_CELL_RAIL`` over the six cells and both rails, from
-``thevenin.characterise(CORNER, parts=("hold",))`` on the code of this change.
-The worst at ff is ``inv_2`` holding low at 50 fF, whose error comes from the
-resistance: even no output capacitance at all leaves it 1.7% low. The worst of
-the cases that took no part is the one at 150 ps (``a21oi_1`` holding low at tt
-and ss, ``buf_8`` holding low at ff). The case at 300 ps moved by up to 1.8
+the sets of ``deltanoise thevenin --corner CORNER`` at commit c71f3c7. The worst
+of the chosen rule is ``buf_8`` holding high at tt (30 ps ramp through 10 fF)
+and ``inv_2`` holding low at ss and ff. The worst at ff, at 50 fF, comes from
+the resistance: even no output capacitance at all leaves it 1.7% low. The worst
+of the cases that took no part is ``a21oi_1`` holding low at tt and ss and
+``inv_2`` holding high at ff. The case at 300 ps moved by up to 1.8
 points (``buf_8`` holding low at ff, -2.0% to -0.2%) when the case at 150 ps was
 added to the same deck of free copies, while the gated cases moved by less than
 0.02 points, so its figure carries that much uncertainty from the step control.

@@ -1507,3 +1507,113 @@ runs of the same point. The noise bench simulates the 30 unseen points again
 from sign-off's header and netlist, because its decks differ from the fit's in
 the header's ``.option seed=1`` line and in sign-off's one include of all six
 cells, and the cache key holds both.
+
+Sources fitted behind two couplings
+-----------------------------------
+
+The worst closed-form peak error against the cell of each cell and edge, behind
+20 fF at every check point (bound 5%) and behind 5 fF and 2 fF at the same
+points (bound 10%), from ``deltanoise thevenin --corner C`` at commit c71f3c7,
+each set fitted with an empty part store on six or eight cores. The one miss,
+``a21oi_1`` rise at ss behind 20 fF, stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Cell and edge
+     - tt, 20 fF
+     - tt, 5 and 2 fF
+     - ss, 20 fF
+     - ss, 5 and 2 fF
+     - ff, 20 fF
+     - ff, 5 and 2 fF
+   * - ``inv_2`` rise
+     - +2.27%
+     - +7.35%
+     - +3.31%
+     - -6.37%
+     - +1.98%
+     - +8.89%
+   * - ``inv_2`` fall
+     - +3.44%
+     - +7.07%
+     - +4.73%
+     - -6.87%
+     - -1.99%
+     - -9.05%
+   * - ``nand3_2`` rise
+     - -1.46%
+     - -4.71%
+     - +1.27%
+     - -7.34%
+     - -1.91%
+     - -5.23%
+   * - ``nand3_2`` fall
+     - -3.18%
+     - -6.48%
+     - +1.61%
+     - -4.59%
+     - -2.09%
+     - +5.31%
+   * - ``a21oi_1`` rise
+     - +2.62%
+     - -7.47%
+     - +5.89%
+     - +8.43%
+     - +2.10%
+     - -5.56%
+   * - ``a21oi_1`` fall
+     - +2.98%
+     - -7.09%
+     - +3.62%
+     - -9.23%
+     - +3.68%
+     - +5.82%
+   * - ``mux2_1`` rise
+     - +2.14%
+     - -4.62%
+     - +3.15%
+     - -5.63%
+     - +2.72%
+     - -4.89%
+   * - ``mux2_1`` fall
+     - -1.40%
+     - +3.39%
+     - -1.49%
+     - +2.75%
+     - -1.29%
+     - +3.15%
+   * - ``ebufn_2`` rise
+     - +2.58%
+     - -5.28%
+     - +3.08%
+     - -5.98%
+     - +2.12%
+     - -5.04%
+   * - ``ebufn_2`` fall
+     - +1.52%
+     - -2.10%
+     - +1.75%
+     - -2.18%
+     - +1.65%
+     - -1.91%
+   * - ``buf_8`` rise
+     - -1.81%
+     - -1.98%
+     - -1.87%
+     - -2.20%
+     - -1.87%
+     - -2.00%
+   * - ``buf_8`` fall
+     - -2.84%
+     - -2.98%
+     - -2.86%
+     - -2.94%
+     - -2.96%
+     - -3.08%
+
+``ebufn_aggressor`` at tt (ten points, seed 1035, glitch runs, ``deltanoise
+sample`` and ``deltanoise predict`` on the same code) reads the rising peak
++1.14% in the median and +2.50% at worst, and the falling peak +4.75% and
++5.13%.

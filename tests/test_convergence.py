@@ -67,7 +67,7 @@ DRIVERS = {"sky130_fd_sc_hd__a21oi_1": {"rd_ohm": 8300.0, "settle_ohm": 14400.0,
 
 def first_round(header, netlist_for, vdd):
     """{kind: (job, figures)} of the kinds that need no other run: one small deck each."""
-    plan = [(BUF, state, grid.loads_ff(BUF)[grid.LOAD_COUNT // 2]) for state, _ in probes.sensitising_states("tt", BUF)]
+    plan = [(BUF, state, grid.probe_load_ff(BUF)) for state, _ in probes.sensitising_states("tt", BUF)]
     state = plan[0][1]
     devices = holding.devices_of(holding.netlist_text(netlist_for(BUF)), BUF)
     holds = [(BUF, rail, state, probes.input_for("tt", BUF, state, rail == "high"), devices) for rail in ("low", "high")]

@@ -1060,3 +1060,16 @@ def test_aggressor_step_by_coupling(couple, step):
     assert thevenin.grid.aggressor_step_ps(couple) == step
     deck = thevenin.aggressor.aggressor_deck(INV, "* header", "cell.spice", {}, [(100.0, 10.0, 2.0, (5.0, 20.0))], couple)
     assert f"tran 1p" in deck and f" 0 {step:g}p\n" in deck
+
+
+def test_load_grid_keeps_neighbours_within_its_ratio(monkeypatch):
+    # 4.5 pF over 1 fF needs eight steps of at most 3; the probe stays at the fourth of six even steps
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 5.0, "ss": 5.2, "ff": 5.1}))
+    loads = thevenin.loads_ff(INV)
+    assert len(loads) == 9 and loads[-1] == pytest.approx(4500.0, rel=1e-12)
+    assert max(second / first for first, second in zip(loads, loads[1:])) == pytest.approx(4500.0 ** (1 / 8), rel=1e-12)
+    assert thevenin.grid.probe_load_ff(INV) == pytest.approx(4500.0 ** 0.6, rel=1e-12)
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.243 / 0.9 * 1.0000001, "ss": 1.0, "ff": 1.0}))
+    assert len(thevenin.loads_ff(INV)) == 7
+    monkeypatch.setattr(kit, "max_capacitance_pf", fake_capacitance({"tt": 0.243 / 0.9 * 0.9999999, "ss": 1.0, "ff": 1.0}))
+    assert len(thevenin.loads_ff(INV)) == 6

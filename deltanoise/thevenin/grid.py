@@ -140,6 +140,13 @@ def loads_ff(cell):
     return [float(value) for value in numpy.geomspace(LIGHTEST_LOAD_FF, heaviest, count)]
 
 
+def probe_load_ff(cell):
+    """The load of the side-state probes: the fourth of six loads spaced evenly in log over the cell's load
+    range, whatever the count of the table's loads."""
+    loads = loads_ff(cell)
+    return float(loads[0] * (loads[-1] / loads[0]) ** (3 / 5))
+
+
 def centre_point(cell):
     """The geometric centre of the slew and load grid."""
     loads = loads_ff(cell)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import kit, measure, spice
 from . import grid
-from .grid import TheveninError, pins, side_nodes, edge_windows, includes, loads_ff
+from .grid import TheveninError, pins, side_nodes, edge_windows, includes
 
 
 def arc(corner_name, cell):
@@ -112,7 +112,7 @@ def probe_cells(cells, header, netlist_for, vdd, jobs=None, progress=print, name
     """{cell: {edge: state, delay and resistance}} from one deck of probes a cell, every side state on one ramp."""
 
     # Take the side states from the functions at tt, which every corner's Liberty shares
-    plans = {cell: [(cell, state, loads_ff(cell)[grid.LOAD_COUNT // 2]) for state, _ in sensitising_states("tt", cell)] for cell in cells}
+    plans = {cell: [(cell, state, grid.probe_load_ff(cell)) for state, _ in sensitising_states("tt", cell)] for cell in cells}
     progress(f"thevenin {name}: {len(cells)} decks of side-state probes")
     results = spice.run_many([(probe_deck(plans[cell], header, [netlist_for(cell)]), probe_figures, {"vdd": vdd, "count": len(plans[cell])})
                               for cell in cells], jobs)
