@@ -446,8 +446,8 @@ The transistor-level victims carry glitches of a few millivolts on 20 fF, a
 charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
 did not follow them and the 5 ps victims read up to 5% high with a largest step
 of 10 ps. The bench's options set ``chgtol=1e-18``, and the largest step is then
-20 ps behind 20 fF and 5 ps behind the couplings of a few fF, whose 5 ps
-victims read up to 0.9% high at 20 ps. Each edge window is the input ramp, four output time constants estimated
+20 ps behind 20 fF and 2 ps behind the couplings of a few fF, whose 5 ps
+victims read up to 0.9% high at 20 ps and 0.6% high at 5 ps. Each edge window is the input ramp, four output time constants estimated
 from the side-state probe, and one of the slowest victim. A victim's glitch is
 taken after subtracting the exponential tail of the previous edge's glitch. The
 victim is linear, so this leaves its response to everything the aggressor does

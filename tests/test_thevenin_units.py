@@ -299,7 +299,8 @@ def peak_of_tx(tx, tau, couple):
 @pytest.mark.parametrize("factor", [4.4, 5.0, 6.0])
 def test_fit_source_without_room_for_tr_holds_it_and_splits_the_error(factor):
     # A node whose time constant grows faster than its capacitance leaves the intercept below zero: tr is held
-    # at 5% of the light coupling's tx, and the two couplings miss their tx by the same ratio, one each way
+    # at 5% of the light coupling's tx, and the heavy coupling misses its tx by half as much in log as the light
+    # one, the other way, as the bounds of 5% and 10% stand
     load, tau, light_tx = 5.0, 30.0, 40.0
     couples = (thevenin.COUPLE_FF, thevenin.LIGHT_COUPLE_FF)
     light_node = thevenin.sources.node_capacitance_f(load, tau, couples[1], light_tx)
@@ -311,7 +312,7 @@ def test_fit_source_without_room_for_tr_holds_it_and_splits_the_error(factor):
     assert rise_time == pytest.approx(thevenin.MIN_SOURCE_SHARE * light_tx, rel=1e-6)
     heavy = (rise_time + rth * heavy_node * 1e12) / heavy_tx
     light = (rise_time + rth * light_node * 1e12) / light_tx
-    assert heavy == pytest.approx(1 / light, rel=1e-6)
+    assert math.log(heavy) == pytest.approx(-0.5 * math.log(light), rel=1e-6)
     assert heavy < 1 < light
 
 
@@ -1055,7 +1056,7 @@ def test_garbled_swing_fails(change):
         thevenin.holding.swing_capacitance(time, forced, current, sweep_v, sweep_current, SWING_VDD)
 
 
-@pytest.mark.parametrize("couple, step", [(20.0, 20.0), (19.99, 5.0), (5.0, 5.0), (2.0, 5.0), (1.0, 5.0)])
+@pytest.mark.parametrize("couple, step", [(20.0, 20.0), (19.99, 2.0), (5.0, 2.0), (2.0, 2.0), (1.0, 2.0)])
 def test_aggressor_step_by_coupling(couple, step):
     assert thevenin.grid.aggressor_step_ps(couple) == step
     deck = thevenin.aggressor.aggressor_deck(INV, "* header", "cell.spice", {}, [(100.0, 10.0, 2.0, (5.0, 20.0))], couple)

@@ -77,10 +77,11 @@ HOLD_START_S = 0.1e-9
 # moved 0.48% at ss. The held copies meet the limit at 4 ps (0.076%) and take 2 ps.
 PROBE_STEP_PS = 5.0
 AGGRESSOR_STEP_PS = 20.0
-# The aggressor decks behind the light couplings take 5 ps: at 20 ps the inv_2 rise at tt from a 400 ps input
-# into 1 fF put the 5 ps victim behind 2 fF 0.86% above its figure at 1 ps, and its averaged slope at 0.9785;
-# at 5 ps the peak moved 0.005% and the averaged slope read 0.9992
-LIGHT_STEP_PS = 5.0
+# The aggressor decks behind the light couplings take 2 ps. At 20 ps the inv_2 rise at tt from a 400 ps input
+# into 1 fF put the 5 ps victim behind 2 fF 0.86% above its figure at 1 ps, with an averaged slope of 0.9785.
+# At 5 ps the buf_8 fall at tt from 89 ps into 4.8 fF put the 5 ps victim behind 5 fF 0.57% above its figure
+# at 0.25 ps, with an averaged slope of 0.9872; at 2 ps it read 0.07% above, with 0.9977.
+LIGHT_STEP_PS = 2.0
 RAIL_STEP_PS = 0.1
 HOLD_STEP_PS = 2.0
 

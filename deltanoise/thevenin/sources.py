@@ -110,7 +110,8 @@ def source_of_times(load_ff, tau_ps, times):
     tr + Rth times that capacitance, so Rth is the slope of tx between the two couplings and tr its intercept.
     Where tx grows faster than in proportion to the capacitance, that intercept falls below
     grid.MIN_SOURCE_SHARE of the light coupling's tx; tr is then held there, and Rth splits the error of tx
-    evenly in ratio between the two couplings.
+    between the two couplings in the ratio of their checks' bounds, the heavy coupling's tx missing by half
+    as much in log as the light one's, the other way.
     """
     try:
         nodes = [node_capacitance_f(load_ff, tau_ps, couple, tx) * 1e15 for couple, tx in zip(COUPLES_FF, times)]
@@ -123,10 +124,15 @@ def source_of_times(load_ff, tau_ps, times):
     tr_ps = times[0] - rth * nodes[0] * 1e-3
     floor = grid.MIN_SOURCE_SHARE * times[1]
     if tr_ps < floor:
-        # Split the error evenly: (tr + R C0) / tx0 = tx1 / (tr + R C1)
+        # Split the error of tx in the ratio of the two checks' bounds
         tr_ps = floor
-        a, b, c = nodes[0] * nodes[1], tr_ps * (nodes[0] + nodes[1]), tr_ps ** 2 - times[0] * times[1]
-        rth = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a) * 1e3
+        weight = grid.PEAK_LIMIT_PCT / grid.LIGHT_LIMIT_PCT
+
+        def missed(resistance):
+            return (math.log((tr_ps + resistance * nodes[0]) / times[0])
+                    + weight * math.log((tr_ps + resistance * nodes[1]) / times[1]))
+
+        rth = brentq(missed, (times[1] - tr_ps) / nodes[1] * 1e-6, (times[0] - tr_ps) / nodes[1], xtol=1e-12, rtol=1e-12) * 1e3
     return rth, tr_ps, nodes
 
 
