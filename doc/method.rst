@@ -408,8 +408,8 @@ two couplings, and ``tr`` is what is left of ``tx`` behind 20 fF. A cell's
 load, so the delay slope cannot stand in for ``Rth``. Where ``tx`` grows faster
 than in proportion to the capacitance, the intercept falls below 5% of the
 light coupling's ``tx``; ``tr`` is then held there, and ``Rth`` splits the
-error evenly, one coupling's ``tx`` as much too short as the other's is too
-long. A point whose ``tx`` does not grow with the capacitance fails the fit.
+error of ``tx`` in the ratio of the two checks' bounds, the heavy coupling's
+``tx`` missing by half as much in log as the light one's, the other way. A point whose ``tx`` does not grow with the capacitance fails the fit.
 The closed form is then run with the fitted source behind both couplings, and
 it must meet the ``tx`` that the source was fitted to within 0.1% in peak. A
 start offset places the source's 50% crossing at the cell's delay behind
@@ -452,7 +452,11 @@ from the side-state probe, and one of the slowest victim. A victim's glitch is
 taken after subtracting the exponential tail of the previous edge's glitch. The
 victim is linear, so this leaves its response to everything the aggressor does
 in the new window, which includes the aggressor's small recovery from the
-previous glitch.
+previous glitch. The peak is read in the direction of the edge. While the input
+ramps, the cell's output moves a little against its edge, and a 5 ps victim
+behind a few fF follows that kick, which the linear source does not have
+(``a21oi_1`` at ss on its heaviest load, 20 ps input: 0.771 mV against the
+rising edge, 0.767 mV along it).
 
 Targets that were tried
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -632,7 +636,7 @@ Second calculations
    * - Cell's peak on a check victim
      - ``Rh Cc`` times the slope of the cell's own simulated aggressor node,
        averaged over the victim time constant, integrated exactly between
-       samples, at every check point and victim
+       samples, at every check point and victim behind each coupling
      - 0.98 to 1.02
    * - Delay slope behind ``Rth``
      - Chord of the kit table's ``cell_rise`` or ``cell_fall`` at 100 ps between
