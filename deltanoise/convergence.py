@@ -60,6 +60,7 @@ def converged(coarse, fine, limit=LIMIT_SHARE):
 STEPS = {
     "probe": [(grid, "PROBE_STEP_PS", 1)],
     "aggressor": [(grid, "AGGRESSOR_STEP_PS", 1)],
+    "light aggressor": [(grid, "AGGRESSOR_STEP_PS", 1)],
     "rail": [(grid, "RAIL_STEP_PS", 1)],
     "held": [(grid, "HOLD_STEP_PS", 1)],
     "linear": [(grid, "LINEAR_STEP_PS", 1), (grid, "LINEAR_STEP_DIVISOR", -1)],

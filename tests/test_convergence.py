@@ -84,12 +84,12 @@ def first_round(header, netlist_for, vdd):
     }
 
 
-def aggressor_job(header, netlist_for, vdd, ohm):
+def aggressor_job(header, netlist_for, vdd, ohm, couple_ff=grid.COUPLE_FF):
     """buf_8 at 20 ps into its lightest load, coupled to every check victim, its window sized from its probe."""
     lightest = grid.loads_ff(BUF)[0]
     points = [(grid.SLEWS_PS[0], lightest, aggressor.edge_window_ns(grid.SLEWS_PS[0], lightest, ohm), grid.CHECK_TAUS_PS)]
-    return ((aggressor.aggressor_deck(BUF, header, netlist_for(BUF), {}, points), aggressor.aggressor_figures,
-             {"vdd": vdd, "points": points, "couple_ff": grid.COUPLE_FF}),
+    return ((aggressor.aggressor_deck(BUF, header, netlist_for(BUF), {}, points, couple_ff), aggressor.aggressor_figures,
+             {"vdd": vdd, "points": points, "couple_ff": couple_ff}),
             lambda values: values["points"])
 
 
@@ -141,6 +141,8 @@ def cells(tmp_path_factory):
             ohm = max(found[("probe", factor)][edge]["ohm"] for edge in ("rise", "fall"))
             with convergence.scaled("aggressor", factor):
                 built[("aggressor", factor)] = aggressor_job(header, netlist_for, vdd, ohm)
+            with convergence.scaled("light aggressor", factor):
+                built[("light aggressor", factor)] = aggressor_job(header, netlist_for, vdd, ohm, grid.LIGHT_COUPLES_FF[-1])
             first = found[("sample first pass", factor)]
             assert "failed" not in first, first.get("failed")
             aligns = sample.alignments([points[factor]], {0: first})
@@ -160,7 +162,7 @@ def cells(tmp_path_factory):
 # and ff, and 0.14% to 0.20% at 2.5 ps
 UNCONVERGED = {"aggressor": "averaged-slope ratio moves 0.30% to 0.55% at 20 ps"}
 KINDS = [pytest.param(kind, marks=pytest.mark.xfail(reason=UNCONVERGED[kind], strict=True)) if kind in UNCONVERGED else kind
-         for kind in ("probe", "aggressor", "rail", "held", "linear", "receiver", "sample")]
+         for kind in ("probe", "aggressor", "light aggressor", "rail", "held", "linear", "receiver", "sample")]
 
 
 @pytest.mark.parametrize("kind", KINDS)

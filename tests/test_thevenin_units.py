@@ -1056,11 +1056,11 @@ def test_garbled_swing_fails(change):
         thevenin.holding.swing_capacitance(time, forced, current, sweep_v, sweep_current, SWING_VDD)
 
 
-@pytest.mark.parametrize("couple, step", [(20.0, 20.0), (19.99, 2.0), (5.0, 2.0), (2.0, 2.0), (1.0, 2.0)])
-def test_aggressor_step_by_coupling(couple, step):
-    assert thevenin.grid.aggressor_step_ps(couple) == step
+@pytest.mark.parametrize("couple, option", [(20.0, ""), (19.99, ".option trtol=0.5"), (5.0, ".option trtol=0.5"), (1.0, ".option trtol=0.5")])
+def test_aggressor_options_by_coupling(couple, option):
+    assert thevenin.grid.aggressor_options(couple) == option
     deck = thevenin.aggressor.aggressor_deck(INV, "* header", "cell.spice", {}, [(100.0, 10.0, 2.0, (5.0, 20.0))], couple)
-    assert f"tran 1p" in deck and f" 0 {step:g}p\n" in deck
+    assert deck.split("\n")[2] == option and " 0 20p\n" in deck
 
 
 def test_load_grid_keeps_neighbours_within_its_ratio(monkeypatch):

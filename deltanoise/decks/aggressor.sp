@@ -1,5 +1,6 @@
 * aggressor: ${cell} driving its load, alone and coupled to linear victims held by resistors
 ${header}
+${options}
 ${includes}
 
 .param slew=50p ramp={slew/0.6} cload=10f t1=${t1} t2=${t2}

@@ -28,7 +28,7 @@ def _point_runs(points, names, victims=0, couple_ff=grid.COUPLE_FF):
         if victims:
             taus = list(rest[0]) + [rest[0][-1]] * (victims - len(rest[0]))
             runs += [f"alterparam rhold{number}={hold_ohm(tau, couple_ff):.6g}" for number, tau in enumerate(taus, start=1)]
-        runs += ["reset", f"tran 1p {stop:.6g} 0 {grid.aggressor_step_ps(couple_ff):g}p", f"wrdata point{index}.dat {' '.join(f'v({name})' for name in names)}"]
+        runs += ["reset", f"tran 1p {stop:.6g} 0 {grid.AGGRESSOR_STEP_PS:g}p", f"wrdata point{index}.dat {' '.join(f'v({name})' for name in names)}"]
     return runs
 
 
@@ -47,7 +47,7 @@ def aggressor_deck(cell, header, netlist, state, points, couple_ff=grid.COUPLE_F
                     f"Rhold{index} victim{index} 0 {{rhold{index}}}"]
     names = ["in", "out0"] + [f"{kind}{index}" for index in range(1, count + 1) for kind in ("out", "victim")]
     return spice.template("aggressor.sp").substitute(
-        cell=cell, header=header, includes=includes([netlist]), t1=f"{grid.EDGE_START_S:.6g}", t2="1n",
+        cell=cell, header=header, options=grid.aggressor_options(couple_ff), includes=includes([netlist]), t1=f"{grid.EDGE_START_S:.6g}", t2="1n",
         side_params="", side_sources="\n".join(sources), couple=f"{grid.COUPLE_FF:g}f",
         pins0=pins(cell, nodes | {pin: "in", output: "out0"}), victims="\n".join(victims),
         runs="\n".join(_point_runs(points, names, count, couple_ff)))

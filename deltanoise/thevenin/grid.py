@@ -77,11 +77,13 @@ HOLD_START_S = 0.1e-9
 # moved 0.48% at ss. The held copies meet the limit at 4 ps (0.076%) and take 2 ps.
 PROBE_STEP_PS = 5.0
 AGGRESSOR_STEP_PS = 20.0
-# The aggressor decks behind the light couplings take 2 ps. At 20 ps the inv_2 rise at tt from a 400 ps input
-# into 1 fF put the 5 ps victim behind 2 fF 0.86% above its figure at 1 ps, with an averaged slope of 0.9785.
-# At 5 ps the buf_8 fall at tt from 89 ps into 4.8 fF put the 5 ps victim behind 5 fF 0.57% above its figure
-# at 0.25 ps, with an averaged slope of 0.9872; at 2 ps it read 0.07% above, with 0.9977.
-LIGHT_STEP_PS = 2.0
+# The aggressor decks behind the light couplings keep the largest step and tighten the truncation error's
+# tolerance instead (trtol 0.5 for ngspice's 7), because their 5 ps victims carry a few mV. Against a run at
+# 1 ps with the same option, every peak of the six cells' check points behind 2 fF at tt moved at most 0.049%
+# (benchmarks/light_step_study.py); at 20 ps with the default the inv_2 rise from a 400 ps input into 1 fF read
+# 0.86% high, and at a largest step of 2 ps with the default the check points moved up to 0.13% at four times
+# the cost of buf_8's deck.
+LIGHT_TRTOL = 0.5
 RAIL_STEP_PS = 0.1
 HOLD_STEP_PS = 2.0
 
@@ -178,9 +180,9 @@ def check_points(cell):
     return corners + [centre_point(cell)] + interior_points(cell)
 
 
-def aggressor_step_ps(couple_ff):
-    """Largest step of an aggressor deck whose victims are coupled by couple_ff."""
-    return AGGRESSOR_STEP_PS if couple_ff >= COUPLE_FF else LIGHT_STEP_PS
+def aggressor_options(couple_ff):
+    """The option line of an aggressor deck whose victims are coupled by couple_ff."""
+    return "" if couple_ff >= COUPLE_FF else f".option trtol={LIGHT_TRTOL:g}"
 
 
 def hold_ohm(tau_ps, couple_ff=COUPLE_FF):
