@@ -446,8 +446,9 @@ The transistor-level victims carry glitches of a few millivolts on 20 fF, a
 charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
 did not follow them and the 5 ps victims read up to 5% high with a largest step
 of 10 ps. The bench's options set ``chgtol=1e-18``, and the largest step is then
-20 ps behind 20 fF and 2 ps behind the couplings of a few fF, whose 5 ps
-victims read up to 0.9% high at 20 ps and 0.6% high at 5 ps. Each edge window is the input ramp, four output time constants estimated
+20 ps. The decks behind the couplings of a few fF also set ngspice's ``trtol``
+to 0.5 (its default is 7), because their 5 ps victims read up to 0.9% high at
+20 ps with the default. Each edge window is the input ramp, four output time constants estimated
 from the side-state probe, and one of the slowest victim. A victim's glitch is
 taken after subtracting the exponential tail of the previous edge's glitch. The
 victim is linear, so this leaves its response to everything the aggressor does
@@ -602,7 +603,7 @@ output capacitance and are printed without a bound
 The figures are the worst of ``rd_peak_error_pct_CELL_RAIL``,
 ``chord_peak_error_pct_CELL_RAIL``, ``holding_peak_error_pct_CELL_RAIL`` and
 ``held_out_peak_error_pct_CELL_RAIL`` over the six cells and both rails, from
-the sets of ``deltanoise thevenin --corner CORNER`` at commit c71f3c7. The worst
+the sets of ``deltanoise thevenin --corner CORNER`` at commit 10bfbd1. The worst
 of the chosen rule is ``buf_8`` holding high at tt (30 ps ramp through 10 fF)
 and ``inv_2`` holding low at ss and ff. The worst at ff, at 50 fF, comes from
 the resistance: even no output capacitance at all leaves it 1.7% low. The worst
@@ -638,7 +639,7 @@ Second calculations
        averaged over the victim time constant, integrated exactly between
        samples, at every check point and victim behind each coupling
      - 0.98 to 1.02
-   * - Delay slope behind ``Rth``
+   * - The cell's delay slope against load
      - Chord of the kit table's ``cell_rise`` or ``cell_fall`` at 100 ps between
        the lightest and heaviest load of the grid, each with the 20 fF of
        coupling

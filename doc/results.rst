@@ -1513,9 +1513,8 @@ Sources fitted behind two couplings
 
 The worst closed-form peak error against the cell of each cell and edge, behind
 20 fF at every check point (bound 5%) and behind 5 fF and 2 fF at the same
-points (bound 10%), from ``deltanoise thevenin --corner C`` at commit c71f3c7,
-each set fitted with an empty part store on six or eight cores. The one miss,
-``a21oi_1`` rise at ss behind 20 fF, stands on the pending list.
+points (bound 10%), from ``deltanoise thevenin --corner C`` on the code of
+commit 10bfbd1, each set fitted on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -1529,91 +1528,86 @@ each set fitted with an empty part store on six or eight cores. The one miss,
      - ff, 20 fF
      - ff, 5 and 2 fF
    * - ``inv_2`` rise
-     - +2.27%
-     - +7.35%
-     - +3.31%
-     - -6.37%
-     - +1.98%
-     - +8.89%
+     - -1.68%
+     - +7.37%
+     - +2.21%
+     - -6.36%
+     - -1.97%
+     - +8.88%
    * - ``inv_2`` fall
-     - +3.44%
-     - +7.07%
-     - +4.73%
-     - -6.87%
+     - -3.15%
+     - +7.14%
+     - -3.35%
+     - -6.88%
      - -1.99%
-     - -9.05%
+     - -9.01%
    * - ``nand3_2`` rise
      - -1.46%
-     - -4.71%
-     - +1.27%
-     - -7.34%
+     - -4.69%
+     - -1.09%
+     - -7.37%
      - -1.91%
-     - -5.23%
+     - -5.22%
    * - ``nand3_2`` fall
      - -3.18%
-     - -6.48%
-     - +1.61%
-     - -4.59%
+     - -6.43%
+     - -1.39%
+     - -4.57%
      - -2.09%
-     - +5.31%
+     - +5.16%
    * - ``a21oi_1`` rise
-     - +2.62%
+     - +1.88%
      - -7.47%
-     - +5.89%
-     - +8.43%
-     - +2.10%
-     - -5.56%
+     - +4.14%
+     - +8.57%
+     - +1.50%
+     - -5.55%
    * - ``a21oi_1`` fall
-     - +2.98%
-     - -7.09%
-     - +3.62%
-     - -9.23%
+     - +2.19%
+     - -7.08%
+     - +2.66%
+     - -9.22%
      - +3.68%
-     - +5.82%
+     - +5.80%
    * - ``mux2_1`` rise
-     - +2.14%
-     - -4.62%
-     - +3.15%
-     - -5.63%
-     - +2.72%
-     - -4.89%
+     - +1.42%
+     - -4.61%
+     - +2.12%
+     - -5.62%
+     - +1.81%
+     - -4.88%
    * - ``mux2_1`` fall
      - -1.40%
-     - +3.39%
+     - +3.29%
      - -1.49%
-     - +2.75%
+     - +2.71%
      - -1.29%
-     - +3.15%
+     - +2.86%
    * - ``ebufn_2`` rise
-     - +2.58%
-     - -5.28%
-     - +3.08%
+     - +1.71%
+     - -5.29%
+     - +2.25%
      - -5.98%
-     - +2.12%
-     - -5.04%
+     - +1.39%
+     - -5.02%
    * - ``ebufn_2`` fall
-     - +1.52%
-     - -2.10%
-     - +1.75%
-     - -2.18%
-     - +1.65%
-     - -1.91%
+     - +1.21%
+     - -2.15%
+     - +1.18%
+     - -2.50%
+     - +1.32%
+     - -1.92%
    * - ``buf_8`` rise
      - -1.81%
      - -1.98%
      - -1.87%
      - -2.20%
-     - -1.87%
-     - -2.00%
+     - -1.88%
+     - -2.01%
    * - ``buf_8`` fall
      - -2.84%
-     - -2.98%
-     - -2.86%
-     - -2.94%
-     - -2.96%
-     - -3.08%
-
-``ebufn_aggressor`` at tt (ten points, seed 1035, glitch runs, ``deltanoise
-sample`` and ``deltanoise predict`` on the same code) reads the rising peak
-+1.14% in the median and +2.50% at worst, and the falling peak +4.75% and
-+5.13%.
+     - -2.99%
+     - -2.87%
+     - -2.95%
+     - -2.97%
+     - -3.09%

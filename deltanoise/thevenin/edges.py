@@ -30,7 +30,7 @@ def table_slope(liberty_corner, cell, edge, slew_ps, light_ff, heavy_ff):
 
 
 def table_check(data, cell, edge):
-    """The delay slope behind Rth at 100 ps against the kit's chord between the lightest and heaviest load."""
+    """The cell's delay slope at 100 ps against the kit's chord between the lightest and heaviest load."""
     loads = data["cells"][cell]["loads_ff"]
     slopes = data["cells"][cell]["edges"][edge]["slope_ohm"]
     slope = math.log(2) * 1e-3 * float(numpy.interp(grid.TABLE_SLEW_PS, data["grid"]["slews_ps"], slopes))

@@ -74,7 +74,7 @@ Each aggressor edge is a table of sources over input slew (20 ps to 400 ps), loa
 | worst peak | worst closed-form peak error against the cell over the check points and victims, coupled by 20 fF |
 | interior | the same over the interior points only |
 | light coupling | the same over the check points and victims coupled by 5 fF and by 2 fF |
-| slope ratio | delay-against-load slope of the fitted sources over the kit table's chord |
+| slope ratio | delay-against-load slope of the cell's own 50% delays over the kit table's chord |
 | `Rd` | slope of the held rail's curve at the rail |
 | chord 10%, 20%, 30% | level over current at that share of the supply away from the rail |
 | worst holding peak | worst peak error of the holding model against the cell, 100 ps ramp through 20 fF and 50 fF and 30 ps ramp through 10 fF, each into 5 fF |
