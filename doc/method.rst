@@ -399,21 +399,21 @@ coupling and its 20 fF.
 
 On a one-pole victim the closed form's victim function is exact, so the
 coupling-node time constant ``tx`` that meets the cell's peak follows from the
-peak by a root search, behind each of the two couplings. The closed form's
-fixed point gives the capacitance that ``Rth`` drives at that ``tx``: the load
-and the victim's equivalent capacitance. The source's ``tx`` is ``tr`` plus
-``Rth`` times that capacitance, so ``Rth`` is the slope of ``tx`` between the
-two couplings, and ``tr`` is what is left of ``tx`` behind 20 fF. A cell's
-``tx`` moves with the coupling more steeply than its delay moves with its
-load, so the delay slope cannot stand in for ``Rth``. Where ``tx`` grows faster
-than in proportion to the capacitance, the intercept falls below 5% of the
-light coupling's ``tx``; ``tr`` is then held there, and ``Rth`` splits the
-error of ``tx`` in the ratio of the two checks' bounds, the heavy coupling's
-``tx`` missing by half as much in log as the light one's, the other way. A point whose ``tx`` does not grow with the capacitance fails the fit.
-The closed form is then run with the fitted source behind both couplings, and
-it must meet the ``tx`` that the source was fitted to within 0.1% in peak. A
-start offset places the source's 50% crossing at the cell's delay behind
-20 fF.
+peak by a root search, behind each of the two couplings. The closed form's fixed
+point gives the capacitance that ``Rth`` drives at that ``tx``: the load and the
+victim's equivalent capacitance. The source's ``tx`` is ``tr`` plus ``Rth``
+times that capacitance, so ``Rth`` is the slope of ``tx`` between the two
+couplings, and ``tr`` is what is left of ``tx`` behind 20 fF. A cell's ``tx``
+moves with the coupling more steeply than its delay moves with its load, so the
+delay slope cannot stand in for ``Rth``. Where ``tx`` grows faster than in
+proportion to the capacitance, the intercept falls below 5% of the light
+coupling's ``tx``; ``tr`` is then held there, and ``Rth`` splits the error of
+``tx`` in the ratio of the two checks' bounds, the heavy coupling's ``tx``
+missing by half as much in log as the light one's, the other way. A point whose
+``tx`` does not grow with the capacitance fails the fit. The closed form is then
+run with the fitted source behind both couplings, and it must meet the ``tx``
+that the source was fitted to within 0.1% in peak. A start offset places the
+source's 50% crossing at the cell's delay behind 20 fF.
 
 A net looks its source up at the aggressor's own capacitance to ground: the
 ground capacitance of its wire and branch and its receivers' pins, without its
@@ -433,31 +433,33 @@ they would put the product of two interpolated values into ``tx``. A point
 outside the grid is refused with the cell, the edge and the value. The closed
 form on a net looks the source up at its own dominant victim time constant.
 
-Between nodes the source is one that no grid circuit produced. The aggressor check therefore also runs eight interior points
-of every cell and edge: the geometric midpoint of every slew interval at the
-centre load, and of every load interval at the centre slew. The midpoint of the
-middle load interval is the centre itself, because the loads are spaced evenly
-in log. The interior points run in the same coupled decks as the grid and are
-held to the same 5%. Every check point runs again behind 5 fF and 2 fF of
-coupling, the few fF that nets carry, and is held to the specification's 10%
-of the closed form on nets (``light_peak_error_pct_CELL_EDGE``).
+Between nodes the source is one that no grid circuit produced. The aggressor
+check therefore also runs the interior points of every cell and edge: the
+geometric midpoint of every slew interval at the centre load, and of every load
+interval at the centre slew, eight points with six loads and twelve for
+``buf_8``'s nine. With six loads the midpoint of the middle load interval is the
+centre itself, and it is run once. The interior points run in the same coupled
+decks as the grid and are held to the same 5%. Every check point runs again
+behind 5 fF and 2 fF of coupling, the few fF that nets carry, and is held to the
+specification's 10% of the closed form on nets
+(``light_peak_error_pct_CELL_EDGE``).
 
 The transistor-level victims carry glitches of a few millivolts on 20 fF, a
 charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
 did not follow them and the 5 ps victims read up to 5% high with a largest step
 of 10 ps. The bench's options set ``chgtol=1e-18``, and the largest step is then
 20 ps. The decks behind the couplings of a few fF also set ngspice's ``trtol``
-to 0.5 (its default is 7), because their 5 ps victims read up to 0.9% high at
-20 ps with the default. Each edge window is the input ramp, four output time constants estimated
-from the side-state probe, and one of the slowest victim. A victim's glitch is
-taken after subtracting the exponential tail of the previous edge's glitch. The
-victim is linear, so this leaves its response to everything the aggressor does
-in the new window, which includes the aggressor's small recovery from the
-previous glitch. The peak is read in the direction of the edge. While the input
-ramps, the cell's output moves a little against its edge, and a 5 ps victim
-behind a few fF follows that kick, which the linear source does not have
-(``a21oi_1`` at ss on its heaviest load, 20 ps input: 0.771 mV against the
-rising edge, 0.767 mV along it).
+to 0.5 (its default is 7), because their 5 ps victims read up to 0.9% high at 20
+ps with the default. Each edge window is the input ramp, four output time
+constants estimated from the side-state probe, and one of the slowest victim. A
+victim's glitch is taken after subtracting the exponential tail of the previous
+edge's glitch. The victim is linear, so this leaves its response to everything
+the aggressor does in the new window, which includes the aggressor's small
+recovery from the previous glitch. The peak is read in the direction of the
+edge. While the input ramps, the cell's output moves a little against its edge,
+and a 5 ps victim behind a few fF follows that kick, which the linear source
+does not have (``a21oi_1`` at ss on its heaviest load, 20 ps input: 0.771 mV
+against the rising edge, 0.767 mV along it).
 
 Targets that were tried
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -603,7 +605,7 @@ output capacitance and are printed without a bound
 The figures are the worst of ``rd_peak_error_pct_CELL_RAIL``,
 ``chord_peak_error_pct_CELL_RAIL``, ``holding_peak_error_pct_CELL_RAIL`` and
 ``held_out_peak_error_pct_CELL_RAIL`` over the six cells and both rails, from
-the sets of ``deltanoise thevenin --corner CORNER`` at commit 10bfbd1. The worst
+the sets of ``deltanoise thevenin --corner CORNER`` at commit 44423af. The worst
 of the chosen rule is ``buf_8`` holding high at tt (30 ps ramp through 10 fF)
 and ``inv_2`` holding low at ss and ff. The worst at ff, at 50 fF, comes from
 the resistance: even no output capacitance at all leaves it 1.7% low. The worst

@@ -1514,7 +1514,7 @@ Sources fitted behind two couplings
 The worst closed-form peak error against the cell of each cell and edge, behind
 20 fF at every check point (bound 5%) and behind 5 fF and 2 fF at the same
 points (bound 10%), from ``deltanoise thevenin --corner C`` on the code of
-commit 10bfbd1, each set fitted on eight cores.
+commit 44423af, each set fitted on six cores.
 
 .. list-table::
    :header-rows: 1
@@ -1529,66 +1529,66 @@ commit 10bfbd1, each set fitted on eight cores.
      - ff, 5 and 2 fF
    * - ``inv_2`` rise
      - -1.68%
-     - +7.37%
-     - +2.21%
-     - -6.36%
+     - +7.36%
+     - +2.22%
+     - -6.37%
      - -1.97%
-     - +8.88%
+     - +8.87%
    * - ``inv_2`` fall
      - -3.15%
-     - +7.14%
+     - +7.13%
      - -3.35%
-     - -6.88%
+     - -6.89%
      - -1.99%
-     - -9.01%
+     - -8.95%
    * - ``nand3_2`` rise
      - -1.46%
-     - -4.69%
+     - -4.67%
      - -1.09%
-     - -7.37%
+     - -7.36%
      - -1.91%
      - -5.22%
    * - ``nand3_2`` fall
      - -3.18%
-     - -6.43%
+     - -6.42%
      - -1.39%
-     - -4.57%
+     - -4.56%
      - -2.09%
      - +5.16%
    * - ``a21oi_1`` rise
      - +1.88%
      - -7.47%
      - +4.14%
-     - +8.57%
+     - +8.72%
      - +1.50%
-     - -5.55%
+     - -5.56%
    * - ``a21oi_1`` fall
      - +2.19%
-     - -7.08%
+     - -7.07%
      - +2.66%
-     - -9.22%
+     - -9.21%
      - +3.68%
-     - +5.80%
+     - +5.78%
    * - ``mux2_1`` rise
      - +1.42%
      - -4.61%
      - +2.12%
-     - -5.62%
+     - -5.63%
      - +1.81%
-     - -4.88%
+     - -4.89%
    * - ``mux2_1`` fall
      - -1.40%
-     - +3.29%
+     - +3.28%
      - -1.49%
      - +2.71%
      - -1.29%
      - +2.86%
    * - ``ebufn_2`` rise
-     - +1.71%
+     - +1.72%
      - -5.29%
      - +2.25%
-     - -5.98%
-     - +1.39%
+     - -5.99%
+     - +1.40%
      - -5.02%
    * - ``ebufn_2`` fall
      - +1.21%
@@ -1601,8 +1601,8 @@ commit 10bfbd1, each set fitted on eight cores.
      - -1.81%
      - -1.98%
      - -1.87%
-     - -2.20%
-     - -1.88%
+     - -2.21%
+     - -1.87%
      - -2.01%
    * - ``buf_8`` fall
      - -2.84%
@@ -1611,3 +1611,89 @@ commit 10bfbd1, each set fitted on eight cores.
      - -2.95%
      - -2.97%
      - -3.09%
+
+The light-coupling decks keep the largest step of 20 ps and set ``trtol`` to
+0.5. The table gives the largest move of any peak of the six cells' check
+points behind 2 fF at tt against a run at 1 ps with ``trtol`` 0.5, from
+``python3 benchmarks/light_step_study.py --corner tt --configs 20:0.5 20:7 5:7
+2:7 --jobs 2`` at commit 44423af (30 decks in 257 s on two cores). ``trtol`` 7
+is ngspice's default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Largest step, ``trtol``
+     - ``inv_2``
+     - ``nand3_2``
+     - ``a21oi_1``
+     - ``mux2_1``
+     - ``ebufn_2``
+     - ``buf_8``
+   * - 20 ps, 0.5 (chosen)
+     - 0.048%
+     - 0.049%
+     - 0.040%
+     - 0.033%
+     - 0.023%
+     - 0.046%
+   * - 20 ps, 7
+     - 1.229%
+     - 0.874%
+     - 0.237%
+     - 0.606%
+     - 0.371%
+     - 0.834%
+   * - 5 ps, 7
+     - 0.510%
+     - 0.207%
+     - 0.241%
+     - 0.084%
+     - 0.103%
+     - 0.439%
+   * - 2 ps, 7
+     - 0.123%
+     - 0.077%
+     - 0.132%
+     - 0.019%
+     - 0.033%
+     - 0.091%
+
+A fresh set at ss took 280 s on two cores (``taskset -c 6,7 deltanoise thevenin
+--corner ss --jobs 2`` at commit 8aca141, with an empty part store and cache).
+
+The noise bench on every net file with these sources gives the worst
+closed-form peak error over both glitches below, from ``signoff run
+signoff/deltanoise.toml`` on the code of commit 44423af (bound 10%). The points
+are those of the bench: at tt 30 unseen points of ``victim_2agg`` (seed 1031),
+20 of ``quiet_shielded`` (seed 7) and 10 of every other net (seed 1035), and
+five of every net at ss and at ff (seed 1033).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - tt
+     - ss and ff
+   * - ``victim_2agg``
+     - +4.87%
+     - +5.31%
+   * - ``quiet_shielded``
+     - +9.87%
+     - +9.97%
+   * - ``quiet_receiver_end``
+     - +7.76%
+     - +8.66%
+   * - ``quiet_driver_end``
+     - +8.38%
+     - +8.82%
+   * - ``aggressor_receiver_end``
+     - +7.35%
+     - +7.61%
+   * - ``one_aggressor``
+     - +7.07%
+     - +7.76%
+   * - ``ebufn_aggressor``
+     - +5.14%
+     - +4.69%
