@@ -136,15 +136,15 @@ def source_of_times(load_ff, tau_ps, times):
     return rth, tr_ps, nodes
 
 
-def fit_source(load_ff, tau_ps, peaks, swing):
+def fit_source(load_ff, tau_ps, peaks, swing, times=None):
     """Rth and tr at which the closed form meets the cell's peak on the check victim of tau behind each of the
     two couplings: peaks[couple_ff] = peak, at grid.COUPLE_FF and grid.LIGHT_COUPLE_FF.
 
     Each peak gives the coupling-node time constant tx by a root search, where the closed form's victim function
-    is exact, and source_of_times gives the source. The closed form is then run with that source at both
-    couplings, and it must meet the tx that the source was fitted to.
+    is exact, unless times gives them already, and source_of_times gives the source. The closed form is then run
+    with that source at both couplings, and it must meet the tx that the source was fitted to.
     """
-    rth, tr_ps, nodes = source_of_times(load_ff, tau_ps, coupling_times(tau_ps, peaks, swing))
+    rth, tr_ps, nodes = source_of_times(load_ff, tau_ps, times or coupling_times(tau_ps, peaks, swing))
     for couple, node in zip(COUPLES_FF, nodes):
         tx = tr_ps + rth * node * 1e-3
         wanted = swing * hold_ohm(tau_ps, couple) * couple * 1e-15 * 1e12 * one_pole_peak(tx, tau_ps)
@@ -245,9 +245,10 @@ def fit_edge(slews, loads, taus, points, light, swing):
         rows = [[], [], [], [], []]
         for load in loads:
             record = points[(slew, load)]
-            peaks = [{grid.COUPLE_FF: peak, grid.LIGHT_COUPLE_FF: other} for peak, other in zip(record["peaks_v"], light[(slew, load)]["peaks_v"])]
-            fitted = [fit_source(load, tau, found, swing) for tau, found in zip(taus, peaks)]
+            peaks = [{grid.COUPLE_FF: peak, grid.LIGHT_COUPLE_FF: other}
+                     for peak, other in zip(record["peaks_v"], light[(slew, load)]["peaks_v"])]
             times = [coupling_times(tau, found, swing) for tau, found in zip(taus, peaks)]
+            fitted = [fit_source(load, tau, found, swing, pair) for tau, found, pair in zip(taus, peaks, times)]
             rows[0].append([value for value, _ in fitted])
             rows[1].append([value for _, value in fitted])
             rows[2].append([fit_offset(value, rise, load, record["times_ps"][1]) for value, rise in fitted])
