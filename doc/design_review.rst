@@ -1268,7 +1268,7 @@ numbers of that review.
        ``tests/test_pruned_decks.py``
    * - 33
      - Sources fitted behind 20 fF alone read peaks behind 2 fF and 5 fF 11%
-       to 47% off.
+       to 47% off (``deltanoise thevenin`` at 357de1c).
      - High
      - Fit behind 20 fF and 1 fF; look up both couplings' ``tx``.
      - Rows ``thevenin_light_CELL_EDGE``, ``ebufn_aggressor``

@@ -449,8 +449,9 @@ charge far below ngspice's default ``chgtol`` of 1e-14 C, so its step control
 did not follow them and the 5 ps victims read up to 5% high with a largest step
 of 10 ps. The bench's options set ``chgtol=1e-18``, and the largest step is then
 20 ps. The decks behind the couplings of a few fF also set ngspice's ``trtol``
-to 0.5 (its default is 7), because their 5 ps victims read up to 0.9% high at 20
-ps with the default. Each edge window is the input ramp, four output time
+to 0.5 (its default is 7), because with the default their check peaks moved by
+up to 1.2% against a run at 1 ps (Measured cost, Sources fitted behind two
+couplings). Each edge window is the input ramp, four output time
 constants estimated from the side-state probe, and one of the slowest victim. A
 victim's glitch is taken after subtracting the exponential tail of the previous
 edge's glitch. The victim is linear, so this leaves its response to everything
@@ -458,8 +459,8 @@ the aggressor does in the new window, which includes the aggressor's small
 recovery from the previous glitch. The peak is read in the direction of the
 edge. While the input ramps, the cell's output moves a little against its edge,
 and a 5 ps victim behind a few fF follows that kick, which the linear source
-does not have (``a21oi_1`` at ss on its heaviest load, 20 ps input: 0.771 mV
-against the rising edge, 0.767 mV along it).
+does not have. On a heavy load with a fast input the kick can be the larger
+excursion.
 
 Targets that were tried
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -80,8 +80,7 @@ AGGRESSOR_STEP_PS = 20.0
 # The aggressor decks behind the light couplings keep the largest step and tighten the truncation error's
 # tolerance instead (trtol 0.5 for ngspice's 7), because their 5 ps victims carry a few mV. Against a run at
 # 1 ps with the same option, every peak of the six cells' check points behind 2 fF at tt moved at most 0.049%
-# (benchmarks/light_step_study.py); at 20 ps with the default the inv_2 rise from a 400 ps input into 1 fF read
-# 0.86% high, and at a largest step of 2 ps with the default the check points moved up to 0.13%.
+# (benchmarks/light_step_study.py), against up to 1.23% at 20 ps and 0.13% at 2 ps with the default.
 LIGHT_TRTOL = 0.5
 RAIL_STEP_PS = 0.1
 HOLD_STEP_PS = 2.0
