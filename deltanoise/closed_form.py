@@ -16,6 +16,7 @@ from .fourpi.evaluate import FourPiError
 
 EDGES = ("rise", "fall")
 RAILS = {"rise": "low", "fall": "high"}
+DRIVEN = {"rise": "high", "fall": "low"}
 FIGURES = (("peak", "v"), ("peak_time", "ps"), ("width", "ps"))
 REDUCED = (("holding", "ohm"), ("time_constant", "ps"), ("rth", "ohm"), ("tr", "ps"), ("offset", "ps"), ("tx", "ps"), ("edge", "ps"),
            ("edge_delay", "ps"), ("load", "ff"), ("quiet_ratio", ""))
@@ -173,12 +174,18 @@ def glitch_inputs(point, data, measured, pins, edge, convention="own"):
     load_ff = (own + (template.cc if convention == "with_coupling" else 0.0)) * 1e15
     slew = point.slews_ps["aggressor"]
 
+    # Shield the aggressor's wire by its driver's resistance at the rail that the edge ends on
+    driven = data["cells"][active.driver.cell].get("hold", {}).get(DRIVEN[edge], {}).get("rd_ohm")
+    if not (isinstance(driven, (int, float)) and driven > 0):
+        raise ClosedFormError(f"{net.name} point {point.index} {edge}: the driver models of set {data.get('set')} hold no "
+                              f"resistance of {active.driver.cell} at its {DRIVEN[edge]} rail ({driven!r})")
+
     def source_of(tau_s):
         try:
             model = thevenin.source(data, active.driver.cell, edge, slew, load_ff, tau_s * 1e12)
         except thevenin.TheveninError as error:
             raise ClosedFormError(f"{net.name} point {point.index} {edge}: {error}") from error
-        return {"rth_ohm": model["rth_ohm"], "tr_s": model["tr_ps"] * 1e-12, "offset_s": model["offset_ps"] * 1e-12}
+        return {"rth_ohm": model["rth_ohm"], "tr_s": model["tr_ps"] * 1e-12, "offset_s": model["offset_ps"] * 1e-12, "rd_ohm": driven}
 
     return Inputs(template=template, source_of=source_of, curve=victim_hold["curve"], load_ff=load_ff, loads=loads, quiet=quiet,
                   victim_f=victim_f)
@@ -269,7 +276,8 @@ def predictions(net_path, points_path, dset, data, header, netlist_for, jobs=Non
     found, seconds = [], 0.0
     for row, point in zip(rows, points):
         entry = {"point": point.index, "status": row["status"], "reason": row.get("reason", "")}
-        uses = [(active.driver.cell, edge) for edge in EDGES] + [(net.victim.driver.cell, rail) for rail in RAILS.values()]
+        uses = [(active.driver.cell, edge) for edge in EDGES] + [(active.driver.cell, rail) for rail in DRIVEN.values()]
+        uses += [(net.victim.driver.cell, rail) for rail in RAILS.values()]
         uses += [(wire.driver.cell, sample.decks.quiet_rail(wire)) for wire in net.aggressors if wire.role == "quiet"]
         if row["status"] == "ok":
             start = time.perf_counter()

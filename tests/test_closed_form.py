@@ -252,7 +252,7 @@ def test_driver_rise_against_the_state_space_solve():
     """The driver's rise in the closed form against the linear solver on the same held sections."""
     found = layout("quiet_receiver_end")
     template = nets.net_template(found, "agg", {found.ends["victim"]: 4e-15}, 5e-15, {})
-    source = {"rth_ohm": 200.0, "tr_s": 20e-12, "offset_s": 0.0}
+    source = {"rth_ohm": 200.0, "tr_s": 20e-12, "offset_s": 0.0, "rd_ohm": 100.0}
     times, values = nets.driver_rise(template, 150.0, lambda tau: source, 1.0, 401)
     _, (_, _, _, c_victim, _, c_node, _), _ = nets._solve(template, 150.0, lambda tau: source)
     _, tx = nets.coupling_edge(template, source, c_victim, c_node)
@@ -293,7 +293,10 @@ def test_holder_of_a_linear_curve_is_its_own_resistance():
 
 
 def test_reduced_circuit_by_hand():
-    point, data, pins, measured, model = reduced("one_aggressor", ONE)
+    # Shield the aggressor by 100 ohm at its high rail, so that its edge keeps a delay
+    data = synthetic_set()
+    data["cells"][BUF]["hold"]["high"]["rd_ohm"] = 100.0
+    point, data, pins, measured, model = reduced("one_aggressor", ONE, data=data)
     prediction, found = model["prediction"], point.found
     rth, tr_ps, offset_ps = SOURCES["rise"]
 
@@ -331,11 +334,15 @@ def test_reduced_circuit_by_hand():
         shared = next(node for node in path(first) if node in path(second))
         return sum(ohms[node] for node in path(shared) if node in ohms)
 
-    # Delayed exponential of the edge from the two moments of its spread, by the common-path sums
+    # Delayed exponential of the edge from the two moments of its spread, by the common-path sums, with the
+    # driver's output shielded
     delays = {node: sum(common(node, other) * farads for other, farads in caps.items()) for node in caps}
     second = sum(common(coupling, other) * farads * delays[other] for other, farads in caps.items())
+    shielding = 2 * 100.0 * sum(farads * delays[node] for node, farads in caps.items())
     at_driver = tr_ps * 1e-12 + rth * (c_up / 2 + prediction.c_node)
-    edge = math.sqrt(at_driver ** 2 + 2 * second - delays[coupling] ** 2)
+    edge = math.sqrt(at_driver ** 2 + 2 * second - delays[coupling] ** 2 + shielding)
+    print(f"shielding {shielding * 1e24:.2f} ps^2 of {edge ** 2 * 1e24:.2f} ps^2")
+    assert 0 < edge < at_driver + delays[coupling]
     assert prediction.edge_time_constant == pytest.approx(edge, rel=1e-9)
     assert prediction.edge_delay == pytest.approx(at_driver + delays[coupling] - edge, rel=1e-9)
 
@@ -512,21 +519,56 @@ def test_receiver_pins_follow_the_net():
     assert pins["agg"][0] == receivers.Pin("sky130_fd_sc_hd__nand3_2", "A", (("B", 1), ("C", 1)), 0)
 
 
-# An edge that spreads more than an exponential of its area
+# The edge at the coupling node
 
-@pytest.mark.parametrize("share, refused", [(1 - 1e-3, False), (1 + 1e-3, True)], ids=["just-inside", "just-past"])
-def test_edge_whose_spread_passes_its_mean_is_refused(share, refused):
+def edge_template(h1, h2, y2=0.0):
+    return types.SimpleNamespace(upstream=types.SimpleNamespace(c1=0.0),
+                                 tree=types.SimpleNamespace(moments=lambda c_victim: (h1, h2), admittance=lambda c_victim: (1e-12, y2)))
+
+
+@pytest.mark.parametrize("share, area_matched", [(1 - 1e-3, False), (1 + 1e-3, True)], ids=["just-inside", "just-past"])
+def test_edge_whose_spread_passes_its_mean_is_area_matched(share, area_matched):
     """A 20 ps source behind no resistance and a wire of 10 ps Elmore delay: the delayed exponential reaches no
-    delay where h2 = h1^2 - tx0 h1 (300 ps^2), and past it no delayed exponential has the edge's mean and
-    variance."""
+    delay where h2 = h1^2 - tx0 h1 (300 ps^2), and past it the edge is the exponential of its mean, 30 ps."""
     h1, tx0 = -10e-12, 20e-12
-    template = types.SimpleNamespace(upstream=types.SimpleNamespace(c1=0.0),
-                                     tree=types.SimpleNamespace(moments=lambda c_victim: (h1, share * (h1 ** 2 - tx0 * h1))))
-    source = {"tr_s": tx0, "rth_ohm": 0.0}
-    if refused:
-        with pytest.raises(nets.NetReductionError, match="spreads more than an exponential"):
-            nets.coupling_edge(template, source, 0.0, 0.0)
-        return
-    delay, time_constant = nets.coupling_edge(template, source, 0.0, 0.0)
-    print(f"just inside: delay {delay * 1e15:.3f} fs, time constant {time_constant * 1e12:.4f} ps")
-    assert delay == pytest.approx(0.01e-12, rel=1e-2) and time_constant == pytest.approx(30e-12, rel=1e-3)
+    source = {"tr_s": tx0, "rth_ohm": 0.0, "rd_ohm": 100.0}
+    delay, time_constant = nets.coupling_edge(edge_template(h1, share * (h1 ** 2 - tx0 * h1)), source, 0.0, 0.0)
+    print(f"{'past' if area_matched else 'inside'}: delay {delay * 1e15:.3f} fs, time constant {time_constant * 1e12:.4f} ps")
+    if area_matched:
+        assert delay == 0 and time_constant == pytest.approx(30e-12, rel=1e-12)
+    else:
+        assert delay == pytest.approx(0.01e-12, rel=1e-2) and time_constant == pytest.approx(30e-12, rel=1e-3)
+
+
+def test_shielding_of_the_driver_by_hand():
+    """A 30 ps source behind no Rth, a wire of 5 ps Elmore delay and 55 ps^2 of spread, and 200 ps^2 of shielding
+    from 500 ohm at the rail and y2 = -2e-25 F s: the variance is 1155 ps^2 about a mean of 35 ps. Twice the
+    resistance passes the mean, and y2 of the other sign leaves 755 ps^2."""
+    source = {"tr_s": 30e-12, "rth_ohm": 0.0, "rd_ohm": 500.0}
+    delay, time_constant = nets.coupling_edge(edge_template(-5e-12, 40e-24, -2e-25), source, 0.0, 0.0)
+    print(f"shielded edge: delay {delay * 1e12:.4f} ps, time constant {time_constant * 1e12:.4f} ps")
+    assert time_constant == pytest.approx(math.sqrt(1155) * 1e-12, rel=1e-9)
+    assert delay == pytest.approx((35 - math.sqrt(1155)) * 1e-12, rel=1e-9)
+    assert nets.coupling_edge(edge_template(-5e-12, 40e-24), source, 0.0, 0.0)[1] == pytest.approx(math.sqrt(955) * 1e-12, rel=1e-9)
+    assert nets.coupling_edge(edge_template(-5e-12, 40e-24, 2e-25), source, 0.0, 0.0)[1] == pytest.approx(math.sqrt(755) * 1e-12, rel=1e-9)
+    assert nets.coupling_edge(edge_template(-5e-12, 40e-24, -2e-25), source | {"rd_ohm": 1000.0}, 0.0, 0.0) == (0.0, pytest.approx(35e-12))
+
+
+def test_tree_admittance_at_the_driver_by_hand():
+    """A driver's output, 100 ohm, 10 fF, 200 ohm, 20 fF with 5 fF more at the far node: y1 is the 35 fF and y2
+    is -(100 * 35^2 + 200 * 25^2) ohm fF^2."""
+    conductance = ((1 / 100 + 1 / 200, -1 / 200), (-1 / 200, 1 / 200))
+    tree = nets.Tree(conductance=conductance, capacitance=(10e-15, 20e-15), node=1)
+    y1, y2 = tree.admittance(5e-15)
+    assert y1 == pytest.approx(35e-15, rel=1e-12)
+    assert y2 == pytest.approx(-(100 * 35e-15 ** 2 + 200 * 25e-15 ** 2), rel=1e-12)
+
+
+def test_missing_resistance_at_the_rail_fails():
+    point, data, pins, measured, _ = reduced("one_aggressor", ONE)
+    del data["cells"][BUF]["hold"]["high"]["rd_ohm"]
+    with pytest.raises(closed_form.ClosedFormError, match="one_aggressor point 0 rise: .* no resistance of .*buf_8 at its high rail"):
+        closed_form.glitch(point, data, measured, pins, "rise", VDD)
+    data["cells"][BUF]["hold"]["high"]["rd_ohm"] = "high"
+    with pytest.raises(closed_form.ClosedFormError, match="no resistance"):
+        closed_form.glitch(point, data, measured, pins, "rise", VDD)

@@ -144,10 +144,15 @@ def derive_noise():
 
 def derive_edge_moments():
     """Mean and variance of the slope of the driver's exponential of tx0 through a wire whose normalised
-    transfer to the coupling node is 1 + h1 s + h2 s^2 + ..."""
+    transfer to the coupling node is 1 + h1 s + h2 s^2 + ..., with the driver's output shielded by rd from a
+    wire whose admittance there is y1 s + y2 s^2 + ...
+
+    The shielding is the driver's output through rd over the same output on the wire's lumped total, which the
+    exponential of tx0 stands for. Its first moment is zero, so y1 drops out."""
     tx0 = sp.symbols("tx0", positive=True)
     h1, h2 = sp.symbols("h1 h2", real=True)
-    moments = series((1 + h1 * s + h2 * s ** 2) / (1 + s * tx0), 2)
+    shielding = (1 + rd * y1 * s) / (1 + rd * (y1 * s + y2 * s ** 2))
+    moments = series((1 + h1 * s + h2 * s ** 2) * shielding / (1 + s * tx0), 2)
     mean, second = -moments[1], 2 * moments[2]
     return sp.simplify(mean), sp.simplify(second - mean ** 2)
 
@@ -231,8 +236,8 @@ def generate():
         function("noise", ["n0", "n1", "p1", "p2", "tx"],
                  "Ascending numerator and denominator of the receiver noise.",
                  [f"return {coefficient_list(noise_numerator)}, {coefficient_list(noise_denominator)}"]),
-        function("edge_moments", ["tx0", "h1", "h2"],
-                 "Mean and variance of the coupling-node edge's slope, the driver's exponential through the wire.",
+        function("edge_moments", ["tx0", "rd", "y2", "h1", "h2"],
+                 "Mean and variance of the coupling-node edge's slope, the driver's exponential shielded by rd and through the wire.",
                  [f"return {code(edge_mean)}, {code(edge_variance)}"]),
         function("delayed_exponential", ["mean", "variance"],
                  "Delay and time constant of the exponential edge with that mean and variance of its slope.",

@@ -63,9 +63,9 @@ def noise(n0, n1, p1, p2, tx):
     return [n0, n1], [1, p1 + tx, p1*tx + p2, p2*tx]
 
 
-def edge_moments(tx0, h1, h2):
-    """Mean and variance of the coupling-node edge's slope, the driver's exponential through the wire."""
-    return -h1 + tx0, -h1**2 + 2*h2 + tx0**2
+def edge_moments(tx0, rd, y2, h1, h2):
+    """Mean and variance of the coupling-node edge's slope, the driver's exponential shielded by rd and through the wire."""
+    return -h1 + tx0, -h1**2 + 2*h2 - 2*rd*y2 + tx0**2
 
 
 def delayed_exponential(mean, variance):

@@ -159,6 +159,14 @@ class Tree:
         second = numpy.linalg.solve(conductance, -capacitance * first)
         return float(first[self.node]), float(second[self.node])
 
+    def admittance(self, extra_f):
+        """y1 and y2 of the admittance y1 s + y2 s^2 + ... at the driver's output, with extra_f at the coupling
+        node. y2 is less than zero wherever resistance lies between the driver and a capacitance."""
+        capacitance = numpy.array(self.capacitance)
+        capacitance[self.node] += extra_f
+        first = numpy.linalg.solve(numpy.array(self.conductance), -capacitance)
+        return float(capacitance.sum()), float(capacitance @ first)
+
 
 def aggressor_tree(found, name, node, receivers_f):
     """The tree of a driven wire and its branch from the layout, as the edge's spread sees it."""
@@ -386,15 +394,20 @@ def _solve(template, holding_ohm, source_of):
 
 def coupling_edge(template, source, c_victim, c_node):
     """Delay and time constant of the coupling node's edge: the source's exponential at the driver's output,
-    as the tables were fitted, spread by the aggressor's sections up to the coupling node."""
+    as the tables were fitted, shielded by the driver's resistance at the rail it drives to, and spread by
+    the aggressor's sections up to the coupling node.
+
+    An edge that spreads more than an exponential of its area has no delayed exponential, and it is taken as
+    that area-matched exponential, which meets its mean.
+    """
     at_driver = expressions.area_time_constant(source["tr_s"], source["rth_ohm"], 0.0, 0.0, template.upstream.c1, c_node)
-    mean, variance = expressions.edge_moments(at_driver, *template.tree.moments(c_victim))
+    _, y2 = template.tree.admittance(c_victim)
+    mean, variance = expressions.edge_moments(at_driver, source["rd_ohm"], y2, *template.tree.moments(c_victim))
     if not variance > 0:
         raise NetReductionError(f"the coupling node's edge has a variance of {variance:.4g} s^2")
-    delay, time_constant = expressions.delayed_exponential(mean, variance)
-    if delay < -1e-9 * time_constant:
-        raise NetReductionError(f"the coupling node's edge spreads more than an exponential of its area ({delay * 1e12:.4g} ps)")
-    return max(delay, 0.0), time_constant
+    if variance >= mean ** 2:
+        return 0.0, mean
+    return expressions.delayed_exponential(mean, variance)
 
 
 def net_closed_form(template, holding_ohm, source_of):
