@@ -872,38 +872,51 @@ starts at the source's ``tr`` for the victim without quiet lines.
 The edge at the aggressor's coupling node is a delayed exponential, matched to
 the mean and the variance of the edge's slope rather than to its area alone. The
 source's exponential of ``tr`` behind ``Rth`` on the coupling node's load is
-taken as the driver's output edge, an exponential of ``tr + Rth (C1a + C)``, as
-the tables were fitted. The aggressor's own sections from its driver to the
-coupling node, with its branch, its receivers and the victim's equivalent
-capacitance at the node, add their first two moments ``h1`` and ``h2`` (solves
-with the tree's conductance matrix, without inductance). The edge's mean is the
-driver's time constant less ``h1``, its variance is the square of that time
-constant plus ``2 h2 - h1^2``, and the exponential takes the square root of the
+taken as the driver's output edge on a lumped load, an exponential of
+``tr + Rth (C1a + C)``, as the tables were fitted. On a wire the driver's output
+spreads further, because the capacitance behind the wire's resistance charges
+late in the edge, when the output stage is in its linear region at the rail that
+the edge ends on. That stage is taken as ``Rd`` of the held rail (see Holding
+resistance). It adds ``-2 Rd y2`` to the variance and leaves the mean, where
+``y1 s + y2 s^2`` is the admittance of the aggressor's tree at the driver's
+output with the victim's equivalent capacitance at the coupling node. The
+aggressor's own sections from its driver to the coupling node, with its branch,
+its receivers and that equivalent capacitance, add their first two moments
+``h1`` and ``h2``. Both come from solves with the tree's conductance matrix,
+without inductance. The edge's mean is the driver's time constant less ``h1``,
+its variance is the square of that time constant plus
+``2 h2 - h1^2 - 2 Rd y2``, and the exponential takes the square root of the
 variance as its time constant and the rest of the mean as its delay. The delay
-moves the peak time only. On the check victims, where the coupling node is the
-driver's output, the edge is the area-matched exponential of before, so the
-tables keep their fit.
+moves the peak time only. On the check victims the load is lumped at the
+driver's output, so ``y2``, ``h1`` and ``h2`` are zero, the edge is the
+area-matched exponential, and the tables keep their fit.
 
-A point whose edge spreads more than an exponential of the same area, so that
-its standard deviation passes its mean, has no delayed exponential, and the
-closed form refuses it with that reason. A long aggressor coupled near its
-driver with a large load beyond the coupling node can do so (an 800 um victim
-whose ``buf_8`` aggressor of the same length couples over its first half with a
-300 um branch at 0.9, with a source of 100 ohm and 10 ps, gives a delay of
--1.33 ps), and no net file of ``tests/cases`` holds such a point. Just inside the
-limit the closed form reads such a net 13% to 26% low against the exact RC tree
-with the same source, at victim time constants of 80 ps to 5 ps, and the
-area-matched edge does no better, so that class stands on the pending list.
+``Rth`` is not used for the shielding, although the reference document's
+coupling-node transfer drives the wire through it. ``Rth`` is the slope of the
+cell's peak-equivalent time constant over its load, which holds the slowing of
+the cell's input stage as well, while the late part of the edge is driven from
+the rail, so it overstates the shielding of a long wire.
 
-The area-matched exponential read ``aggressor_receiver_end`` 9.6% to 15.3% low
-at tt. Replacing one part at a time (``doc/results.rst``) put 9.4 to 14.3 points
-of it on the edge at the coupling node, against the cells' own waveform there,
-and less than 2 points on each other part. That coupling node lies behind most of
-the aggressor's wire, whose spread delays the edge more than it slows it, and an
+An edge whose standard deviation passes its mean spreads more than an
+exponential of the same area and has no delayed exponential. It is taken as that
+area-matched exponential, which meets its mean and joins the delayed exponential
+where the delay reaches zero. Points of ``victim_2agg`` and ``one_aggressor``,
+whose aggressors carry a 300 um branch near the coupling node, come to it. A long
+aggressor coupled near its driver with a large load beyond the coupling node
+passes the limit further. An 800 um victim whose ``buf_8`` aggressor of the same
+length couples over its first half at 0.28 um, with a 300 um branch at 0.9,
+passes it at every victim time constant from 35 ps to 80 ps. Against the whole
+linear network with the same synthetic source (100 ohm and 10 ps), the closed
+form then reads the peak 1.6% to 5.7% low, in a probe outside the repository at
+commit 88b1926. No net file of ``tests/cases`` holds such a point, so no bench
+holds that class to ngspice, and it stands on the pending list.
+
+With the area-matched exponential at every coupling node, ``aggressor_receiver_end``
+read 9.6% to 15.3% low at tt. Its coupling node lies behind most of the
+aggressor's wire, whose spread delays the edge more than it slows it, and an
 exponential of the whole area has the slope of the slowest edge of that area.
-With the delayed exponential the same net reads +0.5% to +8.5% at tt, ss and ff (50 points),
-and the nets whose coupling node lies near the aggressor's driver read 2 to 4
-points higher than before, up to +9.1% on ``quiet_shielded``.
+``doc/results.rst`` gives the closed form on every net file with the edge as it
+stands.
 
 The victim is held by the resistance that draws the same charge as its driver's
 held rail along the closed form's own rise at the driver node, found by Brent's

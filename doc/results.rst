@@ -1375,8 +1375,8 @@ before, and +8.19% / +8.54% and +2.41% / +4.82% at ff.
      - +5.89 / +8.31
      -
 
-Every net meets the bound of 10% on both edges at each corner, and no point was
-refused or failed. The change moves the nets whose coupling node lies near the
+Every sampled point met the bound of 10% on both edges at each corner, and no
+point was refused or failed. The change moves the nets whose coupling node lies near the
 aggressor's driver up by 2 to 4 points. On the ten points of seed 2502 at tt of
 each, the area-matched exponential put back in place of the edge reads the
 rising peaks of ``quiet_shielded`` +4.28% in the median against +8.44%, of
@@ -1662,12 +1662,17 @@ is ngspice's default.
 A fresh set at ss took 280 s on two cores (``taskset -c 6,7 deltanoise thevenin
 --corner ss --jobs 2`` at commit 8aca141, with an empty part store and cache).
 
-The noise bench on every net file with these sources gives the worst
+
+The driver's shielding at the coupling node
+-------------------------------------------
+
+The edge at the coupling node holds the driver's shielding by ``Rd`` at the rail
+that the edge ends on. The noise bench on every net file gives the worst
 closed-form peak error over both glitches below, from ``signoff run
-signoff/deltanoise.toml`` on the code of commit 44423af (bound 10%). The points
+signoff/deltanoise.toml`` on the code of commit 88b1926 (bound 10%). The points
 are those of the bench: at tt 30 unseen points of ``victim_2agg`` (seed 1031),
 20 of ``quiet_shielded`` (seed 7) and 10 of every other net (seed 1035), and
-five of every net at ss and at ff (seed 1033).
+five of every net at ss and at ff (seed 1033). No point was refused or failed.
 
 .. list-table::
    :header-rows: 1
@@ -1677,23 +1682,102 @@ five of every net at ss and at ff (seed 1033).
      - tt
      - ss and ff
    * - ``victim_2agg``
-     - +4.87%
-     - +5.31%
+     - +3.77%
+     - +4.40%
    * - ``quiet_shielded``
-     - +9.87%
-     - +9.97%
+     - +8.07%
+     - +8.33%
+   * - ``quiet_shielded_narrow``
+     - +8.22%
+     - +8.59%
    * - ``quiet_receiver_end``
-     - +7.76%
-     - +8.66%
+     - +6.00%
+     - +6.95%
    * - ``quiet_driver_end``
-     - +8.38%
-     - +8.82%
+     - +5.88%
+     - +6.49%
    * - ``aggressor_receiver_end``
-     - +7.35%
-     - +7.61%
+     - -3.51%
+     - -3.64%
    * - ``one_aggressor``
-     - +7.07%
-     - +7.76%
+     - +5.79%
+     - +6.69%
    * - ``ebufn_aggressor``
-     - +5.14%
-     - +4.69%
+     - +4.99%
+     - +4.48%
+
+Every net meets the bound of 10% on both edges at each corner on these points.
+``quiet_shielded_narrow`` holds the aggressor of ``quiet_shielded`` at 0.28 um,
+the narrow end of that file's spacing, where its error is greatest. Eight points
+of it at seed 78 read +8.18%, +8.36% and +8.59% at tt, ss and ff, and twelve
+points of ``quiet_shielded`` at seed 77 read +8.24% at ff (``deltanoise sample``
+and ``deltanoise predict`` with ``--runs glitch`` at commit 88b1926).
+
+The split of ``benchmarks/closed_form_split.py`` at commit 88b1926 puts the
+following points of the error on the edge at the coupling node. Before the
+shielding (commit b79b5e0), the same points read the edge's part at +5.6 and
++5.8 points on the rising glitches of ``quiet_shielded_narrow`` at ff and +3.0
+and +3.1 on the falling ones, with totals of +10.0% to +10.3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 14 15 15
+
+   * - Net, corner, points
+     - Point
+     - Edge
+     - Error
+     - Edge's part
+     - Split position
+   * - ``quiet_shielded_narrow``, ff, 5 at seed 1033
+     - 0
+     - rise
+     - +7.35%
+     - +3.12
+     - +2.46
+   * -
+     - 0
+     - fall
+     - +8.47%
+     - +1.68
+     - +1.95
+   * -
+     - 1
+     - rise
+     - +7.35%
+     - +3.29
+     - +2.42
+   * -
+     - 1
+     - fall
+     - +8.20%
+     - +1.65
+     - +1.83
+   * - ``aggressor_receiver_end``, tt, 10 at seed 1035
+     - 0
+     - rise
+     - -2.47%
+     - -1.77
+     - -1.35
+   * -
+     - 0
+     - fall
+     - -2.90%
+     - -1.88
+     - -1.53
+   * -
+     - 3
+     - rise
+     - -1.37%
+     - -1.02
+     - -0.66
+   * -
+     - 3
+     - fall
+     - -1.10%
+     - -0.79
+     - -1.32
+
+On ``quiet_shielded_narrow`` the rest of the error lies on the victim function
+(+1.8 to +2.3 points), the split position above and, on the falling glitches,
+the holder (+2.2 points, ``buf_8`` holding high).

@@ -99,6 +99,7 @@ Every driver must be one of the six arcs of the driver models, with every other 
 |---|---|
 | `victim_2agg.yaml` | a weak `a21oi_1` victim, a `buf_8` aggressor with a branch and an `inv_2` quiet line |
 | `quiet_shielded.yaml` | a long victim beside a quiet line held by `a21oi_1` holding high, the weakest holder of the six, so that the quiet line mostly floats during a glitch (`Ceq / Cc` of 0.41 to 0.44 at tt, `doc/results.rst`) |
+| `quiet_shielded_narrow.yaml` | `quiet_shielded` with its aggressor at the narrowest spacing of that range, 0.28 um, where the closed form reads highest |
 | `quiet_receiver_end.yaml`, `quiet_driver_end.yaml` | a 1200 um victim with a held quiet line beside its last or its first 30%, for the spread of the quiet line over the victim's sections |
 | `one_aggressor.yaml` | `victim_2agg` without its quiet line, for the unit tests of the closed form |
 | `ring_coupled.yaml` | the coupled segment for the ring oscillator |
@@ -169,7 +170,7 @@ deltanoise predict point.yaml victim.driver=3k tr=40p --swing 1.8
 
 A parameter file holds `aggressor` and `victim` (each with `driver`, `r1`, `l1`, `c_up`, `r2`, `l2`, `c_down` and `load`), `cc`, `tr` and optionally `m1`, `m2`, `quiet` and `branch`. Values take SPICE suffixes (`150f`, `100n`). The expressions are derived again with sympy by `python3 -m deltanoise.fourpi.derive`, which writes `deltanoise/fourpi/expressions.py`. `doc/method.rst` explains each reduction, lists where the derivation differs from the typeset equations, and gives the measured errors of each step.
 
-`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the edge at its coupling node is a delayed exponential with the mean and variance of the source's exponential spread by the aggressor's sections. The victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command fits or reads the holding parts of every driver of the net and the edge parts of the active aggressors' drivers only, because the closed form looks up no other source, and it writes no set file. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
+`deltanoise predict --net NET --corner C` puts the closed form beside every point of a stored sample (`--rc`, `--n`, `--seed`, `--runs` and `--option` find it as the sampler named it) and writes `closed_form.csv` beside its `points.csv`. NET is a net file or the name of one in `tests/cases`. Each point is drawn again from the sample's seed and reduced from the sampler's own layout. The victim is a chain of its sections, with each quiet line's equivalent capacitance spread over the sections beside it, and its function is cut to two poles from the sections' own poles and moments. The aggressor's source is looked up in the set's tables at its input slew, at its own capacitance and at the victim's dominant time constant, and the edge at its coupling node is a delayed exponential with the mean and variance of the source's exponential, shielded by the driver's resistance at the rail that the edge ends on and spread by the aggressor's sections. The victim is held by the resistance that draws the same charge as its driver's held rail along the closed form's own rise. Each receiver loads its wire with its input capacitance at the held rail, from an AC run on the extracted cell. The command fits or reads the holding parts of every driver of the net and the edge parts of the active aggressors' drivers only, because the closed form looks up no other source, and it writes no set file. The command prints the worst and median errors of peak, peak time and width per edge, and exits non-zero when a point is refused (a lookup outside a table, say).
 
 | column of `closed_form.csv` | definition |
 |---|---|
