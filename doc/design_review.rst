@@ -1272,6 +1272,12 @@ numbers of that review.
      - High
      - Fit behind 20 fF and 1 fF; look up both couplings' ``tx``.
      - Rows ``thevenin_light_CELL_EDGE``, ``ebufn_aggressor``
+   * - 36
+     - ``quiet_shielded`` at 0.28 um read +10.3% at ff, its driver's output
+       on a wire taken as unshielded.
+     - Medium
+     - Shield it by ``Rd``; past its mean, the edge is area-matched.
+     - Rows ``quiet_shielded_narrow``; ``unbuilt:closed_form_spread`` (-39%)
 
 Review of the closed form on every net file
 -------------------------------------------

@@ -879,7 +879,10 @@ late in the edge, when the output stage is in its linear region at the rail that
 the edge ends on. That stage is taken as ``Rd`` of the held rail (see Holding
 resistance). It adds ``-2 Rd y2`` to the variance and leaves the mean, where
 ``y1 s + y2 s^2`` is the admittance of the aggressor's tree at the driver's
-output with the victim's equivalent capacitance at the coupling node. The
+output with the victim's equivalent capacitance at the coupling node. That is
+the shielding of a linear resistance ``Rd`` behind a step. Added to the
+variance of the tables' exponential, which stands for the cell's peak rather
+than for a source behind a resistance, it is a model and not an exact moment. The
 aggressor's own sections from its driver to the coupling node, with its branch,
 its receivers and that equivalent capacitance, add their first two moments
 ``h1`` and ``h2``. Both come from solves with the tree's conductance matrix,
@@ -903,13 +906,10 @@ area-matched exponential, which meets its mean and joins the delayed exponential
 where the delay reaches zero. Points of ``victim_2agg`` and ``one_aggressor``,
 whose aggressors carry a 300 um branch near the coupling node, come to it. A long
 aggressor coupled near its driver with a large load beyond the coupling node
-passes the limit further. An 800 um victim whose ``buf_8`` aggressor of the same
-length couples over its first half at 0.28 um, with a 300 um branch at 0.9,
-passes it at every victim time constant from 35 ps to 80 ps. Against the whole
-linear network with the same synthetic source (100 ohm and 10 ps), the closed
-form then reads the peak 1.6% to 5.7% low, in a probe outside the repository at
-commit 88b1926. No net file of ``tests/cases`` holds such a point, so no bench
-holds that class to ngspice, and it stands on the pending list.
+passes the limit further, and near and past the limit the closed form reads the
+glitch far below ngspice. No net file of ``tests/cases`` holds such a point, so
+no bench holds that class, and it stands on the pending list with the figures
+of the probes that found it.
 
 With the area-matched exponential at every coupling node, ``aggressor_receiver_end``
 read 9.6% to 15.3% low at tt. Its coupling node lies behind most of the

@@ -1673,6 +1673,8 @@ signoff/deltanoise.toml`` on the code of commit 88b1926 (bound 10%). The points
 are those of the bench: at tt 30 unseen points of ``victim_2agg`` (seed 1031),
 20 of ``quiet_shielded`` (seed 7) and 10 of every other net (seed 1035), and
 five of every net at ss and at ff (seed 1033). No point was refused or failed.
+``Rd`` was chosen for the shielding after ``Rth`` had been tried on these same
+points, so they do not hold the choice out.
 
 .. list-table::
    :header-rows: 1
