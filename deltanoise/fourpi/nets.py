@@ -150,21 +150,22 @@ class Tree:
     capacitance: tuple
     node: int
 
-    def moments(self, extra_f):
-        """h1 and h2 of the coupling node over the driver's output, with extra_f at the coupling node."""
-        conductance = numpy.array(self.conductance)
+    def first_moments(self, extra_f):
+        """The capacitance of every node with extra_f at the coupling node, and every node's h1."""
         capacitance = numpy.array(self.capacitance)
         capacitance[self.node] += extra_f
-        first = numpy.linalg.solve(conductance, -capacitance)
-        second = numpy.linalg.solve(conductance, -capacitance * first)
+        return capacitance, numpy.linalg.solve(numpy.array(self.conductance), -capacitance)
+
+    def moments(self, extra_f):
+        """h1 and h2 of the coupling node over the driver's output, with extra_f at the coupling node."""
+        capacitance, first = self.first_moments(extra_f)
+        second = numpy.linalg.solve(numpy.array(self.conductance), -capacitance * first)
         return float(first[self.node]), float(second[self.node])
 
     def admittance(self, extra_f):
         """y1 and y2 of the admittance y1 s + y2 s^2 + ... at the driver's output, with extra_f at the coupling
         node. y2 is less than zero wherever resistance lies between the driver and a capacitance."""
-        capacitance = numpy.array(self.capacitance)
-        capacitance[self.node] += extra_f
-        first = numpy.linalg.solve(numpy.array(self.conductance), -capacitance)
+        capacitance, first = self.first_moments(extra_f)
         return float(capacitance.sum()), float(capacitance @ first)
 
 
